@@ -1,0 +1,212 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bba_coupling.sch   Input coupling with bootstrapped fast settle} 0 -200 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
+C {devices/iopin.sym} 0 30 0 0 {name=p1 lab=vss}
+C {devices/ipin.sym} 0 60 0 0 {name=p2 lab=pd_b}
+C {devices/ipin.sym} 0 90 0 0 {name=p3 lab=fs}
+C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=inp}
+C {devices/ipin.sym} 0 150 0 0 {name=p5 lab=inn}
+C {devices/opin.sym} 0 180 0 0 {name=p6 lab=gp}
+C {devices/opin.sym} 0 210 0 0 {name=p7 lab=gn}
+C {devices/iopin.sym} 0 240 0 0 {name=p8 lab=vcm_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l0 lab=gp}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l1 lab=inp}
+T {Cc 80 pF, bottom plate on the low-impedance pin} 330 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l2 lab=gn}
+C {devices/lab_pin.sym} 560 30 0 0 {name=l3 lab=inn}
+T {Cc 80 pF, bottom plate on the low-impedance pin} 590 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=R1 W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l4 lab=gp}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l5 lab=vcm_in}
+C {devices/lab_pin.sym} 800 0 0 0 {name=l6 lab=vss}
+T {Rb 100 kohm, 20 kHz corner with Cc} 850 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=R2 W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 -30 0 0 {name=l7 lab=gn}
+C {devices/lab_pin.sym} 1080 30 0 0 {name=l8 lab=vcm_in}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l9 lab=vss}
+T {Rb 100 kohm, 20 kHz corner with Cc} 1110 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -30 0 0 {name=l10 lab=gp}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l11 lab=boot}
+C {devices/lab_pin.sym} 1360 30 0 0 {name=l12 lab=vcm_in}
+C {devices/lab_pin.sym} 1360 0 0 0 {name=l13 lab=vss}
+T {fast settle, 40 ns with Cc at ss_cold} 1370 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M2 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l14 lab=gn}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=boot}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l16 lab=vcm_in}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l17 lab=vss}
+T {fast settle, matched to M1} 1630 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l18 lab=gp}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l19 lab=boot}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l20 lab=gn}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l21 lab=vss}
+T {equaliser, cancels the release step} 330 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 200 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 170 0 0 {name=l22 lab=top}
+C {devices/lab_pin.sym} 560 230 0 0 {name=l23 lab=bottom}
+T {bootstrap, 1 pF against 40 fF of gates} 590 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 200 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 230 0 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 800 200 0 0 {name=l25 lab=boot}
+C {devices/lab_pin.sym} 840 170 0 0 {name=l26 lab=top}
+C {devices/lab_pin.sym} 840 200 0 0 {name=l27 lab=top}
+T {recharges the bootstrap while fs is low} 850 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 170 0 0 {name=l28 lab=bottom}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=l29 lab=fs_b}
+C {devices/lab_pin.sym} 1100 230 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=l31 lab=vss}
+T {bottom plate to vss while fs is low} 1110 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 200 0 0 {name=M6 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 230 0 0 {name=l32 lab=boot}
+C {devices/lab_pin.sym} 1320 200 0 0 {name=l33 lab=pgate}
+C {devices/lab_pin.sym} 1360 170 0 0 {name=l34 lab=top}
+C {devices/lab_pin.sym} 1360 200 0 0 {name=l35 lab=top}
+T {top plate onto the switch gates} 1370 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l36 lab=bottom}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l37 lab=boot}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l38 lab=vcm_in}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l39 lab=vss}
+T {bottom plate follows vcm_in} 1630 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l40 lab=pgate}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l41 lab=fs}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l43 lab=vdd}
+T {holds M6 off while fs is low} 330 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 400 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 370 0 0 {name=l44 lab=pgate}
+C {devices/lab_pin.sym} 540 400 0 0 {name=l45 lab=fs}
+C {devices/lab_pin.sym} 580 430 0 0 {name=l46 lab=bottom}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l47 lab=vss}
+T {starts M6 before boot rises} 590 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 400 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 370 0 0 {name=l48 lab=pgate}
+C {devices/lab_pin.sym} 800 400 0 0 {name=l49 lab=boot}
+C {devices/lab_pin.sym} 840 430 0 0 {name=l50 lab=bottom}
+C {devices/lab_pin.sym} 840 400 0 0 {name=l51 lab=vss}
+T {keeps M6 at vdd gate drive} 850 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 370 0 0 {name=l52 lab=boot}
+C {devices/lab_pin.sym} 1060 400 0 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1100 430 0 0 {name=l54 lab=boot_mid}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=l55 lab=vss}
+T {cascode, boot reaches vcm_in plus vdd} 1110 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 400 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 370 0 0 {name=l56 lab=boot_mid}
+C {devices/lab_pin.sym} 1320 400 0 0 {name=l57 lab=fs_b}
+C {devices/lab_pin.sym} 1360 430 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1360 400 0 0 {name=l59 lab=vss}
+T {switch gates off} 1370 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l60 lab=fs_b}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l61 lab=fs}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l63 lab=vdd}
+T {fs inverter} 1630 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l64 lab=fs_b}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l65 lab=fs}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l67 lab=vss}
+T {fs inverter} 330 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 630 0 0 {name=l68 lab=pd}
+C {devices/lab_pin.sym} 540 600 0 0 {name=l69 lab=pd_b}
+C {devices/lab_pin.sym} 580 570 0 0 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l71 lab=vdd}
+T {pd_b inverter} 590 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 600 0 0 {name=M16 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 570 0 0 {name=l72 lab=pd}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l73 lab=pd_b}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 840 600 0 0 {name=l75 lab=vss}
+T {pd_b inverter} 850 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 570 0 0 {name=l76 lab=gp}
+C {devices/lab_pin.sym} 1060 600 0 0 {name=l77 lab=pd}
+C {devices/lab_pin.sym} 1100 630 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=l79 lab=vss}
+T {gates at 0 V in power-down} 1110 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 600 0 0 {name=M18 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 570 0 0 {name=l80 lab=gn}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l81 lab=pd}
+C {devices/lab_pin.sym} 1360 630 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1360 600 0 0 {name=l83 lab=vss}
+T {gates at 0 V in power-down} 1370 640 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1600 600 0 0 {name=C4 value=30f gnd=vss}
+C {devices/lab_pin.sym} 1600 590 0 0 {name=l84 lab=gp}
+T {wire to the pair} 1630 640 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 300 800 0 0 {name=C5 value=30f gnd=vss}
+C {devices/lab_pin.sym} 300 790 0 0 {name=l85 lab=gn}
+T {wire to the pair} 330 840 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 560 800 0 0 {name=C6 value=10f gnd=vss}
+C {devices/lab_pin.sym} 560 790 0 0 {name=l86 lab=boot}
+T {gate wire} 590 840 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 820 800 0 0 {name=C7 value=20f gnd=vss}
+C {devices/lab_pin.sym} 820 790 0 0 {name=l87 lab=vcm_in}
+T {wire from the bias} 850 840 0 0 0.2 0.2 {}
