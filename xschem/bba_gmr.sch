@@ -1,0 +1,300 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==============================================================================} -40 -260 0 0 0.3 0.3 {}
+T {bba_gmr.sch   gm-R stage with tapped gain resistor and CMFB} -40 -230 0 0 0.3 0.3 {}
+T {==============================================================================} -40 -200 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -40 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -40 30 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -40 60 0 0 {name=p3 lab=pd_b}
+C {devices/ipin.sym} -40 90 0 0 {name=p4 lab=g24}
+C {devices/ipin.sym} -40 120 0 0 {name=p5 lab=g18}
+C {devices/ipin.sym} -40 150 0 0 {name=p6 lab=gp}
+C {devices/ipin.sym} -40 180 0 0 {name=p7 lab=gn}
+C {devices/opin.sym} -40 210 0 0 {name=p8 lab=xp}
+C {devices/opin.sym} -40 240 0 0 {name=p9 lab=xn}
+C {devices/ipin.sym} -40 270 0 0 {name=p10 lab=ib_gmr}
+C {devices/ipin.sym} -40 300 0 0 {name=p11 lab=vcm}
+C {devices/opin.sym} -40 330 0 0 {name=p12 lab=cm_o}
+C {devices/ipin.sym} -40 360 0 0 {name=p13 lab=cm_i}
+T {Power-down decode} 200 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -90 0 0 {name=l1 sel=true lab=vdd}
+C {devices/lab_pin.sym} 260 -30 0 0 {name=l2 sel=true lab=pd}
+C {devices/lab_pin.sym} 220 -60 0 0 {name=l3 sel=true lab=pd_b}
+C {devices/lab_pin.sym} 260 -60 0 0 {name=l4 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 240 40 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 10 0 0 {name=l5 sel=true lab=pd}
+C {devices/lab_pin.sym} 260 70 0 0 {name=l6 sel=true lab=vss}
+C {devices/lab_pin.sym} 220 40 0 0 {name=l7 sel=true lab=pd_b}
+C {devices/lab_pin.sym} 260 40 0 0 {name=l8 sel=true lab=vss}
+T {Tail mirror} 500 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=M7 W=10 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l9 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 560 30 0 0 {name=l10 sel=true lab=vss}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l11 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l12 sel=true lab=vss}
+T {25 uA reference, two tail fingers} 600 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=250 L=1 nf=50 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 130 0 0 {name=l13 sel=true lab=tail}
+C {devices/lab_pin.sym} 560 190 0 0 {name=l14 sel=true lab=vss}
+C {devices/lab_pin.sym} 520 160 0 0 {name=l15 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 560 160 0 0 {name=l16 sel=true lab=vss}
+T {50 fingers, 600 uA, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 290 0 0 {name=l17 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 560 350 0 0 {name=l18 sel=true lab=vss}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l19 sel=true lab=pd}
+C {devices/lab_pin.sym} 560 320 0 0 {name=l20 sel=true lab=vss}
+T {bias off in power-down} 600 300 0 0 0.2 0.2 {}
+T {Input pair and cascodes} 900 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=M1 W=300 L=2 nf=32 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 290 0 0 {name=l21 sel=true lab=d1}
+C {devices/lab_pin.sym} 960 350 0 0 {name=l22 sel=true lab=tail}
+C {devices/lab_pin.sym} 920 320 0 0 {name=l23 sel=true lab=gp}
+C {devices/lab_pin.sym} 960 320 0 0 {name=l24 sel=true lab=vss}
+T {1.0 uA/um, L for flicker and HD3} 1000 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=M2 W=300 L=2 nf=32 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 290 0 0 {name=l25 sel=true lab=d2}
+C {devices/lab_pin.sym} 1260 350 0 0 {name=l26 sel=true lab=tail}
+C {devices/lab_pin.sym} 1220 320 0 0 {name=l27 sel=true lab=gn}
+C {devices/lab_pin.sym} 1260 320 0 0 {name=l28 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=M3 W=60 L=0.5 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 130 0 0 {name=l29 sel=true lab=xn}
+C {devices/lab_pin.sym} 960 190 0 0 {name=l30 sel=true lab=d1}
+C {devices/lab_pin.sym} 920 160 0 0 {name=l31 sel=true lab=ncas}
+C {devices/lab_pin.sym} 960 160 0 0 {name=l32 sel=true lab=vss}
+T {holds the pair drain near 0.55 V} 1000 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M4 W=60 L=0.5 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 130 0 0 {name=l33 sel=true lab=xp}
+C {devices/lab_pin.sym} 1260 190 0 0 {name=l34 sel=true lab=d2}
+C {devices/lab_pin.sym} 1220 160 0 0 {name=l35 sel=true lab=ncas}
+C {devices/lab_pin.sym} 1260 160 0 0 {name=l36 sel=true lab=vss}
+T {PMOS sources} 900 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 0 0 0 {name=M5 W=400 L=2 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -30 0 0 {name=l37 sel=true lab=vdd}
+C {devices/lab_pin.sym} 960 30 0 0 {name=l38 sel=true lab=xn}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l39 sel=true lab=cm_i}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l40 sel=true lab=vdd}
+T {low gm/Id for noise} 1000 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M6 W=400 L=2 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l41 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1260 30 0 0 {name=l42 sel=true lab=xp}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l43 sel=true lab=cm_i}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l44 sel=true lab=vdd}
+T {Cascode bias} 1600 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 160 0 0 {name=M9 W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 130 0 0 {name=l45 sel=true lab=pcb}
+C {devices/lab_pin.sym} 1660 190 0 0 {name=l46 sel=true lab=vss}
+C {devices/lab_pin.sym} 1620 160 0 0 {name=l47 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 1660 160 0 0 {name=l48 sel=true lab=vss}
+T {10 uA} 1700 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=M10 W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -30 0 0 {name=l49 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1660 30 0 0 {name=l50 sel=true lab=pcb}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l51 sel=true lab=pcb}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l52 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M11 W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -30 0 0 {name=l53 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l54 sel=true lab=ncas}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l55 sel=true lab=pcb}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l56 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 160 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 130 0 0 {name=l57 sel=true lab=ncas}
+C {devices/lab_pin.sym} 1920 190 0 0 {name=l58 sel=true lab=ncr}
+C {devices/lab_pin.sym} 1880 160 0 0 {name=l59 sel=true lab=ncas}
+C {devices/lab_pin.sym} 1920 160 0 0 {name=l60 sel=true lab=vss}
+T {cascode density, 1/30} 1960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 290 0 0 {name=l61 sel=true lab=ncr}
+C {devices/lab_pin.sym} 1920 350 0 0 {name=l62 sel=true lab=vss}
+C {devices/lab_pin.sym} 1900 320 0 0 {name=l63 sel=true lab=vss}
+T {sets the pair drain voltage} 1960 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 160 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 130 0 0 {name=l64 sel=true lab=ncas}
+C {devices/lab_pin.sym} 2180 190 0 0 {name=l65 sel=true lab=vss}
+C {devices/lab_pin.sym} 2140 160 0 0 {name=l66 sel=true lab=pd}
+C {devices/lab_pin.sym} 2180 160 0 0 {name=l67 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -30 0 0 {name=l68 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2180 30 0 0 {name=l69 sel=true lab=pcb}
+C {devices/lab_pin.sym} 2140 0 0 0 {name=l70 sel=true lab=pd_b}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l71 sel=true lab=vdd}
+T {Gain resistor and tap switches} 900 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R1 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l72 sel=true lab=xp}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l73 sel=true lab=t18p}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l74 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 720 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 690 0 0 {name=l75 sel=true lab=t18p}
+C {devices/lab_pin.sym} 1000 750 0 0 {name=l76 sel=true lab=t24p}
+C {devices/lab_pin.sym} 980 720 0 0 {name=l77 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 840 0 0 {name=R3 W=1.41 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 810 0 0 {name=l78 sel=true lab=t24p}
+C {devices/lab_pin.sym} 1000 870 0 0 {name=l79 sel=true lab=ctap}
+C {devices/lab_pin.sym} 980 840 0 0 {name=l80 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1240 840 0 0 {name=R4 W=1.41 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 810 0 0 {name=l81 sel=true lab=ctap}
+C {devices/lab_pin.sym} 1240 870 0 0 {name=l82 sel=true lab=t24n}
+C {devices/lab_pin.sym} 1220 840 0 0 {name=l83 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1240 720 0 0 {name=R5 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 690 0 0 {name=l84 sel=true lab=t24n}
+C {devices/lab_pin.sym} 1240 750 0 0 {name=l85 sel=true lab=t18n}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l86 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1240 600 0 0 {name=R6 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 570 0 0 {name=l87 sel=true lab=t18n}
+C {devices/lab_pin.sym} 1240 630 0 0 {name=l88 sel=true lab=xn}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l89 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=M13 W=240 L=0.35 nf=24 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 690 0 0 {name=l90 sel=true lab=t24p}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l91 sel=true lab=t24n}
+C {devices/lab_pin.sym} 1580 720 0 0 {name=l92 sel=true lab=g24}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=l93 sel=true lab=ctap}
+T {isolated p-well at the center tap, Vgs = vdd - vcm} 1660 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M14 W=160 L=0.35 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l94 sel=true lab=t18p}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l95 sel=true lab=t18n}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l96 sel=true lab=g18}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l97 sel=true lab=ctap}
+T {Common-mode feedback} 1600 880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1040 0 0 {name=M15 W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1010 0 0 {name=l98 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1660 1070 0 0 {name=l99 sel=true lab=ctail}
+C {devices/lab_pin.sym} 1620 1040 0 0 {name=l100 sel=true lab=ctap}
+C {devices/lab_pin.sym} 1660 1040 0 0 {name=l101 sel=true lab=vss}
+T {weak inversion at 0.12 uA} 1700 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1040 0 0 {name=M16 W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1010 0 0 {name=l102 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 1920 1070 0 0 {name=l103 sel=true lab=ctail}
+C {devices/lab_pin.sym} 1880 1040 0 0 {name=l104 sel=true lab=vcm}
+C {devices/lab_pin.sym} 1920 1040 0 0 {name=l105 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=M17 W=1 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1170 0 0 {name=l106 sel=true lab=ctail}
+C {devices/lab_pin.sym} 1920 1230 0 0 {name=l107 sel=true lab=vss}
+C {devices/lab_pin.sym} 1880 1200 0 0 {name=l108 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 1920 1200 0 0 {name=l109 sel=true lab=vss}
+T {0.25 uA keeps the loop gain low} 1960 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 880 0 0 {name=M18 W=1 L=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 850 0 0 {name=l110 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1920 910 0 0 {name=l111 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 1880 880 0 0 {name=l112 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 1920 880 0 0 {name=l113 sel=true lab=vdd}
+T {diode mirrors into the sources} 1960 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 900 0 0 {name=C1 model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 870 0 0 {name=l114 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2200 930 0 0 {name=l115 sel=true lab=cm_o}
+T {dominant pole of the loop} 2240 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 880 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 850 0 0 {name=l116 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2420 910 0 0 {name=l117 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 2380 880 0 0 {name=l118 sel=true lab=pd_b}
+C {devices/lab_pin.sym} 2420 880 0 0 {name=l119 sel=true lab=vdd}
+T {sources off in power-down} 2460 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1040 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1010 0 0 {name=l120 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2420 1070 0 0 {name=l121 sel=true lab=cm_i}
+C {devices/lab_pin.sym} 2380 1040 0 0 {name=l122 sel=true lab=pd_b}
+C {devices/lab_pin.sym} 2420 1040 0 0 {name=l123 sel=true lab=vdd}
+T {Estimated wire loads} 200 480 0 0 0.3 0.3 {}
+C {devices/parax_cap.sym} 200 600 0 0 {name=C10 value=20f gnd=vss m=1}
+C {devices/lab_pin.sym} 200 590 0 0 {name=l124 sel=true lab=xp}
+C {devices/parax_cap.sym} 260 600 0 0 {name=C11 value=20f gnd=vss m=1}
+C {devices/lab_pin.sym} 260 590 0 0 {name=l125 sel=true lab=xn}
+C {devices/parax_cap.sym} 320 600 0 0 {name=C12 value=15f gnd=vss m=1}
+C {devices/lab_pin.sym} 320 590 0 0 {name=l126 sel=true lab=d1}
+C {devices/parax_cap.sym} 380 600 0 0 {name=C13 value=15f gnd=vss m=1}
+C {devices/lab_pin.sym} 380 590 0 0 {name=l127 sel=true lab=d2}
+C {devices/parax_cap.sym} 440 600 0 0 {name=C14 value=20f gnd=vss m=1}
+C {devices/lab_pin.sym} 440 590 0 0 {name=l128 sel=true lab=tail}
+C {devices/parax_cap.sym} 500 600 0 0 {name=C15 value=15f gnd=vss m=1}
+C {devices/lab_pin.sym} 500 590 0 0 {name=l129 sel=true lab=gp}
+C {devices/parax_cap.sym} 200 680 0 0 {name=C16 value=15f gnd=vss m=1}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l130 sel=true lab=gn}
+C {devices/parax_cap.sym} 260 680 0 0 {name=C17 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 260 670 0 0 {name=l131 sel=true lab=ctap}
+C {devices/parax_cap.sym} 320 680 0 0 {name=C18 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 320 670 0 0 {name=l132 sel=true lab=cm_o}
+C {devices/parax_cap.sym} 380 680 0 0 {name=C19 value=20f gnd=vss m=1}
+C {devices/lab_pin.sym} 380 670 0 0 {name=l133 sel=true lab=cm_i}
+C {devices/parax_cap.sym} 440 680 0 0 {name=C20 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 440 670 0 0 {name=l134 sel=true lab=ncas}
+C {devices/parax_cap.sym} 500 680 0 0 {name=C21 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 500 670 0 0 {name=l135 sel=true lab=ib_gmr}
