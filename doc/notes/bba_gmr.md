@@ -10,7 +10,7 @@ A CMFB diode of W = 0.67 um against 400 um PMOS sources did not mirror at the dr
 These sources could not carry 300 uA at ss_cold and 1.62 V, because pfet_01v8 has a threshold near 1.16 V there. They were widened to W = 400 um, which puts their gates near 0.29 V at ss_cold and their gm near 3 mS. Their share of the stage noise is 2.2 nV/rtHz at tt.
 
 ## Cascode bias too low
-With 5 uA into a 45 kohm level shift the cascode gate sat at 0.97 V and the pair ran in triode with its drain at 0.19 V. The bias current was raised to 10 uA and the level shift to about 70 kohm, which holds the pair drain near 0.55 V.
+With 5 uA into a 45 kohm level shift the cascode gate sat at 0.97 V and the pair ran in triode with its drain at 0.19 V. The bias current was raised to 10 uA and the level shift to about 56 kohm, which holds the pair drain near 0.55 V.
 
 ## Pair drain at 0.6 V
 A higher cascode gate (pair drain 0.59 V) left the cascodes 0.28 V of drain-source voltage, and the 0.5 Vpp output swing pushed them toward triode (HD3 -59.3 dBc at tt). The level shift was set back so the pair drain sits near 0.55 V.
