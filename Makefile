@@ -27,3 +27,35 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer views
+# ------------------------------------------------------------------------------
+
+SEQ      := $(BUILD)/sequencer
+HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+RTL      := rtl/bba_sequencer.sv
+
+.PHONY: sequencer
+sequencer: $(SEQ)/bba_sequencer_cosim.so $(SEQ)/bba_sequencer_logic.spice
+all: sequencer
+
+# vlnggen takes the base name from the first .v file and passes no options through
+$(SEQ)/bba_sequencer_cosim.so: rtl/bba_sequencer_cosim.sv $(RTL)
+	@rm -rf $(SEQ)/cosim && mkdir -p $(SEQ)/cosim
+	cp rtl/bba_sequencer_cosim.sv $(SEQ)/cosim/bba_sequencer_cosim.v
+	cd $(SEQ)/cosim && ngspice vlnggen bba_sequencer_cosim.v $(abspath $(RTL)) > vlnggen.log 2>&1
+	@test -f $(SEQ)/cosim/bba_sequencer_cosim.so || { tail -20 $(SEQ)/cosim/vlnggen.log; exit 1; }
+	cp $(SEQ)/cosim/bba_sequencer_cosim.so $@
+
+$(SEQ)/tt.lib:
+	@mkdir -p $(@D)
+	cp $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+$(SEQ)/bba_sequencer.json: scripts/synth_sequencer.ys $(RTL) $(SEQ)/tt.lib
+	yosys -q -s $< -l $(SEQ)/yosys.log > /dev/null
+
+$(SEQ)/bba_sequencer_logic.spice: $(SEQ)/bba_sequencer.json scripts/cells_to_spice.py
+	python3 scripts/cells_to_spice.py $< $(HD_LIB)/spice/sky130_fd_sc_hd.spice bba_sequencer bba_sequencer_logic > $@.tmp
+	@grep -q '^\.subckt bba_sequencer_logic vdd vss clk en gain_0_ gain_1_ pd_b fs g24 g18 ready$$' $@.tmp || { echo "unexpected ports in $@"; exit 1; }
+	mv $@.tmp $@
