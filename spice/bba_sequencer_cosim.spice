@@ -10,10 +10,10 @@ xbuf_en    en    vss vss vdd vdd en_i    sky130_fd_sc_hd__buf_2
 xbuf_gain0 gain0 vss vss vdd vdd gain0_i sky130_fd_sc_hd__buf_2
 xbuf_gain1 gain1 vss vss vdd vdd gain1_i sky130_fd_sc_hd__buf_2
 
-* Logic, din = {gain1, gain0, en, clk} and dout = {ready, g18, g24, fs, pd_b}
-aadc   [clk_i en_i gain0_i gain1_i] [d_clk d_en d_gain0 d_gain1]          sequencer_adc
-alogic [d_clk d_en d_gain0 d_gain1] [d_pd_b d_fs d_g24 d_g18 d_ready]     sequencer_logic
-adac   [d_pd_b d_fs d_g24 d_g18 d_ready] [pd_b_i fs_i g24_i g18_i ready_i] sequencer_dac
+* Logic, vectors listed from the most significant bit
+aadc   [gain1_i gain0_i en_i clk_i] [d_gain1 d_gain0 d_en d_clk]          sequencer_adc
+alogic [d_gain1 d_gain0 d_en d_clk] [d_ready d_g18 d_g24 d_fs d_pd_b]     sequencer_logic
+adac   [d_ready d_g18 d_g24 d_fs d_pd_b] [ready_i g18_i g24_i fs_i pd_b_i] sequencer_dac
 
 * Output buffers
 xbuf_pd_b  pd_b_i  vss vss vdd vdd pd_b  sky130_fd_sc_hd__buf_4
