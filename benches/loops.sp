@@ -3,53 +3,56 @@ bosbeatamp loops: loop gain and phase margin of the feedback loops
 * loops.sp   Tian-probe stability of the feedback loops
 * ==============================================================================
 
-.include ../spice/bba_filter.spice
-
 * ------------------------------------------------------------------------------
 * Supply and controls
 * ------------------------------------------------------------------------------
 
-vsupply  vdd     0  {vdd}
-vpower   pd_src  0  {vdd}
-rpower   pd_src  pd_b  100
+vsupply  vdd      0       {vdd}
+vpower   pd_src   0       {vdd}
+rpower   pd_src   pd_b    100
 
 * ------------------------------------------------------------------------------
 * Filter and OTA common-mode loops
 * ------------------------------------------------------------------------------
 
 * bias fixture and reference
-iota     vdd     ib_ota  10u
-vref     vcm_src 0       0.9
-rref     vcm_src vcm     10k
+iota     vdd      ib_ota  10u
+vref     vcm_src  0       0.9
+rref     vcm_src  vcm     10k
 
 * gm-R output resistance at the filter inputs
-vmid     x_src   0       0.9
-rxp      x_src   xp      5k
-rxn      x_src   xn      5k
+vmid     x_src    0       0.9
+rxp      x_src    xp      5k
+rxn      x_src    xn      5k
 
 xota     vdd 0 pd_b sp sn ota_p ota_n ib_ota vcm cm_o cm_i bba_ota
 xrc      xp xn sp sn outp outn 0 bba_filter_rc
 
 * ADC sampling capacitors
-cadcp    outp    0       2p
-cadcn    outn    0       2p
+cadcp    outp     0       2p
+cadcn    outn     0       2p
 
-* Tian probes: series source from the driver to the load, current into the driver
-vfp      outp    ota_p   dc 0 ac 0
-vfn      outn    ota_n   dc 0 ac 0
-ifp      0       ota_p   dc 0 ac 0
-ifn      0       ota_n   dc 0 ac 0
-vcp      cm_i    cm_o    dc 0 ac 0
-icp      0       cm_o    dc 0 ac 0
+* Tian probes: series source from driver to load, current into the driver
+vfp      outp     ota_p   dc 0 ac 0
+vfn      outn     ota_n   dc 0 ac 0
+ifp      0        ota_p   dc 0 ac 0
+ifn      0        ota_n   dc 0 ac 0
+vcp      cm_i     cm_o    dc 0 ac 0
+icp      0        cm_o    dc 0 ac 0
 
 .control
 set num_threads=1
 op
 
-* filter loop, differential drive of both probes
+* ------------------------------------------------------------------------------
+* Filter loop
+* ------------------------------------------------------------------------------
+
+* both probes driven in antiphase
 alter @vfp[acmag] = 1
 alter @vfn[acmag] = -1
 ac dec 40 100 10g
+set filter_voltage = $curplot
 alter @vfp[acmag] = 0
 alter @vfn[acmag] = 0
 alter @ifp[acmag] = 1
@@ -58,39 +61,47 @@ ac dec 40 100 10g
 alter @ifp[acmag] = 0
 alter @ifn[acmag] = 0
 
-* OTA common-mode loop
-alter @vcp[acmag] = 1
-ac dec 40 100 10g
-alter @vcp[acmag] = 0
-alter @icp[acmag] = 1
-ac dec 40 100 10g
-
-* loop gain from the two injections, T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv_filter = -(ac1.v(ota_p) - ac1.v(ota_n)) / (ac1.v(outp) - ac1.v(outn))
-let i_filter  = ac2.i(vfp) - ac2.i(vfn)
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv_filter = -({$filter_voltage}.v(ota_p) - {$filter_voltage}.v(ota_n)) / ({$filter_voltage}.v(outp) - {$filter_voltage}.v(outn))
+let i_filter  = i(vfp) - i(vfn)
 let ti_filter = -(2 + i_filter) / i_filter
 let t_filter  = (tv_filter*ti_filter - 1) / (tv_filter + ti_filter + 2)
 
-let tv_cmfb = -ac3.v(cm_o) / ac3.v(cm_i)
-let ti_cmfb = -(1 + ac4.i(vcp)) / ac4.i(vcp)
+* a loop that never crosses 0 dB fails its measure
+let db_filter    = db(t_filter)
+let phase_filter = 180/pi*cph(t_filter)
+meas ac ugf_filter       when db_filter=0 fall=1
+meas ac phase_ugf_filter find phase_filter at=ugf_filter
+
+* positive feedback at low frequency starts near 180 degrees
+let pm_filter_deg  = 180 + phase_ugf_filter - 360*(phase_filter[0] gt 90)
+let ugf_filter_mhz = ugf_filter/1e6
+print pm_filter_deg ugf_filter_mhz
+
+* ------------------------------------------------------------------------------
+* OTA common-mode loop
+* ------------------------------------------------------------------------------
+
+alter @vcp[acmag] = 1
+ac dec 40 100 10g
+set cmfb_voltage = $curplot
+alter @vcp[acmag] = 0
+alter @icp[acmag] = 1
+ac dec 40 100 10g
+alter @icp[acmag] = 0
+
+let tv_cmfb = -{$cmfb_voltage}.v(cm_o) / {$cmfb_voltage}.v(cm_i)
+let ti_cmfb = -(1 + i(vcp)) / i(vcp)
 let t_cmfb  = (tv_cmfb*ti_cmfb - 1) / (tv_cmfb + ti_cmfb + 2)
 
-* margins, a loop that never crosses 0 dB fails its measure
-let db_filter = db(t_filter)
-let ph_filter = 180/pi*cph(t_filter)
-let db_cmfb   = db(t_cmfb)
-let ph_cmfb   = 180/pi*cph(t_cmfb)
-meas ac ugf_filter   when db_filter=0 fall=1
-meas ac phase_filter find ph_filter at=ugf_filter
-meas ac ugf_cmfb     when db_cmfb=0 fall=1
-meas ac phase_cmfb   find ph_cmfb at=ugf_cmfb
+let db_cmfb    = db(t_cmfb)
+let phase_cmfb = 180/pi*cph(t_cmfb)
+meas ac ugf_cmfb       when db_cmfb=0 fall=1
+meas ac phase_ugf_cmfb find phase_cmfb at=ugf_cmfb
 
-* a loop with positive feedback at low frequency starts near 180 degrees
-let pm_filter_deg    = 180 + phase_filter - 360*(ph_filter[0] gt 90)
-let ugf_filter_mhz   = ugf_filter/1e6
-let pm_ota_cmfb_deg  = 180 + phase_cmfb - 360*(ph_cmfb[0] gt 90)
+let pm_ota_cmfb_deg  = 180 + phase_ugf_cmfb - 360*(phase_cmfb[0] gt 90)
 let ugf_ota_cmfb_mhz = ugf_cmfb/1e6
-print pm_filter_deg ugf_filter_mhz pm_ota_cmfb_deg ugf_ota_cmfb_mhz
+print pm_ota_cmfb_deg ugf_ota_cmfb_mhz
 .endc
 
 .end

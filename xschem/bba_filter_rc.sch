@@ -20,94 +20,108 @@ C {devices/lab_pin.sym} 240 -30 0 0 {name=l1 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l2 sig_type=std_logic lab=r1p}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {R1 20k, two 10k units} 210 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=R1PB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l4 sig_type=std_logic lab=r1p}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l5 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 0 0 0 {name=R2PA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 880 -30 0 0 {name=l7 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 880 30 0 0 {name=l8 sig_type=std_logic lab=r2pa}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {R2 40k to the opposite output} 850 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R2PB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l10 sig_type=std_logic lab=r2pa}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l11 sig_type=std_logic lab=r2pb}
-C {devices/lab_pin.sym} 1180 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1520 0 0 0 {name=R2PC W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=r2pb}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l14 sig_type=std_logic lab=r2pc}
-C {devices/lab_pin.sym} 1500 0 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1840 0 0 0 {name=R2PD W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1840 -30 0 0 {name=l16 sig_type=std_logic lab=r2pc}
-C {devices/lab_pin.sym} 1840 30 0 0 {name=l17 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 0 0 0 {name=R3P W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 -30 0 0 {name=l19 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 2160 30 0 0 {name=l20 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 2140 0 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {R3 10k} 2130 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 0 0 0 {name=C2P model=cap_mim_m3_1 W=14.57 L=14.57 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 -30 0 0 {name=l22 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 2480 30 0 0 {name=l23 sig_type=std_logic lab=outn}
-T {C2 0.46 pF} 2450 50 0 0 0.2 0.2 {}
-T {Negative half} 240 170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 240 260 0 0 {name=R1NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 240 230 0 0 {name=l24 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 240 290 0 0 {name=l25 sig_type=std_logic lab=r1n}
-C {devices/lab_pin.sym} 220 260 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {R1 20k, two 10k units} 210 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 260 0 0 {name=R1NB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 230 0 0 {name=l27 sig_type=std_logic lab=r1n}
-C {devices/lab_pin.sym} 560 290 0 0 {name=l28 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 540 260 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 260 0 0 {name=R2NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 880 230 0 0 {name=l30 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 880 290 0 0 {name=l31 sig_type=std_logic lab=r2na}
-C {devices/lab_pin.sym} 860 260 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {R2 40k to the opposite output} 850 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R2NB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l33 sig_type=std_logic lab=r2na}
-C {devices/lab_pin.sym} 1200 290 0 0 {name=l34 sig_type=std_logic lab=r2nb}
-C {devices/lab_pin.sym} 1180 260 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1520 260 0 0 {name=R2NC W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l36 sig_type=std_logic lab=r2nb}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l37 sig_type=std_logic lab=r2nc}
-C {devices/lab_pin.sym} 1500 260 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1840 260 0 0 {name=R2ND W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1840 230 0 0 {name=l39 sig_type=std_logic lab=r2nc}
-C {devices/lab_pin.sym} 1840 290 0 0 {name=l40 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1820 260 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 260 0 0 {name=R3N W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 230 0 0 {name=l42 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 2160 290 0 0 {name=l43 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2140 260 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {R3 10k} 2130 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 260 0 0 {name=C2N model=cap_mim_m3_1 W=14.57 L=14.57 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 230 0 0 {name=l45 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2480 290 0 0 {name=l46 sig_type=std_logic lab=outp}
-T {C2 0.46 pF} 2450 310 0 0 0.2 0.2 {}
-T {Shared} 240 430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 520 0 0 {name=C1A model=cap_mim_m3_1 W=15.96 L=15.96 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 240 490 0 0 {name=l47 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 240 550 0 0 {name=l48 sig_type=std_logic lab=mn}
-T {C1 1.41 pF across, two halves} 210 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 520 0 0 {name=C1B model=cap_mim_m3_1 W=15.96 L=15.96 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 490 0 0 {name=l49 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 560 550 0 0 {name=l50 sig_type=std_logic lab=mp}
-T {plates swapped to balance the bottom plate} 530 570 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 880 520 0 0 {name=C1 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 880 510 0 0 {name=l51 sig_type=std_logic lab=xp}
-C {devices/parax_cap.sym} 1200 520 0 0 {name=C2 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 1200 510 0 0 {name=l52 sig_type=std_logic lab=xn}
-C {devices/parax_cap.sym} 1520 520 0 0 {name=C3 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 1520 510 0 0 {name=l53 sig_type=std_logic lab=mp}
-C {devices/parax_cap.sym} 1840 520 0 0 {name=C4 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 1840 510 0 0 {name=l54 sig_type=std_logic lab=mn}
-C {devices/parax_cap.sym} 2160 520 0 0 {name=C5 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 2160 510 0 0 {name=l55 sig_type=std_logic lab=sp}
-C {devices/parax_cap.sym} 2480 520 0 0 {name=C6 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 2480 510 0 0 {name=l56 sig_type=std_logic lab=sn}
-C {devices/parax_cap.sym} 2800 520 0 0 {name=C7 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 2800 510 0 0 {name=l57 sig_type=std_logic lab=outp}
-C {devices/parax_cap.sym} 3120 520 0 0 {name=C8 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 3120 510 0 0 {name=l58 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1PB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l4 sig_type=std_logic lab=r1p}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l5 sig_type=std_logic lab=mp}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R2PA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 -30 0 0 {name=l7 sig_type=std_logic lab=mp}
+C {devices/lab_pin.sym} 960 30 0 0 {name=l8 sig_type=std_logic lab=r2pa}
+C {devices/lab_pin.sym} 940 0 0 1 {name=l9 sig_type=std_logic lab=vss}
+T {R2 40k to the opposite
+output} 930 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 0 0 0 {name=R2PB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l10 sig_type=std_logic lab=r2pa}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l11 sig_type=std_logic lab=r2pb}
+C {devices/lab_pin.sym} 1300 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=R2PC W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 -30 0 0 {name=l13 sig_type=std_logic lab=r2pb}
+C {devices/lab_pin.sym} 1680 30 0 0 {name=l14 sig_type=std_logic lab=r2pc}
+C {devices/lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2040 0 0 0 {name=R2PD W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2040 -30 0 0 {name=l16 sig_type=std_logic lab=r2pc}
+C {devices/lab_pin.sym} 2040 30 0 0 {name=l17 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=R3PA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l19 sig_type=std_logic lab=mp}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l20 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2380 0 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {R3 5k, two units in
+parallel} 2370 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2760 0 0 0 {name=R3PB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2760 -30 0 0 {name=l22 sig_type=std_logic lab=mp}
+C {devices/lab_pin.sym} 2760 30 0 0 {name=l23 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2740 0 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 0 0 0 {name=C2P model=cap_mim_m3_1 W=16.51 L=16.51 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -30 0 0 {name=l25 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 3120 30 0 0 {name=l26 sig_type=std_logic lab=outn}
+T {C2 0.55 pF} 3090 50 0 0 0.2 0.2 {}
+T {Negative half} 240 210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 240 300 0 0 {name=R1NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 270 0 0 {name=l27 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 240 330 0 0 {name=l28 sig_type=std_logic lab=r1n}
+C {devices/lab_pin.sym} 220 300 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {R1 20k, two 10k units} 210 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R1NB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 270 0 0 {name=l30 sig_type=std_logic lab=r1n}
+C {devices/lab_pin.sym} 600 330 0 0 {name=l31 sig_type=std_logic lab=mn}
+C {devices/lab_pin.sym} 580 300 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 960 300 0 0 {name=R2NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 270 0 0 {name=l33 sig_type=std_logic lab=mn}
+C {devices/lab_pin.sym} 960 330 0 0 {name=l34 sig_type=std_logic lab=r2na}
+C {devices/lab_pin.sym} 940 300 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {R2 40k to the opposite
+output} 930 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 300 0 0 {name=R2NB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 270 0 0 {name=l36 sig_type=std_logic lab=r2na}
+C {devices/lab_pin.sym} 1320 330 0 0 {name=l37 sig_type=std_logic lab=r2nb}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 300 0 0 {name=R2NC W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 270 0 0 {name=l39 sig_type=std_logic lab=r2nb}
+C {devices/lab_pin.sym} 1680 330 0 0 {name=l40 sig_type=std_logic lab=r2nc}
+C {devices/lab_pin.sym} 1660 300 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2040 300 0 0 {name=R2ND W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2040 270 0 0 {name=l42 sig_type=std_logic lab=r2nc}
+C {devices/lab_pin.sym} 2040 330 0 0 {name=l43 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=R3NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l45 sig_type=std_logic lab=mn}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l46 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2380 300 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {R3 5k, two units in
+parallel} 2370 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2760 300 0 0 {name=R3NB W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2760 270 0 0 {name=l48 sig_type=std_logic lab=mn}
+C {devices/lab_pin.sym} 2760 330 0 0 {name=l49 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2740 300 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 300 0 0 {name=C2N model=cap_mim_m3_1 W=16.51 L=16.51 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 270 0 0 {name=l51 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 3120 330 0 0 {name=l52 sig_type=std_logic lab=outp}
+T {C2 0.55 pF} 3090 350 0 0 0.2 0.2 {}
+T {Shared} 240 510 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 600 0 0 {name=C1A model=cap_mim_m3_1 W=18.96 L=18.96 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 570 0 0 {name=l53 sig_type=std_logic lab=mp}
+C {devices/lab_pin.sym} 240 630 0 0 {name=l54 sig_type=std_logic lab=mn}
+T {C1 1.46 pF across, two
+halves} 210 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C1B model=cap_mim_m3_1 W=18.96 L=18.96 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 570 0 0 {name=l55 sig_type=std_logic lab=mn}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l56 sig_type=std_logic lab=mp}
+T {plates swapped to balance
+the bottom plate} 570 650 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 960 600 0 0 {name=C1 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 960 590 0 0 {name=l57 sig_type=std_logic lab=xp}
+C {devices/parax_cap.sym} 1320 600 0 0 {name=C2 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 1320 590 0 0 {name=l58 sig_type=std_logic lab=xn}
+C {devices/parax_cap.sym} 1680 600 0 0 {name=C3 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 1680 590 0 0 {name=l59 sig_type=std_logic lab=mp}
+C {devices/parax_cap.sym} 2040 600 0 0 {name=C4 value=10f gnd=vss m=1}
+C {devices/lab_pin.sym} 2040 590 0 0 {name=l60 sig_type=std_logic lab=mn}
+C {devices/parax_cap.sym} 2400 600 0 0 {name=C5 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 2400 590 0 0 {name=l61 sig_type=std_logic lab=sp}
+C {devices/parax_cap.sym} 2760 600 0 0 {name=C6 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 2760 590 0 0 {name=l62 sig_type=std_logic lab=sn}
+C {devices/parax_cap.sym} 3120 600 0 0 {name=C7 value=20f gnd=vss m=1}
+C {devices/lab_pin.sym} 3120 590 0 0 {name=l63 sig_type=std_logic lab=outp}
+C {devices/parax_cap.sym} 3480 600 0 0 {name=C8 value=20f gnd=vss m=1}
+C {devices/lab_pin.sym} 3480 590 0 0 {name=l64 sig_type=std_logic lab=outn}
