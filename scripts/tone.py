@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tone.py   Tone amplitude, gain and distortion from ngspice wrdata
+# ==============================================================================
+"""Figures of a sine tone in transient results, fitted over whole periods.
+
+Each window is fitted by least squares to a constant, a linear drift and the
+first five harmonics, so a slowly settling offset does not leak into the tone.
+
+  tone.py hd3   FILE --freq F --start T --periods N
+  tone.py gain  FILE --freq F --start T --periods N [--pairs K]
+  tone.py drift FILE --freq F --window T N --window T N
+  tone.py drop  FILE --freq F --pairs K --window T N [--window T N ...]
+"""
+
+import argparse
+import math
+import sys
+
+HARMONICS = 5
+POINTS_PER_PERIOD = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, vectors):
+    """Columns of a wrdata file: the time and one list for each vector."""
+    try:
+        with open(path) as source:
+            lines = [line.split() for line in source if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise MeasureError(f"{path} holds no data")
+    times, columns = [], [[] for _ in range(vectors)]
+    for number, words in enumerate(lines, 1):
+        if len(words) != 2 * vectors:
+            raise MeasureError(f"{path} line {number}: {len(words)} fields, not {2 * vectors}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number")
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path} line {number}: not a finite number")
+        if times and values[0] <= times[-1]:
+            continue
+        times.append(values[0])
+        for index in range(vectors):
+            columns[index].append(values[2 * index + 1])
+    return times, columns
+
+
+def resample(times, values, start, stop, count):
+    """Linear interpolation onto count uniform points from start, before stop."""
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run, {times[0]:.4g} to {times[-1]:.4g} s")
+    step = (stop - start) / count
+    samples, index = [], 0
+    for point in range(count):
+        time = start + point * step
+        while times[index + 1] < time:
+            index += 1
+        span = times[index + 1] - times[index]
+        share = (time - times[index]) / span
+        samples.append(values[index] + share * (values[index + 1] - values[index]))
+    return samples
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("the fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for other in range(column, size + 1):
+                rows[row][other] -= factor * rows[column][other]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        total = rows[row][size] - sum(rows[row][other] * result[other] for other in range(row + 1, size))
+        result[row] = total / rows[row][row]
+    return result
+
+
+def fit(times, values, freq, start, periods):
+    """Amplitudes of harmonics 1 to HARMONICS over whole periods, and the mean."""
+    if freq <= 0 or periods < 1 or periods != int(periods):
+        raise MeasureError("the window needs a positive frequency and a whole number of periods")
+    count = int(periods) * POINTS_PER_PERIOD
+    stop = start + periods / freq
+    samples = resample(times, values, start, stop, count)
+    basis = []
+    for point in range(count):
+        phase = 2 * math.pi * point / POINTS_PER_PERIOD
+        ramp = point / count - 0.5
+        row = [1.0, ramp]
+        for harmonic in range(1, HARMONICS + 1):
+            row += [math.cos(harmonic * phase), math.sin(harmonic * phase)]
+        basis.append(row)
+    size = len(basis[0])
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * sample for row, sample in zip(basis, samples)) for i in range(size)]
+    weights = solve(normal, right)
+    amplitudes = [math.hypot(weights[2 * harmonic], weights[2 * harmonic + 1]) for harmonic in range(1, HARMONICS + 1)]
+    return amplitudes, weights[0]
+
+
+def amplitude(times, values, freq, start, periods):
+    return fit(times, values, freq, start, periods)[0][0]
+
+
+def decibels(ratio):
+    if ratio <= 0:
+        raise MeasureError("a tone amplitude is zero")
+    return 20 * math.log10(ratio)
+
+
+def hd3(times, values, freq, start, periods):
+    amplitudes, _ = fit(times, values, freq, start, periods)
+    return decibels(amplitudes[2] / amplitudes[0]) if amplitudes[2] > 0 else -300.0, 2 * amplitudes[0]
+
+
+def gain(times, output, source, freq, start, periods):
+    return decibels(amplitude(times, output, freq, start, periods) / amplitude(times, source, freq, start, periods))
+
+
+def worst_drop(times, columns, freq, windows):
+    """Largest fall of gain from the first pair (reference) to any other pair, over all windows."""
+    if len(columns) < 4 or len(columns) % 2:
+        raise MeasureError("drop needs a reference pair and at least one more pair of output and input")
+    worst = None
+    for start, periods in windows:
+        reference = gain(times, columns[0], columns[1], freq, start, periods)
+        for pair in range(2, len(columns), 2):
+            fall = reference - gain(times, columns[pair], columns[pair + 1], freq, start, periods)
+            worst = fall if worst is None or fall > worst else worst
+    return worst
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Tone figures from ngspice wrdata.")
+    parser.add_argument("kind", choices=["hd3", "gain", "drift", "drop"])
+    parser.add_argument("file")
+    parser.add_argument("--freq", type=float, required=True)
+    parser.add_argument("--start", type=float)
+    parser.add_argument("--periods", type=int)
+    parser.add_argument("--pairs", type=int, default=1)
+    parser.add_argument("--window", type=float, nargs=2, action="append", default=[])
+    parser.add_argument("--prefix", default="")
+    arguments = parser.parse_args(argv)
+    name = arguments.prefix
+    try:
+        if arguments.kind in ("hd3", "gain") and (arguments.start is None or arguments.periods is None):
+            raise MeasureError(f"{arguments.kind} needs --start and --periods")
+        if arguments.kind == "hd3":
+            times, (values,) = read_wrdata(arguments.file, 1)
+            ratio, swing = hd3(times, values, arguments.freq, arguments.start, arguments.periods)
+            print(f"{name}hd3_dbc = {ratio:.3f}")
+            print(f"{name}output_vpp = {swing:.5f}")
+        elif arguments.kind == "gain":
+            times, columns = read_wrdata(arguments.file, 2 * arguments.pairs)
+            gains = [gain(times, columns[2 * pair], columns[2 * pair + 1], arguments.freq, arguments.start, arguments.periods)
+                     for pair in range(arguments.pairs)]
+            for pair, value in enumerate(gains):
+                print(f"{name}gain{pair}_db = {value:.4f}")
+            print(f"{name}gain_db = {max(gains, key=lambda value: abs(value - gains[0])):.4f}")
+        elif arguments.kind == "drift":
+            if len(arguments.window) != 2:
+                raise MeasureError("drift needs two windows")
+            times, (values,) = read_wrdata(arguments.file, 1)
+            early, late = (amplitude(times, values, arguments.freq, start, int(periods)) for start, periods in arguments.window)
+            print(f"{name}gain_error_db = {abs(decibels(early / late)):.4f}")
+        else:
+            if not arguments.window:
+                raise MeasureError("drop needs at least one window")
+            times, columns = read_wrdata(arguments.file, 2 * arguments.pairs)
+            windows = [(start, int(periods)) for start, periods in arguments.window]
+            print(f"{name}gain_drop_db = {worst_drop(times, columns, arguments.freq, windows):.4f}")
+    except MeasureError as error:
+        print(f"tone.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,145 @@
+# ==============================================================================
+# test_tone.py   Known-answer tests of the tone measurements
+# ==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import tone  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "tone.py")
+FREQ = 1e6
+
+
+def signal(amplitude, third=0.0, offset=0.0, drift=0.0, phase=0.0):
+    def value(time):
+        angle = 2 * math.pi * FREQ * time + phase
+        return offset + drift * time + amplitude * math.sin(angle) + third * math.sin(3 * angle)
+    return value
+
+
+def write(path, functions, stop=10e-6, step=2e-9):
+    with open(path, "w") as out:
+        for index in range(int(stop / step) + 1):
+            time = index * step
+            out.write(" ".join(f"{time:.12e} {function(time):.12e}" for function in functions) + "\n")
+
+
+class ToneTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "wave.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_script(self, *words):
+        return subprocess.run([sys.executable, SCRIPT, *words], capture_output=True, text=True)
+
+    # Known answers
+    def test_hd3_of_known_third(self):
+        write(self.path, [signal(0.5, third=0.5e-3, offset=0.9, drift=2e3)])
+        times, (values,) = tone.read_wrdata(self.path, 1)
+        ratio, swing = tone.hd3(times, values, FREQ, 2e-6, 5)
+        self.assertAlmostEqual(ratio, -60.0, delta=0.05)
+        self.assertAlmostEqual(swing, 1.0, delta=1e-3)
+
+    def test_gain_is_ratio_not_power(self):
+        write(self.path, [signal(0.3162, phase=1.0), signal(0.01)])
+        times, columns = tone.read_wrdata(self.path, 2)
+        self.assertAlmostEqual(tone.gain(times, columns[0], columns[1], FREQ, 1e-6, 4), 30.0, delta=0.01)
+
+    def test_gain_sign_follows_attenuation(self):
+        write(self.path, [signal(0.005), signal(0.01)])
+        times, columns = tone.read_wrdata(self.path, 2)
+        self.assertAlmostEqual(tone.gain(times, columns[0], columns[1], FREQ, 1e-6, 4), -6.02, delta=0.01)
+
+    def test_drift_does_not_leak_into_tone(self):
+        write(self.path, [signal(0.01, offset=0.2, drift=-2e4)])
+        times, (values,) = tone.read_wrdata(self.path, 1)
+        self.assertAlmostEqual(tone.amplitude(times, values, FREQ, 3e-6, 1), 0.01, delta=1e-5)
+
+    # Worst of several, in both orders
+    def test_drop_takes_the_larger_fall_in_either_order(self):
+        reference, small, large = signal(0.3), signal(0.29), signal(0.25)
+        source = signal(0.01)
+        for order in ([small, large], [large, small]):
+            write(self.path, [reference, source, order[0], source, order[1], source])
+            times, columns = tone.read_wrdata(self.path, 6)
+            drop = tone.worst_drop(times, columns, FREQ, [(1e-6, 2), (4e-6, 2)])
+            self.assertAlmostEqual(drop, 20 * math.log10(0.3 / 0.25), delta=0.01)
+
+    def test_drop_over_windows_in_either_order(self):
+        def late_sag(time):
+            return (0.27 if time > 5e-6 else 0.3) * math.sin(2 * math.pi * FREQ * time)
+        for windows in ([(1e-6, 2), (6e-6, 2)], [(6e-6, 2), (1e-6, 2)]):
+            write(self.path, [signal(0.3), signal(0.01), late_sag, signal(0.01)])
+            times, columns = tone.read_wrdata(self.path, 4)
+            self.assertAlmostEqual(tone.worst_drop(times, columns, FREQ, windows), 20 * math.log10(0.3 / 0.27), delta=0.01)
+
+    def test_gain_reports_farthest_pair_in_either_order(self):
+        for first, second in ((0.3162, 0.25), (0.25, 0.3162)):
+            write(self.path, [signal(first), signal(0.01), signal(second), signal(0.01)])
+            result = self.run_script("gain", self.path, "--freq", "1e6", "--start", "1e-6", "--periods", "4", "--pairs", "2")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["gain_db"]), 20 * math.log10(second / 0.01), delta=0.01)
+
+    def test_drift_figure_is_a_distance(self):
+        def growing(time):
+            return (0.18 if time < 2e-6 else 0.2) * math.sin(2 * math.pi * FREQ * time)
+        write(self.path, [growing])
+        result = self.run_script("drift", self.path, "--freq", "1e6", "--window", "1e-6", "1", "--window", "8e-6", "1")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 20 * math.log10(0.2 / 0.18), delta=0.01)
+
+    # Missing or garbled input
+    def test_missing_file_fails(self):
+        result = self.run_script("hd3", os.path.join(self.folder.name, "absent.txt"), "--freq", "1e6", "--start", "0", "--periods", "2")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_garbled_line_fails(self):
+        write(self.path, [signal(0.5)])
+        with open(self.path, "a") as out:
+            out.write("1.0e-5 abc\n")
+        result = self.run_script("hd3", self.path, "--freq", "1e6", "--start", "1e-6", "--periods", "2")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_wrong_column_count_fails(self):
+        write(self.path, [signal(0.5)])
+        with self.assertRaises(tone.MeasureError):
+            tone.read_wrdata(self.path, 2)
+
+    def test_window_outside_run_fails(self):
+        write(self.path, [signal(0.5)], stop=3e-6)
+        times, (values,) = tone.read_wrdata(self.path, 1)
+        with self.assertRaises(tone.MeasureError):
+            tone.hd3(times, values, FREQ, 2e-6, 5)
+
+    def test_empty_file_fails(self):
+        open(self.path, "w").close()
+        with self.assertRaises(tone.MeasureError):
+            tone.read_wrdata(self.path, 1)
+
+    def test_nan_fails(self):
+        write(self.path, [lambda time: float("nan")])
+        with self.assertRaises(tone.MeasureError):
+            tone.read_wrdata(self.path, 1)
+
+    def test_silent_output_fails(self):
+        write(self.path, [lambda time: 0.0, signal(0.01)])
+        times, columns = tone.read_wrdata(self.path, 2)
+        with self.assertRaises(tone.MeasureError):
+            tone.gain(times, columns[0], columns[1], FREQ, 1e-6, 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
