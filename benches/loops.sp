@@ -40,6 +40,34 @@ ifn      0        ota_n   dc 0 ac 0
 vcp      cm_i     cm_o    dc 0 ac 0
 icp      0        cm_o    dc 0 ac 0
 
+* ------------------------------------------------------------------------------
+* gm-R common-mode loop
+* ------------------------------------------------------------------------------
+
+rg24     g24      0        100
+rg18     g18      0        100
+ibias    vdd      ib_gmr   25u
+
+* gate common mode as set by the coupling network
+vgate    gate_src 0        1.0
+rgp      gate_src gp       100k
+rgn      gate_src gn       100k
+
+xgmr     vdd 0 pd_b g24 g18 gp gn gxp gxn ib_gmr vcm gcm_o gcm_i bba_gmr
+
+* R1 = 20 kohm to the filter node, which sits at 0.9 V through 13.3 kohm
+vgmid    gmid     0        0.9
+xr1p     gxp      gfp      0  sky130_fd_pr__res_high_po W=1.41 L=86.8
+xr2p     gfp      gmid     0  sky130_fd_pr__res_high_po W=1.41 L=57.7
+xcfp     gfp      0           sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25 MF=1
+xr1n     gxn      gfn      0  sky130_fd_pr__res_high_po W=1.41 L=86.8
+xr2n     gfn      gmid     0  sky130_fd_pr__res_high_po W=1.41 L=57.7
+xcfn     gfn      0           sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25 MF=1
+
+* Tian probe between the CMFB output and the load gates
+vgcp     gcm_i    gcm_o    dc 0 ac 0
+igcp     0        gcm_o    dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -102,6 +130,30 @@ meas ac phase_ugf_cmfb find phase_cmfb at=ugf_cmfb
 let pm_ota_cmfb_deg  = 180 + phase_ugf_cmfb - 360*(phase_cmfb[0] gt 90)
 let ugf_ota_cmfb_mhz = ugf_cmfb/1e6
 print pm_ota_cmfb_deg ugf_ota_cmfb_mhz
+* ------------------------------------------------------------------------------
+* gm-R common-mode loop
+* ------------------------------------------------------------------------------
+
+alter @vgcp[acmag] = 1
+ac dec 40 100 10g
+set gmr_voltage = $curplot
+alter @vgcp[acmag] = 0
+alter @igcp[acmag] = 1
+ac dec 40 100 10g
+alter @igcp[acmag] = 0
+
+let tv_gmr = -{$gmr_voltage}.v(gcm_o) / {$gmr_voltage}.v(gcm_i)
+let ti_gmr = -(1 + i(vgcp)) / i(vgcp)
+let t_gmr  = (tv_gmr*ti_gmr - 1) / (tv_gmr + ti_gmr + 2)
+
+let db_gmr    = db(t_gmr)
+let phase_gmr = 180/pi*cph(t_gmr)
+meas ac ugf_gmr       when db_gmr=0 fall=1
+meas ac phase_ugf_gmr find phase_gmr at=ugf_gmr
+
+let pm_gmr_cmfb_deg  = 180 + phase_ugf_gmr - 360*(phase_gmr[0] gt 90)
+let ugf_gmr_cmfb_mhz = ugf_gmr/1e6
+print pm_gmr_cmfb_deg ugf_gmr_cmfb_mhz
 .endc
 
 .end
