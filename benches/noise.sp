@@ -1,0 +1,51 @@
+bosbeatamp noise: input-referred noise at 1 MHz, 30 dB code
+* ==============================================================================
+* noise.sp   Input-referred noise of the core from .noise
+* ==============================================================================
+
+.include ../spice/bba_core_run.spice
+.include mixer.spice
+
+* KLU gives wrong .noise results here, so the sparse solver is used
+.options klu=0 sparse
+
+vsupply   vdd 0 {vdd}
+vsignal_p sp  0 dc 0 ac 1
+vsignal_n sn  0 dc 0
+
+xmixer sp sn inp inn mixer_lti
+xcore  vdd 0 inp inn outp outn pd_b fs bba_core_run30
+cadc_p outp 0 2p
+cadc_n outn 0 2p
+
+.control
+set num_threads=1
+op
+let core_ma    = -i(vsupply)*1e3
+let pd_b_level = v(pd_b)/v(vdd)
+let fs_level   = v(fs)/v(vdd)
+let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5)
+print core_ma pd_b_level fs_level
+set op_plot = $curplot
+
+* pin-to-pin gain at 1 MHz
+ac lin 1 1meg 1meg
+let gain_pin = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set ac_plot = $curplot
+
+* output noise at 1 MHz, with each device's share
+set sqrnoise = 0
+noise v(outp,outn) vsignal_p lin 1 1meg 1meg 1
+setplot noise1
+let output_nv = onoise_spectrum*1e9
+let core_running = {$op_plot}.running
+if core_running
+  let input_nv = output_nv / {$ac_plot}.gain_pin
+  print input_nv output_nv
+else
+  echo "core not in its run state: no noise figure"
+end
+print all > noise_shares.txt
+.endc
+
+.end
