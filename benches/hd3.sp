@@ -1,0 +1,48 @@
+bosbeatamp hd3: third harmonic at 1 MHz and 1.0 Vpp differential output
+* ==============================================================================
+* hd3.sp   Distortion of the core at full-scale output
+* ==============================================================================
+
+.include ../spice/bba_core_run.spice
+.include mixer.spice
+
+vsupply   vdd 0 {vdd}
+vsignal_p sp  0 dc 0 ac 0.5  sin(0 10m 1meg)
+vsignal_n sn  0 dc 0 ac -0.5 sin(0 -10m 1meg)
+
+xmixer sp sn inp inn mixer_lti
+xcore  vdd 0 inp inn outp outn pd_b fs bba_core_run30
+cadc_p outp 0 2p
+cadc_n outn 0 2p
+
+.control
+set num_threads=1
+op
+let core_ma    = -i(vsupply)*1e3
+let pd_b_level = v(pd_b)/v(vdd)
+let fs_level   = v(fs)/v(vdd)
+let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5)
+print core_ma pd_b_level fs_level
+set op_plot = $curplot
+
+* each side's source amplitude for 0.5 V peak differential at the output
+ac lin 1 1meg 1meg
+let source_gain = mag(v(outp) - v(outn))
+let amplitude   = 0.25 / source_gain
+print source_gain amplitude
+alter @vsignal_p[sin] = [ 0 $&amplitude 1meg ]
+let negative = -amplitude
+alter @vsignal_n[sin] = [ 0 $&negative 1meg ]
+
+* the first 6 us let the high-pass settle
+tran 2n 12u 0 2n
+let output = v(outp) - v(outn)
+let core_running = {$op_plot}.running
+if core_running
+  wrdata hd3_wave.txt output
+else
+  echo "core not in its run state: no distortion figure"
+end
+.endc
+
+.end
