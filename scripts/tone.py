@@ -10,7 +10,7 @@ first five harmonics, so a slowly settling offset does not leak into the tone.
   tone.py hd3   FILE --freq F --start T --periods N
   tone.py gain  FILE --freq F --start T --periods N [--pairs K]
   tone.py drift FILE --freq F --window T N --window T N
-  tone.py drop  FILE --freq F --pairs K --window T N [--window T N ...]
+  tone.py drop  FILE --freq F --pairs K [--groups G] --window T N [--window T N ...]
 """
 
 import argparse
@@ -151,6 +151,7 @@ def main(argv):
     parser.add_argument("--start", type=float)
     parser.add_argument("--periods", type=int)
     parser.add_argument("--pairs", type=int, default=1)
+    parser.add_argument("--groups", type=int, default=1)
     parser.add_argument("--window", type=float, nargs=2, action="append", default=[])
     parser.add_argument("--prefix", default="")
     arguments = parser.parse_args(argv)
@@ -179,9 +180,16 @@ def main(argv):
         else:
             if not arguments.window:
                 raise MeasureError("drop needs at least one window")
+            if arguments.groups < 1 or arguments.pairs % arguments.groups:
+                raise MeasureError("the pairs do not split into equal groups")
             times, columns = read_wrdata(arguments.file, 2 * arguments.pairs)
             windows = [(start, int(periods)) for start, periods in arguments.window]
-            print(f"{name}gain_drop_db = {worst_drop(times, columns, arguments.freq, windows):.4f}")
+            width = 2 * arguments.pairs // arguments.groups
+            drops = [worst_drop(times, columns[group * width:(group + 1) * width], arguments.freq, windows)
+                     for group in range(arguments.groups)]
+            for group, drop in enumerate(drops):
+                print(f"{name}group{group}_drop_db = {drop:.4f}")
+            print(f"{name}gain_drop_db = {max(drops):.4f}")
     except MeasureError as error:
         print(f"tone.py: {error}", file=sys.stderr)
         return 1

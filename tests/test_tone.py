@@ -99,6 +99,22 @@ class ToneTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 20 * math.log10(0.2 / 0.18), delta=0.01)
 
+    def test_drop_groups_report_the_worse_group_in_either_order(self):
+        mild = [signal(0.3), signal(0.01), signal(0.29), signal(0.01)]
+        harsh = [signal(0.3), signal(0.01), signal(0.2), signal(0.01)]
+        for groups in ((mild, harsh), (harsh, mild)):
+            write(self.path, groups[0] + groups[1])
+            result = self.run_script("drop", self.path, "--freq", "1e6", "--pairs", "4", "--groups", "2", "--window", "1e-6", "2")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["gain_drop_db"]), 20 * math.log10(0.3 / 0.2), delta=0.01)
+
+    def test_drop_rejects_uneven_groups(self):
+        write(self.path, [signal(0.3), signal(0.01)] * 3)
+        result = self.run_script("drop", self.path, "--freq", "1e6", "--pairs", "3", "--groups", "2", "--window", "1e-6", "2")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
     # Missing or garbled input
     def test_missing_file_fails(self):
         result = self.run_script("hd3", os.path.join(self.folder.name, "absent.txt"), "--freq", "1e6", "--start", "0", "--periods", "2")
