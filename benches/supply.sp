@@ -1,0 +1,49 @@
+bosbeatamp supply: active and power-down current of the whole macro
+* ==============================================================================
+* supply.sp   Supply current with the synthesised sequencer on kit cells
+* ==============================================================================
+
+.include ../spice/bosbeatamp.spice
+.include ../spice/bba_sequencer_gate.spice
+.include mixer.spice
+
+* ------------------------------------------------------------------------------
+* Supply, clock and pins
+* ------------------------------------------------------------------------------
+
+vsupply vdd 0 {vdd}
+
+* 88 clock periods, then the clock stops low with en
+vclock  clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n 88)
+rclock  clock_source clk 50
+ven     en_source 0 pwl(0 0 50n 0 51n {vdd} 4.4u {vdd} 4.401u 0)
+ren     en_source en 50
+rgain1  gain1 vdd 50
+rgain0  gain0 0   50
+
+* quiet mixer
+vsignal_p sp 0 0
+vsignal_n sn 0 0
+
+* ------------------------------------------------------------------------------
+* Macro with its mixer and ADC load
+* ------------------------------------------------------------------------------
+
+xmixer sp sn inp inn mixer_lti
+xmacro vdd 0 clk en gain1 gain0 inp inn outp outn ready bosbeatamp
+cadc_p outp 0 2p
+cadc_n outn 0 2p
+
+.control
+set num_threads=1
+tran 1n 8u 0 1n
+meas tran ready_time when v(ready)=0.9 rise=1
+meas tran active_a avg i(vsupply) from=3.31u to=4.31u
+meas tran standby_a avg i(vsupply) from=7u to=8u
+meas tran ready_after_en_low find v(ready) at=4.5u
+let active_ma  = -active_a*1e3
+let standby_ua = -standby_a*1e6
+print active_ma standby_ua
+.endc
+
+.end
