@@ -59,3 +59,28 @@ $(SEQ)/bba_sequencer_logic.spice: $(SEQ)/bba_sequencer.json scripts/cells_to_spi
 	python3 scripts/cells_to_spice.py $< $(HD_LIB)/spice/sky130_fd_sc_hd.spice bba_sequencer bba_sequencer_logic > $@.tmp
 	@grep -q '^\.subckt bba_sequencer_logic vdd vss clk en gain_0_ gain_1_ pd_b fs g24 g18 ready$$' $@.tmp || { echo "unexpected ports in $@"; exit 1; }
 	mv $@.tmp $@
+
+# ------------------------------------------------------------------------------
+# Simulation and tests
+# ------------------------------------------------------------------------------
+
+CONFIG := signoff/bosbeatamp.toml
+
+.PHONY: sim test signoff
+sim: all
+	signoff sim $(CONFIG) function --corner tt
+
+# the closing line is the plain count that CI reads
+test: all
+	@python3 -m unittest discover -s tests -p 'test_*.py' 2> $(BUILD)/unittest.log; status=$$?; \
+	    cat $(BUILD)/unittest.log; \
+	    awk '/^Ran [0-9]+ test/ { run = $$2 } \
+	         /^FAILED/ { while (match($$0, /(failures|errors)=[0-9]+/)) { \
+	             split(substr($$0, RSTART, RLENGTH), part, "="); failed += part[2]; \
+	             $$0 = substr($$0, RSTART + RLENGTH) } } \
+	         END { if (run == "") exit 1; print run - failed " passed, " failed + 0 " failed" }' $(BUILD)/unittest.log \
+	    || { echo "0 passed, 1 failed"; exit 1; }; \
+	    exit $$status
+
+signoff: all
+	signoff run $(CONFIG)

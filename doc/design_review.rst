@@ -1,0 +1,116 @@
+.. ============================================================================
+.. design_review.rst   Findings against the plan and their coverage
+.. ============================================================================
+
+=============
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. Each finding below is a failing case that they
+worked by hand, with its severity, the fix that the design carries and the
+bench or run that now covers it. Cases 11 and 12 came from a second reading of
+the plan. The figures quoted come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - HD3 budgeted with the square law. A moderate-inversion pair gives
+       -52 to -54 dBc at ss_cold, and the three terms add to about -51 dBc.
+     - high
+     - Pair sized from a .dc transfer sweep with a cubic fit at three corners
+       (pair sizing note): W = 300 um, L = 2.0 um, 300 uA a side. HD3 is
+       budgeted as an amplitude sum at ss_cold.
+     - ``design/pair_sizing/run.sh``; ``hd3`` bench at every corner and over
+       10 mismatch samples.
+   * - 2
+     - Flicker noise of a short pair puts the pair alone at 8 to 10 nV/rtHz.
+     - high
+     - Long pair (L = 2.0 um, about 3.2 pF), Cc = 80 pF and Rb = 100 kohm.
+     - One-device .noise in ``design/pair_sizing/``; ``noise`` bench at
+       every corner, which writes each device's share to
+       ``noise_shares.txt`` in its run folder.
+   * - 3
+     - Switches at mid-rail nodes do not turn on at ss_cold and 1.62 V, so the
+       gates are left low at release and the tap codes stay at 30 dB.
+     - high
+     - Fast-settle and equalising switches share one bootstrapped gate (vcm_in
+       plus vdd, from a capacitor charged while fs is low). Tap switches are
+       NMOS with their bodies at the centre tap.
+     - ``ac`` bench prints the 24 and 18 dB codes at every corner;
+       ``wakeup`` bench prints the gate common mode against vcm_in at
+       release.
+   * - 4
+     - Precharging 2 x 80 pF through a weak vcm_in replica leaves the gates
+       0.12 to 0.37 V short at release at ss_cold.
+     - high
+     - vcm_in driver with a class-A buffer that sources several hundred uA
+       while fs is high.
+     - ``wakeup`` bench from coupling nodes at 0 V, with the gate common mode
+       at release and the tail drain at 3 us.
+   * - 5
+     - Operating-point benches start where no clock edge has released the
+       sequencer, so the core is powered down or fast-settled.
+     - medium
+     - ``bba_core_run30``, ``_run24`` and ``_run18`` hold the controls with a
+       kit tie cell through the same kit buffers.
+     - ``ac``, ``noise`` and ``hd3`` print the core current and the pd_b and fs
+       levels from .op and print no figure from a core that is not running.
+   * - 6
+     - The MFB network can set the OTA input common mode below the pair
+       threshold, so a CMFB on the first-stage tail locks.
+     - medium
+     - The OTA CMFB acts on the second-stage sinks, and a bleed on each
+       first-stage output lets the outputs rise with the pair off. In
+       power-down the outputs are pulled to 0 V.
+     - ``function`` bench from outputs at 0 V; ``wakeup`` bench from outputs
+       at vdd, with the output common mode printed at release.
+   * - 7
+     - A start-up run with en high during a 10 us supply ramp can never be
+       final 3 us after enable.
+     - medium
+     - The ramp run is timed from vdd reaching its corner value. A ramp run
+       whose final current differs from the step run's by more than 1% scores
+       the whole run length.
+     - ``startup`` bench at every corner; the planted fault
+       ``startup_wrong_gate`` fails it.
+   * - 8
+     - ready could rise 49 ns before 3.0 us after an early capture.
+     - low
+     - ready rises 59 clocks after the synchroniser.
+     - Icarus run of the RTL and of the Yosys netlist (ready 3.018 us after en
+       with en 18 ns before an edge); ``function`` prints ready_us. The
+       sequencer bench that sweeps the phase of en is not built yet.
+   * - 9
+     - CI time was undercounted.
+     - low
+     - Runs shortened (leakage 11.3 us, measured from the first microsecond).
+     - Bench wall times from the first whole run, in the README.
+   * - 10
+     - Output resistance of 20 Reff costs 0.42 dB, not 0.3.
+     - low
+     - Budget of 0.45 dB.
+     - ``ac`` bench at every corner.
+   * - 11
+     - The leakage bench started the tone as a sine, so the 20 mV step at the
+       start of a chirp, which the gates see almost whole, was never judged.
+     - high
+     - The leakage tone starts at its peak at the start of the chirp, in both
+       polarities, with a 2 mVpp and a full-scale beat, and gain is taken over
+       every microsecond from the first.
+     - ``leakage`` bench (six cores on one sequencer).
+   * - 12
+     - With en high while vdd rises, the sequencer flops power up in any state
+       and ready can rise with the coupling nodes uncharged.
+     - medium
+     - en must stay low until vdd is within its range; the datasheet states
+       it in the port table. No power-on reset is built.
+     - Not simulated: the two-state cosim view cannot show an unknown
+       power-up state.
