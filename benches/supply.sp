@@ -41,9 +41,19 @@ meas tran ready_time when v(ready)=0.9 rise=1
 meas tran active_a avg i(vsupply) from=3.31u to=4.31u
 meas tran standby_a avg i(vsupply) from=7u to=8u
 meas tran ready_after_en_low find v(ready) at=4.5u
-let active_ma  = -active_a*1e3
+let gmr_cm = (v(xmacro.xcore.xp) + v(xmacro.xcore.xn))/2
+meas tran gmr_cm_active find gmr_cm at=4.31u
 let standby_ua = -standby_a*1e6
-print active_ma standby_ua
+print standby_ua
+
+* an active figure only from a macro that has woken
+let awake = (gmr_cm_active gt 0.6) * (gmr_cm_active lt 1.2) * (ready_time lt 3.2e-6)
+if awake
+  let active_ma = -active_a*1e3
+  print active_ma
+else
+  echo "macro not awake at the active window: no active figure"
+end
 .endc
 
 .end
