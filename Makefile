@@ -66,7 +66,7 @@ $(SEQ)/bba_sequencer_logic.spice: $(SEQ)/bba_sequencer.json scripts/cells_to_spi
 
 CONFIG := signoff/bosbeatamp.toml
 
-.PHONY: sim test signoff
+.PHONY: sim test check
 sim: all
 	signoff sim $(CONFIG) function --corner tt
 
@@ -82,5 +82,19 @@ test: all
 	    || { echo "0 passed, 1 failed"; exit 1; }; \
 	    exit $$status
 
-signoff: all
-	signoff run $(CONFIG)
+# every configuration in signoff/, then the open items; fails on SIGNOFF FAIL
+check: test
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+	    start=$$(date +%s); \
+	    signoff run $$config -v 2>&1 | tee $$log; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	    case "$$(tail -n 1 $$log)" in \
+	        "SIGNOFF PASS"* | "SIGNOFF OPEN"*) ;; \
+	        *) echo "$$config did not end in SIGNOFF PASS or OPEN"; status=1 ;; \
+	    esac; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
