@@ -98,3 +98,17 @@ check: test
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, committed under doc/plots
+# ------------------------------------------------------------------------------
+
+.PHONY: plots
+plots: all
+	python3 -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) function --corner tt
+	@mkdir -p doc/plots
+	$(BUILD)/venv/bin/python scripts/plot_results.py \
+	    $(BUILD)/signoff/bosbeatamp.sim.ac/spec/ac/tt/ac_gain.txt \
+	    $(BUILD)/signoff/bosbeatamp.sim.function/spec/function/tt/function_wave.txt doc/plots

@@ -60,6 +60,7 @@ meas ac g30_100khz find gain30 at=100k
 meas ac g30_4mhz   find gain30 at=4meg
 meas ac g24_1mhz   find gain24 at=1meg
 meas ac g18_1mhz   find gain18 at=1meg
+wrdata ac_gain.txt gain30 gain24 gain18
 
 * figures only from a core that runs
 let core_running = {$op_plot}.running
