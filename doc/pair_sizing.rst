@@ -14,9 +14,11 @@ coupling capacitors. The pair is nfet_01v8 with its body at vss, fed from an
 NMOS tail and loaded by cascodes, so its drain voltage is fixed.
 
 The chosen pair is two separate devices of W = 300 um, L = 2.0 um in 32
-fingers of 9.375 um, at 300 uA a side. The current density is 1.0 uA per um
-of W at L = 2.0 um. The replica that sets vcm_in must use the same length and
-density.
+fingers of 9.375 um, at about 345 uA a side at tt (1.15 uA per um of W). The
+tail carries 700 uA, of which 10 uA is the cascode bias current returned
+through the level-shift resistor. The vcm_in replica in bba_bias stays at
+L = 1.8 um and 0.75 uA per um, which puts the tail 25 to 38 mV below the
+level of a matched replica and leaves that room to the cascodes.
 
 2. Method
 ---------
@@ -107,7 +109,9 @@ margin of the noise row.
 
 Note that the ss_cold rows hold 300 uA. A constant-gm bias lowers the pair
 current at ss_cold, because gm/Id rises in the cold while the bias holds gm
-against a resistor that reads 14% high. With the tt transconductance
-scaled by that resistor ratio, the pair runs near 200 uA at ss_cold and
-gives -57.9 dBc. Raising the pair current to 350 uA buys 1.3 dB of HD3 at
-every corner for 100 uA of supply.
+against a resistor that reads 14% high. With 300 uA a side at tt the pair ran
+at 215 uA at ss_cold, and the whole core gave -58.1 dBc there. The tail was
+therefore raised to 700 uA, which runs the pair at 236 uA a side at ss_cold
+and 485 uA at ff_hot. The core then gives -59.9 dBc at ss_cold, -63.5 dBc at
+tt and -61.0 dBc at ff_hot in the hd3 bench, for 75 uA more supply current
+at tt.

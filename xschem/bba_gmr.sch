@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 560 30 0 0 {name=l10 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l11 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l12 sel=true lab=vss}
 T {25 uA reference, two tail fingers} 600 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=250 L=1 nf=50 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=280 L=1 nf=56 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 560 130 0 0 {name=l13 sel=true lab=tail}
 C {devices/lab_pin.sym} 560 190 0 0 {name=l14 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 160 0 0 {name=l15 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 160 0 0 {name=l16 sel=true lab=vss}
-T {50 fingers, 600 uA, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
+T {56 fingers, 700 uA, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 960 290 0 0 {name=l21 sel=true lab=d1}
 C {devices/lab_pin.sym} 960 350 0 0 {name=l22 sel=true lab=tail}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l23 sel=true lab=gp}
 C {devices/lab_pin.sym} 960 320 0 0 {name=l24 sel=true lab=vss}
-T {1.0 uA/um, L for flicker and HD3} 1000 300 0 0 0.2 0.2 {}
+T {1.15 uA/um, L for flicker and HD3} 1000 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=M2 W=300 L=2 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1260 290 0 0 {name=l25 sel=true lab=d2}
 C {devices/lab_pin.sym} 1260 350 0 0 {name=l26 sel=true lab=tail}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l27 sel=true lab=gn}
 C {devices/lab_pin.sym} 1260 320 0 0 {name=l28 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=M3 W=60 L=0.5 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=M3 W=120 L=0.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 960 130 0 0 {name=l29 sel=true lab=xn}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l30 sel=true lab=d1}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l31 sel=true lab=ncas}
 C {devices/lab_pin.sym} 960 160 0 0 {name=l32 sel=true lab=vss}
-T {holds the pair drain near 0.55 V} 1000 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M4 W=60 L=0.5 nf=8 mult=1
+T {wide for a low Vgs and output headroom} 1000 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M4 W=120 L=0.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1920 -30 0 0 {name=l53 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l54 sel=true lab=ncas}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l55 sel=true lab=pcb}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l56 sel=true lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 160 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 160 0 0 {name=M12 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -152,12 +152,12 @@ C {devices/lab_pin.sym} 1920 130 0 0 {name=l57 sel=true lab=ncas}
 C {devices/lab_pin.sym} 1920 190 0 0 {name=l58 sel=true lab=ncr}
 C {devices/lab_pin.sym} 1880 160 0 0 {name=l59 sel=true lab=ncas}
 C {devices/lab_pin.sym} 1920 160 0 0 {name=l60 sel=true lab=vss}
-T {cascode density, 1/30} 1960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+T {near the cascode density} 1960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 290 0 0 {name=l61 sel=true lab=ncr}
-C {devices/lab_pin.sym} 1920 350 0 0 {name=l62 sel=true lab=vss}
+C {devices/lab_pin.sym} 1920 350 0 0 {name=l62 sel=true lab=tail}
 C {devices/lab_pin.sym} 1900 320 0 0 {name=l63 sel=true lab=vss}
-T {sets the pair drain voltage} 1960 300 0 0 0.2 0.2 {}
+T {pair drain 0.25 V above the tail, tracks it over corners} 1960 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 160 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -217,45 +217,67 @@ C {devices/lab_pin.sym} 1620 630 0 0 {name=l95 sel=true lab=t18n}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l96 sel=true lab=g18}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l97 sel=true lab=ctap}
 T {Common-mode feedback} 1600 880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1040 0 0 {name=M15 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 1010 0 0 {name=l98 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1660 1070 0 0 {name=l99 sel=true lab=ctail}
-C {devices/lab_pin.sym} 1620 1040 0 0 {name=l100 sel=true lab=ctap}
-C {devices/lab_pin.sym} 1660 1040 0 0 {name=l101 sel=true lab=vss}
-T {weak inversion at 0.12 uA} 1700 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1040 0 0 {name=M16 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1010 0 0 {name=l102 sel=true lab=cm_o}
-C {devices/lab_pin.sym} 1920 1070 0 0 {name=l103 sel=true lab=ctail}
-C {devices/lab_pin.sym} 1880 1040 0 0 {name=l104 sel=true lab=vcm}
-C {devices/lab_pin.sym} 1920 1040 0 0 {name=l105 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=M17 W=1 L=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1170 0 0 {name=l106 sel=true lab=ctail}
-C {devices/lab_pin.sym} 1920 1230 0 0 {name=l107 sel=true lab=vss}
-C {devices/lab_pin.sym} 1880 1200 0 0 {name=l108 sel=true lab=ib_gmr}
-C {devices/lab_pin.sym} 1920 1200 0 0 {name=l109 sel=true lab=vss}
-T {0.25 uA keeps the loop gain low} 1960 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 880 0 0 {name=M18 W=1 L=12 nf=1 mult=1
+T {C1 returns to the center tap, which carries no differential signal, so it splits the loop poles without loading xp and xn.} 1600 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1000 0 0 {name=M18 W=16 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 850 0 0 {name=l110 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1920 910 0 0 {name=l111 sel=true lab=cm_o}
-C {devices/lab_pin.sym} 1880 880 0 0 {name=l112 sel=true lab=cm_o}
-C {devices/lab_pin.sym} 1920 880 0 0 {name=l113 sel=true lab=vdd}
-T {diode mirrors into the sources} 1960 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 900 0 0 {name=C1 model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 870 0 0 {name=l114 sel=true lab=vdd}
-C {devices/lab_pin.sym} 2200 930 0 0 {name=l115 sel=true lab=cm_o}
-T {dominant pole of the loop} 2240 880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1660 970 0 0 {name=l201 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1660 1030 0 0 {name=l202 sel=true lab=d15}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l203 sel=true lab=d15}
+C {devices/lab_pin.sym} 1660 1000 0 0 {name=l204 sel=true lab=vdd}
+T {mirror load, 25 uA} 1700 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1000 0 0 {name=M19 W=16 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 970 0 0 {name=l205 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1920 1030 0 0 {name=l206 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 1880 1000 0 0 {name=l207 sel=true lab=d15}
+C {devices/lab_pin.sym} 1920 1000 0 0 {name=l208 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1140 0 0 {name=M15 W=40 L=1 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1110 0 0 {name=l209 sel=true lab=d15}
+C {devices/lab_pin.sym} 1660 1170 0 0 {name=l210 sel=true lab=ct1}
+C {devices/lab_pin.sym} 1620 1140 0 0 {name=l211 sel=true lab=ctap}
+C {devices/lab_pin.sym} 1660 1140 0 0 {name=l212 sel=true lab=vss}
+T {weak inversion, tails above 0.1 V at ss_cold} 1700 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1140 0 0 {name=M16 W=40 L=1 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1110 0 0 {name=l213 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 1920 1170 0 0 {name=l214 sel=true lab=ct2}
+C {devices/lab_pin.sym} 1880 1140 0 0 {name=l215 sel=true lab=vcm}
+C {devices/lab_pin.sym} 1920 1140 0 0 {name=l216 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1780 1240 0 0 {name=R8 W=1.41 L=86.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1780 1210 0 0 {name=l217 sel=true lab=ct1}
+C {devices/lab_pin.sym} 1780 1270 0 0 {name=l218 sel=true lab=ct2}
+C {devices/lab_pin.sym} 1760 1240 0 0 {name=l219 sel=true lab=vss}
+T {20 kohm lowers the loop gm, large errors still steer the full tail} 1960 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1340 0 0 {name=M17 W=10 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1310 0 0 {name=l220 sel=true lab=ct1}
+C {devices/lab_pin.sym} 1660 1370 0 0 {name=l221 sel=true lab=vss}
+C {devices/lab_pin.sym} 1620 1340 0 0 {name=l222 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 1660 1340 0 0 {name=l223 sel=true lab=vss}
+T {25 uA each, slews cm_o from vdd in under 1 us} 1700 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1340 0 0 {name=M27 W=10 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1310 0 0 {name=l224 sel=true lab=ct2}
+C {devices/lab_pin.sym} 1920 1370 0 0 {name=l225 sel=true lab=vss}
+C {devices/lab_pin.sym} 1880 1340 0 0 {name=l226 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 1920 1340 0 0 {name=l227 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1020 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 990 0 0 {name=l228 sel=true lab=cm_o}
+C {devices/lab_pin.sym} 2200 1050 0 0 {name=l229 sel=true lab=ctap}
+T {1.8 pF Miller capacitor} 2240 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 880 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -298,3 +320,9 @@ C {devices/parax_cap.sym} 440 680 0 0 {name=C20 value=10f gnd=vss m=1}
 C {devices/lab_pin.sym} 440 670 0 0 {name=l134 sel=true lab=ncas}
 C {devices/parax_cap.sym} 500 680 0 0 {name=C21 value=5f gnd=vss m=1}
 C {devices/lab_pin.sym} 500 670 0 0 {name=l135 sel=true lab=ib_gmr}
+C {devices/parax_cap.sym} 560 680 0 0 {name=C22 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 560 670 0 0 {name=l230 sel=true lab=d15}
+C {devices/parax_cap.sym} 620 680 0 0 {name=C23 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l231 sel=true lab=ct1}
+C {devices/parax_cap.sym} 680 680 0 0 {name=C24 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 680 670 0 0 {name=l232 sel=true lab=ct2}
