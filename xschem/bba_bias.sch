@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 120 470 0 0 {name=l1 lab=nb}
 C {devices/lab_pin.sym} 80 500 0 1 {name=l2 lab=nb}
 C {devices/lab_pin.sym} 120 530 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 120 500 0 0 {name=l4 lab=vss}
-T {unit, 0.75 uA/um like the pair} 160 440 0 0 0.2 0.2 {}
+T {unit at 0.75 uA/um, L 1.8 um} 160 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=M2 W=53.28 L=1.8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 480 2570 0 0 {name=l88 lab=vcm_in}
 C {devices/lab_pin.sym} 440 2600 0 1 {name=l89 lab=vcm_in}
 C {devices/lab_pin.sym} 480 2630 0 0 {name=l90 lab=vx}
 C {devices/lab_pin.sym} 480 2600 0 0 {name=l91 lab=vss}
-T {pair density and L} 520 2540 0 0 0.2 0.2 {}
+T {0.75 uA/um at L 1.8 um, sets the tail drain} 520 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 2600 0 0 {name=R2 W=1.41 L=130 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 2570 0 0 {name=l92 lab=vx}
 C {devices/lab_pin.sym} 820 2630 0 0 {name=l93 lab=vss}

@@ -2,9 +2,11 @@
 
 ## 1. Design
 
-The core is a beta multiplier with K = 4 in nfet_01v8 at L = 1.8 um. M1 runs at the pair's current density of 0.75 uA/um, and Rs is res_high_po. The PMOS diode M4 sits on the K side, because the unit side would need a PMOS and an NMOS diode in series, which does not fit in 1.62 V at ss_cold. The start-up branch (M5 to M8) pulls pb low while nb is low and turns off once M6 senses the core current.
+The core is a beta multiplier with K = 4 in nfet_01v8 at L = 1.8 um. M1 runs at 0.75 uA/um, and Rs is res_high_po. The PMOS diode M4 sits on the K side, because the unit side would need a PMOS and an NMOS diode in series, which does not fit in 1.62 V at ss_cold. The start-up branch (M5 to M8) pulls pb low while nb is low and turns off once M6 senses the core current.
 
-vcm_in comes from a pair replica (M22 at 0.75 uA/um, L = 1.8 um) on a res_high_po tail-drain resistor R2, so vcm_in is Vgs(pair) plus a tail drain level that scales like the tail's Vdsat under the constant-gm bias. The replica holds vcm_in through its own 10 uA while fs is low. While fs is high a folded current-mirror buffer follows a second replica (vref) and sources up to about 400 uA into the coupling capacitors. The buffer takes its bias from its own lines (nf, pf), so fs edges do not reach the core. vcm is half of vdd from a res_high_po divider.
+vcm_in comes from a replica of the input pair's gate-source voltage (M22 at 0.75 uA/um, L = 1.8 um) on a res_high_po tail-drain resistor R2, so vcm_in is Vgs(pair) plus a tail drain level that scales like the tail's Vdsat under the constant-gm bias. The replica holds vcm_in through its own 10 uA while fs is low. While fs is high a folded current-mirror buffer follows a second replica (vref) and sources up to about 400 uA into the coupling capacitors. The buffer takes its bias from its own lines (nf, pf), so fs edges do not reach the core. vcm is half of vdd from a res_high_po divider.
+
+The pair itself runs at L = 2.0 um and about 1.15 uA/um at tt, so the replica is not an exact copy of it. A matched replica (L = 2.0 um at 1.15 uA/um) raised the tail drain by 25 mV at ss_cold and 38 mV at ff_hot, but it took the cascode margin at ff_hot to 0.126 V and HD3 at ff_hot to -56.0 dBc (scratch runs on the schematic), so the replica stays at L = 1.8 um. The tail drain at ss_cold is 0.219 V from the ac bench's operating point.
 
 ## 2. Results
 
