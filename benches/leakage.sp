@@ -41,11 +41,11 @@ cwire_g18  g18  0 120f
 * ------------------------------------------------------------------------------
 
 * beat tones from the start of the chirp, with a 1 ns onset
-bbeat_small beat_small 0 v = {small}*sin(2*pi*1meg*(time - {start}))*min(max((time - {start})/1n, 0), 1)
-bbeat_full  beat_full  0 v = {full}*sin(2*pi*1meg*(time - {start}))*min(max((time - {start})/1n, 0), 1)
+bbeat_small beat_small 0 v = {small}*sin(2*pi*1meg*(time - {start}))*(uramp(time - {start}) - uramp(time - {start} - 1n))/1n
+bbeat_full  beat_full  0 v = {full}*sin(2*pi*1meg*(time - {start}))*(uramp(time - {start}) - uramp(time - {start} - 1n))/1n
 
 * leakage from its peak at the start of the chirp
-bleak       leak       0 v = {leak}*cos(2*pi*5k*(time - {start}))*min(max((time - {start})/1n, 0), 1)
+bleak       leak       0 v = {leak}*cos(2*pi*5k*(time - {start}))*(uramp(time - {start}) - uramp(time - {start} - 1n))/1n
 
 * source pairs: reference, leakage up, leakage down
 bsmall_0p sp0 0 v =  v(beat_small)

@@ -5,6 +5,7 @@ bosbeatamp wakeup: offset and gain 3 us after enable
 
 .include ../spice/bosbeatamp.spice
 .include ../spice/bba_sequencer_cosim.spice
+.include ../spice/bba_core_run.spice
 .include mixer.spice
 
 * ------------------------------------------------------------------------------
@@ -36,6 +37,14 @@ xmacro vdd 0 clk en gain1 gain0 inp inn outp outn ready bosbeatamp
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 
+* Reference core held in its run state from the operating point, with the same
+* tone: its response over each window is the settled gain, start-up of the
+* tone included
+xmixer_ref sp sn inp_ref inn_ref mixer_lti
+xcore_ref  vdd 0 inp_ref inn_ref outp_ref outn_ref pd_b_ref fs_ref bba_core_run30
+cadc_ref_p outp_ref 0 2p
+cadc_ref_n outn_ref 0 2p
+
 * Coupling nodes discharged, outputs at the upper rail (the harder start of the
 * output common-mode loop)
 .ic v(xmacro.xcore.gp)=0 v(xmacro.xcore.gn)=0 v(outp)={vdd} v(outn)={vdd}
@@ -45,6 +54,7 @@ set num_threads=1
 tran 2n 40.2u 0 2n
 
 * offset: 100 ns before 3 us against the last whole period
+* gain: 3 to 4 us and the last period, each against the reference core
 let output = v(outp) - v(outn)
 meas tran offset_early avg output from=2.902u to=3.002u
 meas tran offset_final avg output from=39.002u to=40.002u
@@ -61,7 +71,8 @@ meas tran ready_time when v(ready)=0.9 rise=1
 let ready_us = (ready_time - 2.5e-9)*1e6
 let gate_cm_at_release_mv = gate_cm_at_release*1e3
 print offset_error_mv gate_cm_at_release_mv ready_us
-wrdata wakeup_wave.txt output
+let reference = v(outp_ref) - v(outn_ref)
+wrdata wakeup_wave.txt output reference
 .endc
 
 .end

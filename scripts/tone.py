@@ -10,6 +10,7 @@ first five harmonics, so a slowly settling offset does not leak into the tone.
   tone.py hd3   FILE --freq F --start T --periods N
   tone.py gain  FILE --freq F --start T --periods N [--pairs K]
   tone.py drift FILE --freq F --window T N --window T N
+  tone.py match FILE --freq F --window T N [--window T N ...]
   tone.py drop  FILE --freq F --pairs K [--groups G] --window T N [--window T N ...]
 """
 
@@ -143,9 +144,15 @@ def worst_drop(times, columns, freq, windows):
     return worst
 
 
+def worst_mismatch(times, tested, reference, freq, windows):
+    """Largest distance in dB between two outputs' tone amplitudes over the windows."""
+    return max(abs(decibels(amplitude(times, tested, freq, start, periods) / amplitude(times, reference, freq, start, periods)))
+               for start, periods in windows)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Tone figures from ngspice wrdata.")
-    parser.add_argument("kind", choices=["hd3", "gain", "drift", "drop"])
+    parser.add_argument("kind", choices=["hd3", "gain", "drift", "match", "drop"])
     parser.add_argument("file")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--start", type=float)
@@ -177,6 +184,12 @@ def main(argv):
             times, (values,) = read_wrdata(arguments.file, 1)
             early, late = (amplitude(times, values, arguments.freq, start, int(periods)) for start, periods in arguments.window)
             print(f"{name}gain_error_db = {abs(decibels(early / late)):.4f}")
+        elif arguments.kind == "match":
+            if not arguments.window:
+                raise MeasureError("match needs at least one window")
+            times, (tested, reference) = read_wrdata(arguments.file, 2)
+            windows = [(start, int(periods)) for start, periods in arguments.window]
+            print(f"{name}gain_error_db = {worst_mismatch(times, tested, reference, arguments.freq, windows):.4f}")
         else:
             if not arguments.window:
                 raise MeasureError("drop needs at least one window")

@@ -115,6 +115,20 @@ class ToneTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
+    def test_match_takes_the_worse_window_in_either_order(self):
+        def settling(time):
+            return (0.18 if time < 2e-6 else 0.2) * math.sin(2 * math.pi * FREQ * time)
+        for windows in (["1e-6", "8e-6"], ["8e-6", "1e-6"]):
+            write(self.path, [settling, signal(0.2)])
+            result = self.run_script("match", self.path, "--freq", "1e6", "--window", windows[0], "1", "--window", windows[1], "1")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 20 * math.log10(0.2 / 0.18), delta=0.01)
+
+    def test_match_is_a_distance_for_a_larger_output(self):
+        write(self.path, [signal(0.22), signal(0.2)])
+        times, (tested, reference) = tone.read_wrdata(self.path, 2)
+        self.assertAlmostEqual(tone.worst_mismatch(times, tested, reference, FREQ, [(1e-6, 2)]), 20 * math.log10(1.1), delta=0.01)
+
     # Missing or garbled input
     def test_missing_file_fails(self):
         result = self.run_script("hd3", os.path.join(self.folder.name, "absent.txt"), "--freq", "1e6", "--start", "0", "--periods", "2")
