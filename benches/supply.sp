@@ -36,10 +36,11 @@ cadc_n outn 0 2p
 
 .control
 set num_threads=1
-tran 1n 8u 0 1n
+tran 1n 12u 0 1n
 meas tran ready_time when v(ready)=0.9 rise=1
 meas tran active_a avg i(vsupply) from=3.31u to=4.31u
-meas tran standby_a avg i(vsupply) from=7u to=8u
+* the power-down window starts 5.6 us after en falls, once the supply current has settled
+meas tran standby_a avg i(vsupply) from=10u to=12u
 meas tran ready_after_en_low find v(ready) at=4.5u
 let gmr_cm = (v(xmacro.xcore.xp) + v(xmacro.xcore.xn))/2
 meas tran gmr_cm_active find gmr_cm at=4.31u
