@@ -101,8 +101,8 @@ tran 2n 11.3u 0 2n
 meas tran ready_time when v(ready)=0.9 rise=1
 let gate_step_mv = (v(xcore1.gp) - v(xcore1.gn) - v(xcore0.gp) + v(xcore0.gn))*1e3
 meas tran gate_step_peak_mv max gate_step_mv from=3u to=4u
-let output_low  = min(v(outp4))
-let output_high = max(v(outp4))
+let output_low  = vecmin(v(outp4))
+let output_high = vecmax(v(outp4))
 print output_low output_high
 wrdata leakage_wave.txt v(outp0)-v(outn0) v(inp0)-v(inn0) v(outp1)-v(outn1) v(inp1)-v(inn1) v(outp2)-v(outn2) v(inp2)-v(inn2) v(outp3)-v(outn3) v(inp3)-v(inn3) v(outp4)-v(outn4) v(inp4)-v(inn4) v(outp5)-v(outn5) v(inp5)-v(inn5)
 .endc

@@ -6,5 +6,5 @@ The supply bench first averaged the supply current from 2.6 to 3.6 us after en f
 ## Wake-up gain against the macro's own last period
 The wakeup bench first compared the macro's 1 MHz amplitude from 3 to 4 us with its amplitude over the last period of the run, and read 0.71 dB at tt in every mismatch sample. That window holds the start of the tone itself: the output lags the input by the chain's delay and the filter and the coupling network start from rest, so a settled amplifier would read about the same. The bench now runs a reference core, held in its run state from the operating point, on the same tone, and the figure is the larger distance between the two outputs over 3 to 4 us and over the last period.
 
-## Leakage onset with min and max
-ngspice B sources take min and max with one argument only, so the first leakage deck stopped with an error. The 1 ns onset of the tones is now built from uramp.
+## Leakage deck with min and max
+ngspice has no one-argument min and max, in B sources or in .control, so the first leakage deck stopped with an error after its whole run. The 1 ns onset of the tones is now built from uramp, and the output extremes come from vecmin and vecmax.
