@@ -5,9 +5,11 @@ bosbeatamp leakage: 1 MHz gain under a 40 mVpp 5 kHz leakage tone
 
 * The input is quiet until ready, so the chirp and its leakage start at ready,
 * at any phase of the leakage tone. Starting at its peak is the worst case: the
-* coupling passes the whole 20 mV step to the gates. Six cores share one
+* coupling passes the whole 20 mV step to the gates. Eight cores share one
 * sequencer (one d_cosim instance a deck): beat tones of 2 mVpp and of full
-* scale, each without leakage and with leakage from either peak.
+* scale, each without leakage and with leakage from either peak, and leakage
+* alone from either peak. The leakage-alone responses are taken off the
+* others, so the fast part of the leakage step does not land in the 1 MHz fit.
 .include ../spice/bba_core.spice
 .include ../spice/bba_sequencer_cosim.spice
 .include mixer.spice
@@ -31,10 +33,10 @@ rgain1  gain1 vdd 50
 rgain0  gain0 0   50
 
 xsequencer vdd 0 clk en gain1 gain0 pd_b fs g24 g18 ready bba_sequencer
-cwire_pd_b pd_b 0 180f
-cwire_fs   fs   0 180f
-cwire_g24  g24  0 120f
-cwire_g18  g18  0 120f
+cwire_pd_b pd_b 0 240f
+cwire_fs   fs   0 240f
+cwire_g24  g24  0 160f
+cwire_g18  g18  0 160f
 
 * ------------------------------------------------------------------------------
 * Sources, each side carries half of the differential tone
@@ -60,6 +62,10 @@ bfull_4p  sp4 0 v =  v(beat_full) + v(leak)
 bfull_4n  sn4 0 v = -v(beat_full) - v(leak)
 bfull_5p  sp5 0 v =  v(beat_full) - v(leak)
 bfull_5n  sn5 0 v = -v(beat_full) + v(leak)
+bleak_6p  sp6 0 v =  v(leak)
+bleak_6n  sn6 0 v = -v(leak)
+bleak_7p  sp7 0 v = -v(leak)
+bleak_7n  sn7 0 v =  v(leak)
 
 * ------------------------------------------------------------------------------
 * Cores with their mixers and ADC loads
@@ -95,16 +101,30 @@ xcore5  vdd 0 pd_b fs g24 g18 inp5 inn5 outp5 outn5 bba_core
 cadc5p  outp5 0 2p
 cadc5n  outn5 0 2p
 
+xmixer6 sp6 sn6 inp6 inn6 mixer_lti
+xcore6  vdd 0 pd_b fs g24 g18 inp6 inn6 outp6 outn6 bba_core
+cadc6p  outp6 0 2p
+cadc6n  outn6 0 2p
+
+xmixer7 sp7 sn7 inp7 inn7 mixer_lti
+xcore7  vdd 0 pd_b fs g24 g18 inp7 inn7 outp7 outn7 bba_core
+cadc7p  outp7 0 2p
+cadc7n  outn7 0 2p
+
 .control
 set num_threads=1
-tran 2n 11.3u 0 2n
+tran 2n 8.3u 0 2n
 meas tran ready_time when v(ready)=0.9 rise=1
 let gate_step_mv = (v(xcore1.gp) - v(xcore1.gn) - v(xcore0.gp) + v(xcore0.gn))*1e3
 meas tran gate_step_peak_mv max gate_step_mv from=3u to=4u
-let output_low  = vecmin(v(outp4))
-let output_high = vecmax(v(outp4))
-print output_low output_high
-wrdata leakage_wave.txt v(outp0)-v(outn0) v(inp0)-v(inn0) v(outp1)-v(outn1) v(inp1)-v(inn1) v(outp2)-v(outn2) v(inp2)-v(inn2) v(outp3)-v(outn3) v(inp3)-v(inn3) v(outp4)-v(outn4) v(inp4)-v(inn4) v(outp5)-v(outn5) v(inp5)-v(inn5)
+meas tran output_low  min v(outp4) from=3.1u to=8.2u
+meas tran output_high max v(outp4) from=3.1u to=8.2u
+* beat alone at the pins and outputs: each leakage core less its leakage-alone twin
+let up_out   = v(outp6) - v(outn6)
+let up_in    = v(inp6) - v(inn6)
+let down_out = v(outp7) - v(outn7)
+let down_in  = v(inp7) - v(inn7)
+wrdata leakage_wave.txt v(outp0)-v(outn0) v(inp0)-v(inn0) v(outp1)-v(outn1)-up_out v(inp1)-v(inn1)-up_in v(outp2)-v(outn2)-down_out v(inp2)-v(inn2)-down_in v(outp3)-v(outn3) v(inp3)-v(inn3) v(outp4)-v(outn4)-up_out v(inp4)-v(inn4)-up_in v(outp5)-v(outn5)-down_out v(inp5)-v(inn5)-down_in
 .endc
 
 .end
