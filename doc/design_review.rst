@@ -26,8 +26,10 @@ the plan. The figures quoted come from the schematic.
        -52 to -54 dBc at ss_cold, and the three terms add to about -51 dBc.
      - high
      - Pair sized from a .dc transfer sweep with a cubic fit at three corners
-       (pair sizing note): W = 300 um, L = 2.0 um, 300 uA a side. HD3 is
-       budgeted as an amplitude sum at ss_cold.
+       (pair sizing note): W = 300 um, L = 2.0 um, about 345 uA a side at tt
+       and 236 uA at ss_cold. The cascode bias follows the tail, so the
+       cascodes keep their margin over corners. HD3 is budgeted as an
+       amplitude sum at ss_cold.
      - ``design/pair_sizing/run.sh``; ``hd3`` bench at every corner and over
        10 mismatch samples.
    * - 2
@@ -104,8 +106,11 @@ the plan. The figures quoted come from the schematic.
      - high
      - The leakage tone starts at its peak at the start of the chirp, in both
        polarities, with a 2 mVpp and a full-scale beat, and gain is taken over
-       every microsecond from the first.
-     - ``leakage`` bench (six cores on one sequencer).
+       every microsecond from the first. The response to leakage alone is
+       taken off before the 1 MHz fit, so the fast part of the step is not
+       read as gain.
+     - ``leakage`` bench (eight cores on one sequencer), which also prints the
+       differential step at the gates.
    * - 12
      - With en high while vdd rises, the sequencer flops power up in any state
        and ready can rise with the coupling nodes uncharged.
