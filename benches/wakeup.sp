@@ -54,7 +54,7 @@ set num_threads=1
 tran 2n 40.2u 0 2n
 
 * offset: 100 ns before 3 us against the last whole period
-* gain: 3 to 4 us and the last period, each against the reference core
+* gain: 3 to 4 us against the last period, beside the same ratio of the reference core
 let output = v(outp) - v(outn)
 meas tran offset_early avg output from=2.902u to=3.002u
 meas tran offset_final avg output from=39.002u to=40.002u

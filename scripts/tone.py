@@ -10,7 +10,7 @@ first five harmonics, so a slowly settling offset does not leak into the tone.
   tone.py hd3   FILE --freq F --start T --periods N
   tone.py gain  FILE --freq F --start T --periods N [--pairs K]
   tone.py drift FILE --freq F --window T N --window T N
-  tone.py match FILE --freq F --window T N [--window T N ...]
+  tone.py settle FILE --freq F --window T N --window T N
   tone.py drop  FILE --freq F --pairs K [--groups G] --window T N [--window T N ...]
 """
 
@@ -144,15 +144,20 @@ def worst_drop(times, columns, freq, windows):
     return worst
 
 
-def worst_mismatch(times, tested, reference, freq, windows):
-    """Largest distance in dB between two outputs' tone amplitudes over the windows."""
-    return max(abs(decibels(amplitude(times, tested, freq, start, periods) / amplitude(times, reference, freq, start, periods)))
-               for start, periods in windows)
+def settling_error(times, tested, reference, freq, early, late):
+    """Distance in dB of the tested output's early-to-late amplitude ratio from the reference output's.
+
+    The reference is the same circuit already settled, so its ratio holds only the start-up of the
+    tone itself, and a static gain difference between the two cancels.
+    """
+    def ratio(values):
+        return amplitude(times, values, freq, *early) / amplitude(times, values, freq, *late)
+    return abs(decibels(ratio(tested) / ratio(reference)))
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Tone figures from ngspice wrdata.")
-    parser.add_argument("kind", choices=["hd3", "gain", "drift", "match", "drop"])
+    parser.add_argument("kind", choices=["hd3", "gain", "drift", "settle", "drop"])
     parser.add_argument("file")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--start", type=float)
@@ -184,12 +189,12 @@ def main(argv):
             times, (values,) = read_wrdata(arguments.file, 1)
             early, late = (amplitude(times, values, arguments.freq, start, int(periods)) for start, periods in arguments.window)
             print(f"{name}gain_error_db = {abs(decibels(early / late)):.4f}")
-        elif arguments.kind == "match":
-            if not arguments.window:
-                raise MeasureError("match needs at least one window")
+        elif arguments.kind == "settle":
+            if len(arguments.window) != 2:
+                raise MeasureError("settle needs an early and a late window")
             times, (tested, reference) = read_wrdata(arguments.file, 2)
-            windows = [(start, int(periods)) for start, periods in arguments.window]
-            print(f"{name}gain_error_db = {worst_mismatch(times, tested, reference, arguments.freq, windows):.4f}")
+            early, late = ((start, int(periods)) for start, periods in arguments.window)
+            print(f"{name}gain_error_db = {settling_error(times, tested, reference, arguments.freq, early, late):.4f}")
         else:
             if not arguments.window:
                 raise MeasureError("drop needs at least one window")

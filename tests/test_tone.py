@@ -115,19 +115,28 @@ class ToneTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
-    def test_match_takes_the_worse_window_in_either_order(self):
+    def test_settle_reads_a_low_early_gain_in_either_order(self):
         def settling(time):
             return (0.18 if time < 2e-6 else 0.2) * math.sin(2 * math.pi * FREQ * time)
-        for windows in (["1e-6", "8e-6"], ["8e-6", "1e-6"]):
-            write(self.path, [settling, signal(0.2)])
-            result = self.run_script("match", self.path, "--freq", "1e6", "--window", windows[0], "1", "--window", windows[1], "1")
+        for order in ((settling, signal(0.25)), (signal(0.25), settling)):
+            write(self.path, list(order))
+            result = self.run_script("settle", self.path, "--freq", "1e6", "--window", "1e-6", "1", "--window", "8e-6", "1")
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 20 * math.log10(0.2 / 0.18), delta=0.01)
 
-    def test_match_is_a_distance_for_a_larger_output(self):
+    def test_settle_ignores_a_static_gain_difference(self):
         write(self.path, [signal(0.22), signal(0.2)])
         times, (tested, reference) = tone.read_wrdata(self.path, 2)
-        self.assertAlmostEqual(tone.worst_mismatch(times, tested, reference, FREQ, [(1e-6, 2)]), 20 * math.log10(1.1), delta=0.01)
+        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (8e-6, 1)), 0.0, delta=0.001)
+
+    def test_settle_takes_off_the_tone_start_of_the_reference(self):
+        def late_start(scale):
+            def value(time):
+                return (scale * 0.8 if time < 2e-6 else scale) * math.sin(2 * math.pi * FREQ * time)
+            return value
+        write(self.path, [late_start(0.3), late_start(0.2)])
+        times, (tested, reference) = tone.read_wrdata(self.path, 2)
+        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (8e-6, 1)), 0.0, delta=0.001)
 
     # Missing or garbled input
     def test_missing_file_fails(self):
