@@ -42,9 +42,9 @@ def wake_up(path, target):
     time, (output, _) = columns(path, 2)
     figure, axis = plot.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot([value * 1e6 for value in time], output, linewidth=0.6)
-    for moment, label in ((0.5, "en"), (3.5, "ready"), (4.0, "tone")):
+    for moment, label, height in ((0.5, "en", 0.9), (3.5, "ready", 0.9), (4.0, "tone", 0.75)):
         axis.axvline(moment, color="0.5", linewidth=0.5)
-        axis.text(moment, max(output), " " + label, fontsize=8, va="top")
+        axis.text(moment, height * max(output), " " + label, fontsize=8, va="top")
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("outp - outn (V)")
     axis.set_title("Wake-up and 1 MHz tone at tt, schematic (function bench)")

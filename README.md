@@ -23,7 +23,39 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from the schematic (leaf netlists with junction areas and estimated wire loads), from the whole `signoff run` of this configuration, where the corner that gives the worst figure is named. No block has been laid out yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Worst figure | At | Bench |
+|---|---|---|---|---|
+| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 29.90 to 30.15 dB | ff_hot, tt | ac |
+| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.24 dB | ff_hot | ac |
+| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.82 dB | ss_cold | ac |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.58 nV/rtHz | ff_hot | noise |
+| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -59.9 dBc | ss_cold | hd3 |
+| HD3, mismatch samples | at most -55 dBc | -62.8 dBc | tt | hd3 |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | LEAKAGE_FIGURE | LEAKAGE_CORNER | leakage |
+| Output offset 3 us after en, from final | within 5 mV | 0.036 mV (0.69 mV over samples) | ff_hot | wakeup |
+| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | WAKEUP_GAIN | WAKEUP_CORNER | wakeup |
+| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.139 mA | tt | supply |
+| Power-down current, clock stopped | at most 2 uA | 0.153 uA | ff_hot | supply |
+| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 29.90 to 30.15 dB | ff_hot, tt | function |
+| Phase margin, gm-R common-mode loop | at least 45 deg | 64.9 deg | ss_cold | loops |
+| Phase margin, filter loop | at least 45 deg | 81.2 deg | ss_cold | loops |
+| Phase margin, OTA common-mode loop | at least 45 deg | 70.2 deg | ss_cold | loops |
+| Bias start-up, from en or a supply ramp | at most 3.0 us | 0.31 us | ss_cold | startup |
+| Sequencer outputs known after reset (Icarus) | none unknown | 0 | RTL and Yosys netlist | sequencer |
+
+The stretch rows are not met: noise is 6.58 nV/rtHz against 5 at ff_hot, and HD3 is -59.94 dBc against -60 at ss_cold. The model, the sequencer's self-checking bench and its OpenROAD flow are not built yet, so their rows stand open in `signoff/pending`, together with the layout of bba_gmr and three of the four planted faults.
+
+The plots below come from `make plots`, which runs the ac and function benches at tt on the schematic and draws them with `scripts/plot_results.py`.
+
+![Gain of the three codes at tt](doc/plots/gain_tt.png)
+
+![Wake-up from power-down and a 1 MHz tone at tt](doc/plots/wakeup_tt.png)
+
+The gain codes give 24.0 and 18.2 dB at 1 MHz at tt (ac bench). The macro draws 1.02 to 1.61 mA in its core over the corners (ac bench operating point), and ready rises 3.010 us after en in the function and wakeup benches at tt.
+
+The first whole run took 41 minutes of wall time on 8 cores. The longest single runs were the wakeup bench (19 minutes for its 40 us record with a reference core), the leakage bench (19 minutes for six cores), the supply bench with the gate view (6 minutes) and the function bench (2 minutes). Every other bench takes under 20 seconds.
 
 ## 3. Use
 
