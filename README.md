@@ -53,7 +53,7 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 ![Wake-up from power-down and a 1 MHz tone at tt](doc/plots/wakeup_tt.png)
 
-The gain codes give 24.0 and 18.2 dB at 1 MHz at tt (ac bench). The macro draws 1.02 to 1.61 mA in its core over the corners (ac bench operating point), and ready rises 3.010 us after en in the function and wakeup benches at tt.
+The 24 and 18 dB codes give 24.2 to 24.4 dB and 18.5 to 18.8 dB at 1 MHz over the corners (ac bench). The core draws 0.77 mA at ss_cold, 1.14 mA at tt and 1.61 mA at ff_hot (ac bench operating point), and ready rises 3.012 to 3.013 us after en (function bench, three corners).
 
 The first whole run took 41 minutes of wall time on 8 cores. The longest single runs were the wakeup bench (19 minutes for its 40 us record with a reference core), the leakage bench (19 minutes for six cores), the supply bench with the gate view (6 minutes) and the function bench (2 minutes). Every other bench takes under 20 seconds.
 
