@@ -23,7 +23,7 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from the schematic (leaf netlists with junction areas and estimated wire loads), from the whole `signoff run` of this configuration, where the corner that gives the worst figure is named. No block has been laid out yet, so no figure comes from an extracted layout.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from the schematic (leaf netlists with junction areas and estimated wire loads), from the first whole `signoff run` of this configuration, where the corner that gives the worst figure is named. Two benches changed after that run: the leakage figures come from `signoff sim` of the new leakage bench at tt and ss_cold, and the wake-up gain figures from the new `scripts/tone.py settle` measure applied to the waveforms of the first run. No block has been laid out yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
@@ -33,9 +33,9 @@ The table below gives each binding row of the specification with its worst figur
 | Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.58 nV/rtHz | ff_hot | noise |
 | HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -59.9 dBc | ss_cold | hd3 |
 | HD3, mismatch samples | at most -55 dBc | -62.8 dBc | tt | hd3 |
-| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | LEAKAGE_FIGURE | LEAKAGE_CORNER | leakage |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.175 dB | ss_cold (tt 0.151 dB), from `signoff sim` | leakage |
 | Output offset 3 us after en, from final | within 5 mV | 0.036 mV (0.69 mV over samples) | ff_hot | wakeup |
-| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | WAKEUP_GAIN | WAKEUP_CORNER | wakeup |
+| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.018 dB (0.006 dB without mismatch) | tt sample 4, ss_cold | wakeup |
 | Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.139 mA | tt | supply |
 | Power-down current, clock stopped | at most 2 uA | 0.153 uA | ff_hot | supply |
 | Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 29.90 to 30.15 dB | ff_hot, tt | function |
