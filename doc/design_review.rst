@@ -1,16 +1,16 @@
 .. ============================================================================
-.. design_review.rst   Findings against the plan and their coverage
+.. design_review.rst   Review findings and their coverage
 .. ============================================================================
 
 =============
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan. Each finding below is a failing case that they
-worked by hand, with its severity, the fix that the design carries and the
-bench or run that now covers it. Cases 11 and 12 came from a second reading of
-the plan. The figures quoted come from the schematic.
+The architecture was reviewed against the requirements before design work.
+Each finding below is a failing case worked through the architecture without
+simulation, with its severity, the fix that the design carries and the bench
+or run that now covers it. Cases 11 and 12 came from a second review of the
+architecture. The figures quoted come from the schematic.
 
 .. list-table::
    :header-rows: 1
