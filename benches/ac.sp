@@ -42,14 +42,16 @@ op
 set op_plot = $curplot
 
 * run state from the operating point
+* the tail device of the gm-R stage is XM8, named as in its schematic
+let tail_ua    = @m.xcore30.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]*1e6
 let core_ma    = -i(vsupply30)*1e3
 let pd_b_level = v(pd_b30)/v(vdd30)
 let fs_level   = v(fs30)/v(vdd30)
 let output_cm  = (v(outp30) + v(outn30))/2
 let gate_cm    = (v(xcore30.xcore.gp) + v(xcore30.xcore.gn))/2
 let vcm_in     = v(xcore30.xcore.vcm_in)
-print core_ma pd_b_level fs_level output_cm gate_cm vcm_in
-let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5)
+print tail_ua core_ma pd_b_level fs_level output_cm gate_cm vcm_in
+let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300)
 
 ac dec 40 10k 20meg
 let gain30 = db((v(outp30) - v(outn30)) / (v(inp30) - v(inn30)))

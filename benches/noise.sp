@@ -21,11 +21,13 @@ cadc_n outn 0 2p
 .control
 set num_threads=1
 op
+* the tail device of the gm-R stage is XM8, named as in its schematic
+let tail_ua    = @m.xcore.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]*1e6
 let core_ma    = -i(vsupply)*1e3
 let pd_b_level = v(pd_b)/v(vdd)
 let fs_level   = v(fs)/v(vdd)
-let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5)
-print core_ma pd_b_level fs_level
+let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300)
+print tail_ua core_ma pd_b_level fs_level
 set op_plot = $curplot
 
 * pin-to-pin gain at 1 MHz

@@ -63,8 +63,9 @@ architecture. The figures quoted come from the schematic.
      - medium
      - ``bba_core_run30``, ``_run24`` and ``_run18`` hold the controls with a
        kit tie cell through the same kit buffers.
-     - ``ac``, ``noise`` and ``hd3`` print the core current and the pd_b and fs
-       levels from .op and print no figure from a core that is not running.
+     - ``ac``, ``noise`` and ``hd3`` print the tail current, the core current
+       and the pd_b and fs levels from .op, and print no figure from a core
+       that is not running.
    * - 6
      - The MFB network can set the OTA input common mode below the pair
        threshold, so a CMFB on the first-stage tail locks.
