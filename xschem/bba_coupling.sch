@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bba_coupling.sch   Input coupling with bootstrapped fast settle} 0 -200 0 0 0.4 0.4 {}
+T {==============================================================================} -40 -260 0 0 0.3 0.3 {}
+T {bba_coupling.sch   Input coupling with bootstrapped fast settle} -40 -230 0 0 0.3 0.3 {}
+T {==============================================================================} -40 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p0 lab=vdd}
 C {devices/iopin.sym} 0 30 0 0 {name=p1 lab=vss}
 C {devices/ipin.sym} 0 60 0 0 {name=p2 lab=pd_b}
