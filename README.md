@@ -23,7 +23,7 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from the schematic (leaf netlists with junction areas and estimated wire loads), from the first whole `signoff run` of this configuration, where the corner that gives the worst figure is named. Two benches changed after that run: the leakage figures come from `signoff sim` of the new leakage bench at tt and ss_cold, and the wake-up gain figures from the new `scripts/tone.py settle` measure applied to the waveforms of the first run. No block has been laid out yet, so no figure comes from an extracted layout.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from the schematic (leaf netlists with junction areas and estimated wire loads), from one whole `signoff run` of this configuration on a clean clone (`.ci/run`), where the corner that gives the worst figure is named. No block has been laid out yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The table below gives each binding row of the specification with its worst figur
 | Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.58 nV/rtHz | ff_hot | noise |
 | HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -59.9 dBc | ss_cold | hd3 |
 | HD3, mismatch samples | at most -55 dBc | -62.8 dBc | tt | hd3 |
-| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.175 dB | ss_cold (tt 0.151 dB), from `signoff sim` | leakage |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.266 dB | ff_hot | leakage |
 | Output offset 3 us after en, from final | within 5 mV | 0.036 mV (0.69 mV over samples) | ff_hot | wakeup |
 | Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.018 dB (0.006 dB without mismatch) | tt sample 4, ss_cold | wakeup |
 | Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.139 mA | tt | supply |
@@ -55,7 +55,7 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 The 24 and 18 dB codes give 24.2 to 24.4 dB and 18.5 to 18.8 dB at 1 MHz over the corners (ac bench). The core draws 0.77 mA at ss_cold, 1.14 mA at tt and 1.61 mA at ff_hot (ac bench operating point), and ready rises 3.012 to 3.013 us after en (function bench, three corners).
 
-The first whole run took 41 minutes of wall time on 8 cores. The longest single runs were the wakeup bench (19 minutes for its 40 us record with a reference core), the leakage bench (19 minutes for six cores), the supply bench with the gate view (6 minutes) and the function bench (2 minutes). Every other bench takes under 20 seconds.
+That run took 38.5 minutes of wall time on 8 cores, against a target of 30 minutes. The longest single runs were the wakeup bench (16.5 minutes for its 40 us record with a reference core, 13 runs with the mismatch samples), the leakage bench (17.7 minutes for eight cores), the supply bench with the gate view (6.1 minutes) and the function bench (2.1 minutes). Every other bench run takes under 20 seconds.
 
 ## 3. Use
 
