@@ -38,8 +38,7 @@ cadc_p outp 0 2p
 cadc_n outn 0 2p
 
 * Reference core held in its run state from the operating point, with the same
-* tone: its response over each window is the settled gain, start-up of the
-* tone included
+* tone: its early-to-late ratio holds only the start-up of the tone itself
 xmixer_ref sp sn inp_ref inn_ref mixer_lti
 xcore_ref  vdd 0 inp_ref inn_ref outp_ref outn_ref pd_b_ref fs_ref bba_core_run30
 cadc_ref_p outp_ref 0 2p

@@ -8,8 +8,7 @@ Each window is fitted by least squares to a constant, a linear drift and the
 first five harmonics, so a slowly settling offset does not leak into the tone.
 
   tone.py hd3   FILE --freq F --start T --periods N
-  tone.py gain  FILE --freq F --start T --periods N [--pairs K]
-  tone.py drift FILE --freq F --window T N --window T N
+  tone.py gain   FILE --freq F --start T --periods N
   tone.py settle FILE --freq F --window T N --window T N
   tone.py drop  FILE --freq F --pairs K [--groups G] --window T N [--window T N ...]
 """
@@ -157,7 +156,7 @@ def settling_error(times, tested, reference, freq, early, late):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Tone figures from ngspice wrdata.")
-    parser.add_argument("kind", choices=["hd3", "gain", "drift", "settle", "drop"])
+    parser.add_argument("kind", choices=["hd3", "gain", "settle", "drop"])
     parser.add_argument("file")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--start", type=float)
@@ -165,36 +164,24 @@ def main(argv):
     parser.add_argument("--pairs", type=int, default=1)
     parser.add_argument("--groups", type=int, default=1)
     parser.add_argument("--window", type=float, nargs=2, action="append", default=[])
-    parser.add_argument("--prefix", default="")
     arguments = parser.parse_args(argv)
-    name = arguments.prefix
     try:
         if arguments.kind in ("hd3", "gain") and (arguments.start is None or arguments.periods is None):
             raise MeasureError(f"{arguments.kind} needs --start and --periods")
         if arguments.kind == "hd3":
             times, (values,) = read_wrdata(arguments.file, 1)
             ratio, swing = hd3(times, values, arguments.freq, arguments.start, arguments.periods)
-            print(f"{name}hd3_dbc = {ratio:.3f}")
-            print(f"{name}output_vpp = {swing:.5f}")
+            print(f"hd3_dbc = {ratio:.3f}")
+            print(f"output_vpp = {swing:.5f}")
         elif arguments.kind == "gain":
-            times, columns = read_wrdata(arguments.file, 2 * arguments.pairs)
-            gains = [gain(times, columns[2 * pair], columns[2 * pair + 1], arguments.freq, arguments.start, arguments.periods)
-                     for pair in range(arguments.pairs)]
-            for pair, value in enumerate(gains):
-                print(f"{name}gain{pair}_db = {value:.4f}")
-            print(f"{name}gain_db = {max(gains, key=lambda value: abs(value - gains[0])):.4f}")
-        elif arguments.kind == "drift":
-            if len(arguments.window) != 2:
-                raise MeasureError("drift needs two windows")
-            times, (values,) = read_wrdata(arguments.file, 1)
-            early, late = (amplitude(times, values, arguments.freq, start, int(periods)) for start, periods in arguments.window)
-            print(f"{name}gain_error_db = {abs(decibels(early / late)):.4f}")
+            times, (output, source) = read_wrdata(arguments.file, 2)
+            print(f"gain_db = {gain(times, output, source, arguments.freq, arguments.start, arguments.periods):.4f}")
         elif arguments.kind == "settle":
             if len(arguments.window) != 2:
                 raise MeasureError("settle needs an early and a late window")
             times, (tested, reference) = read_wrdata(arguments.file, 2)
             early, late = ((start, int(periods)) for start, periods in arguments.window)
-            print(f"{name}gain_error_db = {settling_error(times, tested, reference, arguments.freq, early, late):.4f}")
+            print(f"gain_error_db = {settling_error(times, tested, reference, arguments.freq, early, late):.4f}")
         else:
             if not arguments.window:
                 raise MeasureError("drop needs at least one window")
@@ -206,8 +193,8 @@ def main(argv):
             drops = [worst_drop(times, columns[group * width:(group + 1) * width], arguments.freq, windows)
                      for group in range(arguments.groups)]
             for group, drop in enumerate(drops):
-                print(f"{name}group{group}_drop_db = {drop:.4f}")
-            print(f"{name}gain_drop_db = {max(drops):.4f}")
+                print(f"group{group}_drop_db = {drop:.4f}")
+            print(f"gain_drop_db = {max(drops):.4f}")
     except MeasureError as error:
         print(f"tone.py: {error}", file=sys.stderr)
         return 1
