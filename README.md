@@ -55,7 +55,7 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 The 24 and 18 dB codes give 24.2 to 24.4 dB and 18.5 to 18.8 dB at 1 MHz over the corners (ac bench). The core draws 0.77 mA at ss_cold, 1.14 mA at tt and 1.61 mA at ff_hot (ac bench operating point), and ready rises 3.012 to 3.013 us after en (function bench, three corners).
 
-That run took 38.5 minutes of wall time on 8 cores, against a target of 30 minutes. The longest single runs were the wakeup bench (16.5 minutes for its 40 us record with a reference core, 13 runs with the mismatch samples), the leakage bench (17.7 minutes for eight cores), the supply bench with the gate view (6.1 minutes) and the function bench (2.1 minutes). Every other bench run takes under 20 seconds.
+That run took 41 minutes of wall time on 8 cores (an earlier run of the same benches took 38.5), against a target of 30 minutes. The longest single runs were the wakeup bench (16.5 minutes for its 40 us record with a reference core, 13 runs with the mismatch samples), the leakage bench (17.7 minutes for eight cores), the supply bench with the gate view (6.1 minutes) and the function bench (2.1 minutes). Every other bench run takes under 20 seconds.
 
 ## 3. Use
 
