@@ -53,7 +53,7 @@ vgate    gate_src 0        1.0
 rgp      gate_src gp       100k
 rgn      gate_src gn       100k
 
-xgmr     vdd 0 pd_b g24 g18 gp gn gxp gxn ib_gmr vcm gcm_o gcm_i bba_gmr
+xgmr     vdd 0 pd_b g24 g18 gp gn gxp gxn ib_gmr gcm_o gcm_i bba_gmr
 
 * R1 = 20 kohm to the filter node, which sits at 0.9 V through 13.3 kohm
 vgmid    gmid     0        0.9

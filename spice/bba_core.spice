@@ -12,7 +12,7 @@
 
 xbias     vdd vss pd_b fs ib_gmr ib_ota vcm_in vcm                bba_bias
 xcoupling vdd vss pd_b fs inp inn gp gn vcm_in                    bba_coupling
-xgmr      vdd vss pd_b g24 g18 gp gn xp xn ib_gmr vcm cmfb cmfb   bba_gmr
+xgmr      vdd vss pd_b g24 g18 gp gn xp xn ib_gmr cmfb cmfb       bba_gmr
 xfilter   vdd vss pd_b xp xn outp outn ib_ota vcm                 bba_filter
 
 * ------------------------------------------------------------------------------

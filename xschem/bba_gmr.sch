@@ -17,7 +17,6 @@ C {devices/ipin.sym} -40 180 0 0 {name=p7 lab=gn}
 C {devices/opin.sym} -40 210 0 0 {name=p8 lab=xp}
 C {devices/opin.sym} -40 240 0 0 {name=p9 lab=xn}
 C {devices/ipin.sym} -40 270 0 0 {name=p10 lab=ib_gmr}
-C {devices/ipin.sym} -40 300 0 0 {name=p11 lab=vcm}
 C {devices/opin.sym} -40 330 0 0 {name=p12 lab=cm_o}
 C {devices/ipin.sym} -40 360 0 0 {name=p13 lab=cm_i}
 T {Power-down decode} 200 -150 0 0 0.3 0.3 {}
@@ -47,7 +46,7 @@ C {devices/lab_pin.sym} 560 30 0 0 {name=l10 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l11 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l12 sel=true lab=vss}
 T {25 uA reference, two tail fingers} 600 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=280 L=1 nf=56 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=340 L=1 nf=68 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,7 +54,7 @@ C {devices/lab_pin.sym} 560 130 0 0 {name=l13 sel=true lab=tail}
 C {devices/lab_pin.sym} 560 190 0 0 {name=l14 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 160 0 0 {name=l15 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 160 0 0 {name=l16 sel=true lab=vss}
-T {56 fingers, 700 uA, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
+T {68 fingers, 850 uA for pair gm and noise, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +65,7 @@ C {devices/lab_pin.sym} 520 320 0 0 {name=l19 sel=true lab=pd}
 C {devices/lab_pin.sym} 560 320 0 0 {name=l20 sel=true lab=vss}
 T {bias off in power-down} 600 300 0 0 0.2 0.2 {}
 T {Input pair and cascodes} 900 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=M1 W=300 L=2 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=M1 W=340 L=2 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -74,8 +73,8 @@ C {devices/lab_pin.sym} 960 290 0 0 {name=l21 sel=true lab=d1}
 C {devices/lab_pin.sym} 960 350 0 0 {name=l22 sel=true lab=tail}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l23 sel=true lab=gp}
 C {devices/lab_pin.sym} 960 320 0 0 {name=l24 sel=true lab=vss}
-T {1.15 uA/um, L for flicker and HD3} 1000 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=M2 W=300 L=2 nf=32 mult=1
+T {1.25 uA/um, L for flicker and HD3, four 8-finger units} 1000 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=M2 W=340 L=2 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -83,7 +82,7 @@ C {devices/lab_pin.sym} 1260 290 0 0 {name=l25 sel=true lab=d2}
 C {devices/lab_pin.sym} 1260 350 0 0 {name=l26 sel=true lab=tail}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l27 sel=true lab=gn}
 C {devices/lab_pin.sym} 1260 320 0 0 {name=l28 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=M3 W=120 L=0.5 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=M3 W=240 L=0.5 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -91,8 +90,8 @@ C {devices/lab_pin.sym} 960 130 0 0 {name=l29 sel=true lab=xn}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l30 sel=true lab=d1}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l31 sel=true lab=ncas}
 C {devices/lab_pin.sym} 960 160 0 0 {name=l32 sel=true lab=vss}
-T {wide for a low Vgs and output headroom} 1000 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M4 W=120 L=0.5 nf=16 mult=1
+T {wide for a low Vdsat, keeps 0.18 V on the swing peak at 1.62 V and 85 C} 1000 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M4 W=240 L=0.5 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -153,11 +152,11 @@ C {devices/lab_pin.sym} 1920 190 0 0 {name=l58 sel=true lab=ncr}
 C {devices/lab_pin.sym} 1880 160 0 0 {name=l59 sel=true lab=ncas}
 C {devices/lab_pin.sym} 1920 160 0 0 {name=l60 sel=true lab=vss}
 T {near the cascode density} 1960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 290 0 0 {name=l61 sel=true lab=ncr}
 C {devices/lab_pin.sym} 1920 350 0 0 {name=l62 sel=true lab=tail}
 C {devices/lab_pin.sym} 1900 320 0 0 {name=l63 sel=true lab=vss}
-T {pair drain 0.25 V above the tail, tracks it over corners} 1960 300 0 0 0.2 0.2 {}
+T {pair drain 0.3 V above the tail, tracks it over corners} 1960 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 160 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,31 +174,31 @@ C {devices/lab_pin.sym} 2180 30 0 0 {name=l69 sel=true lab=pcb}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l70 sel=true lab=pd_b}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l71 sel=true lab=vdd}
 T {Gain resistor and tap switches} 900 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R1 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R1 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l72 sel=true lab=xp}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l73 sel=true lab=t18p}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l74 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 720 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 720 0 0 {name=R2 W=1.41 L=2.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 690 0 0 {name=l75 sel=true lab=t18p}
 C {devices/lab_pin.sym} 1000 750 0 0 {name=l76 sel=true lab=t24p}
 C {devices/lab_pin.sym} 980 720 0 0 {name=l77 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 840 0 0 {name=R3 W=1.41 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 840 0 0 {name=R3 W=1.41 L=7.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 810 0 0 {name=l78 sel=true lab=t24p}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=l79 sel=true lab=ctap}
 C {devices/lab_pin.sym} 980 840 0 0 {name=l80 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1240 840 0 0 {name=R4 W=1.41 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 840 0 0 {name=R4 W=1.41 L=7.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 810 0 0 {name=l81 sel=true lab=ctap}
 C {devices/lab_pin.sym} 1240 870 0 0 {name=l82 sel=true lab=t24n}
 C {devices/lab_pin.sym} 1220 840 0 0 {name=l83 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1240 720 0 0 {name=R5 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 720 0 0 {name=R5 W=1.41 L=2.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 690 0 0 {name=l84 sel=true lab=t24n}
 C {devices/lab_pin.sym} 1240 750 0 0 {name=l85 sel=true lab=t18n}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l86 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1240 600 0 0 {name=R6 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 600 0 0 {name=R6 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 570 0 0 {name=l87 sel=true lab=t18n}
 C {devices/lab_pin.sym} 1240 630 0 0 {name=l88 sel=true lab=xn}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l89 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=M13 W=240 L=0.35 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=M13 W=360 L=0.35 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -207,8 +206,8 @@ C {devices/lab_pin.sym} 1620 690 0 0 {name=l90 sel=true lab=t24p}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l91 sel=true lab=t24n}
 C {devices/lab_pin.sym} 1580 720 0 0 {name=l92 sel=true lab=g24}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l93 sel=true lab=ctap}
-T {isolated p-well at the center tap, Vgs = vdd - vcm} 1660 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M14 W=160 L=0.35 nf=16 mult=1
+T {isolated p-well at the center tap, Ron under 2% of the load left at 1.62 V and 85 C} 1660 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M14 W=400 L=0.35 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -250,7 +249,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1110 0 0 {name=l213 sel=true lab=cm_o}
 C {devices/lab_pin.sym} 1920 1170 0 0 {name=l214 sel=true lab=ct2}
-C {devices/lab_pin.sym} 1880 1140 0 0 {name=l215 sel=true lab=vcm}
+C {devices/lab_pin.sym} 1880 1140 0 0 {name=l215 sel=true lab=cmref}
 C {devices/lab_pin.sym} 1920 1140 0 0 {name=l216 sel=true lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1780 1240 0 0 {name=R8 W=1.41 L=86.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 1210 0 0 {name=l217 sel=true lab=ct1}
@@ -326,3 +325,21 @@ C {devices/parax_cap.sym} 620 680 0 0 {name=C23 value=5f gnd=vss m=1}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l231 sel=true lab=ct1}
 C {devices/parax_cap.sym} 680 680 0 0 {name=C24 value=5f gnd=vss m=1}
 C {devices/lab_pin.sym} 680 670 0 0 {name=l232 sel=true lab=ct2}
+T {Common-mode reference} 2400 1200 0 0 0.3 0.3 {}
+T {The outputs sit above the pair drains by 0.29 of the room to vdd, so the cascodes keep their margin when hot and the tap switches keep their overdrive at 1.62 V.} 2400 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2440 1340 0 0 {name=R9 W=0.69 L=180 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2440 1310 0 0 {name=l240 sel=true lab=vdd}
+C {devices/lab_pin.sym} 2440 1370 0 0 {name=l241 sel=true lab=cmref}
+C {devices/lab_pin.sym} 2420 1340 0 0 {name=l242 sel=true lab=vss}
+T {upper leg, 10 uA at 1.8 V} 2480 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2440 1480 0 0 {name=R10 W=0.69 L=165 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2440 1450 0 0 {name=l243 sel=true lab=cmref}
+C {devices/lab_pin.sym} 2440 1510 0 0 {name=l244 sel=true lab=d1}
+C {devices/lab_pin.sym} 2420 1480 0 0 {name=l245 sel=true lab=vss}
+T {senses the pair drains, differential current cancels} 2480 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 1480 0 0 {name=R11 W=0.69 L=165 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 1450 0 0 {name=l246 sel=true lab=cmref}
+C {devices/lab_pin.sym} 2700 1510 0 0 {name=l247 sel=true lab=d2}
+C {devices/lab_pin.sym} 2680 1480 0 0 {name=l248 sel=true lab=vss}
+C {devices/parax_cap.sym} 740 680 0 0 {name=C25 value=5f gnd=vss m=1}
+C {devices/lab_pin.sym} 740 670 0 0 {name=l249 sel=true lab=cmref}
