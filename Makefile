@@ -112,3 +112,44 @@ plots: all
 	$(BUILD)/venv/bin/python scripts/plot_results.py \
 	    $(BUILD)/signoff/bosbeatamp.sim.ac/spec/ac/tt/ac_gain.txt \
 	    $(BUILD)/signoff/bosbeatamp.sim.function/spec/function/tt/function_wave.txt doc/plots
+
+# ------------------------------------------------------------------------------
+# Crossed corners, recorded in doc/crossings.md
+# ------------------------------------------------------------------------------
+
+CROSSING_CONFIG := design/crossings/crossings.toml
+CROSSING_DIR    := $(BUILD)/crossings
+CROSSING_RECORD := doc/crossings.md
+BENCHES         ?= startup loops ac noise hd3 function supply wakeup
+CROSSINGS       ?= $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CROSSING_CONFIG))
+JOBS            ?= 2
+CROSSING_RUNS   := $(foreach bench,$(BENCHES),$(CROSSINGS:%=$(CROSSING_DIR)/$(bench)/%.run))
+CROSSING_MAKE   := make crossings BENCHES="$(BENCHES)"$(if $(filter file,$(origin CROSSINGS)),, CROSSINGS="$(CROSSINGS)") JOBS=$(JOBS)
+
+.PHONY: crossings crossing-runs crossing-force
+
+# the record is written even when a run or the sub-make fails, then the target fails
+crossings: all
+	@status=0; \
+	$(MAKE) --no-print-directory -j $(JOBS) crossing-runs || status=1; \
+	python3 scripts/crossing_table.py $(CROSSING_DIR) --config $(CROSSING_CONFIG) \
+	    --limits signoff/bosbeatamp.limits.toml --benches "$(BENCHES)" --crossings "$(CROSSINGS)" \
+	    --output $(CROSSING_RECORD) || status=1; \
+	exit $$status
+
+crossing-runs: $(CROSSING_RUNS)
+
+# signoff sim exits 1 on a missed row, so its status is kept for the record and never stops make
+$(CROSSING_DIR)/%.run: crossing-force
+	@mkdir -p $(@D)
+	@rm -rf $(basename $@) $@ $(basename $@).log
+	@bench=$(patsubst %/,%,$(dir $*)); crossing=$(notdir $*); \
+	command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing --samples 0 --out $(basename $@)"; \
+	echo "$$command"; \
+	started=$$(date '+%Y-%m-%d %H:%M'); start=$$(date +%s); \
+	$$command > $(basename $@).log 2>&1; status=$$?; \
+	printf 'command=%s\nmake=%s\nstarted=%s\nseconds=%s\nstatus=%s\n' "$$command" '$(CROSSING_MAKE)' \
+	    "$$started" "$$(( $$(date +%s) - start ))" "$$status" > $@; \
+	echo "$$bench $$crossing: exit $$status after $$(( $$(date +%s) - start )) s"
+
+crossing-force:

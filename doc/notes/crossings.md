@@ -1,0 +1,19 @@
+# Crossed-corner notes
+
+## 1. Runs
+
+`make crossings` runs each bench once at each crossing of `design/crossings/crossings.toml` through `signoff sim`, with at most JOBS runs at once, and writes doc/crossings.md with `scripts/crossing_table.py`. BENCHES and CROSSINGS choose a subset. Each run keeps its folder, its log and a small record of its command, start, length and exit status under build/crossings/BENCH/, and the record is written from every run found there. A run that leaves no values file, or lacks a figure, is listed as failed with the reason from its log, and the target then exits non-zero after the record is written.
+
+The first cut ran `make crossings BENCHES="startup loops ac noise hd3" JOBS=2` on the schematic in 1 min 53 s of wall time and 3 min 39 s of user CPU time (50 runs, none over 11 s), and `make crossings BENCHES=function CROSSINGS=ff_1v62_85c` in 84 s. Every run gave its figures. The supply and wakeup benches were not run at the crossings, and function at one crossing only.
+
+## 2. HD3 at low supply and high temperature
+HD3 of the 30 dB code at 1.0 Vpp reads -45.1 to -45.8 dBc at 1.62 V and 85 C with every process (ss, tt, ff, sf and fs), against the specification's -55 dBc. The other crossings read -59.9 dBc (sf_1v62_n40c) or better, and the locked corners pass, so the miss follows low supply and high temperature together rather than the process. This matches the cascode headroom loss at low supply and high temperature described in the architecture's budgets section, but the runs here did not probe the operating point. The miss stands in signoff/pending until it is mended in bba_gmr and the hd3 bench is kept at 85 C and 1.62 V through an `at` row of the project's configuration.
+
+## 3. Noise margin when hot
+Noise meets its 7 nV/rtHz limit at every crossing, but the worst is 6.88 nV/rtHz at ff_highrc and 6.85 at ss_1v62_85c, so the margin is 0.12 nV/rtHz against the 0.3 that the architecture's budgets section asks for at every crossing.
+
+## 4. signoff sim at a crossing
+- `signoff sim` draws the mismatch samples of every row with `samples` at a named corner too: the hd3 bench ran eleven times at one crossing. The target passes `--samples 0`, so each bench runs once.
+- `signoff sim` exits 1 when a row is missed, the same as when a run gives no value, so the exit status cannot tell a miss from a failed run. The record reads the values file and the log instead.
+- `signoff sim` prints its verdict on rows that the limits give at tt only (`corners = ["tt"]`, for example function_tt and active_current) at the crossings too. The record does not judge those rows at the crossings.
+- The project's .gitignore ignores every `*.log`, so the run logs among the test cases in tests/cases/crossing_table were added with `git add -f`.
