@@ -33,35 +33,26 @@ Each run is `signoff sim design/crossings/crossings.toml BENCH --corner CROSSING
 
 | Bench | Runs | Failed | Netlist | Started | Longest run (s) |
 |---|---|---|---|---|---|
-| startup | 10 | 0 | schematic | 2026-12-20 09:27 | 6 |
-| loops | 10 | 0 | schematic | 2026-12-20 09:27 | 3 |
-| ac | 10 | 0 | schematic | 2026-12-20 09:27 to 2026-12-20 09:28 | 10 |
-| noise | 10 | 0 | schematic | 2026-12-20 09:28 | 3 |
-| hd3 | 10 | 0 | schematic | 2026-12-20 09:28 | 11 |
-| function | 1 | 0 | schematic | 2026-12-20 09:32 | 84 |
+| startup | 10 | 0 | schematic | 2026-12-20 09:42 | 5 |
+| loops | 10 | 0 | schematic | 2026-12-20 09:42 | 2 |
+| ac | 10 | 0 | schematic | 2026-12-20 09:42 to 2026-12-20 09:43 | 10 |
+| noise | 10 | 0 | schematic | 2026-12-20 09:43 | 4 |
+| hd3 | 10 | 0 | schematic | 2026-12-20 09:43 to 2026-12-20 09:44 | 17 |
+| function | 10 | 0 | schematic | 2026-12-20 09:44 to 2026-12-20 09:46 | 68 |
 
 The runs were started by the commands below.
 
-    make crossings BENCHES="startup loops ac noise hd3" JOBS=2    # 2026-12-20 09:27
-    make crossings BENCHES="function" CROSSINGS="ff_1v62_85c" JOBS=2    # 2026-12-20 09:32
+    make crossings BENCHES="startup loops ac noise hd3 function" JOBS=3    # 2026-12-20 09:42
 
 The supply and wakeup benches were not run at any crossing. Where a bench was run at some crossings only, the others read not run.
 
 ## 3. Failed runs
 
-Every one of the 51 runs gave all its figures.
+Every one of the 60 runs gave all its figures.
 
 ## 4. Misses
 
-The figures below lie outside the specification's limits.
-
-| Bench | Figure | Crossing | Value | Limit |
-|---|---|---|---|---|
-| hd3 | hd3_dbc | ss_1v62_85c | -45.12 dBc | at most -55 dBc |
-| hd3 | hd3_dbc | tt_1v62_85c | -45.49 dBc | at most -55 dBc |
-| hd3 | hd3_dbc | ff_1v62_85c | -45.75 dBc | at most -55 dBc |
-| hd3 | hd3_dbc | sf_1v62_85c | -45.64 dBc | at most -55 dBc |
-| hd3 | hd3_dbc | fs_1v62_85c | -45.4 dBc | at most -55 dBc |
+No figure lies outside the specification's limits.
 
 ## 5. Bias start-up (startup)
 
@@ -89,17 +80,17 @@ The loops bench gives the phase margin and unity-gain frequency of the gm-R comm
 | Crossing | pm_gmr_cmfb_deg (deg) | pm_filter_deg (deg) | pm_ota_cmfb_deg (deg) | ugf_gmr_cmfb_mhz (MHz) | ugf_filter_mhz (MHz) | ugf_ota_cmfb_mhz (MHz) |
 |---|---|---|---|---|---|---|
 | Limit | at least 45 | at least 45 | at least 45 | none | none | none |
-| ss_1v62_85c | 65.31 | 87.84 | 71.83 | 32.67 | 45.43 | 19.44 |
-| tt_1v62_85c | 65.33 | 87.98 | 72.15 | 33.39 | 45.67 | 19.02 |
-| ff_1v62_85c | 65.44 | 88.17 | 72.38 | 34.16 | 45.85 | 18.6 |
-| sf_1v62_85c | 65.62 | 88.59 | 72.84 | 33.2 | 44.76 | 18.25 |
-| fs_1v62_85c | 65.53 | 87.58 | 71.26 | 33.16 | 46.3 | 19.73 |
-| fs_1v62_n40c | 65.33 | 81.35 | 67.58 | 39.55 | 66.16 | 23.39 |
-| sf_1v62_n40c | 68.13 | 83.56 | 69.4 | 37.48 | 61.74 | 20.5 |
-| sf_1v98_85c | 64.77 | 88.22 | 72.63 | 35.2 | 46.62 | 18.74 |
-| ss_lowrc | 65.63 | 84.73 | 66.76 | 36.46 | 58.81 | 25.23 |
-| ff_highrc | 64.37 | 86.55 | 73.86 | 36.81 | 50.44 | 17.35 |
-| Worst | 64.37 (ff_highrc) | 81.35 (fs_1v62_n40c) | 66.76 (ss_lowrc) |  |  |  |
+| ss_1v62_85c | 70.22 | 87.84 | 71.82 | 26.95 | 45.43 | 19.45 |
+| tt_1v62_85c | 70.52 | 87.98 | 72.13 | 27.41 | 45.67 | 19.03 |
+| ff_1v62_85c | 70.88 | 88.17 | 72.37 | 27.86 | 45.85 | 18.61 |
+| sf_1v62_85c | 71.3 | 88.59 | 72.82 | 27.69 | 44.76 | 18.27 |
+| fs_1v62_85c | 70.32 | 87.58 | 71.25 | 27.05 | 46.3 | 19.75 |
+| fs_1v62_n40c | 69.42 | 81.35 | 67.56 | 31.52 | 66.16 | 23.41 |
+| sf_1v62_n40c | 71.12 | 83.56 | 69.32 | 32.37 | 61.74 | 20.54 |
+| sf_1v98_85c | 70 | 88.22 | 72.61 | 28 | 46.62 | 18.76 |
+| ss_lowrc | 67.82 | 84.73 | 66.71 | 29.59 | 58.81 | 25.27 |
+| ff_highrc | 70.07 | 86.55 | 73.85 | 29.27 | 50.44 | 17.36 |
+| Worst | 67.82 (ss_lowrc) | 81.35 (fs_1v62_n40c) | 66.71 (ss_lowrc) |  |  |  |
 
 ## 7. Gain and band edges (ac)
 
@@ -108,17 +99,17 @@ The ac bench gives the 1 MHz gain of the 30 dB code with its band edges relative
 | Crossing | gain_1mhz_db (dB) | rel_100khz_db (dB) | rel_4mhz_db (dB) | gain24_1mhz_db (dB) | gain18_1mhz_db (dB) | core_ma (mA) |
 |---|---|---|---|---|---|---|
 | Limit | 28.5 to 31.5 | -3 to 3 | -3 to 3 | none | none | none |
-| ss_1v62_85c | 29.59 | -0.1437 | -0.4183 | 23.98 | 18.35 | 1.277 |
-| tt_1v62_85c | 29.73 | -0.139 | -0.4334 | 24.1 | 18.45 | 1.263 |
-| ff_1v62_85c | 29.83 | -0.1346 | -0.4472 | 24.18 | 18.51 | 1.246 |
-| sf_1v62_85c | 29.74 | -0.1394 | -0.4325 | 24.09 | 18.42 | 1.253 |
-| fs_1v62_85c | 29.68 | -0.1391 | -0.4308 | 24.07 | 18.45 | 1.267 |
-| fs_1v62_n40c | 29.99 | -0.1621 | -0.3088 | 24.33 | 18.68 | 0.8878 |
-| sf_1v62_n40c | 29.8 | -0.1626 | -0.3064 | 24.11 | 18.39 | 0.8679 |
-| sf_1v98_85c | 30.26 | -0.1374 | -0.4539 | 24.54 | 18.78 | 1.335 |
-| ss_lowrc | 29.53 | -0.2885 | -0.07041 | 23.9 | 18.26 | 1.078 |
-| ff_highrc | 30.67 | -0.07043 | -1.117 | 24.92 | 19.15 | 1.137 |
-| Worst | 30.67 (ff_highrc) | -0.2885 (ss_lowrc) | -1.117 (ff_highrc) |  |  |  |
+| ss_1v62_85c | 30.18 | -0.1396 | -0.4615 | 24.53 | 18.66 | 1.473 |
+| tt_1v62_85c | 30.24 | -0.1352 | -0.4733 | 24.57 | 18.68 | 1.451 |
+| ff_1v62_85c | 30.28 | -0.1308 | -0.485 | 24.59 | 18.69 | 1.427 |
+| sf_1v62_85c | 30.22 | -0.136 | -0.4678 | 24.51 | 18.58 | 1.433 |
+| fs_1v62_85c | 30.25 | -0.1346 | -0.4773 | 24.62 | 18.77 | 1.465 |
+| fs_1v62_n40c | 30.45 | -0.1584 | -0.3452 | 24.7 | 18.73 | 1.016 |
+| sf_1v62_n40c | 30.26 | -0.1596 | -0.3353 | 24.46 | 18.46 | 0.9856 |
+| sf_1v98_85c | 30.62 | -0.134 | -0.4853 | 24.81 | 18.81 | 1.517 |
+| ss_lowrc | 30.02 | -0.2854 | -0.09542 | 24.3 | 18.35 | 1.236 |
+| ff_highrc | 31.02 | -0.06585 | -1.159 | 25.19 | 19.17 | 1.292 |
+| Worst | 31.02 (ff_highrc) | -0.2854 (ss_lowrc) | -1.159 (ff_highrc) |  |  |  |
 
 ## 8. Input-referred noise (noise)
 
@@ -127,17 +118,17 @@ The noise bench gives the input-referred noise density of the 30 dB code at 1 MH
 | Crossing | input_nv (nV/rtHz) |
 |---|---|
 | Limit | at most 7 |
-| ss_1v62_85c | 6.85 |
-| tt_1v62_85c | 6.835 |
-| ff_1v62_85c | 6.834 |
-| sf_1v62_85c | 6.84 |
-| fs_1v62_85c | 6.842 |
-| fs_1v62_n40c | 5.367 |
-| sf_1v62_n40c | 5.414 |
-| sf_1v98_85c | 6.726 |
-| ss_lowrc | 5.262 |
-| ff_highrc | 6.883 |
-| Worst | 6.883 (ff_highrc) |
+| ss_1v62_85c | 6.386 |
+| tt_1v62_85c | 6.394 |
+| ff_1v62_85c | 6.407 |
+| sf_1v62_85c | 6.41 |
+| fs_1v62_85c | 6.382 |
+| fs_1v62_n40c | 5.054 |
+| sf_1v62_n40c | 5.1 |
+| sf_1v98_85c | 6.332 |
+| ss_lowrc | 4.971 |
+| ff_highrc | 6.464 |
+| Worst | 6.464 (ff_highrc) |
 
 ## 9. Third harmonic (hd3)
 
@@ -146,17 +137,17 @@ The hd3 bench gives the third harmonic of the 30 dB code at 1 MHz and the differ
 | Crossing | hd3_dbc (dBc) | output_vpp (V) |
 |---|---|---|
 | Limit | at most -55 | none |
-| ss_1v62_85c | -45.12 **miss** | 0.9861 |
-| tt_1v62_85c | -45.49 **miss** | 0.9867 |
-| ff_1v62_85c | -45.75 **miss** | 0.987 |
-| sf_1v62_85c | -45.64 **miss** | 0.9868 |
-| fs_1v62_85c | -45.4 **miss** | 0.9865 |
-| fs_1v62_n40c | -60.43 | 0.9971 |
-| sf_1v62_n40c | -59.87 | 0.9969 |
-| sf_1v98_85c | -63.9 | 0.9982 |
-| ss_lowrc | -60.65 | 0.9972 |
-| ff_highrc | -65.01 | 0.9983 |
-| Worst | -45.12 **miss** (ss_1v62_85c) |  |
+| ss_1v62_85c | -60.67 | 0.9974 |
+| tt_1v62_85c | -60.84 | 0.9974 |
+| ff_1v62_85c | -60.91 | 0.9974 |
+| sf_1v62_85c | -60.37 | 0.9973 |
+| fs_1v62_85c | -60.83 | 0.9974 |
+| fs_1v62_n40c | -61.92 | 0.9976 |
+| sf_1v62_n40c | -61.26 | 0.9974 |
+| sf_1v98_85c | -67.3 | 0.9987 |
+| ss_lowrc | -62.51 | 0.9977 |
+| ff_highrc | -67.35 | 0.9987 |
+| Worst | -60.37 (sf_1v62_85c) |  |
 
 ## 10. Whole macro from enable (function)
 
@@ -165,14 +156,14 @@ The function bench wakes the whole macro from enable through its sequencer, and 
 | Crossing | gain_db (dB) | ready_us (us) |
 |---|---|---|
 | Limit | 28.5 to 31.5 | none |
-| ss_1v62_85c | not run | not run |
-| tt_1v62_85c | not run | not run |
-| ff_1v62_85c | 29.83 | 3.012 |
-| sf_1v62_85c | not run | not run |
-| fs_1v62_85c | not run | not run |
-| fs_1v62_n40c | not run | not run |
-| sf_1v62_n40c | not run | not run |
-| sf_1v98_85c | not run | not run |
-| ss_lowrc | not run | not run |
-| ff_highrc | not run | not run |
-| Worst | 29.83 (ff_1v62_85c) |  |
+| ss_1v62_85c | 30.18 | 3.013 |
+| tt_1v62_85c | 30.24 | 3.012 |
+| ff_1v62_85c | 30.28 | 3.012 |
+| sf_1v62_85c | 30.22 | 3.012 |
+| fs_1v62_85c | 30.25 | 3.013 |
+| fs_1v62_n40c | 30.45 | 3.013 |
+| sf_1v62_n40c | 30.25 | 3.012 |
+| sf_1v98_85c | 30.62 | 3.012 |
+| ss_lowrc | 30.01 | 3.013 |
+| ff_highrc | 31.02 | 3.012 |
+| Worst | 31.02 (ff_highrc) |  |
