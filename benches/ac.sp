@@ -51,7 +51,9 @@ let output_cm  = (v(outp30) + v(outn30))/2
 let gate_cm    = (v(xcore30.xcore.gp) + v(xcore30.xcore.gn))/2
 let vcm_in     = v(xcore30.xcore.vcm_in)
 print tail_ua core_ma pd_b_level fs_level output_cm gate_cm vcm_in
-let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300)
+* a failed operating point falls back to a short transient, which leaves the
+* gates off vcm_in because Rb and Cc have not settled
+let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300) * (abs(gate_cm - vcm_in) lt 0.005)
 
 ac dec 40 10k 20meg
 let gain30 = db((v(outp30) - v(outn30)) / (v(inp30) - v(inn30)))

@@ -26,7 +26,11 @@ let tail_ua    = @m.xcore.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]*1e6
 let core_ma    = -i(vsupply)*1e3
 let pd_b_level = v(pd_b)/v(vdd)
 let fs_level   = v(fs)/v(vdd)
-let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300)
+let gate_cm    = (v(xcore.xcore.gp) + v(xcore.xcore.gn))/2
+let vcm_in     = v(xcore.xcore.vcm_in)
+* a failed operating point falls back to a short transient, which leaves the
+* gates off vcm_in because Rb and Cc have not settled
+let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300) * (abs(gate_cm - vcm_in) lt 0.005)
 print tail_ua core_ma pd_b_level fs_level
 set op_plot = $curplot
 

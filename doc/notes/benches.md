@@ -8,3 +8,6 @@ The wakeup bench first compared the macro's 1 MHz amplitude from 3 to 4 us with 
 
 ## Leakage deck with min and max
 ngspice has no one-argument min and max, in B sources or in .control, so the first leakage deck stopped with an error after its whole run. The 1 ns onset of the tones is now built from uramp, and the output extremes come from vecmin and vecmax.
+
+## Operating point lost at ss_cold
+With the gm-R common-mode reference divider first drawn at W = 0.35 um, the operating point of the held core at ss_cold failed every gmin and source stepping, and ngspice fell back to its transient operating point. That transient is far shorter than the 8 us of Rb and Cc, so the gates sat 0.13 V below vcm_in, the tail collapsed to 40 mV, and the hd3 bench read -55.1 dBc from a core that still passed the old run-state test (core above 0.5 mA, tail above 300 uA). Which netlists failed was a matter of numerical luck: the same circuit converged without the hsa compatibility mode, and with W = 0.69 um. Every simulation now runs with rshunt = 1e12 (1 pA per volt on each node), under which the same case converges, and the ac, noise and hd3 benches count a core as running only where the gate common mode lies within 5 mV of vcm_in, which a true operating point gives and the fallback does not.
