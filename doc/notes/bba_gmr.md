@@ -2,44 +2,46 @@
 
 ## 1. Design
 
-The NMOS pair (W = 300 um, L = 2.0 um a side) runs from a 700 uA tail, so each side carries about 345 uA at tt after the 10 uA cascode bias current, which returns into the tail through R7. The cascode gate sits one cascode Vgs plus 0.25 V (R7) above the tail, so the pair drain follows the tail over the corners. The PMOS sources are W = 400 um, L = 2 um.
+The NMOS pair (W = 340 um, L = 2.0 um a side, four 8-finger units) runs from an 850 uA tail, so each side carries about 420 uA at tt after the 10 uA cascode bias current, which returns into the tail through R7. The cascode gate sits one cascode Vgs plus 0.3 V (R7) above the tail, so the pair drain follows the tail over the corners. The cascodes are W = 240 um, L = 0.5 um and the PMOS sources W = 400 um, L = 2 um.
 
-The CMFB amplifier is an NMOS pair (M15, M16) with a PMOS mirror load, two 25 uA tails (M17, M27) and a 20 kohm resistor (R8) between its sources. Its output cm_o drives the PMOS source gates directly. The Miller capacitor C1 (1.8 pF) runs from cm_o to the center tap of the gain resistor. The center tap carries only the output common mode, so C1 splits the loop poles without loading xp and xn. R8 lowers the small-signal gm of the pair, which keeps the phase margin near 65 deg, while an error of more than about 0.35 V still steers the whole tail. In power-down M25 holds cm_o at vdd. On wake-up the full 25 uA discharges cm_o and the PMOS gates, so the outputs reach their common mode in under 1 us.
+The outputs do not sit at vdd/2. The CMFB compares the center tap with its own reference cmref, which a res_high_po divider (R9 from vdd, R10 and R11 to the two pair drains) holds at 0.29 of the way from the pair drains to vdd. The pair drains rise with temperature and with the input common mode, so the output common mode follows them and the cascodes keep their room when hot, while the PMOS sources and the tap switches keep theirs at 1.62 V. The divider draws 10 uA from vdd into the pair drains. Its current is common mode, so its noise cancels at the output, and a 1% mismatch of R10 and R11 moves the output offset by about 0.1 mV.
+
+The CMFB amplifier is an NMOS pair (M15, M16) with a PMOS mirror load, two 25 uA tails (M17, M27) and a 20 kohm resistor (R8) between its sources. Its output cm_o drives the PMOS source gates directly. The Miller capacitor C1 (1.8 pF) runs from cm_o to the center tap of the gain resistor. The center tap carries only the output common mode, so C1 splits the loop poles without loading xp and xn. R8 lowers the small-signal gm of the pair, which keeps the phase margin near 70 deg, while an error of more than about 0.35 V still steers the whole tail. In power-down M25 holds cm_o at vdd. On wake-up the full 25 uA discharges cm_o and the PMOS gates, so the outputs reach their common mode in under 1 us.
+
+The gain resistor has six segments (R1 to R6, W = 1.41 um) about the center tap. The 24 dB and 18 dB codes short the inner segments with the tap switches M13 (W = 360 um) and M14 (W = 400 um), both at L = 0.35 um, where the threshold is lowest for the length. Their bodies sit on the center tap in an isolated p-well, so they see no body effect, and their gate drive is vdd less the output common mode.
 
 ## 2. Results
 
-The figures below are from the schematic. Rows marked signoff come from `signoff sim signoff/bosbeatamp.toml BENCH --corner C`. The wake-up times come from the function bench's generated deck, rerun in a scratch folder with the same models and with xp, xn and the tail current saved. They are counted from pd_b rising, against the values at 5 us. The power-down current comes from a scratch transient of bba_core held in power-down.
+The figures below are from the schematic, from `signoff sim signoff/bosbeatamp.toml BENCH --corner C --samples 0` (mismatch from the same command with its 10 default samples). The crossings come from `make crossings` (doc/crossings.md). The saturation margins come from a scratch .op bench of the held core with the same corner models.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| function.gain_db (signoff) | 30.15 | 30.13 | 29.90 |
-| ac.gain_1mhz_db (signoff) | 30.16 | 30.13 | 29.90 |
-| ac.rel_100khz_db (signoff) | -0.15 | -0.10 | -0.24 |
-| ac.rel_4mhz_db (signoff) | -0.39 | -0.82 | -0.16 |
-| ac.gain24_1mhz_db (signoff) | 24.45 | 24.44 | 24.21 |
-| ac.gain18_1mhz_db (signoff) | 18.71 | 18.75 | 18.48 |
-| noise.input_nv, nV/rtHz (signoff) | 6.10 | 5.50 | 6.58 |
-| hd3.hd3_dbc (signoff) | -63.5 | -59.9 | -61.0 |
-| hd3.hd3_dbc, 10 mismatch samples (signoff) | -63.9 to -62.8 | -60.5 to -59.1 | -62.5 to -60.0 |
-| loops.pm_gmr_cmfb_deg (signoff) | 64.9 | 64.9 | 65.4 |
-| Output CM within 3 mV of final, us after pd_b | 0.48 | 0.80 | 0.33 |
-| Tail current within 1% of final, us after pd_b | 0.49 | 0.80 | 0.33 |
-| Core supply current from the ac operating point, mA | 1.137 | 0.765 | 1.614 |
-| Core power-down current, uA | | | 0.15 |
+| Figure | tt | ss_cold | ff_hot | worst crossing |
+|---|---|---|---|---|
+| ac.gain_1mhz_db | 30.55 | 30.61 | 30.24 | 30.02 to 31.02 |
+| ac.rel_100khz_db | -0.15 | -0.10 | -0.23 | -0.29 |
+| ac.rel_4mhz_db | -0.42 | -0.86 | -0.18 | -1.16 (ff_highrc) |
+| ac.gain24_1mhz_db | 24.76 | 24.81 | 24.48 | 24.30 to 25.19 |
+| ac.gain18_1mhz_db | 18.77 | 18.82 | 18.50 | 18.35 to 19.17 |
+| noise.input_nv, nV/rtHz | 5.74 | 5.17 | 6.22 | 6.46 (ff_highrc) |
+| hd3.hd3_dbc | -65.4 | -61.4 | -67.0 | -60.4 (sf_1v62_85c) |
+| hd3.hd3_dbc, 10 mismatch samples | -65.6 to -65.0 | | | |
+| loops.pm_gmr_cmfb_deg | 69.9 | 69.7 | 69.8 | 67.8 (ss_lowrc) |
+| Core supply current from the ac operating point, mA | 1.293 | 0.870 | 1.837 | |
 
-The stage takes about 760 uA at tt (700 uA tail, 50 uA CMFB, 10 uA cascode bias), which is over its 650 uA share. The core draws 1.137 mA at tt against the 1.4 mA macro limit.
+The stage takes about 920 uA at tt (850 uA tail, 50 uA CMFB, 10 uA cascode bias, 10 uA reference divider). The macro draws 1.295 mA at tt in the supply bench against its 1.4 mA limit.
 
-The operating point of the ac bench at ss_cold puts the tail (xcore30.xcore.xgmr.tail) at 0.219 V. The saturation margins (Vds - Vdsat) are listed below for each corner, from a scratch .op of the held core with the ac bench's models.
+The saturation margins (Vds - Vdsat) and the output common mode are listed below. The hot, low-supply crossings are the tight ones for the cascodes.
 
-| Device | tt, V | ss_cold, V | ff_hot, V |
-|---|---|---|---|
-| Tail M8 | 0.153 | 0.126 | 0.179 |
-| Pair M1, M2 | 0.118 | 0.090 | 0.142 |
-| Cascode M3, M4 | 0.248 | 0.330 | 0.162 |
-| Source M5, M6 | 0.703 | 0.666 | 0.737 |
-| CMFB tail M17, M27 | 0.085 | 0.019 | 0.139 |
+| Figure | tt | ss_cold | ff_hot | ss, 1.62 V, 85 C | sf, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| Output common mode, V | 0.983 | 0.819 | 1.147 | 0.932 | 0.934 |
+| Pair drain, V | 0.610 | 0.453 | 0.767 | 0.621 | 0.642 |
+| Tail M8, V | 0.151 | 0.124 | 0.175 | 0.162 | 0.161 |
+| Pair M1, M2, V | 0.189 | 0.143 | 0.232 | 0.123 | 0.152 |
+| Cascode M3, M4, V | 0.284 | 0.304 | 0.261 | 0.197 | 0.180 |
+| Source M5, M6, V | 0.597 | 0.639 | 0.551 | 0.429 | 0.430 |
+| Tap switch gate drive less threshold, V | 0.178 | 0.084 | 0.263 | 0.088 | 0.132 |
 
-The vcm_in replica in bba_bias is still at L = 1.8 um and 0.75 uA/um, so the tail sits 25 mV (ss_cold) to 38 mV (ff_hot) below the level a matched replica gives. The cascodes use that room at ff_hot (see section 3).
+The tap switches keep the 18 dB code within 0.26 dB of a switch ten times as wide at ss, 1.62 V and 85 C, and within 0.11 dB at ss_cold. The 24 dB code stays within 0.13 dB.
 
 ## 3. Failures met
 
@@ -78,3 +80,15 @@ Under the constant-gm bias the pair ran at 215 uA a side at ss_cold, and HD3 sta
 
 ### vcm_in replica matched to the pair
 A replica at L = 2.0 um and 1.15 uA/um in bba_bias (scratch copy only) raised the tail by 25 to 38 mV. The cascode margin at ff_hot fell to 0.126 V and HD3 at ff_hot to -56.0 dBc. The replica was left at L = 1.8 um and 0.75 uA/um. The tail stays above 0.2 V at ss_cold (0.219 V).
+
+### Outputs held at vdd/2
+With the CMFB reference at vcm = vdd/2, the outputs sat at 0.81 V at 1.62 V while the pair drains rose to 0.58 V at 85 C. The cascodes kept 0.09 V of margin and left saturation on the 0.125 V signal peak, and HD3 of the 30 dB code read -45.1 to -45.8 dBc at 1.62 V and 85 C with every process (crossed-corner record of the first cut). A trial with an ideal source 0.30 V above the pair drains gave -54.5 dBc at ss there, and 0.35 V gave -58.7 dBc, but either offset starves the tap switches at 1.62 V. The cascodes were doubled to W = 240 um, which raised the pair drains by 40 mV and gave -60.8 dBc at 0.30 V. The ideal source was then replaced by the divider of section 1.
+
+### Noise margin when hot
+With the divider in place, noise read 6.73 nV/rtHz at ff with high R and C at 1.98 V and 85 C, because high res_high_po lowers the constant-gm current and the pair's gm with it. PMOS sources at L = 3 um cut it by 0.1 nV/rtHz but cost 0.8 dB of HD3 at 1.62 V and 85 C, and a 900 uA tail gave 6.44 nV/rtHz but 1.34 mA of core current at tt. The tail went to 850 uA and the pair to W = 340 um (more area against flicker), and the gain resistor was shortened by 8% to hold the 30 dB gain. The worst crossing now reads 6.46 nV/rtHz.
+
+### PMOS sources at W = 200 um
+Halving the PMOS width raised their Vdsat and lowered their gm, but cut noise by only 0.1 nV/rtHz, and HD3 at 1.62 V and 85 C fell by 2 dB. They stay at W = 400 um.
+
+### Reference divider at W = 0.35 um
+The first divider (W = 0.35 um, 10 uA) left the operating point of the held core at ss_cold without convergence, and the benches read a fallback state with the tail at 40 mV (benches notes). The divider is drawn at W = 0.69 um, and every simulation runs with rshunt.
