@@ -3,40 +3,23 @@ bosbeatamp leakage: 1 MHz gain under a 40 mVpp 5 kHz leakage tone
 * leakage.sp   Gain drop from the leakage step at the start of a chirp
 * ==============================================================================
 
-* The input is quiet until ready, so the chirp and its leakage start at ready,
-* at any phase of the leakage tone. Starting at its peak is the worst case: the
-* coupling passes the whole 20 mV step to the gates. Eight cores share one
-* sequencer (one d_cosim instance a deck): beat tones of 2 mVpp and of full
-* scale, each without leakage and with leakage from either peak, and leakage
-* alone from either peak. The leakage-alone responses are taken off the
-* others, so the fast part of the leakage step does not land in the 1 MHz fit.
-.include ../spice/bba_core.spice
-.include ../spice/bba_sequencer_cosim.spice
+* The input is quiet until ready, so the chirp and its leakage start on a core
+* that already runs, at any phase of the leakage tone. Starting at its peak is
+* the worst case: the coupling passes the whole 20 mV step to the gates. Eight
+* cores are held in their run state from the operating point, so no clock edge
+* sets the time step: beat tones of 2 mVpp and of full scale, each without
+* leakage and with leakage from either peak, and leakage alone from either
+* peak. The leakage-alone responses are taken off the others, so the fast part
+* of the leakage step does not land in the 1 MHz fit.
+.include ../spice/bba_core_run.spice
 .include mixer.spice
 
-.param start = 3.1u
+.param start = 0.1u
 .param small = 0.5m
 .param full  = 8.5m
 .param leak  = 10m
 
-* ------------------------------------------------------------------------------
-* Supply, clock and sequencer
-* ------------------------------------------------------------------------------
-
 vsupply vdd 0 {vdd}
-
-vclock  clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-rclock  clock_source clk 50
-ven     en_source 0 pwl(0 0 50n 0 51n {vdd})
-ren     en_source en 50
-rgain1  gain1 vdd 50
-rgain0  gain0 0   50
-
-xsequencer vdd 0 clk en gain1 gain0 pd_b fs g24 g18 ready bba_sequencer
-cwire_pd_b pd_b 0 240f
-cwire_fs   fs   0 240f
-cwire_g24  g24  0 160f
-cwire_g18  g18  0 160f
 
 * ------------------------------------------------------------------------------
 * Sources, each side carries half of the differential tone
@@ -72,59 +55,81 @@ bleak_7n  sn7 0 v =  v(leak)
 * ------------------------------------------------------------------------------
 
 xmixer0 sp0 sn0 inp0 inn0 mixer_lti
-xcore0  vdd 0 pd_b fs g24 g18 inp0 inn0 outp0 outn0 bba_core
+xcore0  vdd 0 inp0 inn0 outp0 outn0 pd_b0 fs0 bba_core_run30
 cadc0p  outp0 0 2p
 cadc0n  outn0 0 2p
 
 xmixer1 sp1 sn1 inp1 inn1 mixer_lti
-xcore1  vdd 0 pd_b fs g24 g18 inp1 inn1 outp1 outn1 bba_core
+xcore1  vdd 0 inp1 inn1 outp1 outn1 pd_b1 fs1 bba_core_run30
 cadc1p  outp1 0 2p
 cadc1n  outn1 0 2p
 
 xmixer2 sp2 sn2 inp2 inn2 mixer_lti
-xcore2  vdd 0 pd_b fs g24 g18 inp2 inn2 outp2 outn2 bba_core
+xcore2  vdd 0 inp2 inn2 outp2 outn2 pd_b2 fs2 bba_core_run30
 cadc2p  outp2 0 2p
 cadc2n  outn2 0 2p
 
 xmixer3 sp3 sn3 inp3 inn3 mixer_lti
-xcore3  vdd 0 pd_b fs g24 g18 inp3 inn3 outp3 outn3 bba_core
+xcore3  vdd 0 inp3 inn3 outp3 outn3 pd_b3 fs3 bba_core_run30
 cadc3p  outp3 0 2p
 cadc3n  outn3 0 2p
 
 xmixer4 sp4 sn4 inp4 inn4 mixer_lti
-xcore4  vdd 0 pd_b fs g24 g18 inp4 inn4 outp4 outn4 bba_core
+xcore4  vdd 0 inp4 inn4 outp4 outn4 pd_b4 fs4 bba_core_run30
 cadc4p  outp4 0 2p
 cadc4n  outn4 0 2p
 
 xmixer5 sp5 sn5 inp5 inn5 mixer_lti
-xcore5  vdd 0 pd_b fs g24 g18 inp5 inn5 outp5 outn5 bba_core
+xcore5  vdd 0 inp5 inn5 outp5 outn5 pd_b5 fs5 bba_core_run30
 cadc5p  outp5 0 2p
 cadc5n  outn5 0 2p
 
 xmixer6 sp6 sn6 inp6 inn6 mixer_lti
-xcore6  vdd 0 pd_b fs g24 g18 inp6 inn6 outp6 outn6 bba_core
+xcore6  vdd 0 inp6 inn6 outp6 outn6 pd_b6 fs6 bba_core_run30
 cadc6p  outp6 0 2p
 cadc6n  outn6 0 2p
 
 xmixer7 sp7 sn7 inp7 inn7 mixer_lti
-xcore7  vdd 0 pd_b fs g24 g18 inp7 inn7 outp7 outn7 bba_core
+xcore7  vdd 0 inp7 inn7 outp7 outn7 pd_b7 fs7 bba_core_run30
 cadc7p  outp7 0 2p
 cadc7n  outn7 0 2p
 
 .control
 set num_threads=1
-tran 2n 8.3u 0 2n
-meas tran ready_time when v(ready)=0.9 rise=1
-let gate_step_mv = (v(xcore1.gp) - v(xcore1.gn) - v(xcore0.gp) + v(xcore0.gn))*1e3
-meas tran gate_step_peak_mv max gate_step_mv from=3u to=4u
-meas tran output_low  min v(outp4) from=3.1u to=8.2u
-meas tran output_high max v(outp4) from=3.1u to=8.2u
+save v(inp0) v(inn0) v(outp0) v(outn0)
+save v(inp1) v(inn1) v(outp1) v(outn1)
+save v(inp2) v(inn2) v(outp2) v(outn2)
+save v(inp3) v(inn3) v(outp3) v(outn3)
+save v(inp4) v(inn4) v(outp4) v(outn4)
+save v(inp5) v(inn5) v(outp5) v(outn5)
+save v(inp6) v(inn6) v(outp6) v(outn6)
+save v(inp7) v(inn7) v(outp7) v(outn7)
+save v(xcore0.xcore.gp) v(xcore0.xcore.gn) v(xcore1.xcore.gp) v(xcore1.xcore.gn)
+save v(vdd) v(pd_b0) v(fs0) i(vsupply)
+tran 2n 5.3u 0 2n
+
+* run state at the operating point, the first point of the run
+let pd_b_level = v(pd_b0)[0]/v(vdd)[0]
+let fs_level   = v(fs0)[0]/v(vdd)[0]
+let core_ma    = -i(vsupply)[0]*1e3/8
+print pd_b_level fs_level core_ma
+let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5)
+
+let gate_step_mv = (v(xcore1.xcore.gp) - v(xcore1.xcore.gn) - v(xcore0.xcore.gp) + v(xcore0.xcore.gn))*1e3
+meas tran gate_step_peak_mv max gate_step_mv from=0 to=1u
+meas tran output_low  min v(outp4) from=0.1u to=5.2u
+meas tran output_high max v(outp4) from=0.1u to=5.2u
+
 * beat alone at the pins and outputs: each leakage core less its leakage-alone twin
 let up_out   = v(outp6) - v(outn6)
 let up_in    = v(inp6) - v(inn6)
 let down_out = v(outp7) - v(outn7)
 let down_in  = v(inp7) - v(inn7)
-wrdata leakage_wave.txt v(outp0)-v(outn0) v(inp0)-v(inn0) v(outp1)-v(outn1)-up_out v(inp1)-v(inn1)-up_in v(outp2)-v(outn2)-down_out v(inp2)-v(inn2)-down_in v(outp3)-v(outn3) v(inp3)-v(inn3) v(outp4)-v(outn4)-up_out v(inp4)-v(inn4)-up_in v(outp5)-v(outn5)-down_out v(inp5)-v(inn5)-down_in
+if running
+  wrdata leakage_wave.txt v(outp0)-v(outn0) v(inp0)-v(inn0) v(outp1)-v(outn1)-up_out v(inp1)-v(inn1)-up_in v(outp2)-v(outn2)-down_out v(inp2)-v(inn2)-down_in v(outp3)-v(outn3) v(inp3)-v(inn3) v(outp4)-v(outn4)-up_out v(inp4)-v(inn4)-up_in v(outp5)-v(outn5)-down_out v(inp5)-v(inn5)-down_in
+else
+  echo "cores not in their run state: no gain figure"
+end
 .endc
 
 .end

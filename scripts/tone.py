@@ -9,7 +9,7 @@ first five harmonics, so a slowly settling offset does not leak into the tone.
 
   tone.py hd3   FILE --freq F --start T --periods N
   tone.py gain   FILE --freq F --start T --periods N
-  tone.py settle FILE --freq F --window T N --window T N
+  tone.py settle FILE --freq F --window T N --steady FILE
   tone.py drop  FILE --freq F --pairs K [--groups G] --window T N [--window T N ...]
 """
 
@@ -143,15 +143,24 @@ def worst_drop(times, columns, freq, windows):
     return worst
 
 
-def settling_error(times, tested, reference, freq, early, late):
-    """Distance in dB of the tested output's early-to-late amplitude ratio from the reference output's.
+def read_steady(path, freq):
+    """Steady-state gains of the tested and the reference output, one .ac point at freq."""
+    points, (tested, reference) = read_wrdata(path, 2)
+    if len(points) != 1 or abs(points[0] / freq - 1) > 1e-6:
+        raise MeasureError(f"{path} must hold exactly one point, at {freq:g} Hz")
+    if tested[0] <= 0 or reference[0] <= 0:
+        raise MeasureError(f"{path}: a steady-state gain is not positive")
+    return tested[0], reference[0]
 
-    The reference is the same circuit already settled, so its ratio holds only the start-up of the
-    tone itself, and a static gain difference between the two cancels.
+
+def settling_error(times, tested, reference, freq, early, steady):
+    """Distance in dB of the tested-to-reference amplitude ratio in the early window from their steady-state gain ratio.
+
+    The reference is the same circuit already settled, so the start-up of the tone itself cancels,
+    and so does a static gain difference between the two.
     """
-    def ratio(values):
-        return amplitude(times, values, freq, *early) / amplitude(times, values, freq, *late)
-    return abs(decibels(ratio(tested) / ratio(reference)))
+    early_ratio = amplitude(times, tested, freq, *early) / amplitude(times, reference, freq, *early)
+    return abs(decibels(early_ratio / (steady[0] / steady[1])))
 
 
 def main(argv):
@@ -164,6 +173,7 @@ def main(argv):
     parser.add_argument("--pairs", type=int, default=1)
     parser.add_argument("--groups", type=int, default=1)
     parser.add_argument("--window", type=float, nargs=2, action="append", default=[])
+    parser.add_argument("--steady")
     arguments = parser.parse_args(argv)
     try:
         if arguments.kind in ("hd3", "gain") and (arguments.start is None or arguments.periods is None):
@@ -177,11 +187,13 @@ def main(argv):
             times, (output, source) = read_wrdata(arguments.file, 2)
             print(f"gain_db = {gain(times, output, source, arguments.freq, arguments.start, arguments.periods):.4f}")
         elif arguments.kind == "settle":
-            if len(arguments.window) != 2:
-                raise MeasureError("settle needs an early and a late window")
+            if len(arguments.window) != 1 or arguments.steady is None:
+                raise MeasureError("settle needs one early window and the steady-state gains")
+            steady = read_steady(arguments.steady, arguments.freq)
             times, (tested, reference) = read_wrdata(arguments.file, 2)
-            early, late = ((start, int(periods)) for start, periods in arguments.window)
-            print(f"gain_error_db = {settling_error(times, tested, reference, arguments.freq, early, late):.4f}")
+            start, periods = arguments.window[0]
+            error = settling_error(times, tested, reference, arguments.freq, (start, int(periods)), steady)
+            print(f"gain_error_db = {error:.4f}")
         else:
             if not arguments.window:
                 raise MeasureError("drop needs at least one window")

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import tone  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "tone.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 FREQ = 1e6
 
 
@@ -30,11 +31,17 @@ def write(path, functions, stop=10e-6, step=2e-9):
             out.write(" ".join(f"{time:.12e} {function(time):.12e}" for function in functions) + "\n")
 
 
+def write_steady(path, tested, reference):
+    with open(path, "w") as out:
+        out.write(f"{FREQ:.8e} {tested:.8e} {FREQ:.8e} {reference:.8e}\n")
+
+
 class ToneTest(unittest.TestCase):
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.path = os.path.join(self.folder.name, "wave.txt")
+        self.steady = os.path.join(self.folder.name, "steady.txt")
 
     def tearDown(self):
         self.folder.cleanup()
@@ -103,15 +110,22 @@ class ToneTest(unittest.TestCase):
         def settling(time):
             return (0.18 if time < 2e-6 else 0.2) * math.sin(2 * math.pi * FREQ * time)
         for order in ((settling, signal(0.25)), (signal(0.25), settling)):
+            steady = (0.2, 0.25) if order[0] is settling else (0.25, 0.2)
             write(self.path, list(order))
-            result = self.run_script("settle", self.path, "--freq", "1e6", "--window", "1e-6", "1", "--window", "8e-6", "1")
+            write_steady(self.steady, *steady)
+            result = self.run_script("settle", self.path, "--freq", "1e6", "--window", "1e-6", "1", "--steady", self.steady)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 20 * math.log10(0.2 / 0.18), delta=0.01)
+
+    def test_settle_is_amplitude_not_power(self):
+        write(self.path, [signal(0.2), signal(0.2)])
+        times, (tested, reference) = tone.read_wrdata(self.path, 2)
+        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (1.0, 2.0)), 6.02, delta=0.01)
 
     def test_settle_ignores_a_static_gain_difference(self):
         write(self.path, [signal(0.22), signal(0.2)])
         times, (tested, reference) = tone.read_wrdata(self.path, 2)
-        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (8e-6, 1)), 0.0, delta=0.001)
+        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (22.0, 20.0)), 0.0, delta=0.001)
 
     def test_settle_takes_off_the_tone_start_of_the_reference(self):
         def late_start(scale):
@@ -120,7 +134,10 @@ class ToneTest(unittest.TestCase):
             return value
         write(self.path, [late_start(0.3), late_start(0.2)])
         times, (tested, reference) = tone.read_wrdata(self.path, 2)
-        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (8e-6, 1)), 0.0, delta=0.001)
+        self.assertAlmostEqual(tone.settling_error(times, tested, reference, FREQ, (1e-6, 1), (30.0, 20.0)), 0.0, delta=0.001)
+
+    def test_steady_gains_from_an_ac_point(self):
+        self.assertEqual(tone.read_steady(os.path.join(CASES, "steady_good.txt"), FREQ), (31.6, 31.2))
 
     def test_gain_command_prints_output_over_source(self):
         write(self.path, [signal(0.3162), signal(0.01)])
@@ -162,6 +179,17 @@ class ToneTest(unittest.TestCase):
         write(self.path, [lambda time: float("nan")])
         with self.assertRaises(tone.MeasureError):
             tone.read_wrdata(self.path, 1)
+
+    def test_bad_steady_files_fail(self):
+        for name in ("steady_two_points.txt", "steady_other_freq.txt", "steady_garbled.txt", "steady_zero.txt", "absent.txt"):
+            with self.assertRaises(tone.MeasureError, msg=name):
+                tone.read_steady(os.path.join(CASES, name), FREQ)
+
+    def test_settle_without_steady_fails(self):
+        write(self.path, [signal(0.2), signal(0.2)])
+        result = self.run_script("settle", self.path, "--freq", "1e6", "--window", "1e-6", "1")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
 
     def test_silent_output_fails(self):
         write(self.path, [lambda time: 0.0, signal(0.01)])
