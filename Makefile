@@ -83,14 +83,25 @@ test: all
 	    exit $$status
 
 # every configuration in signoff/, then the open items; fails on SIGNOFF FAIL
+# A run's time is read from its folder, from its deck to its last file. Every
+# run is one thread, so a bench's sum over its runs is about its processor time.
 check: test
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+	    name=$$(basename $$config .toml); \
+	    log=$(BUILD)/$$name.signoff.log; \
 	    start=$$(date +%s); \
 	    signoff run $$config -v 2>&1 | tee $$log; \
 	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	    find $(BUILD)/signoff/$$name -name run.sp -o -name header.spice 2> /dev/null | sort | while read -r deck; do \
+	        folder=$$(dirname $$deck); \
+	        echo "$${folder%/*} $$(stat -c %Y $$deck) $$(find $$folder -type f -printf '%T@\n' | sort -n | tail -n 1)"; \
+	    done | awk -v root=$(BUILD)/signoff/$$name/ \
+	        '{ bench = substr($$1, length(root) + 1); took = $$3 - $$2; runs[bench]++; total[bench] += took; \
+	           if (took > longest[bench]) longest[bench] = took } \
+	         END { for (bench in runs) printf "  bench %-40s %3d runs %7.0f s in all, longest %5.0f s\n", \
+	               bench, runs[bench], total[bench], longest[bench] }' | sort; \
 	    case "$$(tail -n 1 $$log)" in \
 	        "SIGNOFF PASS"* | "SIGNOFF OPEN"*) ;; \
 	        *) echo "$$config did not end in SIGNOFF PASS or OPEN"; status=1 ;; \
@@ -112,3 +123,36 @@ plots: all
 	$(BUILD)/venv/bin/python scripts/plot_results.py \
 	    $(BUILD)/signoff/bosbeatamp.sim.ac/spec/ac/tt/ac_gain.txt \
 	    $(BUILD)/signoff/bosbeatamp.sim.function/spec/function/tt/function_wave.txt doc/plots
+
+# ------------------------------------------------------------------------------
+# Mismatch samples, recorded in doc/mismatch.md
+# ------------------------------------------------------------------------------
+
+JOBS     ?= 3
+MISMATCH := $(BUILD)/mismatch
+NOTE     ?=
+
+# bench:corner:samples, each in its own folder
+MISMATCH_RUNS := hd3:tt:30 wakeup:tt:30 hd3:ss_cold:10 wakeup:ss_cold:10
+
+.PHONY: mismatch
+mismatch: all
+	@rm -rf $(MISMATCH) && mkdir -p $(MISMATCH); status=0; \
+	for run in $(MISMATCH_RUNS); do \
+	    IFS=: read -r bench corner samples <<< "$$run"; \
+	    echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples --schematic"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples --schematic -j $(JOBS) \
+	        --out $(MISMATCH)/$${bench}_$$corner > $(MISMATCH)/$${bench}_$$corner.log 2>&1 \
+	        || { echo "  exited with $$?, see $(MISMATCH)/$${bench}_$$corner.log"; status=1; }; \
+	done; \
+	python3 scripts/mismatch.py doc/mismatch.md --command "make mismatch" --note "$(NOTE)" \
+	    --figure "HD3 at 1 MHz, 1.0 Vpp differential"         dBc max       $(MISMATCH)/hd3_tt         hd3    hd3_dbc          tt      30 \
+	    --figure "Output offset 3 us after en, from final"    mV  max       $(MISMATCH)/wakeup_tt      wakeup offset_error_mv  tt      30 \
+	    --figure "Gain 3 to 4 us after en, from steady state" dB  max       $(MISMATCH)/wakeup_tt      wakeup gain_error_db    tt      30 \
+	    --figure "Differential output DC offset, run state"   mV  magnitude $(MISMATCH)/hd3_tt         hd3    output_offset_mv tt      30 \
+	    --figure "HD3 at 1 MHz, 1.0 Vpp differential"         dBc max       $(MISMATCH)/hd3_ss_cold    hd3    hd3_dbc          ss_cold 10 \
+	    --figure "Output offset 3 us after en, from final"    mV  max       $(MISMATCH)/wakeup_ss_cold wakeup offset_error_mv  ss_cold 10 \
+	    --figure "Gain 3 to 4 us after en, from steady state" dB  max       $(MISMATCH)/wakeup_ss_cold wakeup gain_error_db    ss_cold 10 \
+	    --figure "Differential output DC offset, run state"   mV  magnitude $(MISMATCH)/hd3_ss_cold    hd3    output_offset_mv ss_cold 10 \
+	    || status=1; \
+	exit $$status

@@ -25,6 +25,7 @@ let pd_b_level = v(pd_b)/v(vdd)
 let fs_level   = v(fs)/v(vdd)
 let running    = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (tail_ua gt 300)
 print tail_ua core_ma pd_b_level fs_level
+let output_offset_mv = (v(outp) - v(outn))*1e3
 set op_plot = $curplot
 
 * each side's source amplitude for 0.5 V peak differential at the output
@@ -41,6 +42,8 @@ tran 2n 12u 0 2n
 let output = v(outp) - v(outn)
 let core_running = {$op_plot}.running
 if core_running
+  let output_offset_mv = {$op_plot}.output_offset_mv
+  print output_offset_mv
   wrdata hd3_wave.txt output
 else
   echo "core not in its run state: no distortion figure"
