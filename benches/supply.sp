@@ -36,7 +36,11 @@ cadc_n outn 0 2p
 
 .control
 set num_threads=1
-tran 1n 12u 0 1n
+save v(ready) i(vsupply) v(xmacro.xcore.xp) v(xmacro.xcore.xn)
+
+* Steps of up to 5 ns. The clock edges are breakpoints and reltol = 1e-4 holds
+* the counter, so a 1 ns limit only lengthens the quiet stretches.
+tran 1n 12u 0 5n
 meas tran ready_time when v(ready)=0.9 rise=1
 meas tran active_a avg i(vsupply) from=3.31u to=4.31u
 * the power-down window starts 5.6 us after en falls, once the supply current has settled
