@@ -83,8 +83,10 @@ test: all
 	    exit $$status
 
 # every configuration in signoff/, then the open items; fails on SIGNOFF FAIL
-# A run's time is read from its folder, from its deck to its last file. Every
-# run is one thread, so a bench's sum over its runs is about its processor time.
+# A run's time goes from the birth of its log, when it took its core, to the
+# last file in its folder. Every run is one thread, so the sum over a bench's
+# runs is about its processor time. Where the file system keeps no birth time,
+# the run counts from the log's own command file, written while it queued.
 check: test
 	@status=0; \
 	for config in signoff/*.toml; do \
@@ -94,9 +96,10 @@ check: test
 	    start=$$(date +%s); \
 	    signoff run $$config -v 2>&1 | tee $$log; \
 	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
-	    find $(BUILD)/signoff/$$name -name run.sp -o -name header.spice 2> /dev/null | sort | while read -r deck; do \
-	        folder=$$(dirname $$deck); \
-	        echo "$${folder%/*} $$(stat -c %Y $$deck) $$(find $$folder -type f -printf '%T@\n' | sort -n | tail -n 1)"; \
+	    find $(BUILD)/signoff/$$name -name run.log -o -name command.log 2> /dev/null | sort | while read -r runlog; do \
+	        folder=$$(dirname $$runlog); born=$$(stat -c %W $$runlog); \
+	        case $$born in 0 | -) born=$$(stat -c %Y $$runlog.cmd) ;; esac; \
+	        echo "$${folder%/*} $$born $$(find $$folder -type f -printf '%T@\n' | sort -n | tail -n 1)"; \
 	    done | awk -v root=$(BUILD)/signoff/$$name/ \
 	        '{ bench = substr($$1, length(root) + 1); took = $$3 - $$2; runs[bench]++; total[bench] += took; \
 	           if (took > longest[bench]) longest[bench] = took } \
