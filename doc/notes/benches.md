@@ -59,7 +59,7 @@ The table below compares the figures at tt and ss_cold, from `signoff sim` on th
 The gain drop rises by 0.006 dB at tt and by 0.001 dB at ss_cold. The old chirp met a core that had woken 0.1 us before, whose coupling still carried part of the release step, and the held core is fully settled.
 
 ## Supply bench step limit
-The supply bench ran with steps of at most 1 ns over its 12 us record, so most of its 16000 points fell where the clock had stopped. The clock edges are breakpoints and reltol = 1e-4 holds the counter of the gate view, so the limit is now 5 ns, and only the nodes that the bench measures are saved. At tt the active current moved from 1.13920 to 1.13924 mA, the power-down current from 1.128 to 1.126 nA, and ready from 3.061018 to 3.061013 us. At ss_cold and ff_hot ready comes 3.0614 and 3.0609 us after the start, 3.011 us after en, as in the function bench. A limit of 10 ns took longer (110 s) than 5 ns (99 s) in the scratch runs.
+The supply bench ran with steps of at most 1 ns over its 12 us record, and about half of its 16000 points fell after the clock had stopped. The clock edges are breakpoints and reltol = 1e-4 holds the counter of the gate view, so the limit is now 5 ns, and only the nodes that the bench measures are saved. At tt the active current moved from 1.13920 to 1.13924 mA, the power-down current from 1.128 to 1.126 nA, and ready from 3.061018 to 3.061013 us. At ss_cold and ff_hot ready comes 3.0614 and 3.0609 us after the start, 3.011 us after en, as in the function bench. A limit of 10 ns took longer (110 s) than 5 ns (99 s) in the scratch runs.
 
 ## Power-down current at tt read as unprinted
 At tt the macro draws 1.1 nA in power-down, which the bench prints as standby_ua = 0.0011. signoff takes a figure that small in its unit for one printed without its prefix, and left the row unmeasured at tt. The bench now lists standby_ua in as_printed.
