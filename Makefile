@@ -149,6 +149,8 @@ mismatch: all
 	        || { echo "  exited with $$?, see $(MISMATCH)/$${bench}_$$corner.log"; status=1; }; \
 	done; \
 	python3 scripts/mismatch.py doc/mismatch.md --command "make mismatch" --note "$(NOTE)" \
+	    --note "Each bench ran as signoff sim $(CONFIG) BENCH --corner CORNER --samples N --schematic -j $(JOBS)." \
+	    --note "The standard deviation of the differential output DC offset is the figure for the datasheet." \
 	    --figure "HD3 at 1 MHz, 1.0 Vpp differential"         dBc max       $(MISMATCH)/hd3_tt         hd3    hd3_dbc          tt      30 \
 	    --figure "Output offset 3 us after en, from final"    mV  max       $(MISMATCH)/wakeup_tt      wakeup offset_error_mv  tt      30 \
 	    --figure "Gain 3 to 4 us after en, from steady state" dB  max       $(MISMATCH)/wakeup_tt      wakeup gain_error_db    tt      30 \
