@@ -26,6 +26,8 @@ The first cut's CI took about 190 processor-minutes, and most of it went to thre
 
 The wakeup figure before is the mean of three runs (tt and samples 1 and 2), and the leakage figure before is the wall time of one run. The supply figures come from the generated deck rerun in a scratch folder with the start-up file of signoff (160 s before, 99 s after) and from `signoff sim` (127 s after). At ss_cold the wakeup run takes 52 s (414 s before) and the leakage run 91 s (508 s before). `make check` prints the time of every bench from its run folders.
 
+A whole `signoff run` of the macro's configuration after these changes, one run at a time (`-j 1`), took 1440 processor-seconds (24 minutes) and ended SIGNOFF OPEN on the rows already pending. Its benches took: wakeup 981 s in 13 runs, leakage 346 s, supply 328 s, function 253 s, hd3 191 s in 13 runs, and under 15 s each for startup, its planted fault, ac, loops, noise and the sequencer reset test.
+
 ## Wake-up final state from the operating point
 The wakeup bench read the final offset over 39 to 40 us, because the release step of the fast-settle switches decays with the 8 us time constant of the coupling network, and the steady-state gain over the same period. The clock edges set the time step over the whole record, so one run took about 7 minutes. The record now ends at 4.2 us. The final state is read from an operating point of the same run, so it belongs to the same mismatch sample: the coupling is settled there by construction, fs and the tap controls are low, and pd_b is held high through 10 mohm (see below). The final offset is the differential output of that operating point, and the steady-state gain of the macro and of the reference core is read by `.ac` at 1 MHz. The gain figure is the ratio of the two outputs' 1 MHz amplitudes from 3 to 4 us against the ratio of their steady-state gains, which is the earlier early-to-late ratio of the macro against that of the reference core, rearranged.
 
@@ -38,7 +40,7 @@ The table below compares the figures of the old deck (40.2 us record) and the ne
 | tt sample 2 | 0.189 | 0.260 | 0.0110 | 0.0119 |
 | ss_cold | 0.0147 | 0.0000 | 0.0056 | 0.0065 |
 
-The gain figure moves by at most 0.001 dB. The offset figure moves by up to 0.07 mV, always toward the operating point, for two reasons. The last period of the old record held the 1 MHz tone, whose average is not exactly zero (0.029 mV at tt, where the macro has no offset at all). And the offset was still settling at 39 us. A scratch rerun of sample 2 with the tone off and the output averaged over 1 us windows read 8.906 mV at 4 us, 8.928 at 10 us, 9.040 at 24 us and 9.117 at 39 us, approaching the operating point's 9.172 mV with a time constant of about 17 us. The new figure is the distance from the real final value, so it reads up to 0.07 mV higher than before, against the 5 mV limit.
+The gain figure moves by at most 0.001 dB. The offset figure moves by up to 0.07 mV, always toward the operating point, for two reasons. The last period of the old record held the 1 MHz tone, whose average is not exactly zero (0.029 mV at tt, where the macro has no offset at all). And the offset was still settling at 39 us. A scratch rerun of sample 2 with the tone off and the output averaged over 1 us windows read 8.906 mV at 4 us, 8.928 at 10 us, 9.040 at 24 us and 9.117 at 39 us, approaching the operating point's 9.172 mV with a time constant of about 17 us. The new figure is the distance from the real final value, so it reads up to 0.07 mV higher than before, against the 5 mV limit. Over the ten samples at tt the worst is now 0.80 mV (sample 4), where the last clean-clone run of the old deck read 0.69 mV (bosbeatamp, section 2).
 
 ## Sequencer in reset at an operating point after the transient
 The first try of the final operating point read the macro in power-down: d_cosim starts every analysis from reset, so after the transient the sequencer drove pd_b low again (4.7 nV). The wakeup deck now holds pd_b high through rhold_pd_b, a 1e12 ohm resistor from vdd that is altered to 10 mohm before the operating point. The operating point checks pd_b (0.99999 of vdd), fs and the gm-R output common mode, and gives no figure where the macro is not running.
@@ -56,7 +58,7 @@ The table below compares the figures at tt and ss_cold, from `signoff sim` on th
 | output_low, V | 0.8041 | 0.8041 | 0.7367 | 0.7366 |
 | output_high, V | 1.4709 | 1.4706 | 1.3840 | 1.3843 |
 
-The gain drop rises by 0.006 dB at tt and by 0.001 dB at ss_cold. The old chirp met a core that had woken 0.1 us before, whose coupling still carried part of the release step, and the held core is fully settled.
+The gain drop rises by 0.006 dB at tt and by 0.001 dB at ss_cold, and reads 0.2775 dB at ff_hot, where the last clean-clone run of the old deck read 0.266 dB (bosbeatamp, section 2). The old chirp met a core that had woken 0.1 us before, whose coupling still carried part of the release step, and the held core is fully settled.
 
 ## Supply bench step limit
 The supply bench ran with steps of at most 1 ns over its 12 us record, and about half of its 16000 points fell after the clock had stopped. The clock edges are breakpoints and reltol = 1e-4 holds the counter of the gate view, so the limit is now 5 ns, and only the nodes that the bench measures are saved. At tt the active current moved from 1.13920 to 1.13924 mA, the power-down current from 1.128 to 1.126 nA, and ready from 3.061018 to 3.061013 us. At ss_cold and ff_hot ready comes 3.0614 and 3.0609 us after the start, 3.011 us after en, as in the function bench. A limit of 10 ns took longer (110 s) than 5 ns (99 s) in the scratch runs.
