@@ -10,7 +10,10 @@ The architecture was reviewed against the requirements before design work.
 Each finding below is a failing case worked through the architecture without
 simulation, with its severity, the fix that the design carries and the bench
 or run that now covers it. Cases 11 and 12 came from a second review of the
-architecture. The figures quoted come from the schematic.
+architecture. Cases 13 to 18 came from a review of the first transistor-level
+cut, which ran its own benches at the crossings of the supply, temperature,
+process and passive ranges, and of the plan for the rest. The figures quoted
+come from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +123,72 @@ architecture. The figures quoted come from the schematic.
        it in the port table. No power-on reset is built.
      - Not simulated: the two-state cosim view cannot show an unknown
        power-up state.
+   * - 13
+     - HD3 of the 30 dB code at 1.0 Vpp fails at 1.62 V and 85 C (-41.2 dBc
+       at ff, -48.9 at ss, -49.0 at fs against -55). The gm-R outputs were
+       held at vdd/2 while the pair drains rise with temperature, so the
+       cascodes kept 0.22 V and left saturation on the signal peak.
+     - high
+     - bba_gmr takes its own common-mode reference, a res_high_po divider
+       from vdd onto the pair drains (R9 to R11), so the outputs sit above
+       the drains by 0.29 of the room left to vdd. The cascodes were widened
+       to 240 um, which lowers their Vdsat. The filter keeps vcm = vdd/2.
+       HD3 at the ten crossings is now -60.4 dBc or better.
+     - ``hd3_1mhz_hot_low_supply`` and the matching ac and noise rows, which
+       run each locked corner moved to 1.62 V and 85 C in CI;
+       ``make crossings`` (crossed-corner record).
+   * - 14
+     - The lower codes distort far more at full swing, because the load is
+       shorted while the pair sees a larger input (-49.4 dBc at 24 dB and
+       -38.1 dBc at 18 dB at ss_cold). Only the 30 dB code is bound.
+     - medium
+     - The datasheet gives HD3 against output swing for each code with the
+       swing at -55 dBc.
+     - Not built yet: the swing sweep and the datasheet are open in
+       ``signoff/pending``.
+   * - 15
+     - A higher gm-R common mode starves the tap switches, whose gate is vdd
+       and whose body is the center tap. The 18 dB code read 19.5 to
+       19.8 dB at 1.62 V and 85 C in the review's trial.
+     - medium
+     - The reference keeps the common mode as low as the cascodes allow at
+       low supply (0.93 V at 1.62 V and 85 C), and the tap switches were
+       widened (M13 360 um, M14 400 um). The 18 dB code reads 18.3 to 19.2 dB
+       over the crossings, within 0.26 dB of a switch ten times wider.
+     - ``ac`` prints the 24 and 18 dB gains at every corner, at 1.62 V and
+       85 C in CI, and at every crossing in the crossed-corner record.
+   * - 16
+     - The planted tail-mirror fault names the sequencer bench, but a bench
+       that reads parameters made elsewhere never sees the patched netlist,
+       and the model bench cannot catch it because its model and its .ac
+       reference move together.
+     - medium
+     - The sequencer bench runs its own block simulations at tt through the
+       configuration's netlist and checks each code's model gain.
+     - Not built yet: the model, the sequencer bench and the fault are open
+       in ``signoff/pending``.
+   * - 17
+     - ready 59 clocks after a two-flop synchroniser comes 3.0 us plus the
+       phase of en, so a window of 3.0 to 3.05 us fails by about 1 ns when en
+       rises just after an edge.
+     - low
+     - ready is specified as never before 3.0 us and at most one clock period
+       plus cell delays later (README port table).
+     - Not built yet: the sequencer bench's en-phase sweep is open in
+       ``signoff/pending``. The function bench prints ready_us (3.012 to
+       3.013 us over the crossings).
+   * - 18
+     - CI took about 190 CPU-minutes for the first cut, and the drawn core,
+       the model, the flow and three more faults add more, so a 2-core
+       machine would pass its 120 minute limit.
+     - high
+     - The wakeup bench stops at 4.2 us and reads the final offset and the
+       steady-state gain of the same sample from its own operating point, the
+       leakage bench runs held cores from their operating point with no
+       sequencer, and the supply bench saves only what it measures. The drawn
+       core is simulated from an extraction with each device's fingers merged,
+       so it keeps the schematic's device count.
+     - ``make check`` prints each bench's run count and time after each
+       configuration; the totals of the last clean-clone run are in the
+       README. The comparison runs of each shortened bench are in the
+       testbench notes.
