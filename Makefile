@@ -61,6 +61,24 @@ $(SEQ)/bba_sequencer_logic.spice: $(SEQ)/bba_sequencer.json scripts/cells_to_spi
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
+# Layout of bba_gmr
+# ------------------------------------------------------------------------------
+
+LAYOUT  := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT)/bba_gmr.gds
+all: layout
+
+# Magic exits 0 whatever its script does, so the script runs under catch
+$(LAYOUT)/bba_gmr.gds: layout/bba_gmr.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && echo 'if {[catch {source $(abspath $<)} message]} {puts stderr "bba_gmr.tcl: $$message"; exit 1}; exit 0' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Simulation and tests
 # ------------------------------------------------------------------------------
 

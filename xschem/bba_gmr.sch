@@ -294,37 +294,6 @@ C {devices/lab_pin.sym} 2420 1010 0 0 {name=l120 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2420 1070 0 0 {name=l121 sel=true lab=cm_i}
 C {devices/lab_pin.sym} 2380 1040 0 0 {name=l122 sel=true lab=pd_b}
 C {devices/lab_pin.sym} 2420 1040 0 0 {name=l123 sel=true lab=vdd}
-T {Estimated wire loads} 200 480 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 200 600 0 0 {name=C10 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 200 590 0 0 {name=l124 sel=true lab=xp}
-C {devices/parax_cap.sym} 260 600 0 0 {name=C11 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 260 590 0 0 {name=l125 sel=true lab=xn}
-C {devices/parax_cap.sym} 320 600 0 0 {name=C12 value=15f gnd=vss m=1}
-C {devices/lab_pin.sym} 320 590 0 0 {name=l126 sel=true lab=d1}
-C {devices/parax_cap.sym} 380 600 0 0 {name=C13 value=15f gnd=vss m=1}
-C {devices/lab_pin.sym} 380 590 0 0 {name=l127 sel=true lab=d2}
-C {devices/parax_cap.sym} 440 600 0 0 {name=C14 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 440 590 0 0 {name=l128 sel=true lab=tail}
-C {devices/parax_cap.sym} 500 600 0 0 {name=C15 value=15f gnd=vss m=1}
-C {devices/lab_pin.sym} 500 590 0 0 {name=l129 sel=true lab=gp}
-C {devices/parax_cap.sym} 200 680 0 0 {name=C16 value=15f gnd=vss m=1}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l130 sel=true lab=gn}
-C {devices/parax_cap.sym} 260 680 0 0 {name=C17 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 260 670 0 0 {name=l131 sel=true lab=ctap}
-C {devices/parax_cap.sym} 320 680 0 0 {name=C18 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 320 670 0 0 {name=l132 sel=true lab=cm_o}
-C {devices/parax_cap.sym} 380 680 0 0 {name=C19 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 380 670 0 0 {name=l133 sel=true lab=cm_i}
-C {devices/parax_cap.sym} 440 680 0 0 {name=C20 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 440 670 0 0 {name=l134 sel=true lab=ncas}
-C {devices/parax_cap.sym} 500 680 0 0 {name=C21 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 500 670 0 0 {name=l135 sel=true lab=ib_gmr}
-C {devices/parax_cap.sym} 560 680 0 0 {name=C22 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 560 670 0 0 {name=l230 sel=true lab=d15}
-C {devices/parax_cap.sym} 620 680 0 0 {name=C23 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l231 sel=true lab=ct1}
-C {devices/parax_cap.sym} 680 680 0 0 {name=C24 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 680 670 0 0 {name=l232 sel=true lab=ct2}
 T {Common-mode reference} 2400 1200 0 0 0.3 0.3 {}
 T {The outputs sit above the pair drains by 0.29 of the room to vdd, so the cascodes keep their margin when hot and the tap switches keep their overdrive at 1.62 V.} 2400 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2440 1340 0 0 {name=R9 W=0.69 L=180 model=res_high_po spiceprefix=X mult=1}
@@ -341,5 +310,3 @@ C {sky130_fd_pr/res_high_po.sym} 2700 1480 0 0 {name=R11 W=0.69 L=165 model=res_
 C {devices/lab_pin.sym} 2700 1450 0 0 {name=l246 sel=true lab=cmref}
 C {devices/lab_pin.sym} 2700 1510 0 0 {name=l247 sel=true lab=d2}
 C {devices/lab_pin.sym} 2680 1480 0 0 {name=l248 sel=true lab=vss}
-C {devices/parax_cap.sym} 740 680 0 0 {name=C25 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 740 670 0 0 {name=l249 sel=true lab=cmref}
