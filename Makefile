@@ -140,6 +140,18 @@ plots: all
 	    $(BUILD)/signoff/bosbeatamp.sim.function/spec/function/tt/function_wave.txt doc/plots
 
 # ------------------------------------------------------------------------------
+# Layout view of bba_gmr, committed under doc/plots
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: layout-plot
+layout-plot: $(LAYOUT)/bba_gmr.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/bba_gmr_layout.png --layers $(LAYER_PROPERTIES) --width 900 --height 840
+
+# ------------------------------------------------------------------------------
 # Crossed corners, recorded in doc/crossings.md
 # ------------------------------------------------------------------------------
 

@@ -9,6 +9,10 @@ fingers of each schematic device are merged into one device with its own name,
 its summed width, nf and junction areas, so that benches can probe it and the
 run time stays near the schematic's. Shorted dummies are kept, merged by net,
 and every wiring capacitor is kept as Magic gives it.
+
+A layout that does not match its schematic is still written, with what does
+not match left as Magic gives it and a warning for each difference, because
+LVS is what judges the layout and it must be able to run on a wrong one.
 """
 
 import argparse
@@ -27,6 +31,20 @@ class NetlistError(Exception):
 
 
 Device = collections.namedtuple("Device", "name nodes model params")
+
+
+def warn(text):
+    print(f"merge_fingers: warning: {text}", file=sys.stderr)
+
+
+def node_name(node):
+    """Magic's names for unlabelled nets hold characters that SPICE reads badly."""
+    return re.sub(r"[^\w\[\]]", "_", node)
+
+
+def as_drawn(device, prefix):
+    params = " ".join(f"{key}={value}" for key, value in device.params.items())
+    return f"{prefix}{device.name[1:]} {' '.join(map(node_name, device.nodes))} {device.model} {params}"
 
 
 def number(text):
@@ -126,7 +144,8 @@ def merge_transistors(wanted, fingers):
                 and {finger.nodes[0], finger.nodes[2]} == {drain, source}
                 and close(number(finger.params["l"]), length)]
         if not mine:
-            raise NetlistError(f"{device.name} ({device.model}, {' '.join(device.nodes)}) has no finger in the layout")
+            warn(f"{device.name} ({device.model}, {' '.join(device.nodes)}) has no finger in the layout")
+            continue
         total = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for index in mine:
             finger = fingers[index]
@@ -137,7 +156,7 @@ def merge_transistors(wanted, fingers):
             total["pd"] += number(finger.params["pd" if same else "ps"])
             total["ps"] += number(finger.params["ps" if same else "pd"])
         if not close(total["w"], width):
-            raise NetlistError(f"{device.name} is {width:g} um wide in the schematic and {total['w']:g} um in the layout")
+            warn(f"{device.name} is {width:g} um wide in the schematic and {total['w']:g} um in the layout")
         used.update(mine)
         lines.append(f"{device.name} {drain} {gate} {source} {body} {device.model} L={length:g} W={total['w']:.6g} "
                      f"nf={len(mine)} ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
@@ -147,7 +166,9 @@ def merge_transistors(wanted, fingers):
         if index in used:
             continue
         if len(set(finger.nodes[:3])) != 1:
-            raise NetlistError(f"{finger.name} ({' '.join(finger.nodes)}) is in the layout and not in the schematic")
+            warn(f"{finger.name} ({' '.join(finger.nodes)}) is in the layout and not in the schematic")
+            lines.append(as_drawn(finger, "XLAYOUT"))
+            continue
         key = (finger.model, finger.nodes[0], finger.nodes[3], number(finger.params["l"]), number(finger.params["w"]))
         dummies.setdefault(key, []).append(finger)
     # Magic hands one shorted dummy the area of its whole net, which would count
@@ -175,38 +196,42 @@ def merge_resistors(wanted, drawn):
         width, length = number(device.params["w"]), number(device.params["l"])
         mine = [index for index, resistor in enumerate(drawn)
                 if index not in used and set(resistor.nodes[:2]) == ends and close(resistor_width(resistor.model), width, 1e-3)]
-        if len(mine) != 1:
-            raise NetlistError(f"{device.name} ({' '.join(device.nodes[:2])}) is drawn {len(mine)} times")
+        if not mine:
+            warn(f"{device.name} ({' '.join(device.nodes[:2])}) is not in the layout")
+            continue
         resistor = drawn[mine[0]]
         drawn_length = number(resistor.params["l"])
         if not close(drawn_length, length):
-            raise NetlistError(f"{device.name} is {length:g} um long in the schematic and {drawn_length:g} um in the layout")
+            warn(f"{device.name} is {length:g} um long in the schematic and {drawn_length:g} um in the layout")
         used.add(mine[0])
         lines.append(f"{device.name} {' '.join(device.nodes[:3])} {device.model} W={width:g} L={drawn_length:.6g}")
     for count, (index, resistor) in enumerate(((i, r) for i, r in enumerate(drawn) if i not in used), 1):
         if resistor.nodes[0] != resistor.nodes[1]:
-            raise NetlistError(f"{resistor.name} ({' '.join(resistor.nodes)}) is in the layout and not in the schematic")
+            warn(f"{resistor.name} ({' '.join(resistor.nodes)}) is in the layout and not in the schematic")
+            lines.append(as_drawn(resistor, "XLAYOUT"))
+            continue
         lines.append(f"XRDUMMY{count} {' '.join(resistor.nodes[:3])} sky130_fd_pr__res_high_po "
                      f"W={resistor_width(resistor.model):g} L={number(resistor.params['l']):.6g}")
     return lines
 
 
 def merge_capacitors(wanted, drawn):
-    lines = []
-    if len(wanted) != len(drawn):
-        raise NetlistError(f"{len(wanted)} MIM capacitors in the schematic and {len(drawn)} in the layout")
-    remaining = list(drawn)
+    lines, remaining = [], list(drawn)
     for device in wanted:
         match = [one for one in remaining if one.nodes[:2] == device.nodes[:2]]
         if not match:
-            raise NetlistError(f"{device.name} ({' '.join(device.nodes[:2])}, top plate first) is not in the layout")
+            warn(f"{device.name} ({' '.join(device.nodes[:2])}, top plate first) is not in the layout")
+            continue
         one = match[0]
         remaining.remove(one)
         for key in ("w", "l"):
             if not close(number(one.params[key]), number(device.params[key])):
-                raise NetlistError(f"{device.name} has {key} = {device.params[key]} in the schematic and {one.params[key]} in the layout")
+                warn(f"{device.name} has {key} = {device.params[key]} in the schematic and {one.params[key]} in the layout")
         lines.append(f"{device.name} {device.nodes[0]} {device.nodes[1]} {device.model} "
                      f"W={number(one.params['w']):g} L={number(one.params['l']):g} MF=1")
+    for one in remaining:
+        warn(f"{one.name} ({' '.join(one.nodes)}) is in the layout and not in the schematic")
+        lines.append(as_drawn(one, "XLAYOUT"))
     return lines
 
 
@@ -219,7 +244,7 @@ def merge(schematic_text, extracted_text, cell):
     strays = sorted({node for device in found for node in device.nodes} - nets
                     | {node for a, b, _ in capacitors for node in (a, b)} - nets)
     if strays:
-        raise NetlistError(f"nets in the layout with no schematic name: {' '.join(strays[:5])}")
+        warn(f"nets in the layout with no schematic name: {' '.join(strays[:5])}")
 
     def of_kind(devices, name):
         return [device for device in devices if kind(device.model) == name]
@@ -227,7 +252,7 @@ def merge(schematic_text, extracted_text, cell):
     lines = merge_transistors(of_kind(wanted, "mos"), of_kind(found, "mos"))
     lines += merge_resistors(of_kind(wanted, "resistor"), of_kind(found, "resistor"))
     lines += merge_capacitors(of_kind(wanted, "capacitor"), of_kind(found, "capacitor"))
-    lines += [f"Cw{index} {a} {b} {farads:.6g}" for index, (a, b, farads) in enumerate(capacitors) if a != b]
+    lines += [f"Cw{index} {node_name(a)} {node_name(b)} {farads:.6g}" for index, (a, b, farads) in enumerate(capacitors) if a != b]
     return "\n".join([f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}", ""])
 
 
