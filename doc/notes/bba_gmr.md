@@ -78,3 +78,89 @@ Under the constant-gm bias the pair ran at 215 uA a side at ss_cold, and HD3 sta
 
 ### vcm_in replica matched to the pair
 A replica at L = 2.0 um and 1.15 uA/um in bba_bias (scratch copy only) raised the tail by 25 to 38 mV. The cascode margin at ff_hot fell to 0.126 V and HD3 at ff_hot to -56.0 dBc. The replica was left at L = 1.8 um and 0.75 uA/um. The tail stays above 0.2 V at ss_cold (0.219 V).
+
+## 4. Layout
+
+The core is drawn by `layout/bba_gmr.tcl`, which `make layout` runs in Magic into `build/layout/bba_gmr.gds`. Every device comes from the kit's Magic generators, and every wire is an explicit box. Diffusion columns are joined by horizontal m2 straps inside each row, gates by m1 bars and m2 gate straps beside the row, rows by vertical m3 trunks, and long runs by m4 tracks. The cell measures 142.3 um by 132.3 um (18,820 um2). The estimated wire loads C10 to C25 are off the schematic, and both `signoff/bba_gmr.toml` and `signoff/bosbeatamp.toml` simulate the extracted core.
+
+### 4.1 Floorplan
+
+The main column holds, from the bottom, the two tail rows, the two pair rows, the cascode row and the PMOS source row, all centred on one vertical axis. The gain resistor sits above the PMOS row on the same axis, with the tap switches above it in a deep n-well. The bias and power-down devices, R7 and the port ib_gmr are in a narrow column on the left. The CMFB amplifier, R8, the common-mode divider and the CMFB mirror are on the right. The Miller capacitor sits at the top left. One substrate ring (vss) surrounds the cell, with two more substrate tap lines across it, and one n-well band with its own tap ring (vdd) holds every PMOS device.
+
+The regions are listed below.
+
+| Region | Content | Size, um |
+|---|---|---|
+| Pair | M1, M2, two rows of 34 fingers, L = 2 um, 10.63 um fingers | 78.2 x 26.1 |
+| Tail | M8 with M7, M17, M27, two rows of 40 and 38 fingers | 51.9 x 11.9 |
+| Cascodes | M3, M4, three islands of 18, 34 and 18 fingers | 57.2 x 7.5 |
+| PMOS sources | M5, M6, one row of 34 fingers of 25 um | 78.2 x 25.0 |
+| Gain resistor | R1 to R6 and two dummies, 2 um pitch | 15.4 x 12.1 |
+| Tap switches | M13, M14, deep n-well with its rings | 35.8 x 30.3 |
+| CMFB | M15, M16, three islands; R8 snake; R9 to R11 snakes | 20.1 x 10.0; 7.1 x 24.8; 21.5 x 32.7 |
+| Miller capacitor | C1, 30 um x 30 um | 31.9 x 30.4 |
+
+### 4.2 Matching
+
+The pair is a two-row common centroid. The upper row is ABBA and the lower BAAB, in units of four drain columns (eight fingers), so each side has four units, two in each row. Every tail column is shared, and one dummy finger at each row end is tied on all terminals to tail. Each drain strap lies nearer the gate straps in one row and farther in the other, so d1 and d2 see the same gate coupling. The gp and gn straps run between the rows and are picked up by m3 at opposite ends, gp on the left and gn on the right.
+
+The tail row holds M7 at the centre of the upper row and M17, M27 side by side at the centre of the lower row, with M8 on both sides of each. The cascodes are M3, M4, M3 in three diffusion islands, since their sources differ, with a dummy at every island end tied to that island's source. The PMOS drains follow ABBA ABBA ABBA ABBA along one row with dummies at both ends. The CMFB pair is M15, M16, M15 in three islands with end dummies, and the mirror M18, M19 shares one island.
+
+The gain resistor is one strip for each segment, R6 to R1 from left to right, so that the two halves mirror each other about the centre tap between R4 and R3. A dummy strip of R1's length, tied to vss, closes each end. The taps are joined in m1 between neighbouring heads: t18p, t18n and ctap at the top, t24p and t24n at the bottom. The tap switches sit in one deep n-well whose n-well ring is tied to vdd. A p-tap ring inside it ties their p-well to ctap. xp and xn reach R1 and R6 on mirrored m3 trunks, as d1 and d2 reach the cascodes.
+
+### 4.3 Extraction
+
+The benches probe the tail device as `xm8`, and Magic's netlist numbers every finger as a device of its own. The flat extraction by `signoff extract` holds 375 devices and 178 wiring capacitors, and the ac bench stops on it with "no such device or model name m.xcore30.xcore.xgmr.xm8" (`signoff sim signoff/bba_gmr.toml ac --corner tt`, with the extraction of signoff). The configurations therefore name the project's own extraction as `extracted`. `layout/bba_gmr_extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns. Magic gives the area of a whole net to one shorted dummy, which would count those junctions twice. Every wiring capacitor is kept as Magic gives it.
+
+The merged netlist holds the 39 devices of the schematic, 10 dummy transistors and 2 dummy resistors, and 182 wiring capacitors with 2.20 pF in all. Of that, 0.61 pF lies between the n-well and the substrate, and 80 fF is Magic's m4 to m3 overlap inside C1, which the MIM model already counts. signoff accepts the netlist in its pex check (`signoff run signoff/bba_gmr.toml`).
+
+### 4.4 Extracted against schematic
+
+The table below gives the 30 dB code at each corner. Every figure comes from `signoff sim signoff/bosbeatamp.toml BENCH --corner C --samples 0`, once on the extracted core and once with `--schematic`, which simulates the schematic without its former wire loads. The mismatch row is `--samples 10` at tt.
+
+| Figure | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic | ff_hot, extracted | ff_hot, schematic |
+|---|---|---|---|---|---|---|
+| ac.gain_1mhz_db | 30.543 | 30.553 | 30.600 | 30.609 | 30.230 | 30.241 |
+| ac.rel_100khz_db | -0.145 | -0.146 | -0.095 | -0.096 | -0.233 | -0.235 |
+| ac.rel_4mhz_db | -0.428 | -0.419 | -0.872 | -0.859 | -0.190 | -0.184 |
+| hd3.hd3_dbc | -65.35 | -65.38 | -61.34 | -61.36 | -66.98 | -67.02 |
+| hd3.hd3_dbc, 10 samples | -65.63 to -65.02 | -65.57 to -65.05 | | | | |
+
+The drawn core moves the gain at 4 MHz by at most 0.013 dB (ss_cold) and HD3 by at most 0.04 dB (ff_hot), against its budget of 0.3 dB and 2 dB. At tt the extracted core also gives 24.75 dB and 18.76 dB for the lower codes (24.76 and 18.77 on the schematic), 5.754 nV/rtHz of input noise (5.742), a gm-R CMFB margin of 72.0 deg at 26.7 MHz (70.5 deg at 29.9 MHz), 30.54 dB from the function bench and 1.295 mA of active supply current. Only tt was run for the noise, loops, function and supply benches, and the wakeup and leakage benches were not run on the extracted core.
+
+### 4.5 Bench times
+
+The times below are for the deck that signoff generates at tt, rerun alone in ngspice three times while two other workers loaded the machine, so they spread by about a second.
+
+| Bench | Extracted, s | Schematic, s |
+|---|---|---|
+| ac | 4.5 to 7.2 | 4.6 to 5.4 |
+| hd3 | 5.7 to 8.6 | 6.9 to 7.5 |
+
+`signoff sim` of one corner takes about 4 s more on the extracted core, because each call extracts the GDS again to check the capacitance of the netlist (ac 8.2 s against 4.2 s, hd3 15.3 s against 10.5 s). A whole `signoff run` extracts once. The 10 mismatch samples of hd3 took 51.8 s against 43.3 s with three runs sharing the machine.
+
+### 4.6 Failures met in the layout
+
+#### Helper named snap
+A coordinate helper named `snap` replaced Magic's own command, which the kit's generators call, so the first generator stopped with a wrong argument count. The helper is now `on_grid`, and no helper shares a name with a Magic command.
+
+#### Script errors that Magic does not report
+Magic exits 0 after a Tcl error in its script and does not pass arguments after the script name to it. The Makefile now runs the script from the output folder under `catch` and exits 1 on an error, and an m3 trunk that joins fewer than two pieces of its net is an error.
+
+#### Via1 on a diffusion column
+The column m1 of the generators is 0.23 um wide, and a 0.26 um via1 on it gave 1,568 errors of via.5a. Each column via now sits in a 0.26 um m1 box that runs 0.05 um past the via.
+
+#### Trunks drawn before their tracks
+The first extraction left tail, ib_gmr, d1 and d2 open, because trunks drawn before their m4 tracks existed got no via3. Trunks are now recorded and drawn after every strap and track.
+
+#### Heads of a straight resistor
+The head search for a snake, by left and right half, returned each half of a straight strip, so the pads of xp and xn landed on the resistor bodies and their trunks joined nothing. A straight resistor's heads are now found by halves along the strip.
+
+#### R7 length
+The snake generator for the 0.35 um resistor gave 25.97 um from Magic for two strips of l = 15. l = 17.0 gives 29.97 um against 30 um.
+
+#### Dummy junction areas
+Magic put the area of the whole tail net (166 um2) on one pair dummy and 91 um2 of d2 on one cascode dummy. The merge now gives each dummy finger its own outer column and half of its inner one.
+
+#### Row of kind analog with undrawn leaves
+The row gain_1mhz of `signoff/bba_gmr.toml` reads "bba_bias, bba_coupling, bba_ota, bba_filter_rc has no layout yet", because the ac bench holds those four leaves, which are not drawn. The item gain_1mhz/schematic of the same run is simulated with the extracted core (30.23 to 30.60 dB), and the row stays open in `signoff/pending` with a tool reason.
