@@ -183,14 +183,16 @@ proc island {name model w l nf side} {
 
 # A row of islands with its straps. Each island is {columns gates}: the net of
 # every diffusion column, left to right, and the gate net of every finger. A
-# finger at an island end whose gate net equals the outer column's is a dummy
-# and is tied to that column. straps lists {net from to}, measured up from the
-# diffusion bottom, and may lie beyond the diffusion on the side away from the
-# gates. bands lists {net from to}, measured out from the gate contacts, for
-# the gate straps. The row origin is the bottom left corner of
-# the first island's diffusion. The columns of a net in ties run out on the
-# side away from the gates, by the given length, to meet a tap. Straps run on
-# by extend at both ends. Returns the row's box and its m2 straps.
+# finger at an island end whose gate is the outer column's net is a dummy and
+# is tied to that column. The origin is the bottom left corner of the first
+# island's diffusion.
+#   straps   {net from to}, up from the diffusion bottom; a strap beyond the
+#            diffusion, on the side away from the gates, is reached by
+#            running the columns out
+#   bands    {net from to}, out from the gate contacts, for the gate straps
+#   ties     {net length}, columns run out by length to meet a tap
+#   extend   straps run on by this much at both ends
+# Returns the row's box, its width and its straps.
 proc mos_row {name model w l side islands straps bands {ties {}} {extend 0.0} {gap 0.6}} {
     set gate_to_contact [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
     set pad_near [expr {$gate_to_contact - 0.115}]

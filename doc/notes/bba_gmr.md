@@ -106,7 +106,7 @@ The pair is a two-row common centroid. The upper row is ABBA and the lower BAAB,
 
 The tail row holds M7 at the centre of the upper row and M17, M27 side by side at the centre of the lower row, with M8 on both sides of each. The cascodes are M3, M4, M3 in three diffusion islands, since their sources differ, with a dummy at every island end tied to that island's source. The PMOS drains follow ABBA ABBA ABBA ABBA along one row with dummies at both ends. The CMFB pair is M15, M16, M15 in three islands with end dummies, and the mirror M18, M19 shares one island.
 
-The gain resistor is one strip for each segment, R6 to R1 from left to right, so that the two halves mirror each other about the centre tap between R4 and R3. A dummy strip of R1's length, tied to vss, closes each end. The taps are joined in m1 between neighbouring heads: t18p, t18n and ctap at the top, t24p and t24n at the bottom. The tap switches sit in one deep n-well whose n-well ring is tied to vdd. A p-tap ring inside it ties their p-well to ctap. xp and xn reach R1 and R6 on mirrored m3 trunks, as d1 and d2 reach the cascodes.
+The gain resistor is one strip for each segment, R6 to R1 from left to right, so that the two halves mirror each other about the centre tap between R4 and R3. A dummy strip of R1's length, tied to vss, closes each end. The taps are joined in m1 between neighbouring heads: t18p, t18n and ctap at the top, t24p and t24n at the bottom. The tap switches sit in one deep n-well whose n-well ring is tied to vdd. A p-tap ring inside it ties their p-well to ctap. xp and xn reach R1 and R6 on mirrored m3 trunks, as d1 and d2 reach the cascodes. The extraction of section 4.3 gives 148.7 fF and 151.3 fF of wiring on xp and xn, 190.7 fF and 189.4 fF on d1 and d2, and 145.1 fF and 144.7 fF on gp and gn.
 
 ### 4.3 Extraction
 
