@@ -126,7 +126,7 @@ The table below gives the 30 dB code at each corner. Every figure comes from `si
 | hd3.hd3_dbc | -65.35 | -65.38 | -61.34 | -61.36 | -66.98 | -67.02 |
 | hd3.hd3_dbc, 10 samples | -65.63 to -65.02 | -65.57 to -65.05 | | | | |
 
-The drawn core moves the gain at 4 MHz by at most 0.013 dB (ss_cold) and HD3 by at most 0.04 dB (ff_hot), against its budget of 0.3 dB and 2 dB. At tt the extracted core also gives 24.75 dB and 18.76 dB for the lower codes (24.76 and 18.77 on the schematic), 5.754 nV/rtHz of input noise (5.742), a gm-R CMFB margin of 72.0 deg at 26.7 MHz (70.5 deg at 29.9 MHz), 30.54 dB from the function bench and 1.295 mA of active supply current. Only tt was run for the noise, loops, function and supply benches, and the wakeup and leakage benches were not run on the extracted core.
+The drawn core moves the gain at 4 MHz by at most 0.013 dB (ss_cold) and HD3 by at most 0.04 dB (ff_hot), against its budget of 0.3 dB and 2 dB. At tt the extracted core also gives 24.75 dB and 18.76 dB for the lower codes (24.76 and 18.77 on the schematic), 5.754 nV/rtHz of input noise (5.742), a gm-R CMFB margin of 72.0 deg at 26.7 MHz (70.5 deg at 29.9 MHz), 30.54 dB from the function bench, 1.295 mA of active supply current, a wake-up offset of 0.053 mV and gain error of 0.003 dB, and a leakage gain drop of 0.11 dB. The noise, loops, function, supply, wakeup and leakage benches were run on the extracted core at tt only, without mismatch samples.
 
 ### 4.5 Bench times
 
