@@ -87,21 +87,22 @@ proc draw_trunks {} {
 proc draw_trunk {net x width y1 y2} {
     global straps tracks
     set half [expr {$width / 2.0}]
+    set x [on_grid $x]
     rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     set hits 0
     foreach entry $straps {
         lassign $entry strap_net sx1 sy1 sx2 sy2
         if {$strap_net ne $net} continue
-        if {$sx1 > $x - $half || $sx2 < $x + $half} continue
-        if {$sy1 < $y1 || $sy2 > $y2} continue
+        if {$sx1 > $x - $half + 1e-6 || $sx2 < $x + $half - 1e-6} continue
+        if {$sy1 < $y1 - 1e-6 || $sy2 > $y2 + 1e-6} continue
         via2_box [expr {$x - $half + 0.06}] $sy1 [expr {$x + $half - 0.06}] $sy2
         incr hits
     }
     foreach entry $tracks {
         lassign $entry track_net tx1 ty1 tx2 ty2
         if {$track_net ne $net} continue
-        if {$tx1 > $x - $half || $tx2 < $x + $half} continue
-        if {$ty1 < $y1 || $ty2 > $y2} continue
+        if {$tx1 > $x - $half + 1e-6 || $tx2 < $x + $half - 1e-6} continue
+        if {$ty1 < $y1 - 1e-6 || $ty2 > $y2 + 1e-6} continue
         via3_box [expr {$x - $half + 0.06}] [expr {$ty1 + 0.01}] [expr {$x + $half - 0.06}] [expr {$ty2 - 0.01}]
         incr hits
     }
@@ -629,7 +630,7 @@ set y_well_tap_1   [expr {$y_source - 2.5}]
 set y_well_tap_2   [expr {$y_source + 25 + 0.7}]
 set y_well_top     [expr {$y_well_tap_2 + 1.2}]
 set y_resistor     [expr {$y_well_top + 2.2}]
-set y_deep         [expr {$y_resistor + 14.6}]
+set y_deep         [expr {$y_well_top + 4.9}]
 
 foreach {name y} [list row_tail_lower $y_tail_lower row_tail_upper $y_tail_upper \
                      row_pair_lower $y_pair_lower row_pair_upper $y_pair_upper \
@@ -642,8 +643,8 @@ foreach {name y} [list row_tail_lower $y_tail_lower row_tail_upper $y_tail_upper
 # ------------------------------------------------------------------------------
 
 set x_left   -62.0
-set x_right   80.0
-set y_top    [expr {$y_deep + 31.6}]
+set x_right   70.5
+set y_top    [expr {$y_deep + 32.0}]
 set main_edge 42.0
 
 tap_ring p $x_left 0 $x_right $y_top
@@ -680,11 +681,11 @@ place_row row_m25    $row_m25    56.0 [expr {$y_well_tap_1 + 0.5 + 2.8}]
 
 set r8_heads [resistor r8 sky130_fd_pr__res_high_po_1p41 {w 1.41 l 22.1 nx 4 snake 1 guard 0} 46.0 15.5]
 
-# Common-mode reference divider, heads on top next to the pair drains
-set y_divider 15.5
-set r10_heads [resistor r10 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 27.5 nx 6 snake 1 guard 0} 55.0 [expr {$y_divider + 2.5}] v]
-set r11_heads [resistor r11 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 27.5 nx 6 snake 1 guard 0} 62.5 [expr {$y_divider + 2.5}] v]
-set r9_heads  [resistor r9  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 30 nx 6 snake 1 guard 0} 70.0 $y_divider v]
+# Common-mode reference divider, top right beside the tap switches
+set y_divider [expr {$y_resistor + 0.15}]
+set r10_heads [resistor r10 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 27.5 nx 6 snake 1 guard 0} 47.0 $y_divider]
+set r11_heads [resistor r11 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 27.5 nx 6 snake 1 guard 0} 54.5 $y_divider]
+set r9_heads  [resistor r9  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 30 nx 6 snake 1 guard 0} 62.0 $y_divider]
 
 # ------------------------------------------------------------------------------
 # Gain resistor, interleaved about the centre tap
@@ -747,31 +748,34 @@ head_pad xn {*}[centre_of [gain_head R6 bottom]]
 # Tap switches in a deep n-well, their p-well on the centre tap
 # ------------------------------------------------------------------------------
 
-set deep_half 17.5
+# The deep n-well keeps 4.5 um from the n-well band below it
+set x_deep 28.0
+set deep_left [expr {$x_deep - 17.5}]
+set deep_right [expr {$x_deep + 17.5}]
 set deep_top [expr {$y_deep + 29.5}]
-rect dnwell -$deep_half $y_deep $deep_half $deep_top
+rect dnwell $deep_left $y_deep $deep_right $deep_top
 foreach {x1 y1 x2 y2} [list \
-    [expr {-$deep_half - 0.4}] [expr {$y_deep - 0.4}] [expr {$deep_half + 0.4}] [expr {$y_deep + 1.03}] \
-    [expr {-$deep_half - 0.4}] [expr {$deep_top - 1.03}] [expr {$deep_half + 0.4}] [expr {$deep_top + 0.4}] \
-    [expr {-$deep_half - 0.4}] [expr {$y_deep - 0.4}] [expr {-$deep_half + 1.03}] [expr {$deep_top + 0.4}] \
-    [expr {$deep_half - 1.03}] [expr {$y_deep - 0.4}] [expr {$deep_half + 0.4}] [expr {$deep_top + 0.4}]] {
+    [expr {$deep_left - 0.4}] [expr {$y_deep - 0.4}] [expr {$deep_right + 0.4}] [expr {$y_deep + 1.03}] \
+    [expr {$deep_left - 0.4}] [expr {$deep_top - 1.03}] [expr {$deep_right + 0.4}] [expr {$deep_top + 0.4}] \
+    [expr {$deep_left - 0.4}] [expr {$y_deep - 0.4}] [expr {$deep_left + 1.03}] [expr {$deep_top + 0.4}] \
+    [expr {$deep_right - 1.03}] [expr {$y_deep - 0.4}] [expr {$deep_right + 0.4}] [expr {$deep_top + 0.4}]] {
     rect nwell $x1 $y1 $x2 $y2
 }
-tap_ring n [expr {-$deep_half + 0.1}] [expr {$y_deep + 0.1}] [expr {$deep_half - 0.1}] [expr {$deep_top - 0.1}]
-tap_ring p [expr {-$deep_half + 1.5}] [expr {$y_deep + 1.5}] [expr {$deep_half - 1.5}] [expr {$deep_top - 1.5}]
+tap_ring n [expr {$deep_left + 0.1}] [expr {$y_deep + 0.1}] [expr {$deep_right - 0.1}] [expr {$deep_top - 0.1}]
+tap_ring p [expr {$deep_left + 1.5}] [expr {$y_deep + 1.5}] [expr {$deep_right - 1.5}] [expr {$deep_top - 1.5}]
 
 set y_m14 [expr {$y_deep + 2.9}]
 set y_m13 [expr {$y_m14 + 10 + 3.8}]
-place_row row_m14 $row_m14 [centred $row_m14] $y_m14
-place_row row_m13 $row_m13 [centred $row_m13] $y_m13
+place_row row_m14 $row_m14 [expr {$x_deep + [centred $row_m14]}] $y_m14
+place_row row_m13 $row_m13 [expr {$x_deep + [centred $row_m13]}] $y_m13
 
 # n-well ring to vdd, p-well ring to the centre tap
-foreach x {-16.8 16.8} {
+foreach x [list [expr {$x_deep - 16.8}] [expr {$x_deep + 16.8}]] {
     rect metal2 [expr {$x - 0.3}] [expr {$y_well_tap_2 + 0.05}] [expr {$x + 0.3}] [expr {$y_deep + 0.55}]
     via1_box [expr {$x - 0.15}] [expr {$y_well_tap_2 + 0.1}] [expr {$x + 0.15}] [expr {$y_well_tap_2 + 0.4}]
     via1_box [expr {$x - 0.15}] [expr {$y_deep + 0.2}] [expr {$x + 0.15}] [expr {$y_deep + 0.5}]
 }
-head_pad ctap 0 [expr {$y_deep + 1.75}]
+head_pad ctap [expr {$deep_left + 3.5}] [expr {$y_deep + 1.75}]
 
 # ------------------------------------------------------------------------------
 # Miller capacitor
@@ -800,9 +804,8 @@ set plate_top [expr {$cap_y + [to_um [expr {$my2 - $cby1}]]}]
 # Main column
 # ------------------------------------------------------------------------------
 
-set y_divider_heads [expr {[lindex [lindex $r9_heads 0] 1] + 0.5}]
-set y_track_d1 $y_divider_heads
-set y_track_d2 [expr {$y_divider_heads + 0.9}]
+set y_track_d1 [expr {$y_cascode + 3.5}]
+set y_track_d2 [expr {$y_track_d1 + 0.9}]
 
 foreach x {-18 -6 6 18} {
     trunk tail $x 0.6 [expr {$y_tail_lower + 2.9}] [expr {$y_pair_upper + 3.1}]
@@ -893,29 +896,30 @@ joint [lindex $r10_heads 1] [lindex $r11_heads 0]
 lassign [centre_of [lindex $r11_heads 0]] cmref_x head_y
 lassign [centre_of [lindex $r9_heads 0]] cmref_far_x head_y
 lassign [centre_of [lindex $r9_heads 1]] vdd_x head_y
-head_pad d1 $d1_x $y_track_d1
-head_pad d2 $d2_x $y_track_d2
-head_pad cmref $cmref_x [expr {$y_track_d1 - 0.1}]
-head_pad cmref $cmref_far_x [expr {$y_track_d1 - 0.1}]
-strap cmref [expr {$cmref_x - 0.45}] [expr {$y_track_d1 - 0.35}] [expr {$cmref_far_x + 0.45}] [expr {$y_track_d1 + 0.15}]
+set y_cmref [expr {$head_y - 0.5}]
+head_pad d1 $d1_x [expr {$head_y + 0.3}]
+head_pad d2 $d2_x [expr {$head_y + 0.3}]
+head_pad cmref $cmref_x $y_cmref
+head_pad cmref $cmref_far_x $y_cmref
+strap cmref [expr {$cmref_x - 0.45}] [expr {$y_cmref - 0.25}] 67.0 [expr {$y_cmref + 0.25}]
 track d1 -24.3 [expr {$y_track_d1 - 0.3}] [expr {$d1_x + 0.3}] [expr {$y_track_d1 + 0.3}]
 track d2 11.7 [expr {$y_track_d2 - 0.3}] [expr {$d2_x + 0.3}] [expr {$y_track_d2 + 0.3}]
-trunk d1 $d1_x 0.6 [expr {$y_track_d1 - 0.35}] [expr {$y_track_d1 + 0.35}]
-trunk d2 $d2_x 0.6 [expr {$y_track_d2 - 0.35}] [expr {$y_track_d2 + 0.35}]
-trunk cmref 64.0 0.6 12.75 [expr {$y_track_d1 + 0.2}]
+trunk d1 $d1_x 0.6 [expr {$y_track_d1 - 0.35}] [expr {$head_y + 0.6}]
+trunk d2 $d2_x 0.6 [expr {$y_track_d2 - 0.35}] [expr {$head_y + 0.6}]
+trunk cmref 66.5 0.6 12.75 [expr {$y_cmref + 0.3}]
 
-# vdd head of R9 up to the n-well tap
+# vdd head of R9 down to the n-well tap
 rect metal1 [expr {$vdd_x - 0.2}] [expr {$head_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$head_y + 0.2}]
 via1_box [expr {$vdd_x - 0.15}] [expr {$head_y - 0.15}] [expr {$vdd_x + 0.15}] [expr {$head_y + 0.15}]
-rect metal2 [expr {$vdd_x - 0.3}] [expr {$head_y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$y_well_tap_1 + 0.45}]
-via1_box [expr {$vdd_x - 0.15}] [expr {$y_well_tap_1 + 0.1}] [expr {$vdd_x + 0.15}] [expr {$y_well_tap_1 + 0.4}]
+rect metal2 [expr {$vdd_x - 0.3}] [expr {$y_well_tap_2 + 0.05}] [expr {$vdd_x + 0.3}] [expr {$head_y + 0.3}]
+via1_box [expr {$vdd_x - 0.15}] [expr {$y_well_tap_2 + 0.1}] [expr {$vdd_x + 0.15}] [expr {$y_well_tap_2 + 0.4}]
 
 # cm_i from the PMOS gate strap to M26
 set y_source_band [expr {$y_source - 0.435}]
 strap cm_i 39.0 [expr {$y_source_band - 1.1}] 56.5 [expr {$y_source_band - 0.3}]
 trunk cm_i 55.9 0.6 [expr {$y_source_band - 1.15}] [expr {$y_well_tap_1 + 3.3 - 0.75}]
 
-set y_top_track [expr {$y_top - 2.9}]
+set y_top_track [expr {$y_top - 2.2}]
 track cm_o [expr {$plate_x - 0.5}] $y_top_track 58.3 [expr {$y_top_track + 0.6}]
 trunk cm_o 58.0 0.6 6.85 [expr {$y_top_track + 0.65}]
 trunk d15 57.0 0.6 4.25 [expr {$y_well_tap_2 - 0.7 - 4.9}]
@@ -927,14 +931,25 @@ trunk pd_b 59.2 0.6 [expr {$y_well_tap_1 + 4.1}] [expr {$y_track_pd_b + 0.65}]
 
 trunk xp 5 0.6 [expr {$y_source + 5.9}] [expr {[lindex [centre_of [gain_head R1 bottom]] 1] + 0.3}]
 trunk xn -5 0.6 [expr {$y_source + 1.9}] [expr {[lindex [centre_of [gain_head R6 bottom]] 1] + 0.3}]
-trunk t18p [lindex $joint_t18p 0] 0.6 [expr {[lindex $joint_t18p 1] - 0.3}] [expr {$y_m14 + 4.1}]
-trunk t18n [lindex $joint_t18n 0] 0.6 [expr {[lindex $joint_t18n 1] - 0.3}] [expr {$y_m14 + 8.6}]
-trunk t24p [lindex $joint_t24p 0] 0.6 [expr {[lindex $joint_t24p 1] - 0.3}] [expr {$y_m13 + 9.1}]
-trunk t24n [lindex $joint_t24n 0] 0.6 [expr {[lindex $joint_t24n 1] - 0.3}] [expr {$y_m13 + 4.6}]
+# taps of the gain resistor across to the switches, one m4 track each
+set y_track_tap [expr {[lindex [gain_head R3 top] 3] + 0.6}]
+foreach {net switch_x strap_top} [list t18p 16.0 [expr {$y_m14 + 4.1}] t18n 18.0 [expr {$y_m14 + 8.6}] \
+                                      t24p 20.0 [expr {$y_m13 + 9.1}] t24n 22.0 [expr {$y_m13 + 4.6}]] {
+    lassign [set joint_$net] joint_x joint_y
+    track $net [expr {$joint_x - 0.3}] $y_track_tap [expr {$switch_x + 0.3}] [expr {$y_track_tap + 0.6}]
+    trunk $net $joint_x 0.6 [expr {$joint_y - 0.3}] [expr {$y_track_tap + 0.65}]
+    if {[string match t18* $net]} {
+        trunk $net $switch_x 0.6 [expr {$y_m14 + 0.9}] [expr {max($strap_top, $y_track_tap + 0.65)}]
+    } else {
+        trunk $net $switch_x 0.6 [expr {$y_track_tap - 0.05}] $strap_top
+    }
+    set y_track_tap [expr {$y_track_tap + 1.0}]
+}
 
-set y_track_ctap [expr {$y_deep - 1.1}]
+set y_track_ctap [expr {$y_resistor + 1.4}]
 track ctap 46.1 $y_track_ctap [expr {$cap_right - 0.45}] [expr {$y_track_ctap + 0.6}]
-trunk ctap 0 0.6 [expr {[lindex $joint_ctap 1] - 0.3}] [expr {$y_deep + 2.05}]
+trunk ctap 0 0.6 $y_track_ctap [expr {[lindex $joint_ctap 1] + 0.3}]
+trunk ctap [expr {$deep_left + 3.5}] 0.6 [expr {$y_track_ctap - 0.05}] [expr {$y_deep + 2.05}]
 trunk ctap 45.7 0.6 11.85 [expr {$y_track_ctap + 0.65}]
 
 # top plate of C1 up to the cm_o track
@@ -955,14 +970,14 @@ label_at vss    metal1 0.0 0.25
 label_at pd_b   metal4 -40.0 [expr {$y_track_pd_b + 0.3}]
 set m14_band [expr {$y_m14 + 10 + 0.39 + 0.6}]
 set m13_band [expr {$y_m13 - 0.39 - 1.5}]
-label_at g24    metal2 [expr {-[row_width $row_m13] / 2.0 - 0.5}] $m13_band
-label_at g18    metal2 [expr {-[row_width $row_m14] / 2.0 - 0.5}] $m14_band
+label_at g24    metal2 [expr {$x_deep - [row_width $row_m13] / 2.0 - 0.5}] $m13_band
+label_at g18    metal2 [expr {$x_deep - [row_width $row_m14] / 2.0 - 0.5}] $m14_band
 label_at gp     metal3 [expr {-$pair_half - 1.0}] [expr {$y_pair_lower + 12.0}]
 label_at gn     metal3 [expr {$pair_half + 1.0}] [expr {$y_pair_lower + 12.0}]
 label_at xp     metal3 5 [expr {$y_well_top + 1.0}]
 label_at xn     metal3 -5 [expr {$y_well_top + 1.0}]
 label_at ib_gmr metal4 -40.0 [expr {$y_track_ib + 0.3}]
-label_at cm_o   metal3 58.0 [expr {$y_deep + 5.0}]
+label_at cm_o   metal3 58.0 [expr {$y_deep - 3.0}]
 label_at cm_i   metal2 50.0 [expr {$y_source_band - 0.7}]
 
 # inner nets, named as in the schematic, on their first strap
