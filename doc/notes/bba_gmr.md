@@ -81,11 +81,11 @@ A replica at L = 2.0 um and 1.15 uA/um in bba_bias (scratch copy only) raised th
 
 ## 4. Layout
 
-The core is drawn by `layout/bba_gmr.tcl`, which `make layout` runs in Magic into `build/layout/bba_gmr.gds`. Every device comes from the kit's Magic generators, and every wire is an explicit box. Diffusion columns are joined by horizontal m2 straps inside each row, gates by m1 bars and m2 gate straps beside the row, rows by vertical m3 trunks, and long runs by m4 tracks. The cell measures 142.3 um by 132.3 um (18,820 um2). The estimated wire loads C10 to C25 are off the schematic, and both `signoff/bba_gmr.toml` and `signoff/bosbeatamp.toml` simulate the extracted core.
+The core is drawn by `layout/bba_gmr.tcl`, which `make layout` runs in Magic into `build/layout/bba_gmr.gds`. Every device comes from the kit's Magic generators, and every wire is an explicit box. Diffusion columns are joined by horizontal m2 straps inside each row, gates by m1 bars and m2 gate straps beside the row, rows by vertical m3 trunks, and long runs by m4 tracks. The cell measures 132.8 um by 120.8 um (16,036 um2). The estimated wire loads C10 to C25 are off the schematic, and both `signoff/bba_gmr.toml` and `signoff/bosbeatamp.toml` simulate the extracted core.
 
 ### 4.1 Floorplan
 
-The main column holds, from the bottom, the two tail rows, the two pair rows, the cascode row and the PMOS source row, all centred on one vertical axis. The gain resistor sits above the PMOS row on the same axis, with the tap switches above it in a deep n-well. The bias and power-down devices, R7 and the port ib_gmr are in a narrow column on the left. The CMFB amplifier, R8, the common-mode divider and the CMFB mirror are on the right. The Miller capacitor sits at the top left. One substrate ring (vss) surrounds the cell, with two more substrate tap lines across it, and one n-well band with its own tap ring (vdd) holds every PMOS device.
+The main column holds, from the bottom, the two tail rows, the two pair rows, the cascode row and the PMOS source row, all centred on one vertical axis. The gain resistor sits above the PMOS row on the same axis. The tap switches sit to its right in a deep n-well, which keeps 4.5 um from the n-well band below, and the common-mode divider lies beyond them at the top right. The Miller capacitor sits at the top left. The bias and power-down devices, R7 and the port ib_gmr are in a narrow column on the left, and the CMFB amplifier, R8 and the CMFB mirror are on the right. One substrate ring (vss) surrounds the cell, with two more substrate tap lines across it, and one n-well band with its own tap ring (vdd) holds every PMOS device.
 
 The regions are listed below.
 
@@ -106,13 +106,13 @@ The pair is a two-row common centroid. The upper row is ABBA and the lower BAAB,
 
 The tail row holds M7 at the centre of the upper row and M17, M27 side by side at the centre of the lower row, with M8 on both sides of each. The cascodes are M3, M4, M3 in three diffusion islands, since their sources differ, with a dummy at every island end tied to that island's source. The PMOS drains follow ABBA ABBA ABBA ABBA along one row with dummies at both ends. The CMFB pair is M15, M16, M15 in three islands with end dummies, and the mirror M18, M19 shares one island.
 
-The gain resistor is one strip for each segment, R6 to R1 from left to right, so that the two halves mirror each other about the centre tap between R4 and R3. A dummy strip of R1's length, tied to vss, closes each end. The taps are joined in m1 between neighbouring heads: t18p, t18n and ctap at the top, t24p and t24n at the bottom. The tap switches sit in one deep n-well whose n-well ring is tied to vdd. A p-tap ring inside it ties their p-well to ctap. xp and xn reach R1 and R6 on mirrored m3 trunks, as d1 and d2 reach the cascodes. The extraction of section 4.3 gives 148.7 fF and 151.3 fF of wiring on xp and xn, 190.7 fF and 189.4 fF on d1 and d2, and 145.1 fF and 144.7 fF on gp and gn.
+The gain resistor is one strip for each segment, R6 to R1 from left to right, so that the two halves mirror each other about the centre tap between R4 and R3. A dummy strip of R1's length, tied to vss, closes each end. The taps are joined in m1 between neighbouring heads: t18p, t18n and ctap at the top, t24p and t24n at the bottom. The tap switches sit in one deep n-well whose n-well ring is tied to vdd. A p-tap ring inside it ties their p-well to ctap. xp and xn reach R1 and R6 on mirrored m3 trunks, as d1 and d2 reach the cascodes. The extraction of section 4.3 gives 148.7 fF and 151.4 fF of wiring on xp and xn, 194.5 fF and 192.6 fF on d1 and d2, and 145.1 fF and 144.7 fF on gp and gn. The taps of the gain resistor reach the switches on m4 tracks of unequal length, so t24p and t24n carry 81.5 fF and 78.0 fF.
 
 ### 4.3 Extraction
 
-The benches probe the tail device as `xm8`, and Magic's netlist numbers every finger as a device of its own. The flat extraction by `signoff extract` holds 375 devices and 178 wiring capacitors, and the ac bench stops on it with "no such device or model name m.xcore30.xcore.xgmr.xm8" (`signoff sim signoff/bba_gmr.toml ac --corner tt`, with the extraction of signoff). The configurations therefore name the project's own extraction as `extracted`. `layout/bba_gmr_extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns. Magic gives the area of a whole net to one shorted dummy, which would count those junctions twice. Every wiring capacitor is kept as Magic gives it.
+The benches probe the tail device as `xm8`, and Magic's netlist numbers every finger as a device of its own. Magic's flat extraction holds 375 devices and 185 wiring capacitors, and the ac bench stops on the netlist that signoff makes from it with "no such device or model name m.xcore30.xcore.xgmr.xm8" (`signoff sim signoff/bba_gmr.toml ac --corner tt` on an earlier cut of this layout, before `extracted` was set). The configurations therefore name the project's own extraction as `extracted`. `layout/bba_gmr_extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns. Magic gives the area of a whole net to one shorted dummy, which would count those junctions twice. Every wiring capacitor is kept as Magic gives it.
 
-The merged netlist holds the 39 devices of the schematic, 10 dummy transistors and 2 dummy resistors, and 182 wiring capacitors with 2.20 pF in all. Of that, 0.61 pF lies between the n-well and the substrate, and 80 fF is Magic's m4 to m3 overlap inside C1, which the MIM model already counts. signoff accepts the netlist in its pex check (`signoff run signoff/bba_gmr.toml`).
+The merged netlist holds the 39 devices of the schematic, 10 dummy transistors and 2 dummy resistors, and 185 wiring capacitors with 2.17 pF in all. Of that, 0.57 pF lies between the n-well and the substrate, and 80 fF is Magic's m4 to m3 overlap inside C1, which the MIM model already counts. signoff accepts the netlist in its pex check (`signoff run signoff/bba_gmr.toml`).
 
 ### 4.4 Extracted against schematic
 
@@ -122,22 +122,22 @@ The table below gives the 30 dB code at each corner. Every figure comes from `si
 |---|---|---|---|---|---|---|
 | ac.gain_1mhz_db | 30.543 | 30.553 | 30.600 | 30.609 | 30.230 | 30.241 |
 | ac.rel_100khz_db | -0.145 | -0.146 | -0.095 | -0.096 | -0.233 | -0.235 |
-| ac.rel_4mhz_db | -0.428 | -0.419 | -0.872 | -0.859 | -0.190 | -0.184 |
+| ac.rel_4mhz_db | -0.428 | -0.419 | -0.873 | -0.859 | -0.191 | -0.184 |
 | hd3.hd3_dbc | -65.35 | -65.38 | -61.34 | -61.36 | -66.98 | -67.02 |
 | hd3.hd3_dbc, 10 samples | -65.63 to -65.02 | -65.57 to -65.05 | | | | |
 
-The drawn core moves the gain at 4 MHz by at most 0.013 dB (ss_cold) and HD3 by at most 0.04 dB (ff_hot), against its budget of 0.3 dB and 2 dB. At tt the extracted core also gives 24.75 dB and 18.76 dB for the lower codes (24.76 and 18.77 on the schematic), 5.754 nV/rtHz of input noise (5.742), a gm-R CMFB margin of 72.0 deg at 26.7 MHz (70.5 deg at 29.9 MHz), 30.54 dB from the function bench, 1.295 mA of active supply current, a wake-up offset of 0.053 mV and gain error of 0.003 dB, and a leakage gain drop of 0.11 dB. The noise, loops, function, supply, wakeup and leakage benches were run on the extracted core at tt only, without mismatch samples.
+The drawn core moves the gain at 4 MHz by at most 0.014 dB (ss_cold) and HD3 by at most 0.04 dB (ff_hot), against its budget of 0.3 dB and 2 dB. At tt the extracted core also gives 24.75 dB and 18.76 dB for the lower codes (24.76 and 18.77 on the schematic), 5.754 nV/rtHz of input noise (5.742), a gm-R CMFB margin of 72.0 deg at 26.8 MHz (70.5 deg at 29.9 MHz), 30.54 dB from the function bench, 1.295 mA of active supply current, a wake-up offset of 0.035 mV and gain error of 0.003 dB, and a leakage gain drop of 0.11 dB. The noise, loops, function, supply, wakeup and leakage benches were run on the extracted core at tt only, without mismatch samples.
 
 ### 4.5 Bench times
 
-The times below are for the deck that signoff generates at tt, rerun alone in ngspice three times while two other workers loaded the machine, so they spread by about a second.
+The times below are for the deck that signoff generates at tt, rerun alone in ngspice three times on a machine shared with other work, so they spread by two to three seconds.
 
 | Bench | Extracted, s | Schematic, s |
 |---|---|---|
-| ac | 4.5 to 7.2 | 4.6 to 5.4 |
-| hd3 | 5.7 to 8.6 | 6.9 to 7.5 |
+| ac | 5.6 to 7.4 | 4.9 to 6.8 |
+| hd3 | 6.0 to 9.6 | 5.6 to 8.2 |
 
-`signoff sim` of one corner takes about 4 s more on the extracted core, because each call extracts the GDS again to check the capacitance of the netlist (ac 8.2 s against 4.2 s, hd3 15.3 s against 10.5 s). A whole `signoff run` extracts once. The 10 mismatch samples of hd3 took 51.8 s against 43.3 s with three runs sharing the machine.
+The extracted core adds 12 dummy devices and 185 capacitors to the 39 devices of the schematic, and its runs take about as long as the schematic's. `signoff sim` of one corner takes about 4 s more on the extracted core, because each call extracts the GDS again to check the capacitance of the netlist (ac 8.2 s against 4.2 s, hd3 15.3 s against 10.5 s on the first cut of the layout). A whole `signoff run` extracts once. The 10 mismatch samples of hd3 took 51.8 s against 43.3 s with three runs sharing the machine, on that first cut.
 
 ### 4.6 Failures met in the layout
 
