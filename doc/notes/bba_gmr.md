@@ -153,6 +153,12 @@ The column m1 of the generators is 0.23 um wide, and a 0.26 um via1 on it gave 1
 #### Trunks drawn before their tracks
 The first extraction left tail, ib_gmr, d1 and d2 open, because trunks drawn before their m4 tracks existed got no via3. Trunks are now recorded and drawn after every strap and track.
 
+#### Trunk at the end of a track
+After the compaction the d2 trunk ended exactly at the end of its m4 track and found no track, because the two edges differed in the last bit of a float. Positions are now put on the 5 nm grid and compared with a tolerance.
+
+#### cm_o track over the capacitor
+The compaction first put the cm_o track 0.26 um above the bottom-plate strip of C1, under the 0.3 um of met4.2. The track was moved 0.7 um up.
+
 #### Heads of a straight resistor
 The head search for a snake, by left and right half, returned each half of a straight strip, so the pads of xp and xn landed on the resistor bodies and their trunks joined nothing. A straight resistor's heads are now found by halves along the strip.
 
