@@ -61,6 +61,32 @@ $(SEQ)/bba_sequencer_logic.spice: $(SEQ)/bba_sequencer.json scripts/cells_to_spi
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
+# Layout of bba_gmr
+# ------------------------------------------------------------------------------
+
+LAYOUT  := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT)/bba_gmr.gds $(LAYOUT)/bba_gmr.extracted.spice
+all: layout
+
+# Magic exits 0 whatever its script does, so the script runs under catch
+$(LAYOUT)/bba_gmr.gds: layout/bba_gmr.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && echo 'if {[catch {source $(abspath $<)} message]} {puts stderr "bba_gmr.tcl: $$message"; exit 1}; exit 0' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Magic gives every finger as a device; the simulated netlist has the schematic's
+$(LAYOUT)/bba_gmr.extracted.spice: $(LAYOUT)/bba_gmr.gds layout/bba_gmr_extract.tcl scripts/merge_fingers.py $(BUILD)/xschem/bba_gmr.spice
+	@rm -f $(LAYOUT)/bba_gmr.magic.spice
+	cd $(LAYOUT) && echo 'if {[catch {source $(abspath layout/bba_gmr_extract.tcl)} message]} {puts stderr "bba_gmr_extract.tcl: $$message"; exit 1}; exit 0' \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
+	@test -s $(LAYOUT)/bba_gmr.magic.spice || { echo "Magic wrote no $(LAYOUT)/bba_gmr.magic.spice"; exit 1; }
+	python3 scripts/merge_fingers.py $(BUILD)/xschem/bba_gmr.spice $(LAYOUT)/bba_gmr.magic.spice $@ --cell bba_gmr
+
+# ------------------------------------------------------------------------------
 # Simulation and tests
 # ------------------------------------------------------------------------------
 
@@ -126,6 +152,18 @@ plots: all
 	$(BUILD)/venv/bin/python scripts/plot_results.py \
 	    $(BUILD)/signoff/bosbeatamp.sim.ac/spec/ac/tt/ac_gain.txt \
 	    $(BUILD)/signoff/bosbeatamp.sim.function/spec/function/tt/function_wave.txt doc/plots
+
+# ------------------------------------------------------------------------------
+# Layout view of bba_gmr, committed under doc/plots
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: layout-plot
+layout-plot: $(LAYOUT)/bba_gmr.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/bba_gmr_layout.png --layers $(LAYER_PROPERTIES) --width 900 --height 840
 
 # ------------------------------------------------------------------------------
 # Crossed corners, recorded in doc/crossings.md
