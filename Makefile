@@ -221,13 +221,14 @@ mismatch: all
 	@rm -rf $(MISMATCH) && mkdir -p $(MISMATCH); status=0; \
 	for run in $(MISMATCH_RUNS); do \
 	    IFS=: read -r bench corner samples <<< "$$run"; \
-	    echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples --schematic"; \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples --schematic -j $(JOBS) \
+	    echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j $(JOBS) \
 	        --out $(MISMATCH)/$${bench}_$$corner > $(MISMATCH)/$${bench}_$$corner.log 2>&1 \
 	        || { echo "  exited with $$?, see $(MISMATCH)/$${bench}_$$corner.log"; status=1; }; \
 	done; \
 	python3 scripts/mismatch.py doc/mismatch.md --command "make mismatch" --note "$(NOTE)" \
-	    --note "Each bench ran as signoff sim $(CONFIG) BENCH --corner CORNER --samples N --schematic -j $(JOBS)." \
+	    --netlists "the extracted layout of bba_gmr and the schematics of the other leaves" \
+	    --note "Each bench ran as signoff sim $(CONFIG) BENCH --corner CORNER --samples N -j $(JOBS)." \
 	    --note "The standard deviation of the differential output DC offset is the figure for the datasheet." \
 	    --figure "HD3 at 1 MHz, 1.0 Vpp differential"         dBc max       $(MISMATCH)/hd3_tt         hd3    hd3_dbc          tt      30 \
 	    --figure "Output offset 3 us after en, from final"    mV  max       $(MISMATCH)/wakeup_tt      wakeup offset_error_mv  tt      30 \

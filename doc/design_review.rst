@@ -153,8 +153,9 @@ come from the schematic unless a row says otherwise.
      - medium
      - The reference keeps the common mode as low as the cascodes allow at
        low supply (0.93 V at 1.62 V and 85 C), and the tap switches were
-       widened (M13 360 um, M14 400 um). The 18 dB code reads 18.3 to 19.2 dB
-       over the crossings, within 0.26 dB of a switch ten times wider.
+       widened (M13 360 um, M14 640 um). The 18 dB code stays within 0.15 dB
+       of a switch ten times wider at ss, 1.62 V and 85 C (2% of the load
+       left in place), and the 24 dB code within 0.13 dB.
      - ``ac`` prints the 24 and 18 dB gains at every corner, at 1.62 V and
        85 C in CI, and at every crossing in the crossed-corner record.
    * - 16

@@ -598,8 +598,8 @@ set row_m25 [mos_row row_m25 $pfet 1 0.15 top [list {{vdd cm_o} {pd_b}} {{vdd cm
 # Tap switches, in the deep n-well
 # ------------------------------------------------------------------------------
 
-set row_m14 [mos_row row_m14 $nfet 10 0.35 top [list [alternating t18p t18n 40 g18]] \
-    {{t18p 1.0 4.0} {t18n 5.5 8.5}} {{g18 0.3 0.9}} {} 1.0]
+set row_m14 [mos_row row_m14 $nfet 16 0.35 top [list [alternating t18p t18n 40 g18]] \
+    {{t18p 1.5 6.5} {t18n 9.5 14.5}} {{g18 0.3 0.9}} {} 1.0]
 set row_m13 [mos_row row_m13 $nfet 10 0.35 bottom [list [alternating t24p t24n 36 g24]] \
     {{t24n 1.5 4.5} {t24p 6.0 9.0}} {{g24 1.2 1.8}} {} 1.0]
 
@@ -644,7 +644,7 @@ foreach {name y} [list row_tail_lower $y_tail_lower row_tail_upper $y_tail_upper
 
 set x_left   -62.0
 set x_right   70.5
-set y_top    [expr {$y_deep + 32.0}]
+set y_top    [expr {$y_deep + 39.5}]
 set main_edge 42.0
 
 tap_ring p $x_left 0 $x_right $y_top
@@ -752,7 +752,7 @@ head_pad xn {*}[centre_of [gain_head R6 bottom]]
 set x_deep 28.0
 set deep_left [expr {$x_deep - 17.5}]
 set deep_right [expr {$x_deep + 17.5}]
-set deep_top [expr {$y_deep + 29.5}]
+set deep_top [expr {$y_deep + 37.0}]
 rect dnwell $deep_left $y_deep $deep_right $deep_top
 foreach {x1 y1 x2 y2} [list \
     [expr {$deep_left - 0.4}] [expr {$y_deep - 0.4}] [expr {$deep_right + 0.4}] [expr {$y_deep + 1.03}] \
@@ -765,9 +765,13 @@ tap_ring n [expr {$deep_left + 0.1}] [expr {$y_deep + 0.1}] [expr {$deep_right -
 tap_ring p [expr {$deep_left + 1.5}] [expr {$y_deep + 1.5}] [expr {$deep_right - 1.5}] [expr {$deep_top - 1.5}]
 
 set y_m14 [expr {$y_deep + 2.9}]
-set y_m13 [expr {$y_m14 + 10 + 3.8}]
+set y_m13 [expr {$y_m14 + 16 + 5.3}]
 place_row row_m14 $row_m14 [expr {$x_deep + [centred $row_m14]}] $y_m14
 place_row row_m13 $row_m13 [expr {$x_deep + [centred $row_m13]}] $y_m13
+
+# The rows are too tall for the ring alone to keep every diffusion within
+# 15 um of a p-well tap, so a tap line runs between them
+tap_line p [expr {$deep_left + 1.5}] [expr {$y_m14 + 16 + 2.4}] [expr {$deep_right - 1.5}] [expr {$y_m14 + 16 + 2.9}]
 
 # n-well ring to vdd, p-well ring to the centre tap
 foreach x [list [expr {$x_deep - 16.8}] [expr {$x_deep + 16.8}]] {
@@ -933,7 +937,7 @@ trunk xp 5 0.6 [expr {$y_source + 5.9}] [expr {[lindex [centre_of [gain_head R1 
 trunk xn -5 0.6 [expr {$y_source + 1.9}] [expr {[lindex [centre_of [gain_head R6 bottom]] 1] + 0.3}]
 # taps of the gain resistor across to the switches, one m4 track each
 set y_track_tap [expr {[lindex [gain_head R3 top] 3] + 0.6}]
-foreach {net switch_x strap_top} [list t18p 16.0 [expr {$y_m14 + 4.1}] t18n 18.0 [expr {$y_m14 + 8.6}] \
+foreach {net switch_x strap_top} [list t18p 16.0 [expr {$y_m14 + 6.6}] t18n 18.0 [expr {$y_m14 + 14.6}] \
                                       t24p 20.0 [expr {$y_m13 + 9.1}] t24n 22.0 [expr {$y_m13 + 4.6}]] {
     lassign [set joint_$net] joint_x joint_y
     track $net [expr {$joint_x - 0.3}] $y_track_tap [expr {$switch_x + 0.3}] [expr {$y_track_tap + 0.6}]
@@ -968,7 +972,7 @@ load bba_gmr
 label_at vdd    metal1 -30.0 [expr {$y_well_tap_2 + 0.25}]
 label_at vss    metal1 0.0 0.25
 label_at pd_b   metal4 -40.0 [expr {$y_track_pd_b + 0.3}]
-set m14_band [expr {$y_m14 + 10 + 0.39 + 0.6}]
+set m14_band [expr {$y_m14 + 16 + 0.39 + 0.6}]
 set m13_band [expr {$y_m13 - 0.39 - 1.5}]
 label_at g24    metal2 [expr {$x_deep - [row_width $row_m13] / 2.0 - 0.5}] $m13_band
 label_at g18    metal2 [expr {$x_deep - [row_width $row_m14] / 2.0 - 0.5}] $m14_band

@@ -106,6 +106,22 @@ def read_crossings(path):
     return corners
 
 
+def read_drawn(path):
+    """Cells that the configuration, with its includes, simulates from a layout."""
+    drawn, pending, seen = [], [path], set()
+    while pending:
+        current = pending.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        settings = read_toml(current)
+        included = settings.get("include", [])
+        pending += [included] if isinstance(included, str) else list(included)
+        drawn += [cell["name"] for cell in settings.get("cell", [])
+                  if cell.get("name") and (cell.get("layout") or cell.get("extracted"))]
+    return sorted(set(drawn))
+
+
 def read_values(path, crossing):
     """Rows measured at the crossing itself, as {row: (value, netlist)}."""
     try:
@@ -423,8 +439,12 @@ def misses_of(runs, limits, order):
     return found
 
 
-def netlist_sentence(runs):
+def netlist_sentence(runs, drawn):
     netlists = sorted({netlist for run in runs.values() for netlist in run.netlists})
+    if netlists == ["configured"] and drawn:
+        return ("Every figure comes from the netlists that the configuration names, as each run's values file "
+                f"states: {words(drawn)} from {'its' if len(drawn) == 1 else 'their'} extracted layout, and every "
+                "other leaf from the netlist written by xschem, with the levels above them in SPICE.")
     if netlists == ["schematic"]:
         return ("Every figure comes from the schematic: the leaf netlists written by xschem, with the levels "
                 "above them in SPICE, as each run's values file states. No run simulated an extracted layout.")
@@ -434,7 +454,7 @@ def netlist_sentence(runs):
             " as each run's values file states. Section 2 gives the netlist of each bench.")
 
 
-def render(config, folder, crossings, runs, limits, benches):
+def render(config, folder, crossings, runs, limits, benches, drawn=()):
     order = [(bench, corner["name"]) for bench in benches for corner in crossings if (bench, corner["name"]) in runs]
     failed = [runs[key] for key in order if runs[key].failures]
     run_benches = [bench for bench in benches if any(key[0] == bench for key in order)]
@@ -456,7 +476,7 @@ def render(config, folder, crossings, runs, limits, benches):
            "rows are judged here. A figure outside the specification's limit is marked **miss**, and the worst "
            "figure of each column is the one nearest its limit.",
            "",
-           netlist_sentence(runs),
+           netlist_sentence(runs, list(drawn)),
            "",
            "## 1. Crossings",
            "",
@@ -549,7 +569,8 @@ def main(argv):
         runs = collect(arguments.runs, benches, crossings, limits, set(arguments.benches.split()), set(started))
         if not runs:
             raise RecordError(f"{arguments.runs} holds no runs")
-        text, failed = render(arguments.config, arguments.runs.rstrip("/"), crossings, runs, limits, benches)
+        drawn = read_drawn(arguments.config)
+        text, failed = render(arguments.config, arguments.runs.rstrip("/"), crossings, runs, limits, benches, drawn)
     except RecordError as error:
         print(f"crossing_table.py: {error}", file=sys.stderr)
         return 2

@@ -206,8 +206,8 @@ C {devices/lab_pin.sym} 1620 690 0 0 {name=l90 sel=true lab=t24p}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l91 sel=true lab=t24n}
 C {devices/lab_pin.sym} 1580 720 0 0 {name=l92 sel=true lab=g24}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l93 sel=true lab=ctap}
-T {isolated p-well at the center tap, Ron under 2% of the load left at 1.62 V and 85 C} 1660 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M14 W=400 L=0.35 nf=40 mult=1
+T {isolated p-well at the center tap, Ron under 2% of the load left at 1.62 V and 85 C, 16 um fingers} 1660 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M14 W=640 L=0.35 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

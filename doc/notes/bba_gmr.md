@@ -8,7 +8,7 @@ The outputs do not sit at vdd/2. The CMFB compares the center tap with its own r
 
 The CMFB amplifier is an NMOS pair (M15, M16) with a PMOS mirror load, two 25 uA tails (M17, M27) and a 20 kohm resistor (R8) between its sources. Its output cm_o drives the PMOS source gates directly. The Miller capacitor C1 (1.8 pF) runs from cm_o to the center tap of the gain resistor. The center tap carries only the output common mode, so C1 splits the loop poles without loading xp and xn. R8 lowers the small-signal gm of the pair, which keeps the phase margin near 70 deg, while an error of more than about 0.35 V still steers the whole tail. In power-down M25 holds cm_o at vdd. On wake-up the full 25 uA discharges cm_o and the PMOS gates, so the outputs reach their common mode in under 1 us.
 
-The gain resistor has six segments (R1 to R6, W = 1.41 um) about the center tap. The 24 dB and 18 dB codes short the inner segments with the tap switches M13 (W = 360 um) and M14 (W = 400 um), both at L = 0.35 um, where the threshold is lowest for the length. Their bodies sit on the center tap in an isolated p-well, so they see no body effect, and their gate drive is vdd less the output common mode.
+The gain resistor has six segments (R1 to R6, W = 1.41 um) about the center tap. The 24 dB and 18 dB codes short the inner segments with the tap switches M13 (W = 360 um) and M14 (W = 640 um in 16 um fingers), both at L = 0.35 um, where the threshold is lowest for the length. Their bodies sit on the center tap in an isolated p-well, so they see no body effect, and their gate drive is vdd less the output common mode.
 
 ## 2. Results
 
@@ -41,7 +41,7 @@ The saturation margins (Vds - Vdsat) and the output common mode are listed below
 | Source M5, M6, V | 0.597 | 0.639 | 0.551 | 0.429 | 0.430 |
 | Tap switch gate drive less threshold, V | 0.178 | 0.084 | 0.263 | 0.088 | 0.132 |
 
-The tap switches keep the 18 dB code within 0.26 dB of a switch ten times as wide at ss, 1.62 V and 85 C, and within 0.11 dB at ss_cold. The 24 dB code stays within 0.13 dB.
+With M14 at W = 400 um the 18 dB code read 0.26 dB above a switch ten times as wide at ss, 1.62 V and 85 C (3% of the load left in place), against a budget of 2%. M14 was widened to 640 um, which gives 0.15 dB there in a trial on the schematic, and 0.11 dB at ss_cold before the change. The 24 dB code stays within 0.13 dB.
 
 ## 3. Failures met
 
@@ -184,3 +184,6 @@ Magic put the area of the whole tail net (166 um2) on one pair dummy and 91 um2 
 
 #### Row of kind analog with undrawn leaves
 The row gain_1mhz of `signoff/bba_gmr.toml` reads "bba_bias, bba_coupling, bba_ota, bba_filter_rc has no layout yet", because the ac bench holds those four leaves, which are not drawn. The item gain_1mhz/schematic of the same run is simulated with the extracted core (30.23 to 30.60 dB), and the row stays open in `signoff/pending` with a tool reason.
+
+#### Tap switch M14 widened
+M14 went from 40 fingers of 10 um to 40 fingers of 16 um (W = 640 um), for the Ron budget of the 18 dB code at 1.62 V and 85 C. The taller row pushed the middle of the deep n-well more than 15 um from its p-well tap ring (Magic LU.2.1), so a p-well tap line now runs between the two switch rows. The cell grew to 17,032 um2.
