@@ -91,7 +91,10 @@ let pd_b_level = v(xmacro.pd_b)/v(vdd)
 let fs_level   = v(xmacro.fs)/v(vdd)
 let gmr_cm     = (v(xmacro.xcore.xp) + v(xmacro.xcore.xn))/2
 print pd_b_level fs_level gmr_cm
-let running = (pd_b_level gt 0.98) * (fs_level lt 0.02) * (gmr_cm gt 0.6) * (gmr_cm lt 1.2)
+* a failed operating point falls back to a transient that may leave the gates
+* off vcm_in, which a settled coupling network never does
+let gate_error = abs((v(xmacro.xcore.gp) + v(xmacro.xcore.gn))/2 - v(xmacro.xcore.vcm_in))
+let running = (pd_b_level gt 0.98) * (fs_level lt 0.02) * (gmr_cm gt 0.6) * (gmr_cm lt 1.2) * (gate_error lt 0.005)
 let offset_final = v(outp) - v(outn)
 set op_plot = $curplot
 

@@ -441,10 +441,11 @@ def misses_of(runs, limits, order):
 
 def netlist_sentence(runs, drawn):
     netlists = sorted({netlist for run in runs.values() for netlist in run.netlists})
-    if netlists == ["configured"] and drawn:
-        return ("Every figure comes from the netlists that the configuration names, as each run's values file "
-                f"states: {words(drawn)} from {'its' if len(drawn) == 1 else 'their'} extracted layout, and every "
-                "other leaf from the netlist written by xschem, with the levels above them in SPICE.")
+    if drawn and netlists and set(netlists) <= {"schematic", "configured"}:
+        return (f"The configuration simulates {words(drawn)} from {'its' if len(drawn) == 1 else 'their'} "
+                "extracted layout, and every other leaf from the netlist written by xschem, with the levels above "
+                "them in SPICE. A values file reads schematic wherever its bench also holds a leaf that is not "
+                "drawn, which every bench here does.")
     if netlists == ["schematic"]:
         return ("Every figure comes from the schematic: the leaf netlists written by xschem, with the levels "
                 "above them in SPICE, as each run's values file states. No run simulated an extracted layout.")

@@ -66,16 +66,6 @@ class RecordTest(unittest.TestCase):
         self.assertIn('make crossings BENCHES="supply" CROSSINGS="ss_1v62_85c" JOBS=2', text)
 
     def test_record_names_the_drawn_cell(self):
-        runs = os.path.join(self.folder.name, "runs")
-        shutil.copytree(RUNS, runs)
-        for folder, _, files in os.walk(runs):
-            for name in files:
-                if name == "values.csv":
-                    path = os.path.join(folder, name)
-                    with open(path) as source:
-                        text = source.read().replace(",schematic", ",configured")
-                    with open(path, "w") as out:
-                        out.write(text)
         drawn = os.path.join(self.folder.name, "drawn.toml")
         with open(drawn, "w") as out:
             out.write('[[cell]]\nname = "bba_gmr"\nlayout = "build/layout/bba_gmr.gds"\n\n'
@@ -85,12 +75,13 @@ class RecordTest(unittest.TestCase):
             out.write(f'include = "{drawn}"\n' + source.read())
         messages = io.StringIO()
         with contextlib.redirect_stdout(messages), contextlib.redirect_stderr(messages):
-            crossing_table.main([runs, "--config", config, "--limits", LIMITS, "--benches", STARTED,
+            crossing_table.main([RUNS, "--config", config, "--limits", LIMITS, "--benches", STARTED,
                                  "--crossings", "ss_1v62_85c ff_highrc", "--output", self.output])
         with open(self.output) as record:
             text = record.read()
-        self.assertIn("bba_gmr from its extracted layout", text)
+        self.assertIn("simulates bba_gmr from its extracted layout", text)
         self.assertNotIn("bba_ota from", text)
+        self.assertNotIn("No run simulated an extracted layout", text)
 
     def test_stretch_and_mismatch_rows_do_not_set_the_limit(self):
         _, text = self.write_record()

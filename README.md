@@ -8,7 +8,7 @@ bosbeatamp is the beat-frequency amplifier of a short-range FMCW radar receiver,
 
 ## 1. Design
 
-The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a tapped res_high_po resistor across the outputs sets the gain without carrying bias current. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the stage gain is a resistor ratio and holds over process and temperature. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
+The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a tapped res_high_po resistor across the outputs sets the gain without carrying bias current. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the stage gain is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the tap switches keep their gate drive at 1.62 V. The gm-R stage is drawn in Magic, and every bench simulates its extracted netlist. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
 
 ```
              bba_coupling           bba_gmr                         bba_filter
@@ -71,6 +71,15 @@ The tests (the project's own unit tests, then `signoff run` on each configuratio
 
 CI runs `.ci/run`, which checks the tools and calls `make check`. `make test` runs the unit tests alone, and `signoff sim signoff/bosbeatamp.toml BENCH --corner CORNER` one bench at one corner.
 
+The sweeps that CI does not run are make targets, whose records are committed:
+
+| Target | Record | Content |
+|---|---|---|
+| `make crossings` | `doc/crossings.md` | each block's bench at the ten crossings of supply, temperature, process and passives |
+| `make mismatch` | `doc/mismatch.md` | 30 mismatch samples of hd3 and wakeup at tt and 10 at ss_cold, with the output DC offset |
+| `make layout-plot` | `doc/plots/bba_gmr_layout.png` | view of the drawn gm-R core |
+| `make plots` | `doc/plots/gain_tt.png`, `doc/plots/wakeup_tt.png` | gain and wake-up curves at tt |
+
 ## 4. Ports
 
 The macro has the ports below. Every input is static except clk and en.
@@ -83,7 +92,7 @@ The macro has the ports below. Every input is static except clk and en.
 | clk | in | 20 MHz, may be stopped in power-down |
 | en | in | 1 wakes the macro, 0 powers it down at once with no clock; must be low until vdd is within its range |
 | gain[1:0] | in | 00 = 18 dB, 01 = 24 dB, 1x = 30 dB |
-| ready | out | 1 once the wake-up count has run, 3.0 to 3.05 us after en |
+| ready | out | 1 once the wake-up count has run, never before 3.0 us after en and at most one clock period plus cell delays later |
 
 The input must be quiet from en until ready, because a signal present when the fast-settle switches open is held as an offset that decays with the 8 us time constant of the coupling network.
 
@@ -92,12 +101,14 @@ The input must be quiet from en until ready, because a signal present when the f
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics: bba_bias, bba_coupling, bba_gmr, bba_ota, bba_filter_rc |
+| `layout/` | Magic Tcl scripts that draw and extract bba_gmr |
 | `spice/` | hand-written levels above the leaves, the held core for operating-point benches, the two sequencer views |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches run by `signoff` |
-| `scripts/` | synthesis script, netlist converter, tone measurement |
+| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, crossing and mismatch records, plots |
 | `tb/` | the sequencer's Icarus reset test |
 | `tests/` | unit tests of the measurement scripts, planted faults |
 | `design/pair_sizing/` | the input pair sizing runs |
-| `doc/` | pair sizing note, design review, design notes of each block |
+| `design/crossings/` | the configuration of the crossed corners, outside CI |
+| `doc/` | pair sizing note, design review, design notes of each block, crossing and mismatch records, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
