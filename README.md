@@ -23,39 +23,55 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from the schematic (leaf netlists with junction areas and estimated wire loads), from one whole `signoff run` of this configuration on a clean clone (`.ci/run`), where the corner that gives the worst figure is named. No block has been laid out yet, so no figure comes from an extracted layout.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit 8c5cdbc, where the corner that gives the worst figure is named. In every transistor bench bba_gmr is simulated from its extracted layout (Magic, capacitance only, fingers merged) and the other leaves from their schematics, with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because each bench also holds undrawn leaves.
 
-| Row | Limit | Worst figure | At | Bench |
+| Row | Limit | Worst figure | At | Bench | Netlist |
+|---|---|---|---|---|---|
+| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.23 to 30.60 dB | ff_hot, ss_cold | ac | bba_gmr extracted |
+| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.23 dB | ff_hot | ac | bba_gmr extracted |
+| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.88 dB | ss_cold | ac | bba_gmr extracted |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.23 nV/rtHz | ff_hot | noise | bba_gmr extracted |
+| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -61.3 dBc | ss_cold | hd3 | bba_gmr extracted |
+| HD3, mismatch samples | at most -55 dBc | -65.0 dBc | tt sample 9 | hd3 | bba_gmr extracted |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.175 dB | ss_cold | leakage | bba_gmr extracted |
+| Output offset 3 us after en, from final | within 5 mV | 0.00002 mV (0.89 mV over samples) | ss_cold, tt sample 4 | wakeup | bba_gmr extracted |
+| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0072 dB (0.019 dB over samples) | ss_cold, tt sample 2 | wakeup | bba_gmr extracted |
+| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.295 mA | tt | supply | bba_gmr extracted, gate view |
+| Power-down current, clock stopped | at most 2 uA | 0.160 uA | ff_hot | supply | bba_gmr extracted, gate view |
+| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.23 to 30.59 dB | ff_hot, ss_cold | function | bba_gmr extracted |
+| Phase margin, gm-R common-mode loop | at least 45 deg | 70.7 deg | ff_hot | loops | bba_gmr extracted |
+| Phase margin, filter loop | at least 45 deg | 81.2 deg | ss_cold | loops | schematic |
+| Phase margin, OTA common-mode loop | at least 45 deg | 70.2 deg | ss_cold | loops | schematic |
+| Bias start-up, from en or a supply ramp | at most 3.0 us | 0.31 us | ss_cold | startup | schematic |
+| Sequencer outputs known after reset (Icarus) | none unknown | 0 | RTL and Yosys netlist | sequencer | logic |
+
+The locked corners never pair low supply with heat, where the gm-R cascodes have the least room, so the project's own configuration also runs each locked corner moved to 1.62 V and 85 C. The same run gives the figures below.
+
+| Row at 1.62 V and 85 C | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 29.90 to 30.15 dB | ff_hot, tt | ac |
-| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.24 dB | ff_hot | ac |
-| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.82 dB | ss_cold | ac |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.58 nV/rtHz | ff_hot | noise |
-| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -59.9 dBc | ss_cold | hd3 |
-| HD3, mismatch samples | at most -55 dBc | -62.8 dBc | tt | hd3 |
-| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.266 dB | ff_hot | leakage |
-| Output offset 3 us after en, from final | within 5 mV | 0.036 mV (0.69 mV over samples) | ff_hot | wakeup |
-| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.018 dB (0.006 dB without mismatch) | tt sample 4, ss_cold | wakeup |
-| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.139 mA | tt | supply |
-| Power-down current, clock stopped | at most 2 uA | 0.153 uA | ff_hot | supply |
-| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 29.90 to 30.15 dB | ff_hot, tt | function |
-| Phase margin, gm-R common-mode loop | at least 45 deg | 64.9 deg | ss_cold | loops |
-| Phase margin, filter loop | at least 45 deg | 81.2 deg | ss_cold | loops |
-| Phase margin, OTA common-mode loop | at least 45 deg | 70.2 deg | ss_cold | loops |
-| Bias start-up, from en or a supply ramp | at most 3.0 us | 0.31 us | ss_cold | startup |
-| Sequencer outputs known after reset (Icarus) | none unknown | 0 | RTL and Yosys netlist | sequencer |
+| Gain at 1 MHz | 28.5 to 31.5 dB | 29.77 to 30.58 dB | ff_hot, ss_cold moved | ac |
+| Gain at 100 kHz, relative | within 3 dB | -0.23 dB | ff_hot moved | ac |
+| Gain at 4 MHz, relative | within 3 dB | -1.13 dB | ss_cold moved | ac |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.53 nV/rtHz | ss_cold moved | noise |
+| HD3 at 1 MHz, 1.0 Vpp | at most -55 dBc | -59.1 dBc | ff_hot moved | hd3 |
 
-The stretch rows are not met: noise is 6.58 nV/rtHz against 5 at ff_hot, and HD3 is -59.94 dBc against -60 at ss_cold. The model, the sequencer's self-checking bench and its OpenROAD flow are not built yet, so their rows stand open in `signoff/pending`, together with the layout of bba_gmr and three of the four planted faults.
+The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. Every figure there is within its limit. The gain at 1 MHz spans 30.01 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are, -1.19 dB at 4 MHz, 6.48 nV/rtHz of noise and -60.3 dBc of HD3 (sf at 1.62 V and 85 C).
 
-The plots below come from `make plots`, which runs the ac and function benches at tt on the schematic and draws them with `scripts/plot_results.py`.
+The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.23 nV/rtHz at ff_hot against 5). The model, the sequencer's self-checking bench and its OpenROAD flow are not built yet, so their rows stand open in `signoff/pending` with two of the four planted faults and the datasheet.
+
+The drawn gm-R core has its own configuration of kind analog, `signoff/bba_gmr.toml`. In the same run it passes DRC in Magic and KLayout with no violation, matches its schematic in LVS (39 devices and 12 ports), catches the planted pair-finger fault in LVS and holds the 1 MHz gain at 30.23 to 30.60 dB on its extracted netlist. It still ends SIGNOFF OPEN, because signoff counts the four leaves that are not drawn against its one row (the `tool:` row of `signoff/pending`). The cell measures 17,032 um2.
+
+![Layout of bba_gmr](doc/plots/bba_gmr_layout.png)
+
+The plots below come from `make plots`, which runs the ac and function benches at tt with the extracted gm-R core and draws them with `scripts/plot_results.py`.
 
 ![Gain of the three codes at tt](doc/plots/gain_tt.png)
 
 ![Wake-up from power-down and a 1 MHz tone at tt](doc/plots/wakeup_tt.png)
 
-The 24 and 18 dB codes give 24.2 to 24.4 dB and 18.5 to 18.8 dB at 1 MHz over the corners (ac bench). The core draws 0.77 mA at ss_cold, 1.14 mA at tt and 1.61 mA at ff_hot (ac bench operating point), and ready rises 3.012 to 3.013 us after en (function bench, three corners).
+The 24 and 18 dB codes give 24.47 to 24.80 dB and 18.45 to 18.77 dB at 1 MHz over the locked corners (ac bench). The macro draws 1.295 mA at tt (supply bench). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 10.4 mV, the wake-up offset reaches 1.23 mV and HD3 -64.8 dBc.
 
-That run took 41 minutes of wall time on 8 cores (an earlier run of the same benches took 38.5), against a target of 30 minutes. The longest single runs were the wakeup bench (16.5 minutes for its 40 us record with a reference core, 13 runs with the mismatch samples), the leakage bench (17.7 minutes for eight cores), the supply bench with the gate view (6.1 minutes) and the function bench (2.1 minutes). Every other bench run takes under 20 seconds.
+The clean-clone `.ci/run` took 5.5 minutes of wall time on 8 cores and 32 processor-minutes (31.3 user, 0.6 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 275 s and that of `signoff/bba_gmr.toml` 29 s. The bench times that `make check` prints were 803 s over the 13 wakeup runs, 317 s over 3 supply runs, 291 s over 3 leakage runs, 213 s over 3 function runs and 172 s over 16 hd3 runs, with every other bench under 30 s in all.
 
 ## 3. Use
 
