@@ -172,7 +172,7 @@ layout-plot: $(LAYOUT)/bba_gmr.gds
 CROSSING_CONFIG := design/crossings/crossings.toml
 CROSSING_DIR    := $(BUILD)/crossings
 CROSSING_RECORD := doc/crossings.md
-BENCHES         ?= startup loops ac noise hd3 function supply wakeup
+BENCHES         ?= startup loops ac noise hd3 function supply wakeup leakage
 CROSSINGS       ?= $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CROSSING_CONFIG))
 JOBS            ?= 2
 CROSSING_RUNS   := $(foreach bench,$(BENCHES),$(CROSSINGS:%=$(CROSSING_DIR)/$(bench)/%.run))

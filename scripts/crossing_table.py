@@ -10,7 +10,7 @@ import os
 import sys
 import tomllib
 
-BENCH_ORDER = ["startup", "loops", "ac", "noise", "hd3", "function", "supply", "wakeup"]
+BENCH_ORDER = ["startup", "loops", "ac", "noise", "hd3", "function", "supply", "wakeup", "leakage"]
 
 # figures printed by the benches that have no row in the specification
 EXTRA_FIGURES = {
@@ -22,6 +22,7 @@ EXTRA_FIGURES = {
     "function": [("ready_us", "us")],
     "supply":   [("active_ma", "mA")],
     "wakeup":   [("ready_us", "us")],
+    "leakage":  [],
 }
 
 TITLES = {
@@ -33,6 +34,7 @@ TITLES = {
     "function": "Whole macro from enable",
     "supply":   "Supply current",
     "wakeup":   "Wake-up",
+    "leakage":  "Leakage tone",
 }
 
 INTRODUCTIONS = {
@@ -54,6 +56,8 @@ INTRODUCTIONS = {
                 "at tt only.",
     "wakeup":   "The wakeup bench gives the output offset 3 us after enable and the 1 MHz gain error from "
                 "3 us to 4 us after enable, both against the settled state, and the time of ready, as tabulated below.",
+    "leakage":  "The leakage bench gives the drop of the 1 MHz gain at the peak of a 40 mVpp 5 kHz leakage "
+                "tone that starts at its peak with the chirp, as tabulated below.",
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

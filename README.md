@@ -55,7 +55,7 @@ The locked corners never pair low supply with heat, where the gm-R cascodes have
 | Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.53 nV/rtHz | ss_cold moved | noise |
 | HD3 at 1 MHz, 1.0 Vpp | at most -55 dBc | -59.1 dBc | ff_hot moved | hd3 |
 
-The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. Every figure there is within its limit. The gain at 1 MHz spans 30.01 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are, -1.19 dB at 4 MHz, 6.48 nV/rtHz of noise and -60.3 dBc of HD3 (sf at 1.62 V and 85 C).
+The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. Every figure there is within its limit. The gain at 1 MHz spans 30.01 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.19 dB at 4 MHz and 6.48 nV/rtHz of noise (ff with high R and C), and -60.3 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C).
 
 The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.23 nV/rtHz at ff_hot against 5). The model, the sequencer's self-checking bench and its OpenROAD flow are not built yet, so their rows stand open in `signoff/pending` with two of the four planted faults and the datasheet.
 

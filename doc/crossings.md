@@ -41,16 +41,18 @@ Each run is `signoff sim design/crossings/crossings.toml BENCH --corner CROSSING
 | function | 10 | 0 | schematic | 2026-12-20 10:56 to 2026-12-20 10:58 | 89 |
 | supply | 10 | 0 | schematic | 2026-12-20 10:59 to 2026-12-20 11:03 | 140 |
 | wakeup | 10 | 0 | schematic | 2026-12-20 11:04 to 2026-12-20 11:17 | 90 |
+| leakage | 10 | 0 | schematic | 2026-12-20 11:31 to 2026-12-20 11:33 | 101 |
 
 The runs were started by the commands below.
 
     make crossings BENCHES="startup loops ac noise hd3 function supply wakeup" JOBS=4    # 2026-12-20 10:54
     make crossings BENCHES="ac" CROSSINGS="ss_lowrc" JOBS=2    # 2026-12-20 11:15
     make crossings BENCHES="wakeup" CROSSINGS="ss_lowrc" JOBS=2    # 2026-12-20 11:17
+    make crossings BENCHES="leakage" JOBS=5    # 2026-12-20 11:31
 
 ## 3. Failed runs
 
-Every one of the 80 runs gave all its figures.
+Every one of the 90 runs gave all its figures.
 
 ## 4. Misses
 
@@ -207,3 +209,22 @@ The wakeup bench gives the output offset 3 us after enable and the 1 MHz gain er
 | ss_lowrc | 3.192e-05 | 0.006 | 3.01 |
 | ff_highrc | 2.678e-05 | 0.0019 | 3.01 |
 | Worst | 3.192e-05 (ss_lowrc) | 0.0071 (sf_1v62_n40c) |  |
+
+## 13. Leakage tone (leakage)
+
+The leakage bench gives the drop of the 1 MHz gain at the peak of a 40 mVpp 5 kHz leakage tone that starts at its peak with the chirp, as tabulated below.
+
+| Crossing | gain_drop_db (dB) |
+|---|---|
+| Limit | at most 1 |
+| ss_1v62_85c | 0.3538 |
+| tt_1v62_85c | 0.3425 |
+| ff_1v62_85c | 0.3342 |
+| sf_1v62_85c | 0.365 |
+| fs_1v62_85c | 0.3557 |
+| fs_1v62_n40c | 0.1521 |
+| sf_1v62_n40c | 0.1526 |
+| sf_1v98_85c | 0.1017 |
+| ss_lowrc | 0.1224 |
+| ff_highrc | 0.1184 |
+| Worst | 0.365 (sf_1v62_85c) |
