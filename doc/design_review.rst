@@ -97,7 +97,8 @@ come from the schematic unless a row says otherwise.
    * - 9
      - CI time was undercounted.
      - low
-     - Runs shortened (leakage 11.3 us, measured from the first microsecond).
+     - Runs shortened (leakage 5.3 us from held cores, measured from the
+       first microsecond of the chirp).
      - Bench wall times from the first whole run, in the README.
    * - 10
      - Output resistance of 20 Reff costs 0.42 dB, not 0.3.

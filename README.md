@@ -75,7 +75,7 @@ The clean-clone `.ci/run` took 5.5 minutes of wall time on 8 cores and 32 proces
 
 ## 3. Use
 
-The project needs the sky130A kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Yosys, Icarus Verilog, Verilator and the sign-off command `signoff`, all of which are on the project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the sky130A kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Magic, KLayout, Yosys, Icarus Verilog, Verilator and the sign-off command `signoff`, all of which are on the project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The main job, the whole macro woken from power-down by its sequencer and amplifying a 1 MHz tone at the typical corner, builds everything and runs with one command:
 

@@ -12,7 +12,7 @@ The gain resistor has six segments (R1 to R6, W = 1.41 um) about the center tap.
 
 ## 2. Results
 
-The figures below are from the schematic, from `signoff sim signoff/bosbeatamp.toml BENCH --corner C --samples 0` (mismatch from the same command with its 10 default samples). The crossings come from `make crossings` (doc/crossings.md). The saturation margins come from a scratch .op bench of the held core with the same corner models.
+The figures below are from the schematic, with M14 still at W = 400 um and before the layout existed, from `signoff sim signoff/bosbeatamp.toml BENCH --corner C --samples 0` (mismatch from the same command with its 10 default samples). The figures of the drawn core are in section 4 and in the README. The crossings come from `make crossings` (doc/crossings.md). The saturation margins come from a scratch .op bench of the held core with the same corner models.
 
 | Figure | tt | ss_cold | ff_hot | worst crossing |
 |---|---|---|---|---|
