@@ -105,6 +105,7 @@ save v(inp5) v(inn5) v(outp5) v(outn5)
 save v(inp6) v(inn6) v(outp6) v(outn6)
 save v(inp7) v(inn7) v(outp7) v(outn7)
 save v(xcore0.xcore.gp) v(xcore0.xcore.gn) v(xcore1.xcore.gp) v(xcore1.xcore.gn)
+save v(xcore0.xcore.vcm_in) v(xcore1.xcore.vcm_in)
 save v(vdd) v(pd_b0) v(fs0) i(vsupply)
 tran 2n 5.3u 0 2n
 
@@ -113,7 +114,11 @@ let pd_b_level = v(pd_b0)[0]/v(vdd)[0]
 let fs_level   = v(fs0)[0]/v(vdd)[0]
 let core_ma    = -i(vsupply)[0]*1e3/8
 print pd_b_level fs_level core_ma
-let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5)
+* a failed operating point falls back to a transient that may leave the gates
+* off vcm_in, which a settled coupling network never does
+let gate_error0 = abs((v(xcore0.xcore.gp)[0] + v(xcore0.xcore.gn)[0])/2 - v(xcore0.xcore.vcm_in)[0])
+let gate_error1 = abs((v(xcore1.xcore.gp)[0] + v(xcore1.xcore.gn)[0])/2 - v(xcore1.xcore.vcm_in)[0])
+let running = (pd_b_level gt 0.9) * (fs_level lt 0.1) * (core_ma gt 0.5) * (gate_error0 lt 0.005) * (gate_error1 lt 0.005)
 
 let gate_step_mv = (v(xcore1.xcore.gp) - v(xcore1.xcore.gn) - v(xcore0.xcore.gp) + v(xcore0.xcore.gn))*1e3
 meas tran gate_step_peak_mv max gate_step_mv from=0 to=1u

@@ -10,7 +10,7 @@ The wakeup bench first compared the macro's 1 MHz amplitude from 3 to 4 us with 
 ngspice has no one-argument min and max, in B sources or in .control, so the first leakage deck stopped with an error after its whole run. The 1 ns onset of the tones is now built from uramp, and the output extremes come from vecmin and vecmax.
 
 ## Operating point lost at ss_cold
-With the gm-R common-mode reference divider first drawn at W = 0.35 um, the operating point of the held core at ss_cold failed every gmin and source stepping, and ngspice fell back to its transient operating point. That transient is far shorter than the 8 us of Rb and Cc, so the gates sat 0.13 V below vcm_in, the tail collapsed to 40 mV, and the hd3 bench read -55.1 dBc from a core that still passed the old run-state test (core above 0.5 mA, tail above 300 uA). Which netlists failed was a matter of numerical luck: the same circuit converged without the hsa compatibility mode, and with W = 0.69 um. Every simulation now runs with rshunt = 1e12 (1 pA per volt on each node), under which the same case converges, and the ac, noise and hd3 benches count a core as running only where the gate common mode lies within 5 mV of vcm_in, which a true operating point gives and the fallback does not. The crossed-corner runs then met the same failure in the three cores of the ac bench at ss with low R and C, where the new test refused the figures. ngspice's fallback transient runs 10 us by default, so every simulation now sets `optran 1 1 1 100n 200u 0`, which lets the fallback run 200 us, 25 time constants of the coupling network. The ac bench there then gave its figures from a settled core, and the wakeup bench checks the gates against vcm_in at its final operating point too.
+With the gm-R common-mode reference divider first drawn at W = 0.35 um, the operating point of the held core at ss_cold failed every gmin and source stepping, and ngspice fell back to its transient operating point. That transient is far shorter than the 8 us of Rb and Cc, so the gates sat 0.13 V below vcm_in, the tail collapsed to 40 mV, and the hd3 bench read -55.1 dBc from a core that still passed the old run-state test (core above 0.5 mA, tail above 300 uA). Which netlists failed was a matter of numerical luck: the same circuit converged without the hsa compatibility mode, and with W = 0.69 um. Every simulation now runs with rshunt = 1e12 (1 pA per volt on each node), under which the same case converges, and the ac, noise and hd3 benches count a core as running only where the gate common mode lies within 5 mV of vcm_in, which a true operating point gives and the fallback does not. The crossed-corner runs then met the same failure in the three cores of the ac bench at ss with low R and C, where the new test refused the figures. ngspice's fallback transient runs 10 us by default, so every simulation now sets `optran 1 1 1 100n 200u 0`, which lets the fallback run 200 us, 25 time constants of the coupling network. The ac bench there then gave its figures from a settled core, and the wakeup and leakage benches check the gates against vcm_in at their operating points too.
 
 ## Bench times
 The first cut's CI took about 190 processor-minutes, and most of it went to three long records: the wakeup bench ran 40.2 us of the whole macro with the 20 MHz clock beside a reference core, the leakage bench ran eight cores behind one sequencer to 8.3 us, and the supply bench ran the gate view with steps of at most 1 ns. The benches were shortened without changing what they measure, and each change was checked by a run before and after it at tt, and at ss_cold for the wakeup and leakage benches. The table below gives the processor time of one run at tt, from `/usr/bin/time` around `signoff sim ... --samples 0 -j 1` (one thread a run) on a machine shared with other work, so the times scatter by about 20%.
