@@ -72,17 +72,19 @@ layout: $(LAYOUT)/bba_gmr.gds $(LAYOUT)/bba_gmr.extracted.spice
 all: layout
 
 # Magic exits 0 whatever its script does, so the script runs under catch
+# $(call magic,SCRIPT,LOG) runs a Tcl script in $(LAYOUT)
+magic = cd $(LAYOUT) && echo 'if {[catch {source $(abspath $(1))} message]} {puts stderr "$(notdir $(1)): $$message"; exit 1}; exit 0' \
+    | magic -dnull -noconsole -rcfile $(MAGICRC) > $(2) 2>&1 || { tail -5 $(2); exit 1; }
+
 $(LAYOUT)/bba_gmr.gds: layout/bba_gmr.tcl
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && echo 'if {[catch {source $(abspath $<)} message]} {puts stderr "bba_gmr.tcl: $$message"; exit 1}; exit 0' \
-	    | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	$(call magic,$<,magic.log)
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # Magic gives every finger as a device; the simulated netlist has the schematic's
 $(LAYOUT)/bba_gmr.extracted.spice: $(LAYOUT)/bba_gmr.gds layout/bba_gmr_extract.tcl scripts/merge_fingers.py $(BUILD)/xschem/bba_gmr.spice
 	@rm -f $(LAYOUT)/bba_gmr.magic.spice
-	cd $(LAYOUT) && echo 'if {[catch {source $(abspath layout/bba_gmr_extract.tcl)} message]} {puts stderr "bba_gmr_extract.tcl: $$message"; exit 1}; exit 0' \
-	    | magic -dnull -noconsole -rcfile $(MAGICRC) > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
+	$(call magic,layout/bba_gmr_extract.tcl,extract.log)
 	@test -s $(LAYOUT)/bba_gmr.magic.spice || { echo "Magic wrote no $(LAYOUT)/bba_gmr.magic.spice"; exit 1; }
 	python3 scripts/merge_fingers.py $(BUILD)/xschem/bba_gmr.spice $(LAYOUT)/bba_gmr.magic.spice $@ --cell bba_gmr
 

@@ -7,12 +7,15 @@
 The first cut ran `make crossings BENCHES="startup loops ac noise hd3" JOBS=2` on the schematic in 1 min 53 s of wall time and 3 min 39 s of user CPU time (50 runs, none over 11 s), and `make crossings BENCHES=function CROSSINGS=ff_1v62_85c` in 84 s. Every run gave its figures. The supply and wakeup benches were not run at the crossings, and function at one crossing only.
 
 ## 2. HD3 at low supply and high temperature
-HD3 of the 30 dB code at 1.0 Vpp reads -45.1 to -45.8 dBc at 1.62 V and 85 C with every process (ss, tt, ff, sf and fs), against the specification's -55 dBc. The other crossings read -59.9 dBc (sf_1v62_n40c) or better, and the locked corners pass, so the miss follows low supply and high temperature together rather than the process. This matches the cascode headroom loss at low supply and high temperature described in the architecture's budgets section, but the runs here did not probe the operating point. The miss stands in signoff/pending until it is mended in bba_gmr and the hd3 bench is kept at 85 C and 1.62 V through an `at` row of the project's configuration.
+On the first cut, HD3 of the 30 dB code at 1.0 Vpp read -45.1 to -45.8 dBc at 1.62 V and 85 C with every process (ss, tt, ff, sf and fs), against the specification's -55 dBc, while the other crossings read -59.9 dBc or better. The cause was the gm-R output common mode held at vdd/2, which left the cascodes without room when hot. bba_gmr now takes its common mode from its own reference that follows the pair drains (bba_gmr notes), and the record of the drawn core reads -60.3 dBc at worst (sf at 1.62 V and 85 C). The hd3, ac and noise benches are kept at 1.62 V and 85 C in CI through `at` rows of signoff/bosbeatamp.toml.
 
 ## 3. Noise margin when hot
-Noise meets its 7 nV/rtHz limit at every crossing, but the worst is 6.88 nV/rtHz at ff_highrc and 6.85 at ss_1v62_85c, so the margin is 0.12 nV/rtHz against the 0.3 that the architecture's budgets section asks for at every crossing.
+On the first cut, noise met its 7 nV/rtHz limit at every crossing with only 0.12 nV/rtHz to spare (6.88 nV/rtHz at ff_highrc, 6.85 at ss_1v62_85c), against the 0.3 that the architecture's budgets section asks for. With the 850 uA tail and the wider pair, the worst crossing reads 6.48 nV/rtHz (ff_highrc).
 
-## 4. signoff sim at a crossing
+## 4. Operating point at ss_lowrc
+The first whole run on the drawn core lost the operating point of the ac bench at ss_lowrc, and the bench refused its figures because the gates sat off vcm_in. Every run now gives ngspice's fallback transient 200 us (testbench notes), and the rerun of that crossing gave its figures.
+
+## 5. signoff sim at a crossing
 - `signoff sim` draws the mismatch samples of every row with `samples` at a named corner too: the hd3 bench ran eleven times at one crossing. The target passes `--samples 0`, so each bench runs once.
 - `signoff sim` exits 1 when a row is missed, the same as when a run gives no value, so the exit status cannot tell a miss from a failed run. The record reads the values file and the log instead.
 - `signoff sim` prints its verdict on rows that the limits give at tt only (`corners = ["tt"]`, for example function_tt and active_current) at the crossings too. The record does not judge those rows at the crossings.
