@@ -145,15 +145,19 @@ check: test
 # Datasheet plots, committed under doc/plots
 # ------------------------------------------------------------------------------
 
-.PHONY: plots
-plots: all
-	python3 -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib
-	signoff sim $(CONFIG) ac --corner tt
-	signoff sim $(CONFIG) function --corner tt
+.PHONY: plots venv
+plots: all venv
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --out $(BUILD)/plots/ac
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(BUILD)/plots/noise
+	signoff sim $(CONFIG) function --corner tt --samples 0 --out $(BUILD)/plots/function
 	@mkdir -p doc/plots
-	$(BUILD)/venv/bin/python scripts/plot_results.py \
-	    $(BUILD)/signoff/bosbeatamp.sim.ac/spec/ac/tt/ac_gain.txt \
-	    $(BUILD)/signoff/bosbeatamp.sim.function/spec/function/tt/function_wave.txt doc/plots
+	$(BUILD)/venv/bin/python scripts/plot_results.py gain $(BUILD)/plots/ac/spec/ac/tt/ac_gain.txt doc/plots/gain_tt.png
+	$(BUILD)/venv/bin/python scripts/plot_results.py noise $(BUILD)/plots/noise/spec/noise/tt/noise_curve.txt doc/plots/noise_tt.png
+	$(BUILD)/venv/bin/python scripts/plot_results.py wakeup $(BUILD)/plots/function/spec/function/tt/function_wave.txt doc/plots/wakeup_tt.png
+
+venv: $(BUILD)/venv/bin/python
+$(BUILD)/venv/bin/python:
+	python3 -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib
 
 # ------------------------------------------------------------------------------
 # Layout view of bba_gmr, committed under doc/plots
@@ -242,3 +246,26 @@ mismatch: all
 	    --figure "Differential output DC offset, run state"   mV  magnitude $(MISMATCH)/hd3_ss_cold    hd3    output_offset_mv ss_cold 10 \
 	    || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# HD3 against output swing for each code, recorded in doc/hd3_swing.md
+# ------------------------------------------------------------------------------
+
+SWING       := $(BUILD)/swing
+SWINGS      ?= 0.2,0.3,0.4,0.5,0.6,0.8,1.0,1.2
+SWING_CODES := 30 24 18
+
+.PHONY: swing
+# signoff sim exits 1 where the lower codes miss the 30 dB code's HD3 row,
+# so the record itself fails when a run gave no figure
+swing: all venv
+	@rm -rf $(SWING) && mkdir -p $(SWING); \
+	for code in $(SWING_CODES); do \
+	    command="signoff sim $(CONFIG) hd3 --corner tt,ss_cold,ff_hot --samples 0 --at gain_code=$$code --at swing=$(SWINGS) -j $(JOBS) --out $(SWING)/code$$code"; \
+	    echo "$$command"; $$command > $(SWING)/code$$code.log 2>&1; \
+	    echo "  exit $$?"; \
+	done; \
+	python3 scripts/swing_table.py $(SWING) --codes "$(SWING_CODES)" --swings $(SWINGS) \
+	    --output doc/hd3_swing.md --csv $(SWING)/hd3_swing.csv --command "make swing" \
+	    --note "Each code ran as signoff sim $(CONFIG) hd3 --corner tt,ss_cold,ff_hot --samples 0 --at gain_code=CODE --at swing=$(SWINGS), with the extracted bba_gmr and the schematics of the other leaves. The rows moved to 1.62 V and 85 C come from the project's hd3 row at that crossing." \
+	    && $(BUILD)/venv/bin/python scripts/plot_results.py swing $(SWING)/hd3_swing.csv doc/plots/hd3_swing.png

@@ -6,12 +6,18 @@ bosbeatamp hd3: third harmonic at 1 MHz and 1.0 Vpp differential output
 .include ../spice/bba_core_run.spice
 .include mixer.spice
 
+* output swing in Vpp differential and gain code, swept by make swing
+.param swing=1.0 gain_code=30
+.csparam swing_vpp={swing}
+
 vsupply   vdd 0 {vdd}
 vsignal_p sp  0 dc 0 ac 0.5  sin(0 10m 1meg)
 vsignal_n sn  0 dc 0 ac -0.5 sin(0 -10m 1meg)
 
 xmixer sp sn inp inn mixer_lti
-xcore  vdd 0 inp inn outp outn pd_b fs bba_core_run30
+vcode24   code24 0 {gain_code == 24 ? vdd : 0}
+vcode18   code18 0 {gain_code == 18 ? vdd : 0}
+xcore     vdd 0 inp inn outp outn pd_b fs code24 code18 bba_core_run_code
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 
@@ -32,10 +38,10 @@ print tail_ua core_ma pd_b_level fs_level
 let output_offset_mv = (v(outp) - v(outn))*1e3
 set op_plot = $curplot
 
-* each side's source amplitude for 0.5 V peak differential at the output
+* each side's source amplitude for the output swing
 ac lin 1 1meg 1meg
 let source_gain = mag(v(outp) - v(outn))
-let amplitude   = 0.25 / source_gain
+let amplitude   = swing_vpp / 4 / source_gain
 print source_gain amplitude
 alter @vsignal_p[sin] = [ 0 $&amplitude 1meg ]
 let negative = -amplitude

@@ -52,6 +52,16 @@ else
   echo "core not in its run state: no noise figure"
 end
 print all > noise_shares.txt
+
+* input-referred curve for the datasheet, pin to pin
+ac dec 5 100k 10meg
+let gain_curve = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set curve_plot = $curplot
+noise v(outp,outn) vsignal_p dec 5 100k 10meg 1
+* the spectrum is the plot before the integrated noise
+setplot previous
+let input_curve_nv = onoise_spectrum*1e9 / {$curve_plot}.gain_curve
+wrdata noise_curve.txt input_curve_nv
 .endc
 
 .end

@@ -2,12 +2,15 @@
 # ==============================================================================
 # plot_results.py   Datasheet curves from the typical-corner runs
 # ==============================================================================
-"""Plots the gain curves (ac bench) and the wake-up record (function bench).
+"""Plots the datasheet curves.
 
-Usage: plot_results.py AC_GAIN.txt FUNCTION_WAVE.txt OUTPUT_FOLDER
+Usage: plot_results.py gain AC_GAIN.txt OUTPUT.png
+       plot_results.py noise NOISE_CURVE.txt OUTPUT.png
+       plot_results.py wakeup FUNCTION_WAVE.txt OUTPUT.png
+       plot_results.py swing HD3_SWING.csv OUTPUT.png
 """
 
-import os
+import csv
 import sys
 
 import matplotlib
@@ -53,11 +56,50 @@ def wake_up(path, target):
     figure.savefig(target)
 
 
+def noise_curve(path, target):
+    frequency, (noise,) = columns(path, 1)
+    figure, axis = plot.subplots(figsize=(6, 3.6), dpi=100)
+    axis.loglog(frequency, noise)
+    axis.axvspan(100e3, 4e6, color="0.93")
+    axis.axhline(7.0, color="0.5", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Input-referred noise (nV/rtHz)")
+    axis.set_title("Noise at tt, 30 dB code, extracted gm-R core (noise bench)")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def swing_curves(path, target):
+    with open(path, newline="") as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    codes = sorted({int(row["code"]) for row in rows}, reverse=True)
+    places = [where for where in dict.fromkeys(row["where"] for row in rows) if " at " not in where]
+    figure, axes = plot.subplots(1, len(codes), figsize=(9, 3.4), dpi=100, sharey=True)
+    for axis, code in zip(axes, codes):
+        for where in places:
+            curve = [(float(row["output_vpp"]), float(row["hd3_dbc"])) for row in rows
+                     if int(row["code"]) == code and row["where"] == where]
+            axis.semilogx(*zip(*sorted(curve)), marker=".", label=where)
+        axis.axhline(-55.0, color="0.5", linewidth=0.6, linestyle="--")
+        axis.set_title(f"{code} dB code", fontsize=10)
+        axis.set_xlabel("Output swing (Vpp differential)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("HD3 at 1 MHz (dBc)")
+    axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+PLOTS = {"gain": gain_curves, "noise": noise_curve, "wakeup": wake_up, "swing": swing_curves}
+
+
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 4 or argv[1] not in PLOTS:
         raise SystemExit(__doc__)
-    gain_curves(argv[1], os.path.join(argv[3], "gain_tt.png"))
-    wake_up(argv[2], os.path.join(argv[3], "wakeup_tt.png"))
+    PLOTS[argv[1]](argv[2], argv[3])
 
 
 if __name__ == "__main__":

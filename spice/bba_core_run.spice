@@ -44,3 +44,16 @@ xbuf_g24   low  vss vss vdd vdd g24  sky130_fd_sc_hd__buf_2
 xbuf_g18   high vss vss vdd vdd g18  sky130_fd_sc_hd__buf_2
 xcore      vdd vss pd_b fs g24 g18 inp inn outp outn bba_core
 .ends bba_core_run18
+
+* ------------------------------------------------------------------------------
+* Code from the gain pins
+* ------------------------------------------------------------------------------
+
+.subckt bba_core_run_code vdd vss inp inn outp outn pd_b fs code24 code18
+xtie       vss vss vdd vdd high low sky130_fd_sc_hd__conb_1
+xbuf_pd_b  high   vss vss vdd vdd pd_b sky130_fd_sc_hd__buf_4
+xbuf_fs    low    vss vss vdd vdd fs   sky130_fd_sc_hd__buf_4
+xbuf_g24   code24 vss vss vdd vdd g24  sky130_fd_sc_hd__buf_2
+xbuf_g18   code18 vss vss vdd vdd g18  sky130_fd_sc_hd__buf_2
+xcore      vdd vss pd_b fs g24 g18 inp inn outp outn bba_core
+.ends bba_core_run_code
