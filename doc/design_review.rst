@@ -144,9 +144,11 @@ come from the schematic unless a row says otherwise.
        -38.1 dBc at 18 dB at ss_cold). Only the 30 dB code is bound.
      - medium
      - The datasheet gives HD3 against output swing for each code with the
-       swing at -55 dBc.
-     - Not built yet: the swing sweep and the datasheet are open in
-       ``signoff/pending``.
+       swing at -55 dBc. At ss_cold the 24 dB code reaches -55 dBc at
+       0.77 Vpp and the 18 dB code at 0.39 Vpp, while the 30 dB code stays
+       below -58 dBc up to 1.2 Vpp at every locked corner.
+     - ``make swing`` (hd3 bench at eight swings, three codes, three corners
+       and each corner at 1.62 V and 85 C), recorded in ``doc/hd3_swing.md``.
    * - 15
      - A higher gm-R common mode starves the tap switches, whose gate is vdd
        and whose body is the center tap. The 18 dB code read 19.5 to

@@ -17,6 +17,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
+import matplotlib.ticker as ticker  # noqa: E402
 
 
 def columns(path, vectors):
@@ -84,6 +85,9 @@ def swing_curves(path, target):
                      if int(row["code"]) == code and row["where"] == where]
             axis.semilogx(*zip(*sorted(curve)), marker=".", label=where)
         axis.axhline(-55.0, color="0.5", linewidth=0.6, linestyle="--")
+        axis.set_xticks([0.2, 0.3, 0.5, 0.7, 1.0])
+        axis.xaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+        axis.xaxis.set_minor_formatter(ticker.NullFormatter())
         axis.set_title(f"{code} dB code", fontsize=10)
         axis.set_xlabel("Output swing (Vpp differential)")
         axis.grid(True, which="both", linewidth=0.3)
