@@ -511,9 +511,6 @@ proc centre_of {head} {
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
-proc drain_units {count drain gate} {
-    return [repeat $count [list $drain $gate]]
-}
 
 # ------------------------------------------------------------------------------
 # Main column
