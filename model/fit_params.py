@@ -105,36 +105,48 @@ def fit_filter(gain_at_freq, freq, f0, gain_at_f0):
     return dc, gain_at_f0 / dc
 
 
-def fit_cubic(points, full_scale=FULL_SCALE):
-    """Linear gain and output cubic coefficient of the odd part of a curve.
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise FitError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (rows[row][size] - sum(rows[row][index] * result[index]
+                                             for index in range(row + 1, size))) / rows[row][row]
+    return result
 
-    The odd part y = a1 x + a3 x^3 is fitted by least squares where the linear
-    output stays within full scale; the cubic term on the output is a3 / a1^3.
+
+def fit_cubic(points, full_scale=FULL_SCALE):
+    """Linear gain and output cubic coefficient of a transfer curve.
+
+    y = a0 + a1 x + a2 x^2 + a3 x^3 is fitted by least squares where the output
+    stays within 1.2 times full scale; the cubic term on the output is a3 / a1^3.
     """
-    ordered = sorted(points)
-    span = ordered[-1][0] - ordered[0][0]
-    pairs = []
-    for index in range(len(ordered) // 2):
-        low, high = ordered[index], ordered[-1 - index]
-        if abs(low[0] + high[0]) > 1e-6 * span or high[0] <= 0:
-            raise FitError("the curve is not swept symmetrically about zero")
-        pairs.append((high[0], (high[1] - low[1]) / 2))
-    if len(pairs) < 3:
-        raise FitError("the curve needs at least three inputs of either sign")
-    slope = max(pairs)[1] / max(pairs)[0]
-    pairs = [(x, y) for x, y in pairs if abs(slope * x) <= full_scale * 1.2]
-    if len(pairs) < 3:
-        raise FitError("fewer than three points within full scale")
-    s2 = sum(x ** 2 for x, _ in pairs)
-    s4 = sum(x ** 4 for x, _ in pairs)
-    s6 = sum(x ** 6 for x, _ in pairs)
-    t1 = sum(x * y for x, y in pairs)
-    t3 = sum(x ** 3 * y for x, y in pairs)
-    determinant = s2 * s6 - s4 * s4
-    if determinant <= 0:
-        raise FitError("degenerate cubic fit")
-    a1 = (t1 * s6 - t3 * s4) / determinant
-    a3 = (s2 * t3 - s4 * t1) / determinant
+    if len(points) < 8:
+        raise FitError(f"the curve holds {len(points)} points")
+    inputs = [x for x, _ in points]
+    scale = max(abs(min(inputs)), abs(max(inputs)))
+    if scale == 0 or min(inputs) >= 0 or max(inputs) <= 0:
+        raise FitError("the curve must span inputs of either sign")
+    ends = sorted(points)
+    slope = (ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0])
+    kept = [(x / scale, y) for x, y in points if abs(slope * x) <= 1.2 * full_scale]
+    if len(kept) < 8 or min(x for x, _ in kept) > -0.2 or max(x for x, _ in kept) < 0.2:
+        raise FitError("too few points within full scale on either side")
+    matrix = [[sum(x ** (row + column) for x, _ in kept) for column in range(4)] for row in range(4)]
+    vector = [sum(y * x ** row for x, y in kept) for row in range(4)]
+    coefficients = solve(matrix, vector)
+    a1 = coefficients[1] / scale
+    a3 = coefficients[3] / scale ** 3
     if a1 == 0:
         raise FitError("the curve has no gain")
     return a1, a3 / a1 ** 3

@@ -23,36 +23,31 @@ outdir=$(cd "$outdir" && pwd)
 rm -f "$outdir/model_params.txt"
 
 # ------------------------------------------------------------------------------
-# Block decks, at most three at once
+# Block decks
 # ------------------------------------------------------------------------------
 
 # ngspice can end with status 0 after an error in its control section, so a
-# run also fails on any error line in its log
+# run also fails on any error line in its log. A failed gmin or source
+# stepping is no error when the transient operating point after it succeeds.
+errors='^error|fatal|no such vector|transient op failed|aborted|too small'
 run_deck() {
     local name=$1
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
         "$root/model/blocks/$name.sp" > "$outdir/$name.sp"
     if ! (cd "$outdir" && ngspice -b "$name.sp" > "$name.log" 2>&1); then
         echo "model_params.sh: ngspice failed on $name.sp, see $outdir/$name.log" >&2
-        return 1
+        exit 1
     fi
-    if grep -E -i -q '^(error|.*fatal)|no such vector|failed' "$outdir/$name.log"; then
-        grep -E -i '^(error|.*fatal)|no such vector|failed' "$outdir/$name.log" | head -5 >&2
+    if grep -E -i -q "$errors" "$outdir/$name.log"; then
+        grep -E -i "$errors" "$outdir/$name.log" | head -5 >&2
         echo "model_params.sh: errors in $outdir/$name.log" >&2
-        return 1
+        exit 1
     fi
 }
 
-pids=()
-for deck in ac wake cubic; do
-    run_deck "$deck" &
-    pids+=($!)
-done
-status=0
-for pid in "${pids[@]}"; do
-    wait "$pid" || status=1
-done
-[[ $status -eq 0 ]] || exit 1
+run_deck ac
+run_deck wake
+run_deck cubic
 
 # ------------------------------------------------------------------------------
 # Parameters

@@ -5,18 +5,19 @@ model blocks: gain of each block under its next stage, and noise of the core
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/bba_core_run.spice
+.include @ROOT@/spice/bba_core.spice
 .include @ROOT@/benches/mixer.spice
 
 * KLU gives wrong .noise results here, so the sparse solver is used
 .options klu=0 sparse
 
 * ------------------------------------------------------------------------------
-* One held core for each gain code
+* One core for each gain code, held in its run state
 * ------------------------------------------------------------------------------
 
 * Each block is loaded by the next one in its own core: the coupling network by
-* the gm-R pair, the gm-R stage by the filter, the filter by the ADC.
+* the gm-R pair, the gm-R stage by the filter, the filter by the ADC. The
+* controls are tied through 50 ohm, so the decks need no standard cells.
 vsupply30 vdd30 0 {vdd}
 vsupply24 vdd24 0 {vdd}
 vsupply18 vdd18 0 {vdd}
@@ -25,17 +26,29 @@ vsignal_p sp 0 dc 0 ac 0.5
 vsignal_n sn 0 dc 0 ac -0.5
 
 xmixer30 sp sn inp30 inn30 mixer_lti
-xcore30  vdd30 0 inp30 inn30 outp30 outn30 pd_b30 fs30 bba_core_run30
+xcore30  vdd30 0 pd_b30 fs30 g24_30 g18_30 inp30 inn30 outp30 outn30 bba_core
+rpd_b30  pd_b30 vdd30 50
+rfs30    fs30   0     50
+rg24_30  g24_30 0     50
+rg18_30  g18_30 0     50
 cadc30p  outp30 0 2p
 cadc30n  outn30 0 2p
 
 xmixer24 sp sn inp24 inn24 mixer_lti
-xcore24  vdd24 0 inp24 inn24 outp24 outn24 pd_b24 fs24 bba_core_run24
+xcore24  vdd24 0 pd_b24 fs24 g24_24 g18_24 inp24 inn24 outp24 outn24 bba_core
+rpd_b24  pd_b24 vdd24 50
+rfs24    fs24   0     50
+rg24_24  g24_24 vdd24 50
+rg18_24  g18_24 0     50
 cadc24p  outp24 0 2p
 cadc24n  outn24 0 2p
 
 xmixer18 sp sn inp18 inn18 mixer_lti
-xcore18  vdd18 0 inp18 inn18 outp18 outn18 pd_b18 fs18 bba_core_run18
+xcore18  vdd18 0 pd_b18 fs18 g24_18 g18_18 inp18 inn18 outp18 outn18 bba_core
+rpd_b18  pd_b18 vdd18 50
+rfs18    fs18   0     50
+rg24_18  g24_18 0     50
+rg18_18  g18_18 vdd18 50
 cadc18p  outp18 0 2p
 cadc18n  outn18 0 2p
 
@@ -48,14 +61,14 @@ set op_plot = $curplot
 * Run state of each core
 * a failed operating point falls back to a short transient, which leaves the
 * gates off vcm_in because Rb and Cc have not settled
-let tail30    = @m.xcore30.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
-let gate_cm30 = (v(xcore30.xcore.gp) + v(xcore30.xcore.gn))/2 - v(xcore30.xcore.vcm_in)
+let tail30    = @m.xcore30.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let gate_cm30 = (v(xcore30.gp) + v(xcore30.gn))/2 - v(xcore30.vcm_in)
 let run30     = (v(pd_b30) gt 0.9*v(vdd30)) * (v(fs30) lt 0.1*v(vdd30)) * (tail30 gt 300e-6) * (abs(gate_cm30) lt 0.005)
-let tail24    = @m.xcore24.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
-let gate_cm24 = (v(xcore24.xcore.gp) + v(xcore24.xcore.gn))/2 - v(xcore24.xcore.vcm_in)
+let tail24    = @m.xcore24.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let gate_cm24 = (v(xcore24.gp) + v(xcore24.gn))/2 - v(xcore24.vcm_in)
 let run24     = (v(pd_b24) gt 0.9*v(vdd24)) * (v(fs24) lt 0.1*v(vdd24)) * (tail24 gt 300e-6) * (abs(gate_cm24) lt 0.005)
-let tail18    = @m.xcore18.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
-let gate_cm18 = (v(xcore18.xcore.gp) + v(xcore18.xcore.gn))/2 - v(xcore18.xcore.vcm_in)
+let tail18    = @m.xcore18.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let gate_cm18 = (v(xcore18.gp) + v(xcore18.gn))/2 - v(xcore18.vcm_in)
 let run18     = (v(pd_b18) gt 0.9*v(vdd18)) * (v(fs18) lt 0.1*v(vdd18)) * (tail18 gt 300e-6) * (abs(gate_cm18) lt 0.005)
 let running = run30 * run24 * run18
 let output_cm = (v(outp30) + v(outn30))/2
@@ -67,11 +80,11 @@ print output_cm running
 
 ac dec 40 1k 100meg
 let core     = (v(outp30) - v(outn30)) / (v(inp30) - v(inn30))
-let coupling = (v(xcore30.xcore.gp) - v(xcore30.xcore.gn)) / (v(inp30) - v(inn30))
-let filter   = (v(outp30) - v(outn30)) / (v(xcore30.xcore.xp) - v(xcore30.xcore.xn))
-let gmr30    = (v(xcore30.xcore.xp) - v(xcore30.xcore.xn)) / (v(xcore30.xcore.gp) - v(xcore30.xcore.gn))
-let gmr24    = (v(xcore24.xcore.xp) - v(xcore24.xcore.xn)) / (v(xcore24.xcore.gp) - v(xcore24.xcore.gn))
-let gmr18    = (v(xcore18.xcore.xp) - v(xcore18.xcore.xn)) / (v(xcore18.xcore.gp) - v(xcore18.xcore.gn))
+let coupling = (v(xcore30.gp) - v(xcore30.gn)) / (v(inp30) - v(inn30))
+let filter   = (v(outp30) - v(outn30)) / (v(xcore30.xp) - v(xcore30.xn))
+let gmr30    = (v(xcore30.xp) - v(xcore30.xn)) / (v(xcore30.gp) - v(xcore30.gn))
+let gmr24    = (v(xcore24.xp) - v(xcore24.xn)) / (v(xcore24.gp) - v(xcore24.gn))
+let gmr18    = (v(xcore18.xp) - v(xcore18.xn)) / (v(xcore18.gp) - v(xcore18.gn))
 let coupling_mag   = mag(coupling)
 let coupling_phase = cph(coupling)*180/pi
 let filter_mag     = mag(filter)

@@ -1,6 +1,6 @@
 model blocks: static transfer of the gm-R stage into the filter, 30 dB code
 * ==============================================================================
-* cubic.sp   Differential DC sweep of gm-R and filter for the cubic term
+* cubic.sp   Slow differential ramp through gm-R and filter
 * ==============================================================================
 
 .include @HEADER@
@@ -23,15 +23,17 @@ xfilter vdd 0 pd_b xp xn outp outn ib_ota vcm             bba_filter
 cadc_p  outp 0 2p
 cadc_n  outn 0 2p
 
-* the coupling network passes no DC, so the gates are driven in its place
-vgate_p gp vcm_in dc 0
+* The coupling network passes no DC, so the gates are driven in its place, by
+* a ramp slow enough against the filter to give the static transfer. A .dc
+* sweep lost its operating point at every step at ss_cold.
+vgate_p gp vcm_in pwl(0 -12m 0.5u -12m 8.5u 12m)
 egate_n gn vcm_in vcm_in gp 1
 
 .control
 set num_threads=1
 optran 1 1 1 100n 200u 0
-dc vgate_p -12m 12m 0.25m
-let input  = 2*v(gp, vcm_in)
+tran 20n 8.5u 0.5u 20n
+let input  = v(gp) - v(gn)
 let output = v(outp) - v(outn)
 wrdata cubic_curve.txt input output
 .endc
