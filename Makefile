@@ -242,3 +242,38 @@ mismatch: all
 	    --figure "Differential output DC offset, run state"   mV  magnitude $(MISMATCH)/hd3_ss_cold    hd3    output_offset_mv ss_cold 10 \
 	    || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Chirp records of the model, recorded in doc/records.md
+# ------------------------------------------------------------------------------
+
+RECORDS       := $(BUILD)/records
+RECORD_CORNER ?= tt
+RECORD_PARAMS := $(RECORDS)/signoff/spec/model/$(RECORD_CORNER)/params/model_params.txt
+RECORD_SIGNAL := +beat_hz=1.3333333e6 +beat_vpp=10e-3 +leakage_hz=5e3 +model_seed=1
+
+.PHONY: records
+records: all
+	python3 -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib
+	@rm -rf $(RECORDS) && mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNER) --samples 0 --out $(RECORDS)/signoff
+	@test -s $(RECORD_PARAMS) || { echo "no model parameters in $(RECORD_PARAMS)"; exit 1; }
+	iverilog -g2012 -o $(RECORDS)/records.vvp model/records_tb.sv model/bosbeatamp_model.sv $(RTL)
+	cd $(RECORDS) && vvp -n records.vvp +model_params=$(abspath $(RECORD_PARAMS)) $(RECORD_SIGNAL) \
+	    +wave=chirp.txt +leakage_vpp=40e-3 +chirps=1 +chirp_ns=50000 > chirp.log
+	cd $(RECORDS) && vvp -n records.vvp +model_params=$(abspath $(RECORD_PARAMS)) $(RECORD_SIGNAL) \
+	    +wave=clean.txt +leakage_vpp=0 +chirps=1 +chirp_ns=50000 > clean.log
+	sed 's/^\(input_noise_[0-9]*\) *=.*/\1 = 0/' $(RECORD_PARAMS) > $(RECORDS)/quiet_params.txt
+	cd $(RECORDS) && vvp -n records.vvp +model_params=quiet_params.txt $(RECORD_SIGNAL) \
+	    +wave=quiet.txt +leakage_vpp=40e-3 +chirps=1 +chirp_ns=50000 > quiet.log
+	cd $(RECORDS) && vvp -n records.vvp +model_params=$(abspath $(RECORD_PARAMS)) $(RECORD_SIGNAL) \
+	    +wave=train.txt +leakage_vpp=40e-3 +chirps=4 +chirp_ns=30000 +gap_ns=20000 > train.log
+	python3 model/records.py --chirp $(RECORDS)/chirp.txt --clean $(RECORDS)/clean.txt \
+	    --quiet $(RECORDS)/quiet.txt --train $(RECORDS)/train.txt \
+	    --params $(RECORD_PARAMS) --output doc/records.md --spectrum $(RECORDS)/spectrum.txt \
+	    --corner $(RECORD_CORNER) --command "make records" \
+	    --params-command "signoff sim $(CONFIG) model --corner $(RECORD_CORNER) --samples 0" \
+	    --beat-hz 1.3333333e6 --beat-vpp 10e-3 --leakage-hz 5e3 --train-chirp-us 30 --gap-us 20
+	@mkdir -p doc/plots
+	$(BUILD)/venv/bin/python model/plot_records.py $(RECORDS)/chirp.txt $(RECORDS)/train.txt \
+	    $(RECORDS)/spectrum.txt $(RECORD_CORNER) doc/plots
