@@ -37,7 +37,7 @@ if [[ -z $core_db ]]; then
 fi
 
 # ------------------------------------------------------------------------------
-# Model in Icarus, woken by the sequencer, 1 MHz tone of 1 mV
+# Model in Icarus, woken by the sequencer, 1 MHz tone of 1 mV peak
 # ------------------------------------------------------------------------------
 
 iverilog -g2012 -o "$dir/model_bench.vvp" \

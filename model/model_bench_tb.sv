@@ -16,7 +16,7 @@ module model_bench_tb;
     logic       pd_b, fs, g24, g18, ready;
     real        inp = 0.0, inn = 0.0;
     real        outp, outn;
-    real        amplitude;
+    real        amplitude;          // V peak, differential
     string      wave_path;
     int         wave;
 
