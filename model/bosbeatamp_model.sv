@@ -91,7 +91,7 @@ module bosbeatamp_model #(
         return text.substr(first, last);
     endfunction
 
-    // Every line is blank, a comment or "name = value"; anything else stops the run
+    // A line that is not blank, a comment or name = value stops the run
     task automatic read_params();
         string path, text, name, rest;
         int    file, line, cut, count, index;
@@ -189,8 +189,9 @@ module bosbeatamp_model #(
         stage_a2 = (c * c - c * warped / filter_q + warped * warped) / a0;
     endtask
 
-    // Tail current 1 - exp(-(t - offset) / tau) through 10 % at bias_delay and
-    // 95 % at bias_start; output common mode first order into CM_BAND at its settle time
+    // The tail current 1 - exp(-(t - offset) / tau) passes 10 % at bias_delay and
+    // 95 % at bias_start. The output common mode, first order, enters CM_BAND of
+    // its run level at output_cm_settle.
     task automatic design_timeline();
         bias_tau    = (bias_start - bias_delay) / ($ln(0.9 / 0.05));
         bias_offset = bias_delay - bias_tau * $ln(1.0 / 0.9);
@@ -241,7 +242,7 @@ module bosbeatamp_model #(
             noise_density = input_noise_30;
         input_diff = inp - inn + noise_density * $sqrt(0.5 / STEP) * $dist_normal(seed, 0, 1000000) * 1e-6;
 
-        // Coupling network, trapezoidal: gate = input - capacitor
+        // Coupling network by the trapezoidal rule, gate = input - capacitor
         a = STEP / (2.0 * (fs === 1'b1 ? coupling_tau_settle : coupling_tau_run));
         if (fs_previous === 1'b1 && fs !== 1'b1)
             capacitor = capacitor - release_step / coupling_gain;
