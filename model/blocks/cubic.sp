@@ -1,0 +1,41 @@
+model blocks: static transfer of the gm-R stage into the filter, 30 dB code
+* ==============================================================================
+* cubic.sp   Slow differential ramp through gm-R and filter
+* ==============================================================================
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/bba_filter.spice
+
+vsupply vdd    0 {vdd}
+rpd_b   pd_b   vdd  50
+rfs     fs     0    50
+rg24    g24    0    50
+rg18    g18    0    50
+
+* ------------------------------------------------------------------------------
+* Bias, gm-R stage and filter as in bba_core, gates driven about vcm_in
+* ------------------------------------------------------------------------------
+
+xbias   vdd 0 pd_b fs ib_gmr ib_ota vcm_in vcm            bba_bias
+xgmr    vdd 0 pd_b g24 g18 gp gn xp xn ib_gmr cmfb cmfb   bba_gmr
+xfilter vdd 0 pd_b xp xn outp outn ib_ota vcm             bba_filter
+cadc_p  outp 0 2p
+cadc_n  outn 0 2p
+
+* The coupling network passes no DC, so the gates are driven in its place, by
+* a ramp slow enough against the filter to give the static transfer. A .dc
+* sweep lost its operating point at every step at ss_cold.
+vgate_p gp vcm_in pwl(0 -12m 0.5u -12m 8.5u 12m)
+egate_n gn vcm_in vcm_in gp 1
+
+.control
+set num_threads=1
+optran 1 1 1 100n 200u 0
+tran 20n 8.5u 0.5u 20n
+let input  = v(gp) - v(gn)
+let output = v(outp) - v(outn)
+wrdata cubic_curve.txt input output
+.endc
+
+.end
