@@ -168,6 +168,21 @@ layout-plot: $(LAYOUT)/bba_gmr.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/bba_gmr_layout.png --layers $(LAYER_PROPERTIES) --width 900 --height 840
 
 # ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, layout view under doc/plots
+# ------------------------------------------------------------------------------
+
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/bba_sequencer/base/6_final.gds
+
+.PHONY: flow flow-plot
+flow:
+	bash flow/run_flow.sh
+
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS), run make flow first"; exit 1; }
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) doc/plots/bba_sequencer_layout.png --layers $(LAYER_PROPERTIES) --width 640 --height 640
+
+# ------------------------------------------------------------------------------
 # Crossed corners, recorded in doc/crossings.md
 # ------------------------------------------------------------------------------
 
