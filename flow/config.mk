@@ -26,15 +26,9 @@ export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(CELL_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES     = $(CELL_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.2
-export SETUP_SLACK_MARGIN = 0.5
-export TNS_END_PERCENT    = 100
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# A fixed die, because a utilisation target gives the few cells a core narrower
-# than one pitch of the met4 and met5 power straps
-export DIE_AREA           = 0 0 70 70
-export CORE_AREA          = 7.36 8.16 62.56 62.56
-export PLACE_DENSITY      = 0.45
+export CORE_UTILIZATION   = 40
