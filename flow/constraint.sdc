@@ -29,7 +29,7 @@ set_false_path -from [get_ports gain*]
 # Outputs
 # ------------------------------------------------------------------------------
 
-# ready is sampled by the system logic on clk. pd_b, fs, g24 and g18 drive the
+# ready can be sampled by the system logic on clk. pd_b, fs, g24 and g18 drive the
 # analog switch buffers, given the same budget and a load of a buffer input
 # plus about 200 um of wire.
 set_output_delay -max 10.0 -clock clk [all_outputs]

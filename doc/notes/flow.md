@@ -27,13 +27,13 @@ The SDC `flow/constraint.sdc` gives the ports the constraints below. Every input
 | clk | 50 ns period | |
 | en | false path | asynchronous clear of every register, synchronised by two stages |
 | gain[1:0] | false path | set while en is low and held while the macro runs |
-| pd_b, fs, g24, g18, ready | output delay 10 ns late and 0 ns early, 50 fF load | ready is sampled on clk by the system logic, the others drive the analog switch buffers |
+| pd_b, fs, g24, g18, ready | output delay 10 ns late and 0 ns early, 50 fF load | ready can be sampled on clk by the system logic, the others drive the analog switch buffers |
 
 The release of en is not timed. At that edge only the first synchroniser stage has a 1 at its input, while the second stage, the counter, fs and ready all hold their cleared values, so a late release can only delay the wake-up by one clock.
 
 ## 3. Results
 
-The figures below come from `signoff sim signoff/bosbeatamp.toml flow` at commit f4d83fa, which ran the whole flow in 84 s of wall time, and `make flow` gave the same figures. The final timing reads the routed layout with the parasitics that OpenRCX extracted from the platform's rules (one typical RC corner), with the derate applied.
+The figures below come from `signoff sim signoff/bosbeatamp.toml flow` at commit 4a313e9, which ran the whole flow in 78 s of wall time, and `make flow` gave the same figures. The final timing reads the routed layout with the parasitics that OpenRCX extracted from the platform's rules (one typical RC corner), with the derate applied.
 
 | Library | Worst setup slack | Worst hold slack |
 |---|---|---|
@@ -54,14 +54,14 @@ The routed layout is described below.
 | Cell area, with 14 tap cells | 772 um2 (68% of the core) |
 | Core | 34.96 by 32.64 um |
 | Die | 37.5 by 37.5 um |
-| Flow time, 2 threads | about 90 s |
+| Flow time, 2 threads | 76 to 88 s |
 
 ![Routed sequencer](../plots/bba_sequencer_layout.png)
 
 ## 4. Failures met
 
 ### Test reports named .log
-The first known-answer reports for the figures script were named `*.log`, which the project's `.gitignore` drops, so the tests would have run without their inputs in a clean clone. They are now named `*.txt`.
+The first known-answer reports for the figures script were named `*.log`, which the project's `.gitignore` drops, so they would have been left out of the commit and the tests would have failed in a clean clone. They are named `*.txt`.
 
 ### Constraint on a missing port
-With the clock created on a port that does not exist, the stock flow still ran to the end and wrote a routed layout, and only the final timing showed an infinite worst slack. The figures script refuses any slack that is not a number, so the flow bench fails in that case.
+In a trial run with the clock created on a port that does not exist, the stock flow still ran to the end and wrote a routed layout, and only the final timing showed an infinite worst slack. The figures script refuses any slack that is not a number, so the flow bench fails in that case.
