@@ -29,9 +29,9 @@ set_false_path -from [get_ports gain*]
 # Outputs
 # ------------------------------------------------------------------------------
 
-# ready can be sampled by the system logic on clk. pd_b, fs, g24 and g18 drive the
-# analog switch buffers, given the same budget and a load of a buffer input
-# plus about 200 um of wire.
+# ready can be sampled by the system logic on clk. pd_b, fs, g24 and g18 drive
+# the analog switch buffers and get the same budget. The load is a buffer input
+# and about 200 um of wire.
 set_output_delay -max 10.0 -clock clk [all_outputs]
 set_output_delay -min  0.0 -clock clk [all_outputs]
 set_load 0.05 [all_outputs]
