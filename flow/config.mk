@@ -17,6 +17,12 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/bba_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
+# The platform's own copy of the cell GDS has two licon.8a errors in every
+# clkdlybuf4s15_1, so the layout is streamed from the kit's GDS. override keeps
+# the platform configuration, read later, from setting it back.
+override GDS_FILES        = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+export GDS_FILES
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
