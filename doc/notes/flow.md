@@ -9,6 +9,7 @@ The settings that differ from the platform's defaults are given below.
 | Setting | Value | Reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read as in the project's own synthesis |
+| GDS_FILES | the kit's sky130_fd_sc_hd.gds | the platform's copy has DRC errors in one cell (section 4) |
 | CORNERS | slow fast | repair sees setup at the slow library and hold at the fast one |
 | SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60 | kit Liberty from `$PDK_ROOT` |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | kit Liberty from `$PDK_ROOT` |
@@ -33,7 +34,7 @@ The release of en is not timed. At that edge only the first synchroniser stage h
 
 ## 3. Results
 
-The figures below come from `signoff sim signoff/bosbeatamp.toml flow` at commit 4a313e9, which ran the whole flow in 78 s of wall time, and `make flow` gave the same figures. The final timing reads the routed layout with the parasitics that OpenRCX extracted from the platform's rules (one typical RC corner), with the derate applied.
+The figures below come from `signoff sim signoff/bosbeatamp.toml flow` at commit 3cf80c2, which ran the whole flow in 84 s of wall time, and `make flow` gave the same figures. The final timing reads the routed layout with the parasitics that OpenRCX extracted from the platform's rules (one typical RC corner), with the derate applied.
 
 | Library | Worst setup slack | Worst hold slack |
 |---|---|---|
@@ -42,11 +43,13 @@ The figures below come from `signoff sim signoff/bosbeatamp.toml flow` at commit
 
 The worst setup path runs from the second synchroniser stage through the g18 decode to its output port (3.30 ns at the slow library against 39.75 ns allowed). The worst hold path runs between two counter bits at the fast library.
 
-The routed layout is described below.
+The routed layout is described below. The two DRC runs on the GDS are not part of the flow bench. They were run once by hand on the layout of the same commit, Magic 8.3 with the kit's magicrc and `make drc` of the stock flow.
 
 | Figure | Value |
 |---|---|
 | Detailed routing DRC violations | 0 |
+| Magic DRC errors, drc(full), on the GDS | 0 |
+| KLayout DRC errors, platform deck, on the GDS | 0 |
 | Antenna violations (nets, pins) | 0, 0 |
 | Registers | 10 |
 | Standard cells, without taps and fill | 61 |
@@ -54,11 +57,14 @@ The routed layout is described below.
 | Cell area, with 14 tap cells | 772 um2 (68% of the core) |
 | Core | 34.96 by 32.64 um |
 | Die | 37.5 by 37.5 um |
-| Flow time, 2 threads | 76 to 88 s |
+| Flow time, 2 threads | 76 to 89 s |
 
 ![Routed sequencer](../plots/bba_sequencer_layout.png)
 
 ## 4. Failures met
+
+### licon.8a in the platform's cell GDS
+The first routed layout passed the router's DRC but gave 16 licon.8a errors (poly overlap of a poly contact) in Magic's full DRC. All of them lay inside the eight port buffers, each a sky130_fd_sc_hd__clkdlybuf4s15_1. The stock platform streams the layout from its own copy of the cell GDS, whose clkdlybuf4s15_1 has two such errors, while the same cell in the kit's GDS in `$PDK_ROOT` has none. `flow/config.mk` now streams from the kit's GDS, and Magic finds no error in the routed layout.
 
 ### Test reports named .log
 The first known-answer reports for the figures script were named `*.log`, which the project's `.gitignore` drops, so they would have been left out of the commit and the tests would have failed in a clean clone. They are named `*.txt`.
