@@ -43,7 +43,7 @@ The figures below come from `signoff sim signoff/bosbeatamp.toml flow` at commit
 
 The worst setup path runs from the second synchroniser stage through the g18 decode to its output port (3.30 ns at the slow library against 39.75 ns allowed). The worst hold path runs between two counter bits at the fast library.
 
-The routed layout is described below. The two DRC runs on the GDS are not part of the flow bench. They were run once by hand on the layout of the same commit, Magic 8.3 with the kit's magicrc and `make drc` of the stock flow.
+The routed layout is described below. The two DRC figures on the GDS are not part of the flow bench. They come from one run of Magic 8.3 with the kit's magicrc and one of the stock flow's `make drc`, both on the layout of the same commit.
 
 | Figure | Value |
 |---|---|
