@@ -64,7 +64,7 @@ The routed layout is described below. The two DRC figures on the GDS are not par
 ## 4. Failures met
 
 ### licon.8a in the platform's cell GDS
-The first routed layout passed the router's DRC but gave 16 licon.8a errors (poly overlap of a poly contact) in Magic's full DRC. All of them lay inside the eight port buffers, each a sky130_fd_sc_hd__clkdlybuf4s15_1. The stock platform streams the layout from its own copy of the cell GDS, whose clkdlybuf4s15_1 has two such errors, while the same cell in the kit's GDS in `$PDK_ROOT` has none. `flow/config.mk` now streams from the kit's GDS, and Magic finds no error in the routed layout.
+The routed layout first passed the router's DRC and the platform's KLayout deck, but gave 16 licon.8a errors (poly overlap of a poly contact) in Magic's full DRC. All of them lay inside the eight port buffers, each a sky130_fd_sc_hd__clkdlybuf4s15_1. The stock platform streams the layout from its own copy of the cell GDS, whose clkdlybuf4s15_1 has two such errors, while the same cell in the kit's GDS in `$PDK_ROOT` has none. `flow/config.mk` now streams from the kit's GDS, and Magic finds no error in the routed layout.
 
 ### Test reports named .log
 The first known-answer reports for the figures script were named `*.log`, which the project's `.gitignore` drops, so they would have been left out of the commit and the tests would have failed in a clean clone. They are named `*.txt`.
