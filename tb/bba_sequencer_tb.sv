@@ -24,6 +24,7 @@ module bba_sequencer_tb;
     localparam int  PERIOD_STEPS = 1000;      // samples of 1 ns a tone period
     localparam real SETTLE_NS    = 1000.0;
     localparam int  GAIN_PERIODS = 4;
+    localparam int  MAX_PERIODS  = 4;
     localparam real GAIN_WINDOW  = 1.5;       // dB about nominal
     localparam real OFF_RATIO    = 0.1;       // power-down, output over input
     localparam real OFF_SETTLE   = 500.0;     // ns
@@ -83,11 +84,12 @@ module bba_sequencer_tb;
     int  g24_rises, g18_rises;
     real pd_b_time, fs_rise_time, fs_fall_time, ready_time;
 
-    always @(posedge pd_b)  begin pd_b_rises++;  pd_b_time    = $realtime; end
+    // Times of the first edges
+    always @(posedge pd_b)  begin if (pd_b_rises == 0)  pd_b_time    = $realtime; pd_b_rises++;  end
     always @(negedge pd_b)        pd_b_falls++;
-    always @(posedge fs)    begin fs_rises++;    fs_rise_time = $realtime; end
-    always @(negedge fs)    begin fs_falls++;    fs_fall_time = $realtime; end
-    always @(posedge ready) begin ready_rises++; ready_time   = $realtime; end
+    always @(posedge fs)    begin if (fs_rises == 0)    fs_rise_time = $realtime; fs_rises++;    end
+    always @(negedge fs)    begin if (fs_falls == 0)    fs_fall_time = $realtime; fs_falls++;    end
+    always @(posedge ready) begin if (ready_rises == 0) ready_time   = $realtime; ready_rises++; end
     always @(negedge ready)       ready_falls++;
     always @(posedge g24)         g24_rises++;
     always @(posedge g18)         g18_rises++;
@@ -125,32 +127,62 @@ module bba_sequencer_tb;
     real tone_volts   = 0.0;
     int  sample_goal  = 0;
     int  sample_count = 0;
-    real angle, in_re, in_im, out_re, out_im;
+    real sample_start;
+    real angle;
+    real wave [2][MAX_PERIODS * PERIOD_STEPS];   // input, output
 
     always #1 begin
         angle = 2.0 * PI * TONE_HZ * $realtime * 1.0e-9;
         inp   = 0.5 * tone_volts * $sin(angle);
         inn   = -inp;
         if (sample_count < sample_goal) begin
-            in_re  += (inp - inn) * $cos(angle);
-            in_im  += (inp - inn) * $sin(angle);
-            out_re += (outp - outn) * $cos(angle);
-            out_im += (outp - outn) * $sin(angle);
+            if (sample_count == 0) sample_start = $realtime;
+            wave[0][sample_count] = inp - inn;
+            wave[1][sample_count] = outp - outn;
             sample_count++;
         end
     end
 
-    // Output over input amplitude at the tone, over whole periods
+    // Amplitude at the tone over whole periods. A straight line through the
+    // period means is taken off first, because the release step of the
+    // coupling network still decays after ready and a ramp leaks into the
+    // correlation.
+    function automatic real amplitude(input int which, input int periods);
+        real sum_x, sum_xx, sum_m, sum_xm, mean, slope, offset, value, phase, re, im;
+        sum_x  = 0.0;
+        sum_xx = 0.0;
+        sum_m  = 0.0;
+        sum_xm = 0.0;
+        for (int period = 0; period < periods; period++) begin
+            mean = 0.0;
+            for (int step = 0; step < PERIOD_STEPS; step++)
+                mean += wave[which][period * PERIOD_STEPS + step] / PERIOD_STEPS;
+            sum_x  += period;
+            sum_xx += period * period;
+            sum_m  += mean;
+            sum_xm += period * mean;
+        end
+        slope  = (periods * sum_xm - sum_x * sum_m) / (periods * sum_xx - sum_x * sum_x);
+        offset = (sum_m - slope * sum_x) / periods;
+
+        re = 0.0;
+        im = 0.0;
+        for (int sample = 0; sample < periods * PERIOD_STEPS; sample++) begin
+            value = wave[which][sample] - offset - slope * (sample - 0.5 * (PERIOD_STEPS - 1)) / PERIOD_STEPS;
+            phase = 2.0 * PI * TONE_HZ * (sample_start + sample) * 1.0e-9;
+            re += value * $cos(phase);
+            im += value * $sin(phase);
+        end
+        return 2.0 * $sqrt(re ** 2 + im ** 2) / (periods * PERIOD_STEPS);
+    endfunction
+
+    // Output over input amplitude, at least two periods
     task automatic measure(input int periods, output real ratio);
-        in_re  = 0.0;
-        in_im  = 0.0;
-        out_re = 0.0;
-        out_im = 0.0;
         sample_count = 0;
         sample_goal  = periods * PERIOD_STEPS;
         wait (sample_count == sample_goal);
         sample_goal = 0;
-        ratio = $sqrt(out_re ** 2 + out_im ** 2) / $sqrt(in_re ** 2 + in_im ** 2);
+        ratio = amplitude(1, periods) / amplitude(0, periods);
     endtask
 
     // -------------------------------------------------------------------------
@@ -189,8 +221,8 @@ module bba_sequencer_tb;
     real ready_first   = 1.0e9;
     real ready_last    = 0.0;
 
-    // en rises at a phase after a clock edge; every output is checked up to a
-    // clock period past the latest ready
+    // en rises at a phase after a clock edge. The outputs are checked two
+    // clock periods past the 3.0 us of ready.
     task automatic wake_up(input real phase, input logic [1:0] code, input string where);
         real edge_time, en_time, delay, high;
         string label;
@@ -209,13 +241,14 @@ module bba_sequencer_tb;
         // pd_b on the second clock edge after en
         if (pd_b_rises != 1 || pd_b_falls != 0)
             fail($sformatf("%s: pd_b rose %0d and fell %0d times", label, pd_b_rises, pd_b_falls));
-        else if (!(pd_b_time >= edge_time + 2.0 * PERIOD && pd_b_time <= edge_time + 2.0 * PERIOD + CELL_DELAY))
+        if (pd_b_rises != 0 && !(pd_b_time >= edge_time + 2.0 * PERIOD
+                                 && pd_b_time <= edge_time + 2.0 * PERIOD + CELL_DELAY))
             fail($sformatf("%s: pd_b rose %0.3f ns after en, on no second clock edge", label, pd_b_time - en_time));
 
         // fs with pd_b, exactly FS_CLOCKS clocks
         if (fs_rises != 1 || fs_falls != 1)
             fail($sformatf("%s: fs rose %0d and fell %0d times", label, fs_rises, fs_falls));
-        else begin
+        if (fs_rises != 0 && fs_falls != 0) begin
             high = fs_fall_time - fs_rise_time;
             if (!(magnitude(fs_rise_time - pd_b_time) <= CELL_DELAY))
                 fail($sformatf("%s: fs rose %0.3f ns from pd_b", label, fs_rise_time - pd_b_time));
@@ -227,13 +260,13 @@ module bba_sequencer_tb;
         // ready from 3.0 us to a clock period later
         if (ready_rises != 1 || ready_falls != 0)
             fail($sformatf("%s: ready rose %0d and fell %0d times", label, ready_rises, ready_falls));
-        else begin
+        if (ready_rises != 0) begin
             delay = ready_time - en_time;
             if (delay < ready_first) ready_first = delay;
             if (delay > ready_last)  ready_last  = delay;
             if (!(delay >= READY_NS && delay <= READY_NS + PERIOD + CELL_DELAY))
                 fail($sformatf("%s: ready at %0.3f ns, %0.3f ns after en", label, ready_time, delay));
-            if (fs_falls == 1 && !(fs_fall_time < ready_time))
+            if (fs_falls == 0 || !(fs_fall_time < ready_time))
                 fail($sformatf("%s: ready rose at %0.3f ns with fs still high", label, ready_time));
         end
 
@@ -273,10 +306,21 @@ module bba_sequencer_tb;
     // Sequence
     // -------------------------------------------------------------------------
 
-    real phase, ratio;
+    real phase, ratio, known;
     real pulse_ns [4] = '{20.0, 80.0, 1500.0, 2950.0};
 
     initial begin
+        // Measurement on a known tone of three times the input, with a ramp
+        sample_start = 0.0;
+        for (int sample = 0; sample < MAX_PERIODS * PERIOD_STEPS; sample++) begin
+            phase = 2.0 * PI * TONE_HZ * sample * 1.0e-9;
+            wave[0][sample] = 0.1 * $sin(phase);
+            wave[1][sample] = 0.3 * $sin(phase + 0.7) + 0.05 + 20.0e-6 * sample;
+        end
+        known = amplitude(1, MAX_PERIODS) / amplitude(0, MAX_PERIODS);
+        if (!(magnitude(known - 3.0) <= 1.0e-3))
+            fail($sformatf("gain measurement reads %0.5f on a known tone, 3 expected", known));
+
         // flops and en start unknown, en falling resets them without a clock edge
         #1 en = 1'b0;
         #(CELL_DELAY) check_off("reset");
