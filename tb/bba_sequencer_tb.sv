@@ -287,7 +287,8 @@ module bba_sequencer_tb;
 
     real gain_db [4];
 
-    // The tone starts at ready, when the input may first move
+    // The tone starts once ready has been checked, because the input must be
+    // quiet from en until ready
     task automatic check_gain(input logic [1:0] code, input real phase);
         real ratio;
         wake_up(phase, code, "gain");

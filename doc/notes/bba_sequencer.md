@@ -29,7 +29,7 @@ The run below is `signoff sim signoff/bosbeatamp.toml sequencer --corner tt --sa
 | Model gain at 1 MHz, code 10 | 30.543 dB |
 | Model gain at 1 MHz, code 11 | 30.527 dB |
 
-The bench took 33 s. The block simulations took 30 s of it, the testbench 2 s and the reset test under 1 s.
+The bench command took 11 s of the 16 s of `signoff sim`: 8.5 s for the three block simulations, one after another, 2 s for the testbench and 0.3 s for the reset test.
 
 Every check was made to fail on a scratch copy of the RTL or the model, outside the project. The table below gives the failures that the testbench counted with the model parameters of the run above.
 
@@ -55,6 +55,8 @@ Every check was made to fail on a scratch copy of the RTL or the model, outside 
 
 The patch tests/faults/fs_count_bits.patch compares the fast-settle count on its five low bits against FS_CLOCKS - 1 cast to five bits, which is 3. fs then falls 4 clocks after pd_b in place of 36, and rises again for 3 clocks when the low bits wrap at a count of 32. The fault entry rebuilds the sequencer views with `make sequencer` and must fail the row sequencer_bench.
 
+`signoff run signoff/bosbeatamp.toml --only faults -j 1` caught it: the row sequencer_bench read 62 failures at tt, two in each wake-up (fs rose and fell twice, and its first pulse lasted 4 clocks), while the same row read 0 in the clean run. The planted startup fault was caught in the same run. The faults check first runs every row of the configuration on the clean project as its reference, so the run took 1814 s on one core.
+
 ## ready one clock early
 The first count compared the counter with 57, so ready rose 58 clocks after pd_b. With en captured 18 ns before a clock edge, ready came 2.968 us after en, under the 3.0 us floor. The compare was moved to 58, so ready rises 59 clocks after pd_b, 3.018 us after en in the same case (Icarus run of the RTL).
 
@@ -66,3 +68,10 @@ The gate view run with 1 ns steps and the default tolerance counted 11 to 63 in 
 
 ## Two d_cosim instances in one deck
 A deck with two macros in the cosim view crashed ngspice (segmentation fault after a duplicate-instance warning from d_cosim), because both instances load the same Verilator library. Each deck now holds one sequencer. The leakage bench drives its six cores from one sequencer.
+
+## Ramp in the gain correlation
+The first testbench correlated the raw output with the tone. A scratch run with a parameter file of assumed values, whose release step of 2 mV at the gm-R gates is far larger than that of the block simulations, read 30.02 and 29.70 dB for the two 30 dB codes, where the model gives 29.93 dB. The release step still decays with the 8.4 us time constant of the coupling network after ready, and a ramp of slope s adds 2s/(2 pi f) to the correlation over whole periods, in a phase that depends on when the tone starts. The measurement now removes a straight line through the period means first, and the same run read 29.93 and 29.91 dB. With the parameters of the block simulations at tt, whose release step is about 1 nV, the change moves the gains by at most 0.006 dB.
+
+## Power-down check while en was high
+The first clock-held case ran the power-down check once with the clock stopped and en still high, and counted one failure on a correct sequencer. That step now checks that pd_b and ready are high, fs is low and the taps follow the code, and the power-down check runs only after en falls.
+
