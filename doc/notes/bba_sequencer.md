@@ -41,9 +41,9 @@ Every check was made to fail on a scratch copy of the RTL or the model, outside 
 | ready at 60 clocks after pd_b | 29 | ready 3099.999 ns after en (23 of 25 phases) |
 | ready at 41 clocks after pd_b | 32 | ready time, and ready during the 2950 ns pulse |
 | One synchroniser flop | 124 | pd_b edge, fs, ready |
-| No asynchronous reset (en sampled by the clock) | 35 | power-down with the clock running and held, model output with the clock held |
+| No asynchronous reset (en sampled by the clock) | 35 | reset, power-down with the clock running and held, model output with the clock held |
 | ready not cleared by en, so unknown from the start | 171 | every wake-up and power-down, model gain |
-| fs not cleared by en | 6 | reset, fs still high after the 1500 ns pulse |
+| fs not cleared by en | 6 | reset and first wake-up (fs unknown), fs still high after the 1500 ns pulse |
 | Count not cleared by en, so unknown from the start | 94 | fs length, ready |
 | g18 decoded from code 10 | 38 | tap controls, model gain |
 | g24 not gated by pd_b | 35 | tap controls, power-down |
