@@ -93,7 +93,8 @@ come from the schematic unless a row says otherwise.
      - ready rises 59 clocks after the synchroniser.
      - Icarus run of the RTL and of the Yosys netlist (ready 3.018 us after en
        with en 18 ns before an edge); ``function`` prints ready_us. The
-       sequencer bench that sweeps the phase of en is not built yet.
+       ``sequencer`` bench sweeps the phase of en over one clock period in
+       25 steps and reads ready 3000.001 to 3049.999 ns after en.
    * - 9
      - CI time was undercounted.
      - low
@@ -168,9 +169,12 @@ come from the schematic unless a row says otherwise.
        reference move together.
      - medium
      - The sequencer bench runs its own block simulations at tt through the
-       configuration's netlist and checks each code's model gain.
-     - Not built yet: the model, the sequencer bench and the fault are open
-       in ``signoff/pending``.
+       configuration's netlist (``model/model_params.sh``) and checks each
+       code's model gain within 1.5 dB.
+     - The planted fault ``tail_mirror_ratio`` (reference drawn with two
+       units, mirror ratio 34 to 16.5, in the schematic and the layout
+       script) moves every code's model gain by about 4 dB, and the
+       ``sequencer`` bench counts 4 failures (26.23, 20.34 and 14.36 dB).
    * - 17
      - ready 59 clocks after a two-flop synchroniser comes 3.0 us plus the
        phase of en, so a window of 3.0 to 3.05 us fails by about 1 ns when en
@@ -178,9 +182,10 @@ come from the schematic unless a row says otherwise.
      - low
      - ready is specified as never before 3.0 us and at most one clock period
        plus cell delays later (README port table).
-     - Not built yet: the sequencer bench's en-phase sweep is open in
-       ``signoff/pending``. The function bench prints ready_us (3.012 to
-       3.013 us over the crossings).
+     - The ``sequencer`` bench sweeps en over one clock period in 25 steps and
+       holds ready between 3.0 us and 3.05 us plus 3 ns of cell delay (read
+       3000.001 to 3049.999 ns). The function bench prints ready_us (3.012
+       to 3.013 us over the crossings).
    * - 18
      - CI took about 190 CPU-minutes for the first cut, and the drawn core,
        the model, the flow and three more faults add more, so a 2-core

@@ -127,7 +127,8 @@ def row_values(row, found, corners):
     return picked.get(corners[0]), picked
 
 
-def build_table(rows, benches, values, spec_folder, corners, labels, run):
+def build_table(rows, benches, runs, corners, labels, conditions=None):
+    """runs: [(spec folder, run name, values)], searched in order for each row."""
     lines = [BEGIN, "",
              f"| Parameter | Condition | Min | Typ | Max | Unit | Limit | Netlist | Run |",
              "|---|---|---:|---:|---:|---|---|---|---|"]
@@ -137,14 +138,16 @@ def build_table(rows, benches, values, spec_folder, corners, labels, run):
         bench = row["figure"].split(".")[0]
         if bench not in benches:
             raise TableError(f"row {row['name']}: no bench {bench}")
-        found = values.get(row["name"])
-        if not found:
-            raise TableError(f"row {row['name']}: no value in the run")
+        held = [(folder, run, values[row["name"]]) for folder, run, values in runs if values.get(row["name"])]
+        if not held:
+            raise TableError(f"row {row['name']}: no value in any run")
+        spec_folder, run, found = held[0]
         typical, picked = row_values(row, found, corners)
         if not picked:
             raise TableError(f"row {row['name']}: no value at {', '.join(corners)}")
         source = netlist_source(spec_folder, bench, labels)
-        lines.append(f"| {row.get('about', row['name'])} | {condition(row, corners)} | {number(min(picked.values()))} | "
+        where = (conditions or {}).get(bench) or condition(row, corners)
+        lines.append(f"| {row.get('about', row['name'])} | {where} | {number(min(picked.values()))} | "
                      f"{number(typical)} | {number(max(picked.values()))} | {row.get('unit', '')} | "
                      f"{limit_text(row)} | {source} | {run} |")
     lines += ["", END]
@@ -161,25 +164,38 @@ def replace_block(document, table):
         text.write(content[:start] + table + content[stop:])
 
 
+def pairs(entries, option, form):
+    result = {}
+    for entry in entries:
+        if "=" not in entry:
+            raise TableError(f"{option} {entry}: expected {form}")
+        key, text = entry.split("=", 1)
+        result[key] = text
+    return result
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Results table of the datasheet from a signoff run")
-    parser.add_argument("spec", help="the spec folder of a signoff run, holding values.csv")
+    parser.add_argument("--spec", action="append", required=True,
+                        help="FOLDER=RUN, the spec folder of a signoff run holding values.csv and the run's name; "
+                             "a row is taken from the first folder that holds it")
     parser.add_argument("--config", action="append", required=True, help="configuration files holding the rows")
     parser.add_argument("--corners", default="tt ss_cold ff_hot", help="typical corner first")
     parser.add_argument("--source", action="append", default=[], help="BENCH=LABEL for a command bench")
-    parser.add_argument("--run", required=True, help="the run named in the table")
+    parser.add_argument("--condition", action="append", default=[], help="BENCH=TEXT in place of its rows' corners")
     parser.add_argument("--document", required=True)
     arguments = parser.parse_args(argv)
     try:
-        labels = {}
-        for entry in arguments.source:
+        labels = pairs(arguments.source, "--source", "BENCH=LABEL")
+        conditions = pairs(arguments.condition, "--condition", "BENCH=TEXT")
+        runs = []
+        for entry in arguments.spec:
             if "=" not in entry:
-                raise TableError(f"--source {entry}: expected BENCH=LABEL")
-            bench, label = entry.split("=", 1)
-            labels[bench] = label
+                raise TableError(f"--spec {entry}: expected FOLDER=RUN")
+            folder, run = entry.split("=", 1)
+            runs.append((folder, run, read_values(os.path.join(folder, "values.csv"))))
         rows, benches = read_rows(arguments.config)
-        values = read_values(os.path.join(arguments.spec, "values.csv"))
-        table = build_table(rows, benches, values, arguments.spec, arguments.corners.split(), labels, arguments.run)
+        table = build_table(rows, benches, runs, arguments.corners.split(), labels, conditions)
         replace_block(arguments.document, table)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)

@@ -30,9 +30,9 @@ class DatasheetTableTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_table(self, sources=("sequencer=logic, Icarus",)):
-        arguments = [self.spec, "--config", os.path.join(CASES, "limits.toml"),
-                     "--config", os.path.join(CASES, "config.toml"), "--run", "run A", "--document", self.document]
+    def run_table(self, sources=("sequencer=logic, Icarus",), extra=()):
+        arguments = ["--spec", f"{self.spec}=run A", *extra, "--config", os.path.join(CASES, "limits.toml"),
+                     "--config", os.path.join(CASES, "config.toml"), "--document", self.document]
         for source in sources:
             arguments += ["--source", source]
         messages = io.StringIO()
@@ -81,6 +81,24 @@ class DatasheetTableTest(unittest.TestCase):
         self.rewrite_values("gain_1mhz,ff_hot,30.20", "gain_1mhz,ff_hot,30.70")
         self.assertEqual(self.run_table(), 0)
         self.assertIn("| Gain at 1 MHz | three corners | 30.1 | 30.5 | 30.7 |", self.text)
+
+    def test_row_taken_from_the_first_run_that_holds_it(self):
+        later = os.path.join(self.folder.name, "later")
+        shutil.copytree(self.spec, later)
+        self.rewrite_values("reset,tt,0,,schematic\n", "")
+        with open(os.path.join(later, "values.csv")) as table:
+            text = table.read().replace("gain_1mhz,tt,30.50", "gain_1mhz,tt,29.00")
+        with open(os.path.join(later, "values.csv"), "w") as table:
+            table.write(text)
+        self.assertEqual(self.run_table(extra=("--spec", f"{later}=run B")), 0)
+        self.assertIn("| Gain at 1 MHz | three corners | 30.2 | 30.5 | 30.6 | dB | 28.5 to 31.5 | extracted bba_gmr | run A |",
+                      self.text)
+        self.assertIn("| Outputs known after reset | tt | 0 | 0 | 0 |  | ≤ 0 | logic, Icarus | run B |", self.text)
+
+    def test_condition_replaces_the_corners(self):
+        arguments = ["--condition", "sequencer=RTL in Icarus"]
+        self.assertEqual(self.run_table(extra=arguments), 0)
+        self.assertIn("| Outputs known after reset | RTL in Icarus | 0 | 0 | 0 |", self.text)
 
     # Broken inputs
     def test_missing_row_fails(self):

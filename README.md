@@ -23,7 +23,7 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit be61c6a, where the corner that gives the worst figure is named. In every transistor bench bba_gmr is simulated from its extracted layout (Magic, capacitance only, fingers merged) and the other leaves from their schematics, with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because each bench also holds undrawn leaves.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit be61c6a, where the corner that gives the worst figure is named, except the rows of the model, the sequencer bench and the flow, which come from `signoff sim` of those benches at commit 43d1f37 (the circuits are the same in both). In every transistor bench bba_gmr is simulated from its extracted layout (Magic, capacitance only, fingers merged) and the other leaves from their schematics, with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because each bench also holds undrawn leaves.
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -44,6 +44,11 @@ The table below gives each binding row of the specification with its worst figur
 | Phase margin, OTA common-mode loop | at least 45 deg | 70.2 deg | ss_cold | loops | schematic |
 | Bias start-up, from en or a supply ramp | at most 3.0 us | 0.31 us | ss_cold | startup | schematic |
 | Sequencer outputs known after reset (Icarus) | none unknown | 0 | RTL and Yosys netlist | sequencer | logic |
+| Model against transistors, 1 MHz gain | within 0.3 dB | 0.0039 dB | tt, ff_hot | model | model, held core with bba_gmr extracted |
+| Self-checking sequencer bench around the model | no failure | 0 | tt | sequencer | RTL and model, parameters from bba_gmr extracted |
+| Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 36.45 ns | slow library | flow | routed sequencer |
+| Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.230 ns | fast library | flow | routed sequencer |
+| Routing and antenna violations | none | 0 | | flow | routed sequencer |
 
 The locked corners never pair low supply with heat, where the gm-R cascodes have the least room, so the project's own configuration also runs each locked corner moved to 1.62 V and 85 C. The same run gives the figures below.
 
@@ -57,7 +62,9 @@ The locked corners never pair low supply with heat, where the gm-R cascodes have
 
 The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. Every figure there is within its limit. The gain at 1 MHz spans 30.01 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.19 dB at 4 MHz and 6.48 nV/rtHz of noise (ff with high R and C), and -60.3 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C).
 
-The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.23 nV/rtHz at ff_hot against 5). The model, the sequencer's self-checking bench and its OpenROAD flow are not built yet, so their rows stand open in `signoff/pending` with two of the four planted faults and the datasheet.
+The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.23 nV/rtHz at ff_hot against 5). The four planted faults are caught: the start-up branch on the wrong gate by the startup bench, the pair finger on the wrong drain by LVS, and the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench.
+
+The datasheet, `doc/datasheet.md`, gives the figures over the three corners with the curves, HD3 against output swing for each code, the wake-up timeline, the model's chirp records, the crossed-corner table and the layout.
 
 The drawn gm-R core has its own configuration of kind analog, `signoff/bba_gmr.toml`. In the same run it passes DRC in Magic and KLayout with no violation, matches its schematic in LVS (39 devices and 12 ports), catches the planted pair-finger fault in LVS and holds the 1 MHz gain at 30.23 to 30.60 dB on its extracted netlist. It still ends SIGNOFF OPEN, because signoff counts the four leaves that are not drawn against its one row (the `tool:` row of `signoff/pending`). The cell measures 17,032 um2.
 
@@ -75,7 +82,7 @@ The clean-clone `.ci/run` took 5.3 minutes of wall time on 8 cores and 31 proces
 
 ## 3. Use
 
-The project needs the sky130A kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Magic, KLayout, Yosys, Icarus Verilog, Verilator and the sign-off command `signoff`, all of which are on the project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the sky130A kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Magic, KLayout, Yosys, Icarus Verilog, Verilator, OpenROAD with its stock flow in `$FLOW_HOME`, and the sign-off command `signoff`, all of which are on the project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The main job, the whole macro woken from power-down by its sequencer and amplifying a 1 MHz tone at the typical corner, builds everything and runs with one command:
 
@@ -93,8 +100,11 @@ The sweeps that CI does not run are make targets, whose records are committed:
 |---|---|---|
 | `make crossings` | `doc/crossings.md` | each block's bench at the ten crossings of supply, temperature, process and passives |
 | `make mismatch` | `doc/mismatch.md` | 30 mismatch samples of hd3 and wakeup at tt and 10 at ss_cold, with the output DC offset |
-| `make layout-plot` | `doc/plots/bba_gmr_layout.png` | view of the drawn gm-R core |
-| `make plots` | `doc/plots/gain_tt.png`, `doc/plots/wakeup_tt.png` | gain and wake-up curves at tt |
+| `make swing` | `doc/hd3_swing.md`, `doc/plots/hd3_swing.png` | HD3 against output swing for each code at the three corners |
+| `make records` | `doc/records.md`, `doc/plots/records_*.png` | the model's 50 us chirp beside the leakage tone, and a chirp train with power-down |
+| `make flow` | `build/flow` | the sequencer through the stock OpenROAD flow, as the flow bench runs it |
+| `make layout-plot`, `make flow-plot` | `doc/plots/bba_gmr_layout.png`, `doc/plots/bba_sequencer_layout.png` | views of the drawn gm-R core and the routed sequencer |
+| `make plots` | `doc/plots/gain_tt.png`, `noise_tt.png`, `wakeup_tt.png` | gain, noise and wake-up curves at tt |
 
 ## 4. Ports
 
@@ -120,11 +130,13 @@ The input must be quiet from en until ready, because a signal present when the f
 | `layout/` | Magic Tcl scripts that draw and extract bba_gmr |
 | `spice/` | hand-written levels above the leaves, the held core for operating-point benches, the two sequencer views |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the real-number model, its block simulations and parameter fit, its bench, and the chirp records |
+| `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches run by `signoff` |
-| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, crossing and mismatch records, plots |
-| `tb/` | the sequencer's Icarus reset test |
+| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, flow report, crossing, mismatch and swing records, datasheet table, plots |
+| `tb/` | the sequencer's self-checking testbench around the model, its bench command and the Icarus reset test |
 | `tests/` | unit tests of the measurement scripts, planted faults |
 | `design/pair_sizing/` | the input pair sizing runs |
 | `design/crossings/` | the configuration of the crossed corners, outside CI |
-| `doc/` | pair sizing note, design review, design notes of each block, crossing and mismatch records, plots |
+| `doc/` | datasheet, pair sizing note, design review, design notes of each block, crossing, mismatch, swing and chirp records, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
