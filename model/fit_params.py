@@ -11,8 +11,12 @@ OUTDIR holds ac.log, wake.log and cubic_curve.txt from model_params.sh.
 
 import argparse
 import math
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import tone  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -106,23 +110,10 @@ def fit_filter(gain_at_freq, freq, f0, gain_at_f0):
 
 
 def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0:
-            raise FitError("singular fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for index in range(column, size + 1):
-                rows[row][index] -= factor * rows[column][index]
-    result = [0.0] * size
-    for row in reversed(range(size)):
-        result[row] = (rows[row][size] - sum(rows[row][index] * result[index]
-                                             for index in range(row + 1, size))) / rows[row][row]
-    return result
+    try:
+        return tone.solve(matrix, vector)
+    except tone.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def fit_cubic(points, full_scale=FULL_SCALE):
