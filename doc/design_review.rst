@@ -198,6 +198,7 @@ come from the schematic unless a row says otherwise.
        core is simulated from an extraction with each device's fingers merged,
        so it keeps the schematic's device count.
      - ``make check`` prints each bench's run count and time after each
-       configuration; the totals of the last clean-clone run are in the
-       README. The comparison runs of each shortened bench are in the
-       testbench notes.
+       configuration. The clean-clone ``.ci/run`` of commit 8385b3b, with
+       the model, the sequencer bench, the flow and all four planted faults
+       in it, took 34 processor-minutes and 5.8 minutes on 8 cores. The
+       comparison runs of each shortened bench are in the testbench notes.

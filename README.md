@@ -23,7 +23,7 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit be61c6a, where the corner that gives the worst figure is named, except the rows of the model, the sequencer bench and the flow, which come from `signoff sim` of those benches at commit 43d1f37 (the circuits are the same in both). In every transistor bench bba_gmr is simulated from its extracted layout (Magic, capacitance only, fingers merged) and the other leaves from their schematics, with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because each bench also holds undrawn leaves.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit 8385b3b, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench bba_gmr is simulated from its extracted layout (Magic, capacitance only, fingers merged) and the other leaves from their schematics, with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because each bench also holds undrawn leaves.
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 The 24 and 18 dB codes give 24.47 to 24.80 dB and 18.45 to 18.77 dB at 1 MHz over the locked corners (ac bench). The macro draws 1.295 mA at tt (supply bench). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 10.4 mV, the wake-up offset reaches 1.23 mV and HD3 -64.8 dBc.
 
-The clean-clone `.ci/run` took 5.3 minutes of wall time on 8 cores and 31 processor-minutes (30.5 user, 0.6 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 265 s and that of `signoff/bba_gmr.toml` 26 s. The bench times that `make check` prints were 790 s over the 13 wakeup runs, 324 s over 3 supply runs, 285 s over 3 leakage runs, 192 s over 3 function runs and 157 s over 16 hd3 runs, with every other bench under 30 s in all.
+The clean-clone `.ci/run` of commit 8385b3b took 5.8 minutes of wall time on 8 cores and 34 processor-minutes (33.3 user, 0.9 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 306 s and that of `signoff/bba_gmr.toml` 20 s. The bench times that `make check` prints were 742 s over the 13 wakeup runs, 377 s over 3 supply runs, 250 s over 3 leakage runs, 234 s over 3 function runs, 135 s over 16 hd3 runs, 82 s for the flow, 45 s over 3 model runs and 12 s for the sequencer bench, with the three planted faults of the macro 92 s in all, their builds included, and every other bench under 30 s in all.
 
 ## 3. Use
 
