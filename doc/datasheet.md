@@ -45,7 +45,8 @@ The macro is specified over the conditions below. The three corners of the resul
 | Temperature | -40 | 27 | 85 | C |
 | Clock frequency | | 20 | | MHz |
 | Load, each output | | 2 | | pF |
-| Source | LTI equivalent of a 4-phase passive mixer, 240 ohm and 10 pF a side | | | |
+
+Every testbench drives the inputs from the linear time-invariant equivalent of a 4-phase passive mixer (240 ohm and 10 pF a side, noiseless in .noise) and the clock with 1 ns edges, and loads each output with 2 pF.
 
 ## 4. Electrical characteristics
 
@@ -112,7 +113,7 @@ The lower codes distort more at the same output swing, because they short part o
 
 ## 7. Wake-up
 
-en rising wakes the macro. The sequencer passes en through a two-stage synchroniser to pd_b, which starts the bias and closes the fast-settle switches of the coupling network (fs) for 36 clocks (1.8 us at 20 MHz). ready rises 59 clocks after pd_b, at 3.0 us after en at the earliest and at most one clock period plus cell delays later. The timeline below gives the events at tt. The bias and common-mode times come from the block simulations of the model bench (`signoff sim signoff/bosbeatamp.toml model`, tt, extracted bba_gmr), and the ready times from the sequencer bench's phase sweep of en over one clock period in 25 steps.
+en rising wakes the macro. The sequencer passes en through a two-stage synchroniser to pd_b, which starts the bias and closes the fast-settle switches of the coupling network (fs) for 36 clocks (1.8 us at 20 MHz). ready rises 59 clocks after pd_b, at 3.0 us after en at the earliest and at most one clock period plus cell delays later. The timeline below gives the events at tt. The bias and common-mode times come from the block simulations of the model bench, and the ready times from the sequencer bench's phase sweep of en over one clock period in 25 steps, both in run CI 8385b3b with the extracted bba_gmr.
 
 | Event | Time after en at tt |
 |---|---|
@@ -179,13 +180,13 @@ The sequencer (rtl/bba_sequencer.sv) is synchronous to clk, with en as the async
 | g24, g18 | tap switches of the 24 and 18 dB codes, gated by pd_b |
 | ready | high 59 clocks after pd_b, until en falls |
 
-A self-checking testbench around the RTL and the model sweeps the phase of en across one clock period in 25 steps and checks pd_b, the 36 clocks of fs, ready between 3.0 us and 3.05 us plus 3 ns of cell delay after en, the tap controls, the model's 1 MHz gain of each code within 1.5 dB (18.75, 24.73 and 30.54 dB at tt), power-down with the clock held and en pulses shorter than the wake-up. It runs its own block simulations at tt for the model's parameters, so a fault in a leaf moves the gains that it checks. A reset test in Icarus finds no unknown output on the RTL or on the Yosys netlist. The stock OpenROAD flow places and routes the sequencer on sky130_fd_sc_hd at 20 MHz with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate. It gives 36.4 ns of setup slack and 0.23 ns of hold slack with no routing or antenna violation, in 772 um2 of cells on a 37.5 um square die.
+A self-checking testbench around the RTL and the model sweeps the phase of en across one clock period in 25 steps and checks pd_b, the 36 clocks of fs, ready between 3.0 us and 3.05 us plus 3 ns of cell delay after en, the tap controls, the model's 1 MHz gain of each code within 1.5 dB (18.75, 24.73 and 30.54 dB at tt), power-down with the clock held and en pulses shorter than the wake-up (run CI 8385b3b, no failure). It runs its own block simulations at tt for the model's parameters, so a fault in a leaf moves the gains that it checks. A reset test in Icarus finds no unknown output on the RTL or on the Yosys netlist. The stock OpenROAD flow places and routes the sequencer on sky130_fd_sc_hd at 20 MHz with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate. It gives 36.4 ns of setup slack and 0.23 ns of hold slack with no routing or antenna violation, in 772 um2 of cells on a 37.5 um square die (flow bench, run CI 8385b3b).
 
 ![Routed sequencer](plots/bba_sequencer_layout.png)
 
 ## 11. Layout
 
-The gm-R core bba_gmr is drawn in Magic by a Tcl script with the kit's device generators. The input pair is a two-row common centroid (ABBA over BAAB) of four 8-finger units a side with dummies at the row ends, the tail and its reference, the cascodes, the PMOS sources and the CMFB pair are interdigitated with dummies, the gain resistor segments are interleaved about the center tap, and the tap switches sit in a deep n-well with their p-well tied to the center tap. The core is ringed by substrate and n-well taps. The cell measures 17,032 um2 and is clean in DRC (Magic and KLayout) and matches its schematic in LVS (39 devices, 12 ports) in the sign-off of its own configuration. The other leaves are not drawn yet and are simulated from their schematics.
+The gm-R core bba_gmr is drawn in Magic by a Tcl script with the kit's device generators. The input pair is a two-row common centroid (ABBA over BAAB) of four 8-finger units a side with dummies at the row ends, the tail and its reference, the cascodes, the PMOS sources and the CMFB pair are interdigitated with dummies, the gain resistor segments are interleaved about the center tap, and the tap switches sit in a deep n-well with their p-well tied to the center tap. The core is ringed by substrate and n-well taps. The cell measures 17,032 um2 and is clean in DRC (Magic and KLayout) and matches its schematic in LVS (39 devices, 12 ports) in the sign-off of its own configuration (`signoff run signoff/bba_gmr.toml` in run CI 8385b3b). The other leaves are not drawn yet and are simulated from their schematics.
 
 ![Layout of bba_gmr](plots/bba_gmr_layout.png)
 
