@@ -73,4 +73,4 @@ At tt the macro draws 1.1 nA in power-down, which the bench prints as standby_ua
 A generated deck rerun by hand with plain ngspice read an active current 0.6% higher than `signoff sim`, because signoff starts ngspice with its own start-up file (ngbehavior = hsa among others). Scratch reruns now set SPICE_USERINIT_DIR to the spice folder of a signoff run.
 
 ## Gain code chosen by .if
-The first deck for HD3 against output swing chose the held core of each code with `.if (code == 24)` blocks around the instances. Under signoff every such run stopped with "Undefined parameter [crdlm3]" from the kit's model files, because ngspice evaluates the `.if` before the kit's parameters are known. The hd3 deck now drives the tap-switch buffers of one held core (`bba_core_run_code`) from two sources whose level follows `gain_code`, so one deck serves every code, and the sign-off run keeps the 30 dB code and 1.0 Vpp as its defaults (-65.346 dBc at tt before and after the change).
+The first deck for HD3 against output swing chose the held core of each code with `.if (code == 24)` blocks around the instances. Under signoff a small trial deck with such a block stopped with "Undefined parameter [crdlm3]" in the kit's model files, and the same deck without the block ran. The hd3 deck now drives the tap-switch buffers of one held core (`bba_core_run_code`) from two sources whose level follows `gain_code`, so one deck serves every code, and the sign-off run keeps the 30 dB code and 1.0 Vpp as its defaults (-65.346 dBc at tt before and after the change).
