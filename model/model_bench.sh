@@ -22,14 +22,8 @@ fi
 # Transistor reference: .ac of the held core
 # ------------------------------------------------------------------------------
 
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-    "$root/model/blocks/core_ac.sp" > "$dir/core_ac.sp"
-if ! (cd "$dir" && ngspice -b core_ac.sp > core_ac.log 2>&1) \
-   || grep -E -i -q '^error|fatal|no such vector|transient op failed|aborted|too small' "$dir/core_ac.log"; then
-    tail -20 "$dir/core_ac.log" >&2
-    echo "model_bench.sh: the .ac of bba_core failed" >&2
-    exit 1
-fi
+source "$root/model/run_deck.sh"
+run_deck core_ac "$dir"
 core_db=$(sed -n 's/^core_gain_db = \([-+0-9.eE]*\)$/\1/p' "$dir/core_ac.log" | tail -n 1)
 if [[ -z $core_db ]]; then
     echo "model_bench.sh: no core gain in $dir/core_ac.log" >&2

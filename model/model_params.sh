@@ -26,28 +26,11 @@ rm -f "$outdir/model_params.txt"
 # Block decks
 # ------------------------------------------------------------------------------
 
-# ngspice can end with status 0 after an error in its control section, so a
-# run also fails on any error line in its log. A failed gmin or source
-# stepping is no error when the transient operating point after it succeeds.
-errors='^error|fatal|no such vector|transient op failed|aborted|too small'
-run_deck() {
-    local name=$1
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-        "$root/model/blocks/$name.sp" > "$outdir/$name.sp"
-    if ! (cd "$outdir" && ngspice -b "$name.sp" > "$name.log" 2>&1); then
-        echo "model_params.sh: ngspice failed on $name.sp, see $outdir/$name.log" >&2
-        exit 1
-    fi
-    if grep -E -i -q "$errors" "$outdir/$name.log"; then
-        grep -E -i "$errors" "$outdir/$name.log" | head -5 >&2
-        echo "model_params.sh: errors in $outdir/$name.log" >&2
-        exit 1
-    fi
-}
+source "$root/model/run_deck.sh"
 
-run_deck ac
-run_deck wake
-run_deck cubic
+run_deck ac "$outdir"
+run_deck wake "$outdir"
+run_deck cubic "$outdir"
 
 # ------------------------------------------------------------------------------
 # Parameters
