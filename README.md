@@ -78,7 +78,7 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 The 24 and 18 dB codes give 24.47 to 24.80 dB and 18.45 to 18.77 dB at 1 MHz over the locked corners (ac bench). The macro draws 1.295 mA at tt (supply bench). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 10.4 mV, the wake-up offset reaches 1.23 mV and HD3 -64.8 dBc.
 
-The clean-clone `.ci/run` of commit 8385b3b took 5.8 minutes of wall time on 8 cores and 34 processor-minutes (33.3 user, 0.9 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 306 s and that of `signoff/bba_gmr.toml` 20 s. The bench times that `make check` prints were 742 s over the 13 wakeup runs, 377 s over 3 supply runs, 250 s over 3 leakage runs, 234 s over 3 function runs, 135 s over 16 hd3 runs, 82 s for the flow, 45 s over 3 model runs and 12 s for the sequencer bench, with the three planted faults of the macro 92 s in all, their builds included, and every other bench under 30 s in all.
+The clean-clone `.ci/run` of commit 8385b3b took 5.8 minutes of wall time on 8 cores and 34 processor-minutes (33.3 user, 0.9 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 306 s and that of `signoff/bba_gmr.toml` 20 s. The bench times that `make check` prints were 742 s over the 13 wakeup runs, 377 s over 3 supply runs, 250 s over 3 leakage runs, 234 s over 3 function runs, 135 s over 16 hd3 runs, 82 s for the flow, 45 s over 3 model runs and 12 s for the sequencer bench, with the three planted faults of the macro 92 s in all, their builds included, and every other bench under 30 s in all. After the model bench and the parameter script were given one shared deck runner, a second clean-clone `.ci/run` at commit 3a8f5f8 ended the same way (SIGNOFF PASS for the macro, SIGNOFF OPEN on the one `tool:` row for bba_gmr) in 6.1 minutes and 36 processor-minutes.
 
 ## 3. Use
 
