@@ -61,32 +61,35 @@ $(SEQ)/bba_sequencer_logic.spice: $(SEQ)/bba_sequencer.json scripts/cells_to_spi
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
-# Layout of bba_gmr
+# Leaf layouts
 # ------------------------------------------------------------------------------
 
+# Every leaf with a script in layout/ is drawn, each in a folder of its own
 LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(filter $(LEAVES),$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout
-layout: $(LAYOUT)/bba_gmr.gds $(LAYOUT)/bba_gmr.extracted.spice
+layout: $(DRAWN:%=$(LAYOUT)/%.gds) $(DRAWN:%=$(LAYOUT)/%.extracted.spice)
 all: layout
 
 # Magic exits 0 whatever its script does, so the script runs under catch
-# $(call magic,SCRIPT,LOG) runs a Tcl script in $(LAYOUT)
-magic = cd $(LAYOUT) && echo 'if {[catch {source $(abspath $(1))} message]} {puts stderr "$(notdir $(1)): $$message"; exit 1}; exit 0' \
-    | magic -dnull -noconsole -rcfile $(MAGICRC) > $(2) 2>&1 || { tail -5 $(2); exit 1; }
+# $(call magic,FOLDER,SETUP,SCRIPT,LOG) runs a Tcl script in FOLDER after SETUP
+magic = cd $(1) && echo '$(2); if {[catch {source $(abspath $(3))} message]} {puts stderr "$(notdir $(3)): $$message"; exit 1}; exit 0' \
+    | magic -dnull -noconsole -rcfile $(MAGICRC) > $(4) 2>&1 || { tail -5 $(4); exit 1; }
 
-$(LAYOUT)/bba_gmr.gds: layout/bba_gmr.tcl
-	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	$(call magic,$<,magic.log)
-	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+$(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf $(LAYOUT)/$* && mkdir -p $(LAYOUT)/$*
+	$(call magic,$(LAYOUT)/$*,set cell $*,$<,magic.log)
+	@test -s $(LAYOUT)/$*/$*.gds || { echo "Magic wrote no $(LAYOUT)/$*/$*.gds"; exit 1; }
+	cp $(LAYOUT)/$*/$*.gds $@
 
 # Magic gives every finger as a device; the simulated netlist has the schematic's
-$(LAYOUT)/bba_gmr.extracted.spice: $(LAYOUT)/bba_gmr.gds layout/bba_gmr_extract.tcl scripts/merge_fingers.py $(BUILD)/xschem/bba_gmr.spice
-	@rm -f $(LAYOUT)/bba_gmr.magic.spice
-	$(call magic,layout/bba_gmr_extract.tcl,extract.log)
-	@test -s $(LAYOUT)/bba_gmr.magic.spice || { echo "Magic wrote no $(LAYOUT)/bba_gmr.magic.spice"; exit 1; }
-	python3 scripts/merge_fingers.py $(BUILD)/xschem/bba_gmr.spice $(LAYOUT)/bba_gmr.magic.spice $@ --cell bba_gmr
+$(LAYOUT)/%.extracted.spice: $(LAYOUT)/%.gds layout/extract.tcl scripts/merge_fingers.py $(BUILD)/xschem/%.spice
+	@rm -f $(LAYOUT)/$*/$*.magic.spice
+	$(call magic,$(LAYOUT)/$*,set cell $*,layout/extract.tcl,extract.log)
+	@test -s $(LAYOUT)/$*/$*.magic.spice || { echo "Magic wrote no $(LAYOUT)/$*/$*.magic.spice"; exit 1; }
+	python3 scripts/merge_fingers.py $(BUILD)/xschem/$*.spice $(LAYOUT)/$*/$*.magic.spice $@ --cell $*
 
 # ------------------------------------------------------------------------------
 # Simulation and tests

@@ -1,11 +1,11 @@
 # ==============================================================================
-# bba_gmr_extract.tcl   Flat extraction of the gm-R core's GDS
+# extract.tcl   Flat extraction of a leaf's GDS
 # ==============================================================================
 
-# Capacitance only, as the sign-off extraction; the GDS is read back so that
-# the netlist is that of the checked file
-gds read bba_gmr.gds
-load bba_gmr
+# The Makefile sets cell. Capacitance only, as the sign-off extraction; the GDS
+# is read back so that the netlist is that of the checked file.
+gds read $cell.gds
+load $cell
 select top cell
 extract do local
 extract no resistance
@@ -14,4 +14,4 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o bba_gmr.magic.spice
+ext2spice -o $cell.magic.spice
