@@ -209,7 +209,7 @@ crossings: all
 	@status=0; \
 	$(MAKE) --no-print-directory -j $(JOBS) crossing-runs || status=1; \
 	python3 scripts/crossing_table.py $(CROSSING_DIR) --config $(CROSSING_CONFIG) \
-	    --limits signoff/bosbeatamp.limits.toml --benches "$(BENCHES)" --crossings "$(CROSSINGS)" \
+	    --benches "$(BENCHES)" --crossings "$(CROSSINGS)" \
 	    --output $(CROSSING_RECORD) || status=1; \
 	exit $$status
 

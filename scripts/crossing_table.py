@@ -7,6 +7,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -62,6 +63,10 @@ INTRODUCTIONS = {
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
+# "row gain_1mhz, met on the schematic: 30.54 dB (at least 28.5, at most 31.5) at tt"
+ROW_LINE = re.compile(r"^row (?P<row>[\w.-]+), (?P<verdict>met|missed|not measured)(?P<netlist>[^:]*): (?P<rest>.*)$")
+JUDGED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]*?))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
+
 
 class RecordError(Exception):
     pass
@@ -81,24 +86,6 @@ def read_toml(path):
         raise RecordError(f"{path}: {error}")
 
 
-def read_limits(path):
-    """Binding rows of the specification, as {bench: {figure: [row, ...]}}.
-
-    Stretch rows gate nothing and mismatch rows need samples, which the
-    crossings do not draw, so both are left out.
-    """
-    rows = {}
-    for spec in read_toml(path).get("spec", []):
-        if spec.get("stretch") or spec.get("samples"):
-            continue
-        try:
-            bench, figure = spec["figure"].split(".", 1)
-        except (KeyError, ValueError):
-            raise RecordError(f"{path}: row {spec.get('name', '?')} has no figure BENCH.NAME")
-        rows.setdefault(bench, {}).setdefault(figure, []).append(spec)
-    return rows
-
-
 def read_crossings(path):
     corners = read_toml(path).get("corner", [])
     if not corners:
@@ -110,9 +97,9 @@ def read_crossings(path):
     return corners
 
 
-def read_drawn(path):
-    """Cells that the configuration, with its includes, simulates from a layout."""
-    drawn, pending, seen = [], [path], set()
+def read_configuration(path):
+    """Cells simulated from a layout and the names of stretch rows, over the includes."""
+    drawn, stretch, pending, seen = set(), set(), [path], set()
     while pending:
         current = pending.pop()
         if current in seen:
@@ -121,36 +108,15 @@ def read_drawn(path):
         settings = read_toml(current)
         included = settings.get("include", [])
         pending += [included] if isinstance(included, str) else list(included)
-        drawn += [cell["name"] for cell in settings.get("cell", [])
-                  if cell.get("name") and (cell.get("layout") or cell.get("extracted"))]
-    return sorted(set(drawn))
-
-
-def read_values(path, crossing):
-    """Rows measured at the crossing itself, as {row: (value, netlist)}."""
-    try:
-        with open(path, newline="") as source:
-            lines = list(csv.reader(source))
-    except OSError as error:
-        raise RecordError(f"{os.path.basename(path)} cannot be read: {error.strerror}")
-    if not lines or lines[0] != VALUES_HEADER:
-        raise RecordError(f"{os.path.basename(path)} does not start with the header {','.join(VALUES_HEADER)}")
-    values = {}
-    for number, fields in enumerate(lines[1:], 2):
-        if not fields:
-            continue
-        if len(fields) != len(VALUES_HEADER):
-            raise RecordError(f"{os.path.basename(path)} line {number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
-        row, where, text, _unit, netlist = fields
-        if where != crossing:
-            continue
-        if text == "":
-            continue
-        value = to_number(text)
-        if value is None:
-            raise RecordError(f"{os.path.basename(path)} line {number}: '{text}' is not a finite number")
-        values[row] = (value, netlist)
-    return values
+        library = settings.get("library", {})
+        default = bool(library.get("layout") or library.get("extracted"))
+        cells = {name: default for name in library.get("cells", [])}
+        for cell in settings.get("cell", []):
+            if cell.get("name"):
+                cells[cell["name"]] = bool(cell.get("layout", default) or cell.get("extracted", default))
+        drawn |= {name for name, laid in cells.items() if laid}
+        stretch |= {spec["name"] for spec in settings.get("spec", []) if spec.get("stretch") and "name" in spec}
+    return sorted(drawn), stretch
 
 
 def to_number(text):
@@ -161,14 +127,48 @@ def to_number(text):
     return value if math.isfinite(value) else None
 
 
+def read_values(path, crossing):
+    """Rows that signoff measured at the crossing itself, as {row: (value, unit, netlist)}."""
+    name = os.path.basename(path)
+    try:
+        with open(path, newline="") as source:
+            lines = list(csv.reader(source))
+    except OSError as error:
+        raise RecordError(f"{name} cannot be read: {error.strerror}")
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RecordError(f"{name} does not start with the header {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise RecordError(f"{name} line {number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = fields
+        if where != crossing or text == "":
+            continue
+        value = to_number(text)
+        if value is None:
+            raise RecordError(f"{name} line {number}: '{text}' is not a finite number")
+        values[row] = (value, unit, netlist)
+    return values
+
+
+class Verdict:
+    def __init__(self, row, verdict, limit="", reason=""):
+        self.row = row
+        self.verdict = verdict
+        self.limit = limit
+        self.reason = reason
+
+
 def read_log(path, bench, crossing):
-    """Figures of the summary line and the reasons that signoff sim gave."""
+    """Summary figures, signoff's verdict on each row at the crossing, and the reasons given."""
     try:
         with open(path, errors="replace") as source:
             lines = [line.rstrip("\n") for line in source]
     except OSError:
-        return {}, ["the run left no log"]
-    figures, reasons = {}, []
+        return {}, {}, ["the run left no log"]
+    figures, verdicts, reasons = {}, {}, []
     prefix = f"{bench} {crossing}: "
     for line in lines:
         if line.startswith(prefix):
@@ -179,14 +179,31 @@ def read_log(path, bench, crossing):
                     figures[name.strip()] = text.strip()
             else:
                 reasons.append(line[len(prefix):])
-        elif ", not measured: " in line and line.startswith("row "):
-            reasons.append(line.split(", not measured: ", 1)[1])
-        elif line.startswith("SIGNOFF ERROR") or line.startswith("Traceback"):
-            reasons.append(line)
-    if not figures and not reasons:
+            continue
+        if not line.startswith("row "):
+            if line.startswith("SIGNOFF ERROR") or line.startswith("Traceback"):
+                reasons.append(line)
+            continue
+        match = ROW_LINE.match(line)
+        if not match:
+            reasons.append(f"unread line: {line}")
+            continue
+        row, verdict, rest = match.group("row"), match.group("verdict"), match.group("rest")
+        if verdict == "not measured":
+            if f" at {crossing}," in rest or rest.endswith(f" at {crossing}") or " at " not in rest:
+                verdicts[row] = Verdict(row, verdict, reason=rest)
+                reasons.append(rest)
+            continue
+        judged = JUDGED.match(rest)
+        if not judged:
+            reasons.append(f"unread line: {line}")
+            continue
+        if judged.group("where") == crossing:
+            verdicts[row] = Verdict(row, verdict, limit=judged.group("limit"))
+    if not figures and not verdicts and not reasons:
         last = [line for line in lines if line.strip()]
         reasons.append(last[-1] if last else "the log is empty")
-    return figures, reasons
+    return figures, verdicts, reasons
 
 
 def read_run_file(path):
@@ -203,50 +220,6 @@ def read_run_file(path):
 
 
 # ------------------------------------------------------------------------------
-# Limits and worst case
-# ------------------------------------------------------------------------------
-
-def limit_at(rows, crossing):
-    """Tightest bounds of the rows that apply at the crossing, or None."""
-    low, high, found = None, None, False
-    for row in rows:
-        if "corners" in row and crossing not in row["corners"]:
-            continue
-        found = True
-        if "min" in row:
-            low = row["min"] if low is None else max(low, row["min"])
-        if "max" in row:
-            high = row["max"] if high is None else min(high, row["max"])
-    return (low, high) if found else None
-
-
-def margin(value, limit):
-    """Distance inside the nearer bound; negative outside it."""
-    low, high = limit
-    distances = []
-    if low is not None:
-        distances.append(value - low)
-    if high is not None:
-        distances.append(high - value)
-    return min(distances) if distances else math.inf
-
-
-def is_miss(value, limit):
-    return limit is not None and margin(value, limit) < 0
-
-
-def worst(entries):
-    """The (crossing, value, limit) entry nearest its limit, or None.
-
-    Entries without a limit are left out, and the first of equal margins wins.
-    """
-    judged = [entry for entry in entries if entry[2] is not None]
-    if not judged:
-        return None
-    return min(judged, key=lambda entry: margin(entry[1], entry[2]))
-
-
-# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -254,25 +227,15 @@ class Run:
     def __init__(self, bench, crossing):
         self.bench = bench
         self.crossing = crossing
-        self.figures = {}
+        self.rows = {}         # row: (value, unit, verdict, limit)
+        self.figures = {}      # figure printed beside the rows: value
         self.netlists = set()
         self.failures = []
         self.info = {}
 
 
-def figures_of(bench, limits):
-    """Ordered (figure, unit, rows) of a bench: rows of the specification first."""
-    figures = []
-    for figure, rows in limits.get(bench, {}).items():
-        figures.append((figure, rows[0].get("unit", ""), rows))
-    for figure, unit in EXTRA_FIGURES.get(bench, []):
-        if figure not in limits.get(bench, {}):
-            figures.append((figure, unit, []))
-    return figures
-
-
-def collect_run(root, bench, crossing, limits, expected):
-    """One run's figures and failures, or None where it was neither run nor expected."""
+def collect_run(root, bench, crossing, expected):
+    """One run's rows, figures and failures, or None where it was neither run nor expected."""
     base = os.path.join(root, bench, crossing)
     info = read_run_file(base + ".run")
     if info is None and not expected and not os.path.isdir(base):
@@ -283,7 +246,7 @@ def collect_run(root, bench, crossing, limits, expected):
         run.failures.append("the run left no record of its end (stopped, or never started)")
         info = {}
     run.info = info
-    logged, reasons = read_log(base + ".log", bench, crossing)
+    logged, verdicts, reasons = read_log(base + ".log", bench, crossing)
 
     try:
         values = read_values(os.path.join(base, "spec", "values.csv"), crossing)
@@ -291,20 +254,21 @@ def collect_run(root, bench, crossing, limits, expected):
         values = {}
         run.failures.append(str(error))
 
-    rows_by_name = {row["name"]: figure
-                    for figure, rows in limits.get(bench, {}).items() for row in rows}
-    for row, (value, netlist) in values.items():
-        figure = rows_by_name.get(row)
-        if figure is not None:
-            run.figures[figure] = value
-            run.netlists.add(netlist)
+    for row, verdict in verdicts.items():
+        if verdict.verdict == "not measured":
+            continue
+        if row not in values:
+            run.failures.append(f"row {row} has a verdict and no value")
+            continue
+        value, unit, netlist = values[row]
+        run.rows[row] = (value, unit, verdict.verdict, verdict.limit)
+        run.netlists.add(netlist)
+    for row in values:
+        if row not in verdicts:
+            run.failures.append(f"row {row} has a value and no verdict")
 
     missing = []
-    for figure, _unit, rows in figures_of(bench, limits):
-        if rows and limit_at(rows, crossing) is not None:
-            if figure not in run.figures:
-                missing.append(figure)
-            continue
+    for figure, _unit in EXTRA_FIGURES.get(bench, []):
         text = logged.get(figure)
         value = None if text is None else to_number(text)
         if value is None:
@@ -313,8 +277,10 @@ def collect_run(root, bench, crossing, limits, expected):
             run.figures[figure] = value
     if missing:
         run.failures.append("no figure " + ", ".join(missing))
+    if not verdicts and not run.failures:
+        run.failures.append("signoff judged no row at this crossing")
 
-    if run.failures:
+    if run.failures or any(verdict.verdict == "not measured" for verdict in verdicts.values()):
         run.failures.extend(reason for reason in reasons if reason not in run.failures)
         status = info.get("status")
         if status not in (None, "0", "1"):
@@ -322,13 +288,13 @@ def collect_run(root, bench, crossing, limits, expected):
     return run
 
 
-def collect(root, benches, crossings, limits, expected_benches, expected_crossings):
+def collect(root, benches, crossings, expected_benches, expected_crossings):
     runs = {}
     for bench in benches:
         for corner in crossings:
             name = corner["name"]
             expected = bench in expected_benches and name in expected_crossings
-            run = collect_run(root, bench, name, limits, expected)
+            run = collect_run(root, bench, name, expected)
             if run is not None:
                 runs[bench, name] = run
     return runs
@@ -340,36 +306,6 @@ def collect(root, benches, crossings, limits, expected_benches, expected_crossin
 
 def number(value):
     return f"{value:.4g}"
-
-
-def limit_text(limit):
-    if limit is None:
-        return "none"
-    low, high = limit
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f"at least {low:g}"
-    if high is not None:
-        return f"at most {high:g}"
-    return "none"
-
-
-def figure_limit_text(rows, crossings):
-    """Limit of a figure over the crossings, as one cell."""
-    if not rows:
-        return "none"
-    texts = {limit_text(limit_at(rows, corner["name"])) for corner in crossings
-             if limit_at(rows, corner["name"]) is not None}
-    if not texts:
-        named = sorted({name for row in rows for name in row.get("corners", [])})
-        return "none here (" + ", ".join(named) + " only)" if named else "none"
-    return " or ".join(sorted(texts))
-
-
-def cell(value, limit):
-    text = number(value)
-    return f"{text} **miss**" if is_miss(value, limit) else text
 
 
 def words(names):
@@ -397,69 +333,79 @@ def passive_text(corner):
     return f"resistors {res or 'typical'}, capacitors {cap or 'typical'}"
 
 
-def bench_section(index, bench, crossings, runs, limits):
-    figures = figures_of(bench, limits)
-    header = ["Crossing"] + [f"{figure} ({unit})" if unit else figure for figure, unit, _ in figures]
-    lines = [["Limit"] + [figure_limit_text(rows, crossings) for _, _, rows in figures]]
-
-    entries = {figure: [] for figure, _, _ in figures}
+def columns_of(bench, runs, crossings):
+    """Rows in the order signoff printed them, then the other figures of the bench."""
+    rows, units = [], {}
     for corner in crossings:
-        name = corner["name"]
-        run = runs.get((bench, name))
-        line = [name]
-        for figure, _unit, rows in figures:
+        run = runs.get((bench, corner["name"]))
+        for row, (_value, unit, _verdict, _limit) in (run.rows.items() if run else []):
+            if row not in rows:
+                rows.append(row)
+                units[row] = unit
+    figures = [(figure, unit) for figure, unit in EXTRA_FIGURES.get(bench, [])]
+    return [(row, units[row], True) for row in rows] + [(figure, unit, False) for figure, unit in figures]
+
+
+def row_cell(entry):
+    value, _unit, verdict, _limit = entry
+    return f"{number(value)} **miss**" if verdict == "missed" else number(value)
+
+
+def bench_section(index, bench, crossings, runs, stretch):
+    columns = columns_of(bench, runs, crossings)
+    header = ["Crossing"]
+    for name, unit, is_row in columns:
+        label = f"{name} ({unit})" if unit else name
+        header.append(f"{label}, stretch" if name in stretch else label)
+
+    limits = []
+    for name, _unit, is_row in columns:
+        texts = sorted({runs[bench, corner["name"]].rows[name][3] for corner in crossings
+                        if is_row and (bench, corner["name"]) in runs and name in runs[bench, corner["name"]].rows})
+        limits.append(" or ".join(texts) if texts else "none")
+    lines = [["Limit"] + limits]
+
+    for corner in crossings:
+        run = runs.get((bench, corner["name"]))
+        line = [corner["name"]]
+        for name, _unit, is_row in columns:
             if run is None:
                 line.append("not run")
-                continue
-            if figure not in run.figures:
-                line.append("failed")
-                continue
-            limit = limit_at(rows, name) if rows else None
-            line.append(cell(run.figures[figure], limit))
-            entries[figure].append((name, run.figures[figure], limit))
+            elif is_row:
+                line.append(row_cell(run.rows[name]) if name in run.rows else "failed")
+            else:
+                line.append(number(run.figures[name]) if name in run.figures else "failed")
         lines.append(line)
-
-    worst_line = ["Worst"]
-    for figure, _, _ in figures:
-        pick = worst(entries[figure])
-        worst_line.append("" if pick is None else f"{cell(pick[1], pick[2])} ({pick[0]})")
-    lines.append(worst_line)
 
     out = [f"## {index}. {TITLES.get(bench, bench)} ({bench})", "",
            INTRODUCTIONS.get(bench, f"The {bench} bench gives the figures below."), ""]
     return out + table(header, lines) + [""]
 
 
-def misses_of(runs, limits, order):
+def misses_of(runs, order, stretch):
     found = []
     for bench, name in order:
-        run = runs[bench, name]
-        for figure, unit, rows in figures_of(bench, limits):
-            if figure in run.figures and rows:
-                limit = limit_at(rows, name)
-                if is_miss(run.figures[figure], limit):
-                    found.append([bench, figure, name, f"{number(run.figures[figure])} {unit}".strip(),
-                                  f"{limit_text(limit)} {unit}".strip()])
+        for row, (value, unit, verdict, limit) in runs[bench, name].rows.items():
+            if verdict == "missed":
+                found.append([bench, row + (" (stretch)" if row in stretch else ""), name,
+                              f"{number(value)} {unit}".strip(), limit])
     return found
 
 
 def netlist_sentence(runs, drawn):
     netlists = sorted({netlist for run in runs.values() for netlist in run.netlists})
-    if drawn and netlists and set(netlists) <= {"schematic", "configured"}:
-        return (f"The configuration simulates {words(drawn)} from {'its' if len(drawn) == 1 else 'their'} "
-                "extracted layout, and every other leaf from the netlist written by xschem, with the levels above "
-                "them in SPICE. A values file reads schematic wherever its bench also holds a leaf that is not "
-                "drawn, which every bench here does.")
-    if netlists == ["schematic"]:
-        return ("Every figure comes from the schematic: the leaf netlists written by xschem, with the levels "
-                "above them in SPICE, as each run's values file states. No run simulated an extracted layout.")
     if not netlists:
         return "No run gave a values file naming its netlist, so the source of the figures is not known."
-    return ("The figures come from the netlists " + ", ".join(netlists) +
-            " as each run's values file states. Section 2 gives the netlist of each bench.")
+    if drawn:
+        source = (f"The configuration simulates {words(drawn)} from {'its' if len(drawn) == 1 else 'their'} "
+                  "extracted layout, and every other leaf from the netlist written by xschem, with the levels above "
+                  "them in SPICE.")
+    else:
+        source = "The configuration simulates every leaf from the netlist written by xschem, with the levels above them in SPICE."
+    return source + " The values files name the netlists " + ", ".join(netlists) + "."
 
 
-def render(config, folder, crossings, runs, limits, benches, drawn=()):
+def render(config, folder, crossings, runs, benches, drawn=(), stretch=()):
     order = [(bench, corner["name"]) for bench in benches for corner in crossings if (bench, corner["name"]) in runs]
     failed = [runs[key] for key in order if runs[key].failures]
     run_benches = [bench for bench in benches if any(key[0] == bench for key in order)]
@@ -477,9 +423,9 @@ def render(config, folder, crossings, runs, limits, benches, drawn=()):
            "-40 to 85 C, while its locked limits judge three corners (tt, ss_cold and ff_hot). This record gives the "
            "figures at the crossings of those ranges with the process corners and the passives. Each bench runs once "
            f"at each crossing through `signoff sim` with the configuration `{config}`, without mismatch samples. "
-           "The crossings are not part of CI, so this record is not a sign-off, and neither stretch nor mismatch "
-           "rows are judged here. A figure outside the specification's limit is marked **miss**, and the worst "
-           "figure of each column is the one nearest its limit.",
+           "The crossings are not part of CI, so this record is not a sign-off. Each row's figure comes from the "
+           "values file of its run and its verdict from the line that signoff printed for it, with the limit that "
+           "line gives. A row that signoff reports as missed is marked **miss**. Mismatch rows are not run here.",
            "",
            netlist_sentence(runs, list(drawn)),
            "",
@@ -492,9 +438,8 @@ def render(config, folder, crossings, runs, limits, benches, drawn=()):
                   for corner in crossings])
 
     out += ["", "## 2. Runs", "",
-            f"Each run is `signoff sim {config} BENCH --corner CROSSING --samples 0 --out {folder}/BENCH/CROSSING`, "
-            "and its figures are read from the values file and the log that it leaves. The table below gives the runs "
-            "of each bench, with the date of the first and the last start.",
+            f"Each run is `signoff sim {config} BENCH --corner CROSSING --samples 0 --out {folder}/BENCH/CROSSING`. "
+            "The table below gives the runs of each bench, with the date of the first and the last start.",
             ""]
     lines = []
     for bench in run_benches:
@@ -504,8 +449,7 @@ def render(config, folder, crossings, runs, limits, benches, drawn=()):
         seconds = [value for value in seconds if value is not None]
         netlists = sorted({netlist for key in keys for netlist in runs[key].netlists})
         lines.append([bench, str(len(keys)), str(sum(1 for key in keys if runs[key].failures)),
-                      ", ".join(netlists) or "unknown",
-                      date_range(starts),
+                      ", ".join(netlists) or "unknown", date_range(starts),
                       f"{max(seconds):.0f}" if seconds else "unknown"])
     out += table(["Bench", "Runs", "Failed", "Netlist", "Started", "Longest run (s)"], lines)
 
@@ -532,17 +476,17 @@ def render(config, folder, crossings, runs, limits, benches, drawn=()):
     else:
         out += [f"Every one of the {len(order)} runs gave all its figures."]
 
-    misses = misses_of(runs, limits, order)
+    misses = misses_of(runs, order, set(stretch))
     out += ["", "## 4. Misses", ""]
     if misses:
-        out += ["The figures below lie outside the specification's limits.", ""]
-        out += table(["Bench", "Figure", "Crossing", "Value", "Limit"], misses)
+        out += ["signoff reported the rows below as missed.", ""]
+        out += table(["Bench", "Row", "Crossing", "Value", "Limit"], misses)
     else:
-        out += ["No figure lies outside the specification's limits."]
+        out += ["signoff reported no row as missed."]
     out += [""]
 
     for index, bench in enumerate(run_benches, 5):
-        out += bench_section(index, bench, crossings, runs, limits)
+        out += bench_section(index, bench, crossings, runs, set(stretch))
     return "\n".join(out).rstrip("\n") + "\n", failed
 
 
@@ -554,14 +498,12 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Write the crossed-corner record from signoff sim runs.")
     parser.add_argument("runs", help="folder holding BENCH/CROSSING run folders")
     parser.add_argument("--config", required=True, help="configuration defining the crossings")
-    parser.add_argument("--limits", required=True, help="locked limits of the specification")
     parser.add_argument("--benches", default="", help="benches started by this invocation")
     parser.add_argument("--crossings", default="", help="crossings started by this invocation")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
     try:
-        limits = read_limits(arguments.limits)
         crossings = read_crossings(arguments.config)
         if not os.path.isdir(arguments.runs):
             raise RecordError(f"{arguments.runs} is not a folder")
@@ -571,11 +513,11 @@ def main(argv):
             if name not in known:
                 raise RecordError(f"{name} is not a crossing of {arguments.config}")
         benches = BENCH_ORDER + sorted(set(arguments.benches.split()) - set(BENCH_ORDER))
-        runs = collect(arguments.runs, benches, crossings, limits, set(arguments.benches.split()), set(started))
+        runs = collect(arguments.runs, benches, crossings, set(arguments.benches.split()), set(started))
         if not runs:
             raise RecordError(f"{arguments.runs} holds no runs")
-        drawn = read_drawn(arguments.config)
-        text, failed = render(arguments.config, arguments.runs.rstrip("/"), crossings, runs, limits, benches, drawn)
+        drawn, stretch = read_configuration(arguments.config)
+        text, failed = render(arguments.config, arguments.runs.rstrip("/"), crossings, runs, benches, drawn, stretch)
     except RecordError as error:
         print(f"crossing_table.py: {error}", file=sys.stderr)
         return 2

@@ -2,6 +2,8 @@
 # crossings.toml   Two crossings for the crossing table tests
 # ==============================================================================
 
+include = "tests/cases/crossing_table/stretch.toml"
+
 [[corner]]
 name    = "ss_1v62_85c"
 process = "ss"
