@@ -12,8 +12,10 @@ simulation, with its severity, the fix that the design carries and the bench
 or run that now covers it. Cases 11 and 12 came from a second review of the
 architecture. Cases 13 to 18 came from a review of the first transistor-level
 cut, which ran its own benches at the crossings of the supply, temperature,
-process and passive ranges, and of the plan for the rest. The figures quoted
-come from the schematic unless a row says otherwise.
+process and passive ranges, and of the plan for the rest. Cases 19 to 25 came
+from a review of the signed-off macro, with the gm-R core drawn, and of the
+plan for the steps beyond the specification. The figures quoted come from the
+schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +204,86 @@ come from the schematic unless a row says otherwise.
        the model, the sequencer bench, the flow and all four planted faults
        in it, took 34 processor-minutes and 5.8 minutes on 8 cores. The
        comparison runs of each shortened bench are in the testbench notes.
+   * - 19
+     - The I/Q gain match (0.1 dB over 10 samples) fails at today's sizes.
+       Each chain's tail reference (10/1 um), gain resistor segments
+       (1.41 um wide) and filter units give about 1% of gain sigma, so the
+       I-Q difference has a sigma near 0.13 dB and the worst of 10 samples
+       near 0.24 dB.
+     - high
+     - Planned for the Q channel step: the gain match is budgeted term by term
+       before the Q channel is drawn, with the tail reference and the bias
+       copies at 150 um2 or more, gain resistor segments about three times
+       larger in W and L and filter units about twice.
+     - Not built yet. A mismatch .ac of each term and the I/Q mismatch rows
+       over 10 fixed seeds will cover it.
+   * - 20
+     - With bw = 1, capacitors at four times their bw = 0 values give f0 near
+       2.1 MHz at tt and 2.65 MHz at ff_hot with low R and C, so 4 MHz lies
+       only about 8.8 dB down against the 12 dB row.
+     - high
+     - Planned for the second bandwidth step: bw = 1 capacitors sized from the
+       ideal formulas for f0 of about 1.45 MHz and Q of 0.71, trimmed on
+       transistors between the 1 MHz edge at ss_cold and the 4 MHz rejection
+       at ff_hot, with their switches in an isolated p-well or bootstrapped.
+     - Not built yet. The bw = 1 rows at every locked corner and at 1.62 V and
+       85 C will cover it.
+   * - 21
+     - A switched attenuator at the gm-R gates forms a high-pass with Cc
+       (about 540 ohm a side for a division by 4 puts the corner near
+       2.6 MHz), and rows on the 1 MHz gain and HD3 of the lower codes would
+       not see it.
+     - medium
+     - Planned for the linear gain-code step: the attenuator is struck, and
+       the lower codes use switched source degeneration between split tails.
+       Each lower code gets rows for 100 kHz and 4 MHz within 3 dB of its own
+       1 MHz gain.
+     - Not built yet. The ac bench's band-edge rows for the 24 and 18 dB codes
+       at every locked corner will cover it.
+   * - 22
+     - The I/Q macro's shared bias precharges four 79 pF gate nodes through
+       its fast-settle buffer, so vcm_in reaches its level about 1.15 us after
+       pd_b at ss_cold instead of 0.73 us, and the gates may be released short
+       of vcm_in.
+     - medium
+     - Planned for the Q channel step: the buffer's source and sink devices
+       double, or each chain gets its own buffer, and the I/Q macro is held to
+       the wake-up rows for both channels at the three corners.
+     - Not built yet. The wakeup bench of the I/Q macro at the three corners,
+       printing the gate common mode against vcm_in at release for both
+       chains, will cover it.
+   * - 23
+     - signoff/bba_gmr.toml ended SIGNOFF OPEN, because its row's bench (the
+       chain's ac bench) holds the four undrawn leaves and a row of kind
+       analog passes only when every leaf that its bench holds is drawn. Its
+       pending reason called that documented behaviour a tool fault.
+     - medium
+     - The four other leaves are drawn (bba_bias, bba_coupling, bba_ota and
+       bba_filter_rc), each with its own analog configuration that lists the
+       leaves its row's bench holds. While a row waited for an undrawn leaf,
+       its pending reason said so, without a tool reason.
+     - The five analog configurations in ``signoff/``, each run whole by
+       ``.ci/run``.
+   * - 24
+     - ``scripts/crossing_table.py`` judged each crossing's figures against the
+       limits again (limit_at, margin, is_miss, worst), which ``signoff sim``
+       already does for every row it runs.
+     - medium
+     - The record takes each row's figure from the run's ``spec/values.csv``
+       and its verdict and limit from the line that signoff prints for the
+       row. It keeps only the layout of the tables, and a run whose row has a
+       figure and no verdict, or a line it cannot read, is a failed run.
+     - ``make crossings``, whose record ``doc/crossings.md`` was written anew;
+       ``tests/test_crossing_table.py`` tests the reading of signoff's output
+       (a verdict taken as printed in both directions, a row with no verdict,
+       an unread line, garbled and missing values).
+   * - 25
+     - The leakage row is met with margin at 40 mVpp, but the datasheet gives
+       no leakage level at which the 1 MHz gain drops by 1 dB, which a system
+       designer needs to place the TX-RX isolation.
+     - low
+     - Planned for the linear gain-code step: the datasheet gives the leakage
+       amplitude for a 1 dB drop at each corner, for a small and a full-scale
+       beat.
+     - Not built yet. A make target that sweeps the leakage amplitude with the
+       leakage bench will cover it.
