@@ -163,16 +163,19 @@ $(BUILD)/venv/bin/python:
 	python3 -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib
 
 # ------------------------------------------------------------------------------
-# Layout view of bba_gmr, committed under doc/plots
+# Layout views of bba_gmr and of the five leaves, committed under doc/plots
 # ------------------------------------------------------------------------------
 
 PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+CHAIN_ORDER      := bba_bias bba_coupling bba_gmr bba_filter_rc bba_ota
 
 .PHONY: layout-plot
-layout-plot: $(LAYOUT)/bba_gmr.gds
+layout-plot: $(LAYOUT)/bba_gmr.gds $(CHAIN_ORDER:%=$(LAYOUT)/%.gds)
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/bba_gmr_layout.png --layers $(LAYER_PROPERTIES) --width 900 --height 840
+	$(PYTHON_EXE) scripts/plot_chain.py $(CHAIN_ORDER:%=$(LAYOUT)/%.gds) --png doc/plots/bba_chain_layout.png \
+	    --layers $(LAYER_PROPERTIES) --width 1400 --height 600
 
 # ------------------------------------------------------------------------------
 # Sequencer through the stock OpenROAD flow, layout view under doc/plots
