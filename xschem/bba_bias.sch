@@ -36,11 +36,24 @@ C {devices/lab_pin.sym} 440 500 0 1 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 480 530 0 0 {name=l7 lab=rs}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l8 lab=vss}
 T {K = 4} 520 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 500 0 0 {name=R1 W=1.41 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 500 0 0 {name=R1 W=1.41 L=4.955 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l9 lab=rs}
-C {devices/lab_pin.sym} 820 530 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l10 lab=rs1}
 C {devices/lab_pin.sym} 800 500 0 1 {name=l11 lab=vss}
 T {Rs sets 10 uA a branch} 880 440 0 0 0.2 0.2 {}
+T {Rs in four matched series units. Each unit adds a head, so the four bodies are 19.8 um in all against 23.5 um for one strip, and Rs stays 5.57 kohm.} 820 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 720 0 0 {name=R6 W=1.41 L=4.955 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 690 0 0 {name=l204 lab=rs1}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l205 lab=rs2}
+C {devices/lab_pin.sym} 800 720 0 1 {name=l206 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 960 720 0 0 {name=R7 W=1.41 L=4.955 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 690 0 0 {name=l207 lab=rs2}
+C {devices/lab_pin.sym} 960 750 0 0 {name=l208 lab=rs3}
+C {devices/lab_pin.sym} 940 720 0 1 {name=l209 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 720 0 0 {name=R8 W=1.41 L=4.955 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 690 0 0 {name=l210 lab=rs3}
+C {devices/lab_pin.sym} 1100 750 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 1080 720 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 500 0 0 {name=M3 W=20 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -492,24 +505,3 @@ C {sky130_fd_pr/res_high_po.sym} 820 4040 0 0 {name=R5 W=0.35 L=480 model=res_hi
 C {devices/lab_pin.sym} 820 4010 0 0 {name=l201 lab=vcm}
 C {devices/lab_pin.sym} 820 4070 0 0 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 800 4040 0 1 {name=l203 lab=vss}
-T {Wire loads} 0 4380 0 0 0.5 0.5 {}
-C {devices/parax_cap.sym} 100 4500 0 0 {name=C1 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 100 4490 0 0 {name=l204 lab=nb}
-C {devices/parax_cap.sym} 460 4500 0 0 {name=C2 value=30f gnd=vss m=1}
-C {devices/lab_pin.sym} 460 4490 0 0 {name=l205 lab=pb}
-C {devices/parax_cap.sym} 820 4500 0 0 {name=C3 value=30f gnd=vss m=1}
-C {devices/lab_pin.sym} 820 4490 0 0 {name=l206 lab=vcm_in}
-C {devices/parax_cap.sym} 1180 4500 0 0 {name=C4 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 1180 4490 0 0 {name=l207 lab=vcm}
-C {devices/parax_cap.sym} 1540 4500 0 0 {name=C5 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 1540 4490 0 0 {name=l208 lab=ib_gmr}
-C {devices/parax_cap.sym} 1900 4500 0 0 {name=C6 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 1900 4490 0 0 {name=l209 lab=ib_ota}
-C {devices/parax_cap.sym} 2260 4500 0 0 {name=C7 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 2260 4490 0 0 {name=l210 lab=vref}
-C {devices/parax_cap.sym} 2620 4500 0 0 {name=C8 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 2620 4490 0 0 {name=l211 lab=md}
-C {devices/parax_cap.sym} 100 4760 0 0 {name=C9 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 100 4750 0 0 {name=l212 lab=nf}
-C {devices/parax_cap.sym} 460 4760 0 0 {name=C10 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 460 4750 0 0 {name=l213 lab=pf}
