@@ -163,7 +163,7 @@ set row_inv [make_row row_inv $nfet 0.5 0.15 [list {{vss pd} {pd_b}} {{vss fs_b}
     {} {pd fs_b} {pd_b fs} vss]
 set row_small [make_row row_small $nfet 0.42 0.15 \
     [list {{vss sx} {pd}} {{vss vref} {pd}} {{vss nf} {pd}} {{vss fa} {fs_b}} {{vss fb} {fs_b}}] \
-    {} {sx vref nf fa fb} {pd fs_b} vss]
+    {} {sx nf vref fa fb} {pd fs_b} vss]
 set row_m44 [make_row row_m44 $nfet 2 0.15 [list {{pf pg} {fs}}] {pf pg} {} {fs} vss]
 set row_m31 [make_row row_m31 $nfet 4 0.15 [list {{tail td} {fs}}] {tail td} {} {fs} vss]
 set row_m6 [make_row row_m6 $nfet 4 1 [list {{sx vss} {nb}}] {sx} {} {nb} vss]
@@ -171,7 +171,7 @@ set row_m7 [make_row row_m7 $nfet 1 0.5 [list {{pb vss} {sx}}] {} {pb} {sx} vss]
 
 set row_pswitch [make_row row_pswitch $pfet 1 0.15 \
     [list {{vdd pd} {pd_b}} {{vdd pb} {pd_b}} {{vdd fs_b} {fs}} {{vdd md} {fs}} {{vdd pf} {fs}}] \
-    {} {pd pb fs_b md pf} {pd_b fs} vdd]
+    {} {pb pd fs_b md pf} {pd_b fs} vdd]
 set row_m42 [make_row row_m42 $pfet 2 0.5 [list {{vdd vt} {pd}}] {vt} {} {pd} vdd]
 set row_m5 [make_row row_m5 $pfet 0.42 12 [list {{vdd sx} {pd}}] {} {sx} {pd} vdd]
 
@@ -231,14 +231,14 @@ set gap_stack 1.5
 
 set x_a 2.5
 set width_a [row_width [lindex $row_copies 1]]
-set channel_a 12.5
+set channel_a 13.5
 set x_b [expr {$x_a + $width_a + $channel_a + $gap_stack}]
 set width_b [row_width [lindex $row_m5 1]]
-set channel_b 18.5
+set channel_b 15.5
 set x_c [expr {$x_b + $width_b + $channel_b + $gap_stack}]
 
-set top_a [stack_rows A $x_a 2.0 {row_core row_replica row_buffer row_input row_m43 row_m26}]
-set top_b [stack_rows B $x_b 2.0 {row_pd row_inv row_small row_m44 row_m31 row_m6 row_m7}]
+set top_a [stack_rows A $x_a 2.0 {row_core row_replica row_buffer row_input row_m43 row_m26 row_pd}]
+set top_b [stack_rows B $x_b 2.0 {row_inv row_small row_m44 row_m31 row_m6 row_m7}]
 
 # n-well over stacks A and B with its tap ring
 set well_x1 [expr {$x_a - 1.6}]
@@ -332,6 +332,20 @@ foreach stack {A B C} {
 # Routing
 # ==============================================================================
 
+# The supply trunks stand between the trunks of the core's nets and those that
+# swing at the fs and pd_b edges, and their tracks keep 3 um apart. An edge on pf once reached the start-up
+# node sx through 3.7 fF of neighbouring trunks and kept ib_gmr out of its
+# band for 1.6 us at ss_cold.
+proc net_group {net} {
+    if {$net in {vss vdd}} {
+        return supply
+    }
+    if {$net in {fs fs_b pf md fa fb pg tail td pd pd_b}} {
+        return switched
+    }
+    return quiet
+}
+
 # Every strap runs right into its stack's channel, where one m3 trunk for
 # each net joins its straps. Trunks of one channel share a column where their
 # spans are apart. A net in more than one stack gets an m4 track across the
@@ -359,7 +373,11 @@ proc route {} {
             if {$y < 1.0 || $y > $y_top - 1.6} continue
             set free 1
             dict for {other other_y} $track_y {
-                if {abs($other_y - $y) < 1.2} {
+                set apart 1.2
+                if {"supply" ni [list [net_group $net] [net_group $other]] && [net_group $net] ne [net_group $other]} {
+                    set apart 3.0
+                }
+                if {abs($other_y - $y) < $apart} {
                     set free 0
                     break
                 }
@@ -401,25 +419,30 @@ proc route {} {
         foreach key [dict keys $spans [list $stack *]] {
             lappend entries [concat [lindex $key 1] [dict get $spans $key]]
         }
-        set ends {}
-        foreach entry [lsort -real -index 1 $entries] {
-            lassign $entry net low high
-            set index 0
-            while {$index < [llength $ends] && [lindex $ends $index] > $low - 0.7} {
-                incr index
+        set used 0
+        foreach group {quiet supply switched} {
+            set ends {}
+            foreach entry [lsort -real -index 1 $entries] {
+                lassign $entry net low high
+                if {[net_group $net] ne $group} continue
+                set index 0
+                while {$index < [llength $ends] && [lindex $ends $index] > $low - 0.7} {
+                    incr index
+                }
+                if {$index == [llength $ends]} {
+                    lappend ends $high
+                } else {
+                    lset ends $index $high
+                }
+                set x [expr {$cx1 + 0.45 + ($used + $index) * 1.0}]
+                if {$x > $cx2 - 0.3} {
+                    error "channel $stack is too narrow for [expr {$used + [llength $ends]}] columns"
+                }
+                dict set column_x [list $stack $net] $x
             }
-            if {$index == [llength $ends]} {
-                lappend ends $high
-            } else {
-                lset ends $index $high
-            }
-            set x [expr {$cx1 + 0.45 + $index * 1.0}]
-            if {$x > $cx2 - 0.3} {
-                error "channel $stack is too narrow for [llength $ends] columns"
-            }
-            dict set column_x [list $stack $net] $x
+            incr used [llength $ends]
         }
-        puts "bba_bias: channel $stack holds [llength $ends] columns"
+        puts "bba_bias: channel $stack holds $used columns"
     }
 
     # straps run on to their trunks
