@@ -19,21 +19,61 @@ C {devices/iopin.sym} 0 240 0 0 {name=p8 lab=vcm_in}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l0 lab=gp}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l1 lab=inp}
-T {Cc 80 pF, bottom plate on the low-impedance pin} 330 40 0 0 0.2 0.2 {}
+T {Cc 80 pF, bottom plate on the low-impedance pin, 44 units interleaved with C2} 330 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l2 lab=gn}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l3 lab=inn}
-T {Cc 80 pF, bottom plate on the low-impedance pin} 590 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=R1 W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l4 lab=gp}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l5 lab=vcm_in}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l6 lab=vss}
-T {Rb 100 kohm, 20 kHz corner with Cc} 850 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=R2 W=0.69 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 -30 0 0 {name=l7 lab=gn}
-C {devices/lab_pin.sym} 1080 30 0 0 {name=l8 lab=vcm_in}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l9 lab=vss}
-T {Rb 100 kohm, 20 kHz corner with Cc} 1110 40 0 0 0.2 0.2 {}
+T {Cc 80 pF, bottom plate on the low-impedance pin, 44 units interleaved with C1} 590 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1000 0 0 {name=R1 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l88 lab=rbp1}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l89 lab=vcm_in}
+C {devices/lab_pin.sym} 800 1000 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 1000 0 0 {name=R3 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l91 lab=rbp2}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l92 lab=rbp1}
+C {devices/lab_pin.sym} 1000 1000 0 0 {name=l93 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1220 1000 0 0 {name=R5 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l94 lab=rbp3}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l95 lab=rbp2}
+C {devices/lab_pin.sym} 1200 1000 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1420 1000 0 0 {name=R7 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l97 lab=rbp4}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l98 lab=rbp3}
+C {devices/lab_pin.sym} 1400 1000 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1000 0 0 {name=R9 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l100 lab=rbp5}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l101 lab=rbp4}
+C {devices/lab_pin.sym} 1600 1000 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1820 1000 0 0 {name=R11 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l103 lab=gp}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l104 lab=rbp5}
+C {devices/lab_pin.sym} 1800 1000 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 820 1160 0 0 {name=R2 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l106 lab=rbn1}
+C {devices/lab_pin.sym} 820 1190 0 0 {name=l107 lab=vcm_in}
+C {devices/lab_pin.sym} 800 1160 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 1160 0 0 {name=R4 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 1130 0 0 {name=l109 lab=rbn2}
+C {devices/lab_pin.sym} 1020 1190 0 0 {name=l110 lab=rbn1}
+C {devices/lab_pin.sym} 1000 1160 0 0 {name=l111 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1220 1160 0 0 {name=R6 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=l112 lab=rbn3}
+C {devices/lab_pin.sym} 1220 1190 0 0 {name=l113 lab=rbn2}
+C {devices/lab_pin.sym} 1200 1160 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1420 1160 0 0 {name=R8 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1420 1130 0 0 {name=l115 lab=rbn4}
+C {devices/lab_pin.sym} 1420 1190 0 0 {name=l116 lab=rbn3}
+C {devices/lab_pin.sym} 1400 1160 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1160 0 0 {name=R10 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 1130 0 0 {name=l118 lab=rbn5}
+C {devices/lab_pin.sym} 1620 1190 0 0 {name=l119 lab=rbn4}
+C {devices/lab_pin.sym} 1600 1160 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1820 1160 0 0 {name=R12 W=0.69 L=34.05 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1130 0 0 {name=l121 lab=gn}
+C {devices/lab_pin.sym} 1820 1190 0 0 {name=l122 lab=rbn5}
+C {devices/lab_pin.sym} 1800 1160 0 0 {name=l123 lab=vss}
+T {Rb 100 kohm a side, 20 kHz corner with Cc. Six series units of 34.05 um a side, interleaved with the other side} 820 1250 0 0 0.2 0.2 {}
+T {in the layout, give 97.11 kohm at tt as one 210 um strip did} 820 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,15 +240,3 @@ C {devices/lab_pin.sym} 1320 600 0 0 {name=l81 lab=pd}
 C {devices/lab_pin.sym} 1360 630 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 1360 600 0 0 {name=l83 lab=vss}
 T {gates at 0 V in power-down} 1370 640 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 600 0 0 {name=C4 value=30f gnd=vss}
-C {devices/lab_pin.sym} 1600 590 0 0 {name=l84 lab=gp}
-T {wire to the pair} 1630 640 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 300 800 0 0 {name=C5 value=30f gnd=vss}
-C {devices/lab_pin.sym} 300 790 0 0 {name=l85 lab=gn}
-T {wire to the pair} 330 840 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 560 800 0 0 {name=C6 value=10f gnd=vss}
-C {devices/lab_pin.sym} 560 790 0 0 {name=l86 lab=boot}
-T {gate wire} 590 840 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 820 800 0 0 {name=C7 value=20f gnd=vss}
-C {devices/lab_pin.sym} 820 790 0 0 {name=l87 lab=vcm_in}
-T {wire from the bias} 850 840 0 0 0.2 0.2 {}
