@@ -7,8 +7,9 @@
 Magic writes every finger as a device of its own, with numbered names. Here the
 fingers of each schematic device are merged into one device with its own name,
 its summed width, nf and junction areas, so that benches can probe it and the
-run time stays near the schematic's. Shorted dummies are kept, merged by net,
-and every wiring capacitor is kept as Magic gives it.
+run time stays near the schematic's. The parallel units of a MIM array merge
+the same way into one device with their count as MF. Shorted dummies are kept,
+merged by net, and every wiring capacitor is kept as Magic gives it.
 
 A layout that does not match its schematic is still written, with what does
 not match left as Magic gives it and a warning for each difference, because
@@ -215,23 +216,50 @@ def merge_resistors(wanted, drawn):
     return lines
 
 
+def unit_count(device):
+    """MF of a schematic capacitor, or its m where MF is not given."""
+    value = device.params.get("mf", device.params.get("m", "1"))
+    count = number(value)
+    if count < 1 or count != int(count):
+        raise NetlistError(f"{device.name} has a unit count of {value}")
+    return int(count)
+
+
 def merge_capacitors(wanted, drawn):
+    """One line for each schematic MIM, its parallel units counted in MF, then
+    one for each group of dummies with both plates on one net."""
     lines, remaining = [], list(drawn)
     for device in wanted:
-        match = [one for one in remaining if one.nodes[:2] == device.nodes[:2]]
-        if not match:
+        units = [one for one in remaining if one.nodes[:2] == device.nodes[:2]]
+        if not units:
             warn(f"{device.name} ({' '.join(device.nodes[:2])}, top plate first) is not in the layout")
             continue
-        one = match[0]
-        remaining.remove(one)
-        for key in ("w", "l"):
-            if not close(number(one.params[key]), number(device.params[key])):
-                warn(f"{device.name} has {key} = {device.params[key]} in the schematic and {one.params[key]} in the layout")
+        for one in units:
+            remaining.remove(one)
+            for key in ("w", "l"):
+                if not close(number(one.params[key]), number(device.params[key])):
+                    warn(f"{device.name} has {key} = {device.params[key]} in the schematic and {one.params[key]} in unit {one.name}")
+        count = unit_count(device)
+        if len(units) != count:
+            warn(f"{device.name} has {count} units in the schematic and {len(units)} in the layout")
+        first = units[0]
         lines.append(f"{device.name} {device.nodes[0]} {device.nodes[1]} {device.model} "
-                     f"W={number(one.params['w']):g} L={number(one.params['l']):g} MF=1")
+                     f"W={number(first.params['w']):g} L={number(first.params['l']):g} MF={len(units)} m={len(units)}")
+
+    dummies = collections.OrderedDict()
     for one in remaining:
-        warn(f"{one.name} ({' '.join(one.nodes)}) is in the layout and not in the schematic")
+        if one.nodes[0] == one.nodes[1]:
+            key = (one.model, one.nodes[0], number(one.params["w"]), number(one.params["l"]))
+            dummies.setdefault(key, []).append(one)
+            continue
+        swapped = [device for device in wanted if device.nodes[:2] == one.nodes[1::-1]]
+        if swapped:
+            warn(f"{one.name} ({' '.join(one.nodes)}) is a unit of {swapped[0].name} with its plates swapped")
+        else:
+            warn(f"{one.name} ({' '.join(one.nodes)}) is in the layout and not in the schematic")
         lines.append(as_drawn(one, "XLAYOUT"))
+    for count, ((model, net, width, length), group) in enumerate(dummies.items(), 1):
+        lines.append(f"XCDUMMY{count} {net} {net} {model} W={width:g} L={length:g} MF={len(group)} m={len(group)}")
     return lines
 
 

@@ -2,6 +2,8 @@
 # test_merge_fingers.py   Tests of the finger merge of extracted netlists
 # ==============================================================================
 
+import contextlib
+import io
 import os
 import subprocess
 import sys
@@ -123,6 +125,55 @@ class MergeFingersTest(unittest.TestCase):
         result, _ = self.run_script(loaded, read("extracted.spice"))
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("still holds 1 wiring capacitors", result.stderr)
+
+
+
+class MergeCapacitorUnitsTest(unittest.TestCase):
+
+    def setUp(self):
+        self.schematic = read("mim_schematic.spice")
+        self.extracted = read("mim_extracted.spice")
+
+    def merge(self, extracted):
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            text = merge_fingers.merge(self.schematic, extracted, "coupling")
+        return lines_by_name(text), errors.getvalue()
+
+    # Known answer
+    def test_units_merge_into_schematic_devices(self):
+        lines, errors = self.merge(self.extracted)
+        self.assertEqual(lines["XC1"], "XC1 gp inp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4")
+        self.assertEqual(lines["XC2"], "XC2 gn inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4")
+        self.assertEqual(lines["XCDUMMY1"], "XCDUMMY1 vss vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4")
+        self.assertEqual(values(lines["XM3"])["W"], "4")
+        self.assertFalse([name for name in lines if name.startswith("XLAYOUT")])
+        self.assertEqual(errors, "")
+
+    def test_extra_unit_is_counted_and_warned(self):
+        extra = self.extracted.replace("X11 vss vss", "X11 gp inp")
+        lines, errors = self.merge(extra)
+        self.assertIn("XC1 has 4 units in the schematic and 5 in the layout", errors)
+        self.assertEqual(values(lines["XC1"])["MF"], "5")
+        self.assertEqual(values(lines["XCDUMMY1"])["MF"], "3")
+
+    def test_missing_unit_is_counted_and_warned(self):
+        missing = self.extracted.replace("X9 gn inn sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n", "")
+        lines, errors = self.merge(missing)
+        self.assertIn("XC2 has 4 units in the schematic and 3 in the layout", errors)
+        self.assertEqual(values(lines["XC2"])["MF"], "3")
+        self.assertEqual(values(lines["XC2"])["m"], "3")
+
+    def test_swapped_plates_are_kept_apart(self):
+        swapped = self.extracted.replace("X8 gp inp", "X8 inp gp")
+        lines, errors = self.merge(swapped)
+        self.assertIn("X8 (inp gp) is a unit of XC1 with its plates swapped", errors)
+        self.assertIn("XC1 has 4 units in the schematic and 3 in the layout", errors)
+        self.assertEqual(lines["XLAYOUT8"].split()[1:3], ["inp", "gp"])
+
+    def test_unit_of_another_size_is_warned(self):
+        smaller = self.extracted.replace("X3 gp inp sky130_fd_pr__cap_mim_m3_1 l=30 w=30", "X3 gp inp sky130_fd_pr__cap_mim_m3_1 l=20 w=30")
+        _, errors = self.merge(smaller)
+        self.assertIn("XC1 has l = 30 in the schematic and 20 in unit X3", errors)
 
 
 if __name__ == "__main__":
