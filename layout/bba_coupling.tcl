@@ -45,13 +45,16 @@ proc jog_pad {net column_x jog_x y} {
 # Coupling capacitor array
 # ==============================================================================
 
-# Units at a pitch of 33.2 um by 36.8 um, the top-plate contact on the middle
+# Units at a pitch of 33.2 um by 38.0 um, the top-plate contact on the middle
 # fifth of each unit, which cuts the via3 count of the array by five. The generator's bottom plate runs
 # 1.66 um past the capacitor on the right, and met3 keeps 1.34 um from an
 # unrelated capacitor (capm.11), which sets the column gap.
 set pitch_x 33.2
-set pitch_y 36.8
-set channel 6.8
+set pitch_y 38.0
+set channel 8.0
+
+# the gp and gn strips of a channel stand 2 um apart, which halves their coupling
+set y_upper 5.0
 set rows 8
 set columns 11
 
@@ -96,7 +99,7 @@ proc channel_strip {net_top net_bottom level k} {
     if {$level eq "low"} {
         set y1 [expr {$base + 1.4}]
     } else {
-        set y1 [expr {$base + 3.8}]
+        set y1 [expr {$base + $::y_upper}]
     }
     set y2 [expr {$y1 + 1.6}]
     rect metal3 $::strip_left $y1 $::strip_right $y2
@@ -130,7 +133,7 @@ for {set row 0} {$row < $rows} {incr row} {
             rect metal3 [expr {$xc - 3}] [expr {$yc + 15.0}] [expr {$xc + 3}] $far
             rect metal4 [expr {$xc - 3}] [expr {$yc + 14.5}] [expr {$xc + 3}] $far
         } else {
-            set far [expr {$row * $pitch_y + 3.8}]
+            set far [expr {$row * $pitch_y + $y_upper}]
             rect metal3 [expr {$xc - 3}] $far [expr {$xc + 3}] [expr {$yc - 15.0}]
             rect metal4 [expr {$xc - 3}] $far [expr {$xc + 3}] [expr {$yc - 14.5}]
         }
@@ -158,11 +161,11 @@ foreach entry $plate_strips {
     via2_at $x_bottom [expr {$y1 + 0.3}] [expr {$y2 - 0.3}]
 }
 set top_gp [expr {$rows * $pitch_y + 3.0}]
-set top_gn [expr {($rows - 1) * $pitch_y + 5.4}]
+set top_gn [expr {($rows - 1) * $pitch_y + $y_upper + 1.6}]
 rect metal5 [expr {$x_gp - 0.8}] [expr {$y_pad_low - 0.1}] [expr {$x_gp + 0.8}] $top_gp
 rect metal5 [expr {$x_gn - 0.8}] [expr {$y_pad_low - 0.1}] [expr {$x_gn + 0.8}] $top_gn
 rect metal2 [expr {$x_inp - 0.5}] [expr {$pitch_y + 1.4}] [expr {$x_inp + 0.5}] [expr {$array_top + 1.0}]
-rect metal2 [expr {$x_inn - 0.5}] 3.8 [expr {$x_inn + 0.5}] [expr {$array_top + 1.0}]
+rect metal2 [expr {$x_inn - 0.5}] $y_upper [expr {$x_inn + 0.5}] [expr {$array_top + 1.0}]
 
 # gp and gn leave the array on m4 pads for the risers below
 foreach net {gp gn} {
