@@ -358,6 +358,15 @@ set x_vcm_left [lindex $joint_vcm 0]
 strap vcm_in [expr {$x_vcm_left - 0.4}] [expr {$y_switch + 1.4}] [expr {$x_switch - 3.0}] [expr {$y_switch + 2.6}]
 set y_pulldown_band [expr {$y_pulldown + 0.42 + 0.39 + 0.25}]
 strap pd [expr {$x_pulldown + $width_pulldown - 0.2}] $y_pulldown_band [expr {[dict get $trunk_x pd] + 0.4}] [expr {$y_pulldown_band + 0.6}]
+rect metal2 [expr {$x_gp - 0.6}] $y_pulldown_band [expr {$x_pulldown + 0.2}] [expr {$y_pulldown_band + 0.6}]
+
+# boot falls by about 2.6 V when fs is released, so every boot wire beside a
+# riser has its mirror image beside the other: 0.2 fF of imbalance moves the
+# wake-up offset by 0.2 mV. The stub left of the axis mirrors the boot trunk.
+set x_boot [dict get $trunk_x boot]
+rect metal2 [expr {-$x_boot - 0.4}] $y_switch_band [expr {$x_switch - 3.0}] [expr {$y_switch_band + 0.6}]
+rect metal3 [expr {-$x_boot - 0.3}] [expr {$y_end - 0.3}] [expr {-$x_boot + 0.3}] [expr {$y_switch_band + 0.65}]
+via2_box [expr {-$x_boot - 0.24}] $y_switch_band [expr {-$x_boot + 0.24}] [expr {$y_switch_band + 0.6}]
 
 # trunks of the bootstrap nets
 set y_boot_n_band [expr {$y_boot_n + 1.39}]

@@ -72,8 +72,8 @@ C {sky130_fd_pr/res_high_po.sym} 1820 1160 0 0 {name=R12 W=0.69 L=34.05 model=re
 C {devices/lab_pin.sym} 1820 1130 0 0 {name=l121 lab=gn}
 C {devices/lab_pin.sym} 1820 1190 0 0 {name=l122 lab=rbn5}
 C {devices/lab_pin.sym} 1800 1160 0 0 {name=l123 lab=vss}
-T {Rb 100 kohm a side, 20 kHz corner with Cc. Six series units of 34.05 um a side, interleaved with the other side} 820 1250 0 0 0.2 0.2 {}
-T {in the layout, give 97.11 kohm at tt as one 210 um strip did} 820 1275 0 0 0.2 0.2 {}
+T {Rb 100 kohm a side, 20 kHz corner with Cc} 820 1250 0 0 0.2 0.2 {}
+T {six units of 34.05 um a side to interleave the two sides, 97.11 kohm at tt as one 210 um strip} 820 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
