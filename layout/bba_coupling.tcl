@@ -8,17 +8,16 @@ source [file join [file dirname [info script]] draw.tcl]
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
-
 # ==============================================================================
 # Procedures of this block
 # ==============================================================================
 
-# m5 over an m4 strip or pad, with the via between them
+# via4 from an m4 strip or pad to an m5 trunk
 proc via4_at {x y1 y2} {
     rect via4 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
 }
 
-# m3 over an m2 strip, with the via between them
+# via2 from an m3 strip to an m2 trunk
 proc via2_at {x y1 y2} {
     rect via2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
 }
@@ -45,15 +44,17 @@ proc jog_pad {net column_x jog_x y} {
 # Coupling capacitor array
 # ==============================================================================
 
-# Units at a pitch of 33.2 um by 38.0 um, the top-plate contact on the middle
-# fifth of each unit, which cuts the via3 count of the array by five. The generator's bottom plate runs
-# 1.66 um past the capacitor on the right, and met3 keeps 1.34 um from an
-# unrelated capacitor (capm.11), which sets the column gap.
+# Units at a pitch of 33.2 um by 38.0 um, with the top-plate contact on the
+# middle fifth of each unit, which cuts the via3 count of the array by five.
+# The generator's bottom plate runs 1.66 um past the capacitor on the right,
+# and met3 keeps 1.34 um from an unrelated capacitor (capm.11), which sets the
+# column gap.
 set pitch_x 33.2
 set pitch_y 38.0
 set channel 8.0
 
-# the gp and gn strips of a channel stand 2 um apart, which halves their coupling
+# the gp and gn strips of a channel stand 2 um apart, which cuts their coupling
+# by a third
 set y_upper 5.0
 set rows 8
 set columns 11
