@@ -68,9 +68,9 @@ The table below gives the extracted network against the baseline, which simulate
 | loops.pm_ota_cmfb_deg | 70.74 | 70.74 | 70.21 | 70.21 |
 | wakeup.offset_error_mv | 0.0598 | 0.0000005 | 0.0515 | 0.0000182 |
 
-The drawn network moves no figure past its budget. The gain at 1 MHz falls by 0.047 dB at tt, because the gates now carry about 0.5 pF of wiring (137 fF to vss and twice the 180 fF between gp and gn) against the 30 fF a gate of the former estimates, and the input noise rises by the same ratio. The wake-up offset reads 0.0668 mV at ff_hot. It comes from what is left of the imbalance between the two gates (1.4 fF more to vss on gp and 0.009 fF from fs on gn, among others), and stays far inside its 5 mV.
+The drawn network moves no figure past its budget. The gain at 1 MHz falls by 0.047 dB at tt, because the gates now carry about 0.5 pF of wiring (137 fF to vss and twice the 180 fF between gp and gn) against the 30 fF a gate of the former estimates, and the input noise rises by the same ratio. The wake-up offset reads 0.0668 mV at ff_hot. A hand estimate puts it on what is left of the imbalance between the two gates (1.4 fF more to vss on gp and 0.009 fF from fs on gn, among others), which no simulation has separated. It stays far inside its 5 mV.
 
-Over 10 mismatch samples at tt (`signoff sim signoff/bosbeatamp.toml wakeup --corner tt --samples 10`, extracted) the wake-up offset spans 0.012 to 1.397 mV (sample 7) and the wake-up gain error 0.0013 to 0.017 dB, against 5 mV and 0.5 dB. The schematic gave 0.89 mV at most over its 10 samples in the last clean-clone run (README, section 2), and the nominal extracted offset is 0.06 mV, so the spread comes mostly from device mismatch. No mismatch run of the extracted network was made at ss_cold or ff_hot. The leakage bench at ss_cold (same command) gives a gain drop of 0.1731 dB under the 40 mVpp 5 kHz tone, where the last clean-clone run on the schematic read 0.175 dB (README, section 2).
+Over 10 mismatch samples at tt (`signoff sim signoff/bosbeatamp.toml wakeup --corner tt --samples 10`, extracted) the wake-up offset spans 0.012 to 1.397 mV (sample 7) and the wake-up gain error 0.0013 to 0.017 dB, against 5 mV and 0.5 dB. The schematic gave 0.89 mV at most over its 10 samples in the last clean-clone run (README, section 2), and the nominal extracted offset is 0.06 mV, so the spread comes mostly from device mismatch. No mismatch run of the extracted network was made at ss_cold or ff_hot. The leakage bench at ss_cold (same command) gives a gain drop of 0.1731 dB under the 40 mVpp 5 kHz tone, where the last clean-clone run with the network on its schematic read 0.175 dB (README, section 2).
 
 ### 2.5 Check times
 
