@@ -124,7 +124,7 @@ The gain resistor is one strip for each segment, R6 to R1 from left to right, so
 
 ### 4.3 Extraction
 
-The benches probe the tail device as `xm8`, and Magic's netlist numbers every finger as a device of its own. Magic's flat extraction holds 375 devices and 185 wiring capacitors, and the ac bench stops on the netlist that signoff makes from it with "no such device or model name m.xcore30.xcore.xgmr.xm8" (`signoff sim signoff/bba_gmr.toml ac --corner tt` on an earlier cut of this layout, before `extracted` was set). The configurations therefore name the project's own extraction as `extracted`. `layout/bba_gmr_extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns. Magic gives the area of a whole net to one shorted dummy, which would count those junctions twice. Every wiring capacitor is kept as Magic gives it.
+The benches probe the tail device as `xm8`, and Magic's netlist numbers every finger as a device of its own. Magic's flat extraction holds 375 devices and 185 wiring capacitors, and the ac bench stops on the netlist that signoff makes from it with "no such device or model name m.xcore30.xcore.xgmr.xm8" (`signoff sim signoff/bba_gmr.toml ac --corner tt` on an earlier cut of this layout, before `extracted` was set). The configurations therefore name the project's own extraction as `extracted`. `layout/extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns. Magic gives the area of a whole net to one shorted dummy, which would count those junctions twice. Every wiring capacitor is kept as Magic gives it.
 
 The merged netlist holds the 39 devices of the schematic, 10 dummy transistors and 2 dummy resistors, and 185 wiring capacitors with 2.17 pF in all. Of that, 0.57 pF lies between the n-well and the substrate, and 80 fF is Magic's m4 to m3 overlap inside C1, which the MIM model already counts. signoff accepts the netlist in its pex check (`signoff run signoff/bba_gmr.toml`).
 
