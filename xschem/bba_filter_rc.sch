@@ -109,19 +109,3 @@ C {devices/lab_pin.sym} 600 570 0 0 {name=l55 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l56 sig_type=std_logic lab=mp}
 T {plates swapped to balance
 the bottom plate} 570 650 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 600 0 0 {name=C1 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 960 590 0 0 {name=l57 sig_type=std_logic lab=xp}
-C {devices/parax_cap.sym} 1320 600 0 0 {name=C2 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 1320 590 0 0 {name=l58 sig_type=std_logic lab=xn}
-C {devices/parax_cap.sym} 1680 600 0 0 {name=C3 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 1680 590 0 0 {name=l59 sig_type=std_logic lab=mp}
-C {devices/parax_cap.sym} 2040 600 0 0 {name=C4 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 2040 590 0 0 {name=l60 sig_type=std_logic lab=mn}
-C {devices/parax_cap.sym} 2400 600 0 0 {name=C5 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 2400 590 0 0 {name=l61 sig_type=std_logic lab=sp}
-C {devices/parax_cap.sym} 2760 600 0 0 {name=C6 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 2760 590 0 0 {name=l62 sig_type=std_logic lab=sn}
-C {devices/parax_cap.sym} 3120 600 0 0 {name=C7 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 3120 590 0 0 {name=l63 sig_type=std_logic lab=outp}
-C {devices/parax_cap.sym} 3480 600 0 0 {name=C8 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 3480 590 0 0 {name=l64 sig_type=std_logic lab=outn}
