@@ -1,0 +1,387 @@
+# ==============================================================================
+# bba_ota.tcl   Layout of the two-stage OTA with its CMFB
+# ==============================================================================
+
+set layout_cell bba_ota_build
+source [file join [file dirname [info script]] draw.tcl]
+
+
+# ==============================================================================
+# Procedures of this cell
+# ==============================================================================
+
+# m3 stub from an m2 pad or strap at y_from to y_end, with its via2
+proc m3_stub {x y_from y_end} {
+    rect metal3 [expr {$x - 0.3}] [expr {min($y_from - 0.3, $y_end)}] [expr {$x + 0.3}] [expr {max($y_from + 0.3, $y_end)}]
+    via2_box [expr {$x - 0.2}] [expr {$y_from - 0.2}] [expr {$x + 0.2}] [expr {$y_from + 0.2}]
+}
+
+# Top plate of a MIM taken out past its box edge on m4 and down to m3 by a
+# via3. The m3 keeps 1.4 um from the box, for the spacing of unrelated m3 to
+# the capacitor. Returns the y of the m3 end.
+proc plate_exit {x edge inward} {
+    set out [expr {-$inward}]
+    rect metal4 [expr {$x - 0.3}] [expr {$edge + 0.6 * $inward}] [expr {$x + 0.3}] [expr {$edge + 2.05 * $out}]
+    set via_near [expr {$edge + 1.5 * $out}]
+    set via_far  [expr {$edge + 1.9 * $out}]
+    via3_box [expr {$x - 0.2}] [expr {min($via_near, $via_far)}] [expr {$x + 0.2}] [expr {max($via_near, $via_far)}]
+    rect metal3 [expr {$x - 0.3}] [expr {min($edge + 1.4 * $out, $edge + 2.0 * $out)}] \
+                [expr {$x + 0.3}] [expr {max($edge + 1.4 * $out, $edge + 2.0 * $out)}]
+    return [expr {$edge + 1.4 * $out}]
+}
+
+# MIM capacitor placed by its box, turned over left to right where flip is set.
+# Returns the box and the top plate (the m4 over the plate contact), in um.
+proc mim_placed {name w l x y flip} {
+    load $name -silent
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    lassign [layer_box mimcapcontact] px1 py1 px2 py2
+    load $::layout_cell -silent
+    box values [um $x] [um $y] [um $x] [um $y]
+    # a flipped cell lands by its fixed box, narrower than the capacitor's
+    # m3, so it is moved back onto the wanted corner
+    if {$flip} {
+        getcell $name h
+        move to [um $x] [um $y]
+    } else {
+        getcell $name
+    }
+    set width [to_um [expr {$bx2 - $bx1}]]
+    set left  [to_um [expr {$px1 - $bx1}]]
+    set right [to_um [expr {$px2 - $bx1}]]
+    if {$flip} {
+        lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
+    }
+    return [list [list $x $y [expr {$x + $width}] [expr {$y + [to_um [expr {$by2 - $by1}]]}]] \
+                 [list [expr {$x + $left}] [expr {$y + [to_um [expr {$py1 - $by1}]]}] \
+                       [expr {$x + $right}] [expr {$y + [to_um [expr {$py2 - $by1}]]}]]]
+}
+
+# Units of one drain column each from a pattern of letters
+proc units_of {pattern table} {
+    set result {}
+    foreach letter [split $pattern ""] {
+        lappend result [dict get $table $letter]
+    }
+    return $result
+}
+
+
+# ==============================================================================
+# Rows
+# ==============================================================================
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+
+# ------------------------------------------------------------------------------
+# NMOS
+# ------------------------------------------------------------------------------
+
+# Tail MT and CMFB tail MCT about their reference MB, 2 um fingers
+set row_bias [mos_row row_bias $nfet 2 1 top \
+    [list [shared_source vss [units_of CTTTBTTTC {C {ctail ib_ota} T {tail ib_ota} B {ib_ota ib_ota}}]]] \
+    {{ctail 0.2 0.8} {tail 1.2 1.8} {ib_ota -1.1 -0.5}} {{ib_ota 0.25 0.85}} {{vss 1.65}} 0.5]
+
+# Bleeds MKP, MKN, two 0.8 um fingers each
+set row_bleed [mos_row row_bleed $nfet 0.8 1 top \
+    [list [shared_source vss {{o1p ib_ota} {o1n ib_ota}}]] \
+    {{o1p -0.9 -0.4} {o1n -1.7 -1.2}} {{ib_ota 0.25 0.85}} {{vss 2.85}} 0.2]
+
+# Input pair, ABBA BAAB in units of one drain column
+set row_pair [mos_row row_pair $nfet 7 0.7 bottom \
+    [list [shared_source tail [units_of ABBABAAB {A {o1p inp} B {o1n inn}}]]] \
+    {{tail 0.3 1.5} {o1p 2.2 3.4} {o1n 4.1 5.3}} {{inp 0.3 0.9} {inn 1.2 1.8}} {} 0.5]
+
+# CMFB pair, MC1 at both ends and MC2 in the middle
+set row_cmfb [mos_row row_cmfb $nfet 2 0.5 bottom \
+    [list [shared_source ctail [units_of ABBA {A {pc1 vcs} B {pc2 vcm}}]]] \
+    {{ctail 0.15 0.65} {pc1 1.35 1.85} {pc2 2.5 3.0}} {{vcs 0.3 0.9} {vcm 1.2 1.8}} {} 0.3]
+
+# Second-stage sinks, alternating
+set row_sink [mos_row row_sink $nfet 2 0.5 top \
+    [list [shared_source vss [units_of ABABABABAB {A {outp cm_i} B {outn cm_i}}]]] \
+    {{outn 0.2 0.8} {outp 1.2 1.8}} {{cm_i 0.25 0.85}} {{vss 1.75}} 1.0]
+
+# MD beside them, its gate tied to its drain, with a dummy on the vss side
+set row_diode [mos_row row_diode $nfet 2 0.5 top [list {{vss vss cm_i} {vss cm_i}}] \
+    {{cm_i -1.0 -0.5}} {} {{vss 1.75}} 0.3]
+
+# Power-down switches to vss. Two 0.15 um fingers in one island have their
+# gate contacts staggered, so every switch is an island of its own.
+set row_switch_n [mos_row row_switch_n $nfet 0.42 0.15 top \
+    [list {{pd vss} {pd_b}} {{vss ib_ota} {pd}} {{cm_i vss} {pd}} {{vss outp} {pd}} {{outn vss} {pd}}] \
+    {{ib_ota -0.9 -0.5} {pd -1.5 -1.1} {cm_i -2.1 -1.7} {outp -2.7 -2.3} {outn -3.3 -2.9}} \
+    {{pd_b 0.25 0.85} {pd 1.15 1.75}} {{vss 3.95}} 0.8]
+
+# ------------------------------------------------------------------------------
+# PMOS
+# ------------------------------------------------------------------------------
+
+# Second stage M6 about the loads M3: M6 PNPNPN, M3 PNNP, M6 NPNPNP
+set row_load [mos_row row_load $pfet 7 0.5 bottom \
+    [list [shared_source vdd [units_of ACACACBDDBCACACA {A {outp o1p} C {outn o1n} B {o1p vc1} D {o1n vc1}}]]] \
+    {{o1p 0.3 1.4} {o1n 1.8 2.9} {outp 3.3 4.4} {outn 4.8 5.9}} \
+    {{vc1 0.3 0.9} {o1p 1.2 1.8} {o1n 2.1 2.7}} {{vdd 1.1}} 0.3]
+
+# CMFB mirror: MP3 beside MP1, whose gate is tied to its drain; MP2 alone
+set row_mirror [mos_row row_mirror $pfet 4 0.5 bottom \
+    [list {{cm_o vdd pc1} {pc1 pc1}} {{vdd pc2} {pc2}}] \
+    {{pc1 0.3 1.1} {pc2 1.5 2.3} {cm_o 2.7 3.5}} {{pc1 0.3 0.9}} {{vdd 2.3}} 0.4]
+
+# Power-down switches to vdd, and the inverter's PMOS
+set row_switch_p [mos_row row_switch_p $pfet 0.42 0.15 bottom \
+    [list {{vc1 vdd} {pd_b}} {{vdd pc1} {pd_b}} {{pc2 vdd} {pd_b}}] \
+    {{vc1 0.7 1.1} {pc1 1.3 1.7} {pc2 1.9 2.3}} {{pd_b 0.3 0.9}} {{vdd 5.9}} 0.3]
+set row_inverter [mos_row row_inverter $pfet 1 0.15 bottom [list {{vdd pd} {pd_b}}] \
+    {{pd 1.3 1.7}} {{pd_b 0.3 0.9}} {{vdd 5.3}} 0.4]
+
+
+# ==============================================================================
+# Placement
+# ==============================================================================
+
+load bba_ota_build -silent
+
+# diffusion bottoms
+set y_bias   2.0
+set y_bleed  3.2
+set y_switch 4.3
+set y_pair   8.9
+set y_sink   18.7
+set y_load   27.2
+set y_pmos   29.0
+set y_passive 38.2
+set y_miller 66.9
+
+place_row row_bias     $row_bias     [centred $row_bias] $y_bias
+place_row row_bleed    $row_bleed    14.5   $y_bleed
+place_row row_switch_n $row_switch_n -21.2  $y_switch
+place_row row_pair     $row_pair     [centred $row_pair] $y_pair
+place_row row_cmfb     $row_cmfb     10.5   $y_pair
+place_row row_sink     $row_sink     [centred $row_sink] $y_sink
+place_row row_diode    $row_diode    10.4   $y_sink
+place_row row_load     $row_load     [centred $row_load] $y_load
+place_row row_mirror   $row_mirror   16.0   $y_pmos
+place_row row_switch_p $row_switch_p -21.1  $y_pmos
+place_row row_inverter $row_inverter -16.2  $y_pmos
+
+# ------------------------------------------------------------------------------
+# Taps and the n-well
+# ------------------------------------------------------------------------------
+
+set x_edge 23.6
+tap_line p -14.0 5.8 $x_edge 6.3
+tap_line p -$x_edge 16.6 $x_edge 17.1
+tap_line p -$x_edge 36.4 $x_edge 36.9
+
+rect nwell -22.3 23.0 22.3 35.8
+tap_ring n -22.1 23.2 22.1 35.6
+
+# ------------------------------------------------------------------------------
+# Passives, the right-hand device of each pair the mirror of the left
+# ------------------------------------------------------------------------------
+
+# CM sense snakes about the axis; even strip counts put both heads at the
+# bottom. l is set so that Magic extracts 105 and 160 um.
+set rs_heads {}
+set rc_heads {}
+foreach {side x_rs x_rc} {p -3.64 -10.3 n 0.8 5.8} {
+    dict set rs_heads $side [resistor rs$side sky130_fd_pr__res_high_po_0p35 \
+        {w 0.35 l 27.19 nx 4 snake 1 guard 0} $x_rs $y_passive]
+    dict set rc_heads $side [resistor rc$side sky130_fd_pr__res_high_po_0p35 \
+        {w 0.35 l 27.25 nx 6 snake 1 guard 0} $x_rc $y_passive]
+}
+
+# Nulling resistors, o1 at the bottom head and z at the top
+set rz_heads {}
+foreach {side x} {p -13.3 n 11.89} {
+    dict set rz_heads $side [resistor rz$side sky130_fd_pr__res_high_po_1p41 \
+        {w 1.41 l 7 guard 0} $x $y_passive]
+}
+
+lassign [mim_placed csp 5 5 -20.6 41.2 0] csp_box csp_plate
+lassign [mim_placed csn 5 5 13.74 41.2 1] csn_box csn_plate
+lassign [mim_placed ccp 17 17 -20.36 $y_miller 0] ccp_box ccp_plate
+lassign [mim_placed ccn 17 17 1.5 $y_miller 1] ccn_box ccn_plate
+
+set y_top [expr {[lindex $ccp_box 3] + 1.3}]
+tap_ring p -$x_edge 0 $x_edge $y_top
+
+
+# ==============================================================================
+# Routing
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Joins in m2
+# ------------------------------------------------------------------------------
+
+# ib_ota gate straps of the tail and bleed rows meet
+set y_bias_band [expr {$y_bias + 2 + 0.39 + 0.25}]
+strap ib_ota 13.3 $y_bias_band 14.6 [expr {$y_bias_band + 0.6}]
+
+# cm_i gate strap of the sinks on to the diode row
+set y_sink_band [expr {$y_sink + 2 + 0.39 + 0.25}]
+strap cm_i 9.5 $y_sink_band 11.2 [expr {$y_sink_band + 0.6}]
+
+# pd_b gate straps of the two PMOS switch rows
+set y_pmos_band [expr {$y_pmos - 0.435 - 0.9}]
+strap pd_b -17.8 $y_pmos_band -16.3 [expr {$y_pmos_band + 0.6}]
+
+# ------------------------------------------------------------------------------
+# Tracks in m4
+# ------------------------------------------------------------------------------
+
+foreach {net y x1 x2} {
+    ib_ota  7.0  -17.85  -6.0
+    cm_i    8.0  -18.8   10.6
+    outp    12.0 -21.65  -7.0
+    outn    13.0 -20.7    7.0
+    o1p     14.6  -2.0   21.0
+    o1n     15.5   2.0   22.0
+    vc1     32.0 -20.9    0.0
+    pc1     32.9 -19.95  17.0
+    pc2     33.8 -19.0   18.0
+    outp    36.6 -22.2   -7.0
+    outn    36.6   7.0   22.2
+    o1p     37.5 -12.595 -2.0
+    o1n     37.5   2.0   12.595
+} {
+    track $net [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+}
+
+# ------------------------------------------------------------------------------
+# Trunks in m3
+# ------------------------------------------------------------------------------
+
+foreach {net x y1 y2} {
+    tail    -4.5   3.15 10.45
+    tail     4.5   3.15 10.45
+    ctail   12.0   2.15  9.6
+    ib_ota  -6.0   0.85  7.35
+    ib_ota -17.85  3.35  7.35
+    cm_i   -18.8   2.15  8.35
+    cm_i    10.6   7.65 21.99
+    outp   -21.65  1.55 12.35
+    outp    -7.0  11.65 36.95
+    outn   -20.7   0.95 13.35
+    outn     7.0  12.65 36.95
+    o1p     21.0   2.25 14.95
+    o1p     -2.0  11.05 37.85
+    o1n     22.0   1.45 15.85
+    o1n      2.0  12.95 37.85
+    pd     -15.8   2.75 30.85
+    pd_b   -19.75  5.31 28.3
+    vc1      0.0  25.8  38.95
+    vc1    -20.9  29.65 32.35
+    pc1     17.0  10.2  33.25
+    pc1    -19.95 30.25 33.25
+    pc2     18.0  11.35 34.15
+    pc2    -19.0  30.85 34.15
+    vcs     14.9   7.55 40.05
+} {
+    trunk $net $x 0.6 $y1 $y2
+}
+
+# ------------------------------------------------------------------------------
+# Passive band
+# ------------------------------------------------------------------------------
+
+set y_pad     [expr {$y_passive + 0.5}]
+set y_vcs     [expr {$y_passive + 1.6}]
+
+# sense resistor heads: o1 outside, vc1 joined across the axis
+foreach side {p n} sign {-1 1} {
+    lassign [dict get $rs_heads $side] left right
+    set outer [expr {$side eq "p" ? $left : $right}]
+    set inner [expr {$side eq "p" ? $right : $left}]
+    set x_outer [lindex [centre_of $outer] 0]
+    head_pad o1$side $x_outer $y_pad
+    trunk o1$side $x_outer 0.6 37.2 [expr {$y_pad + 0.25}]
+    head_pad vc1 [lindex [centre_of $inner] 0] $y_pad
+}
+strap vc1 -1.4 [expr {$y_pad - 0.25}] 1.4 [expr {$y_pad + 0.25}]
+
+# CMFB sense heads: the output outside, vcs inside on one strap
+strap vcs -17.3 [expr {$y_vcs - 0.25}] 17.3 [expr {$y_vcs + 0.25}]
+foreach side {p n} {
+    lassign [dict get $rc_heads $side] left right
+    set outer [expr {$side eq "p" ? $left : $right}]
+    set inner [expr {$side eq "p" ? $right : $left}]
+    set x_outer [lindex [centre_of $outer] 0]
+    head_pad out$side $x_outer $y_pad
+    trunk out$side $x_outer 0.6 36.3 [expr {$y_pad + 0.25}]
+    head_pad vcs [lindex [centre_of $inner] 0] $y_vcs
+}
+
+# nulling resistors: o1 from its track, z up to the Miller capacitor
+foreach side {p n} plate [list $ccp_plate $ccn_plate] {
+    lassign [dict get $rz_heads $side] bottom top
+    lassign [centre_of $bottom] x
+    head_pad o1$side $x $y_pad
+    trunk o1$side $x 0.6 37.2 [expr {$y_pad + 0.25}]
+    lassign [centre_of $top] x y
+    head_pad z$side $x $y
+    set y_end [plate_exit $x $y_miller 1]
+    m3_stub $x $y $y_end
+}
+
+# CS: vcs on the bottom plates, the outputs on the top plates
+foreach side {p n} sign {-1 1} box [list $csp_box $csn_box] plate [list $csp_plate $csn_plate] {
+    set x [expr {17.0 * $sign}]
+    m3_stub $x $y_vcs [expr {[lindex $box 1] + 0.5}]
+    set y_plate [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
+    if {$sign < 0} {
+        track out$side -22.5 [expr {$y_plate - 0.3}] [expr {[lindex $plate 0] + 0.6}] [expr {$y_plate + 0.3}]
+    } else {
+        track out$side [expr {[lindex $plate 2] - 0.6}] [expr {$y_plate - 0.3}] 22.5 [expr {$y_plate + 0.3}]
+    }
+}
+
+# outputs up the sides to the bottom plates of CC
+set y_cc_middle [expr {$y_miller + 8.7}]
+foreach side {p n} sign {-1 1} box [list $ccp_box $ccn_box] {
+    set x [expr {22.2 * $sign}]
+    trunk out$side $x 0.6 36.3 [expr {$y_cc_middle + 0.3}]
+    set edge [expr {$sign < 0 ? [lindex $box 0] + 0.5 : [lindex $box 2] - 0.5}]
+    rect metal3 [expr {min($x, $edge)}] [expr {$y_cc_middle - 0.3}] [expr {max($x, $edge)}] [expr {$y_cc_middle + 0.3}]
+}
+
+draw_trunks
+
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+flatten bba_ota
+load bba_ota
+
+# ports, in the schematic's order
+set y_load_band [expr {$y_load - 0.435 - 0.9}]
+label_at vdd    metal1 0.0 [expr {23.45}]
+label_at vss    metal1 0.0 0.25
+label_at pd_b   metal3 -19.75 12.0
+label_at inp    metal2 0.0 [expr {$y_pair - 0.39 - 0.6}]
+label_at inn    metal2 0.0 [expr {$y_pair - 0.39 - 1.5}]
+label_at outp   metal3 -22.2 50.0
+label_at outn   metal3 22.2 50.0
+label_at ib_ota metal2 0.0 [expr {$y_bias - 0.8}]
+label_at vcm    metal2 14.0 [expr {$y_pair - 0.39 - 1.5}]
+label_at cm_o   metal2 17.5 [expr {$y_pmos + 3.1}]
+label_at cm_i   metal2 11.2 [expr {$y_sink - 0.75}]
+
+# inner nets, named as in the schematic, on their first strap
+set labelled {vdd vss pd_b inp inn outp outn ib_ota vcm cm_o cm_i}
+foreach entry $straps {
+    lassign $entry net x1 y1 x2 y2
+    if {[lsearch $labelled $net] >= 0} continue
+    lappend labelled $net
+    label_at $net metal2 [expr {$x1 + 0.12}] [expr {($y1 + $y2) / 2.0}]
+}
+
+gds write bba_ota.gds
+save bba_ota
