@@ -80,25 +80,27 @@ set pfet sky130_fd_pr__pfet_01v8
 # NMOS
 # ------------------------------------------------------------------------------
 
-# Tail MT and CMFB tail MCT about their reference MB, 2 um fingers
-set row_bias [mos_row row_bias $nfet 2 1 top \
-    [list [shared_source vss [units_of CTTTBTTTC {C {ctail ib_ota} T {tail ib_ota} B {ib_ota ib_ota}}]]] \
-    {{ctail 0.2 0.8} {tail 1.2 1.8} {ib_ota -1.1 -0.5}} {{ib_ota 0.25 0.85}} {{vss 1.65}} 0.5]
-
-# Bleeds MKP, MKN, two 0.8 um fingers each
-set row_bleed [mos_row row_bleed $nfet 0.8 1 top \
-    [list [shared_source vss {{o1p ib_ota} {o1n ib_ota}}]] \
-    {{o1p -0.9 -0.4} {o1n -1.7 -1.2}} {{ib_ota 0.25 0.85}} {{vss 2.85}} 0.2]
+# Each device keeps the finger width of its schematic, since the model bin
+# follows it: the tail MT, then MCT about the reference MB, then the bleeds
+set row_tail [mos_row row_tail $nfet 6 1 top \
+    [list [shared_source vss {{tail ib_ota} {tail ib_ota}}]] \
+    {{tail 1.0 2.5}} {{ib_ota 0.25 0.85}} {{vss 1.65}} 0.3]
+set row_reference [mos_row row_reference $nfet 4 1 top \
+    [list {{vss vss ctail vss ib_ota ib_ota} {vss ib_ota ib_ota ib_ota ib_ota}}] \
+    {{ctail 0.4 1.2} {ib_ota 2.0 2.8}} {{ib_ota 0.25 0.85}} {{vss 3.65}} 0.3]
+set row_bleed [mos_row row_bleed $nfet 1.6 1 top \
+    [list {{vss vss o1p} {vss ib_ota}} {{o1n vss vss} {ib_ota vss}}] \
+    {{o1p -1.0 -0.5} {o1n -1.8 -1.3}} {{ib_ota 0.25 0.85}} {{vss 6.05}} 0.3]
 
 # Input pair, ABBA BAAB in units of one drain column
 set row_pair [mos_row row_pair $nfet 7 0.7 bottom \
     [list [shared_source tail [units_of ABBABAAB {A {o1p inp} B {o1n inn}}]]] \
     {{tail 0.3 1.5} {o1p 2.2 3.4} {o1n 4.1 5.3}} {{inp 0.3 0.9} {inn 1.2 1.8}} {} 0.5]
 
-# CMFB pair, MC1 at both ends and MC2 in the middle
-set row_cmfb [mos_row row_cmfb $nfet 2 0.5 bottom \
-    [list [shared_source ctail [units_of ABBA {A {pc1 vcs} B {pc2 vcm}}]]] \
-    {{ctail 0.15 0.65} {pc1 1.35 1.85} {pc2 2.5 3.0}} {{vcs 0.3 0.9} {vcm 1.2 1.8}} {} 0.3]
+# CMFB pair, one MC1 finger at each end about the two fingers of MC2
+set row_cmfb [mos_row row_cmfb $nfet 4 0.5 bottom \
+    [list {{ctail ctail pc1} {ctail vcs}} {{pc2 ctail pc2} {vcm vcm}} {{pc1 ctail ctail} {vcs ctail}}] \
+    {{ctail 0.3 1.0} {pc1 1.5 2.2} {pc2 2.7 3.4}} {{vcs 0.3 0.9} {vcm 1.2 1.8}} {} 0.3]
 
 # Second-stage sinks, alternating
 set row_sink [mos_row row_sink $nfet 2 0.5 top \
@@ -145,40 +147,42 @@ set row_inverter [mos_row row_inverter $pfet 1 0.15 bottom [list {{vdd pd} {pd_b
 
 load bba_ota_build -silent
 
-# diffusion bottoms
-set y_bias   2.0
-set y_bleed  3.2
-set y_switch 4.3
-set y_pair   8.9
-set y_sink   18.7
-set y_load   27.2
-set y_pmos   29.0
-set y_passive 38.2
-set y_miller 66.9
+# diffusion bottoms; the three rows of the bottom band share their top
+set y_tail      2.0
+set y_reference 4.0
+set y_bleed     6.4
+set y_switch    4.3
+set y_pair      12.9
+set y_sink      22.7
+set y_load      31.2
+set y_pmos      33.0
+set y_passive   42.2
+set y_miller    70.9
 
-place_row row_bias     $row_bias     [centred $row_bias] $y_bias
-place_row row_bleed    $row_bleed    14.5   $y_bleed
-place_row row_switch_n $row_switch_n -21.2  $y_switch
-place_row row_pair     $row_pair     [centred $row_pair] $y_pair
-place_row row_cmfb     $row_cmfb     10.5   $y_pair
-place_row row_sink     $row_sink     [centred $row_sink] $y_sink
-place_row row_diode    $row_diode    10.4   $y_sink
-place_row row_load     $row_load     [centred $row_load] $y_load
-place_row row_mirror   $row_mirror   16.0   $y_pmos
-place_row row_switch_p $row_switch_p -21.1  $y_pmos
-place_row row_inverter $row_inverter -16.2  $y_pmos
+place_row row_tail      $row_tail      [centred $row_tail] $y_tail
+place_row row_reference $row_reference -12.0  $y_reference
+place_row row_bleed     $row_bleed     5.3    $y_bleed
+place_row row_switch_n  $row_switch_n  -21.2  $y_switch
+place_row row_pair      $row_pair      [centred $row_pair] $y_pair
+place_row row_cmfb      $row_cmfb      10.9   $y_pair
+place_row row_sink      $row_sink      [centred $row_sink] $y_sink
+place_row row_diode     $row_diode     10.4   $y_sink
+place_row row_load      $row_load      [centred $row_load] $y_load
+place_row row_mirror    $row_mirror    16.0   $y_pmos
+place_row row_switch_p  $row_switch_p  -21.1  $y_pmos
+place_row row_inverter  $row_inverter  -16.2  $y_pmos
 
 # ------------------------------------------------------------------------------
 # Taps and the n-well
 # ------------------------------------------------------------------------------
 
 set x_edge 23.6
-tap_line p -14.0 5.8 $x_edge 6.3
-tap_line p -$x_edge 16.6 $x_edge 17.1
-tap_line p -$x_edge 36.4 $x_edge 36.9
+tap_line p -14.0 9.8 $x_edge 10.3
+tap_line p -$x_edge 20.6 $x_edge 21.1
+tap_line p -$x_edge 40.4 $x_edge 40.9
 
-rect nwell -22.3 23.0 22.3 35.8
-tap_ring n -22.1 23.2 22.1 35.6
+rect nwell -22.3 27.0 22.3 39.8
+tap_ring n -22.1 27.2 22.1 39.6
 
 # ------------------------------------------------------------------------------
 # Passives, the right-hand device of each pair the mirror of the left
@@ -202,8 +206,8 @@ foreach {side x} {p -13.3 n 11.89} {
         {w 1.41 l 7 guard 0} $x $y_passive]
 }
 
-lassign [mim_placed csp 5 5 -20.6 41.2 0] csp_box csp_plate
-lassign [mim_placed csn 5 5 13.74 41.2 1] csn_box csn_plate
+lassign [mim_placed csp 5 5 -20.6 [expr {$y_passive + 3.0}] 0] csp_box csp_plate
+lassign [mim_placed csn 5 5 13.74 [expr {$y_passive + 3.0}] 1] csn_box csn_plate
 lassign [mim_placed ccp 17 17 -20.36 $y_miller 0] ccp_box ccp_plate
 lassign [mim_placed ccn 17 17 1.5 $y_miller 1] ccn_box ccn_plate
 
@@ -219,9 +223,10 @@ tap_ring p -$x_edge 0 $x_edge $y_top
 # Joins in m2
 # ------------------------------------------------------------------------------
 
-# ib_ota gate straps of the tail and bleed rows meet
-set y_bias_band [expr {$y_bias + 2 + 0.39 + 0.25}]
-strap ib_ota 13.3 $y_bias_band 14.6 [expr {$y_bias_band + 0.6}]
+# ib_ota gate straps of the bottom band meet
+set y_bias_band [expr {8.0 + 0.39 + 0.25}]
+strap ib_ota -5.2 $y_bias_band -4.1 [expr {$y_bias_band + 0.6}]
+strap ib_ota 4.1 $y_bias_band 5.2 [expr {$y_bias_band + 0.6}]
 
 # cm_i gate strap of the sinks on to the diode row
 set y_sink_band [expr {$y_sink + 2 + 0.39 + 0.25}]
@@ -235,21 +240,25 @@ strap pd_b -17.8 $y_pmos_band -16.3 [expr {$y_pmos_band + 0.6}]
 # Tracks in m4
 # ------------------------------------------------------------------------------
 
-foreach {net y x1 x2} {
-    ib_ota  7.0  -17.85  -6.0
-    cm_i    8.0  -18.8   10.6
-    outp    12.0 -21.65  -7.0
-    outn    13.0 -20.7    7.0
-    o1p     14.6  -2.0   21.0
-    o1n     15.5   2.0   22.0
-    vc1     32.0 -20.9    0.0
-    pc1     32.9 -19.95  17.0
-    pc2     33.8 -19.0   18.0
-    outp    36.6 -22.2   -7.0
-    outn    36.6   7.0   22.2
-    o1p     37.5 -12.595 -2.0
-    o1n     37.5   2.0   12.595
-} {
+set y_low_outp [expr {$y_pair + 3.1}]
+set y_high      [expr {$y_load + 4.8}]
+set y_top_track [expr {$y_passive - 1.6}]
+foreach {net y x1 x2} [list \
+    ib_ota  7.0                          -17.85  -11.5 \
+    cm_i    8.0                          -18.8   10.6 \
+    ctail   10.0                          -6.0   12.0 \
+    outp    $y_low_outp                  -21.65  -7.0 \
+    outn    [expr {$y_low_outp + 1.0}]   -20.7    7.0 \
+    o1p     [expr {$y_low_outp + 2.6}]    -2.0    6.0 \
+    o1n     [expr {$y_low_outp + 3.5}]     2.0    9.0 \
+    vc1     $y_high                      -20.9    0.0 \
+    pc1     [expr {$y_high + 0.9}]       -19.95  17.0 \
+    pc2     [expr {$y_high + 1.8}]       -19.0   16.0 \
+    outp    $y_top_track                 -22.2   -7.0 \
+    outn    $y_top_track                   7.0   22.2 \
+    o1p     [expr {$y_top_track + 0.9}]  -12.595 -2.0 \
+    o1n     [expr {$y_top_track + 0.9}]    2.0   12.595 \
+] {
     track $net [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
 }
 
@@ -257,32 +266,39 @@ foreach {net y x1 x2} {
 # Trunks in m3
 # ------------------------------------------------------------------------------
 
-foreach {net x y1 y2} {
-    tail    -4.5   3.15 10.45
-    tail     4.5   3.15 10.45
-    ctail   12.0   2.15  9.6
-    ib_ota  -6.0   0.85  7.35
-    ib_ota -17.85  3.35  7.35
-    cm_i   -18.8   2.15  8.35
-    cm_i    10.6   7.65 21.99
-    outp   -21.65  1.55 12.35
-    outp    -7.0  11.65 36.95
-    outn   -20.7   0.95 13.35
-    outn     7.0  12.65 36.95
-    o1p     21.0   2.25 14.95
-    o1p     -2.0  11.05 37.85
-    o1n     22.0   1.45 15.85
-    o1n      2.0  12.95 37.85
-    pd     -15.8   2.75 30.85
-    pd_b   -19.75  5.31 28.3
-    vc1      0.0  25.8  38.95
-    vc1    -20.9  29.65 32.35
-    pc1     17.0  10.2  33.25
-    pc1    -19.95 30.25 33.25
-    pc2     18.0  11.35 34.15
-    pc2    -19.0  30.85 34.15
-    vcs     14.9   7.55 40.05
-} {
+set y_pad [expr {$y_passive + 0.5}]
+set y_vcs [expr {$y_passive + 1.6}]
+set y_load_band  [expr {$y_load - 0.435 - 0.9}]
+set y_pmos_band  [expr {$y_pmos - 0.435 - 0.9}]
+set y_cmfb_band  [expr {$y_pair - 0.39 - 0.9}]
+
+foreach {net x y1 y2} [list \
+    tail     -3.0   2.95 [expr {$y_pair + 1.55}] \
+    tail      3.0   2.95 [expr {$y_pair + 1.55}] \
+    ctail    -6.0   4.35 10.35 \
+    ctail    12.0   9.65 [expr {$y_pair + 1.05}] \
+    ib_ota  -11.5   5.95 [expr {$y_bias_band + 0.65}] \
+    ib_ota  -17.85  3.35 7.35 \
+    cm_i    -18.8   2.15 8.35 \
+    cm_i     10.6   7.65 [expr {$y_sink_band + 0.65}] \
+    outp    -21.65  1.55 [expr {$y_low_outp + 0.35}] \
+    outp     -7.0  [expr {$y_low_outp - 0.35}] [expr {$y_top_track + 0.35}] \
+    outn    -20.7   0.95 [expr {$y_low_outp + 1.35}] \
+    outn      7.0  [expr {$y_low_outp + 0.65}] [expr {$y_top_track + 0.35}] \
+    o1p       6.0   5.35 [expr {$y_low_outp + 2.95}] \
+    o1p      -2.0  [expr {$y_pair + 2.15}] [expr {$y_top_track + 1.25}] \
+    o1n       9.0   4.55 [expr {$y_low_outp + 3.85}] \
+    o1n       2.0  [expr {$y_pair + 4.05}] [expr {$y_top_track + 1.25}] \
+    pd      -15.8   2.75 [expr {$y_pmos + 1.75}] \
+    pd_b    -19.75  5.31 [expr {$y_pmos_band + 0.65}] \
+    vc1       0.0  [expr {$y_load_band - 0.05}] [expr {$y_pad + 0.25}] \
+    vc1     -20.9  [expr {$y_pmos + 0.65}] [expr {$y_high + 0.35}] \
+    pc1      17.0  [expr {$y_pair + 1.45}] [expr {$y_high + 1.25}] \
+    pc1     -19.95 [expr {$y_pmos + 1.25}] [expr {$y_high + 1.25}] \
+    pc2      16.0  [expr {$y_pair + 2.65}] [expr {$y_high + 2.15}] \
+    pc2     -19.0  [expr {$y_pmos + 1.85}] [expr {$y_high + 2.15}] \
+    vcs      14.9  [expr {$y_cmfb_band - 0.05}] [expr {$y_vcs + 0.25}] \
+] {
     trunk $net $x 0.6 $y1 $y2
 }
 
@@ -290,8 +306,6 @@ foreach {net x y1 y2} {
 # Passive band
 # ------------------------------------------------------------------------------
 
-set y_pad     [expr {$y_passive + 0.5}]
-set y_vcs     [expr {$y_passive + 1.6}]
 
 # sense resistor heads: o1 outside, vc1 joined across the axis
 foreach side {p n} sign {-1 1} {
@@ -300,7 +314,7 @@ foreach side {p n} sign {-1 1} {
     set inner [expr {$side eq "p" ? $right : $left}]
     set x_outer [lindex [centre_of $outer] 0]
     head_pad o1$side $x_outer $y_pad
-    trunk o1$side $x_outer 0.6 37.2 [expr {$y_pad + 0.25}]
+    trunk o1$side $x_outer 0.6 [expr {$y_top_track + 0.6}] [expr {$y_pad + 0.25}]
     head_pad vc1 [lindex [centre_of $inner] 0] $y_pad
 }
 strap vc1 -1.4 [expr {$y_pad - 0.25}] 1.4 [expr {$y_pad + 0.25}]
@@ -313,7 +327,7 @@ foreach side {p n} {
     set inner [expr {$side eq "p" ? $right : $left}]
     set x_outer [lindex [centre_of $outer] 0]
     head_pad out$side $x_outer $y_pad
-    trunk out$side $x_outer 0.6 36.3 [expr {$y_pad + 0.25}]
+    trunk out$side $x_outer 0.6 [expr {$y_top_track - 0.3}] [expr {$y_pad + 0.25}]
     head_pad vcs [lindex [centre_of $inner] 0] $y_vcs
 }
 
@@ -322,7 +336,7 @@ foreach side {p n} plate [list $ccp_plate $ccn_plate] {
     lassign [dict get $rz_heads $side] bottom top
     lassign [centre_of $bottom] x
     head_pad o1$side $x $y_pad
-    trunk o1$side $x 0.6 37.2 [expr {$y_pad + 0.25}]
+    trunk o1$side $x 0.6 [expr {$y_top_track + 0.6}] [expr {$y_pad + 0.25}]
     lassign [centre_of $top] x y
     head_pad z$side $x $y
     set y_end [plate_exit $x $y_miller 1]
@@ -345,7 +359,7 @@ foreach side {p n} sign {-1 1} box [list $csp_box $csn_box] plate [list $csp_pla
 set y_cc_middle [expr {$y_miller + 8.7}]
 foreach side {p n} sign {-1 1} box [list $ccp_box $ccn_box] {
     set x [expr {22.2 * $sign}]
-    trunk out$side $x 0.6 36.3 [expr {$y_cc_middle + 0.3}]
+    trunk out$side $x 0.6 [expr {$y_top_track - 0.3}] [expr {$y_cc_middle + 0.3}]
     set edge [expr {$sign < 0 ? [lindex $box 0] + 0.5 : [lindex $box 2] - 0.5}]
     rect metal3 [expr {min($x, $edge)}] [expr {$y_cc_middle - 0.3}] [expr {max($x, $edge)}] [expr {$y_cc_middle + 0.3}]
 }
@@ -361,16 +375,15 @@ flatten bba_ota
 load bba_ota
 
 # ports, in the schematic's order
-set y_load_band [expr {$y_load - 0.435 - 0.9}]
-label_at vdd    metal1 0.0 [expr {23.45}]
+label_at vdd    metal1 0.0 27.45
 label_at vss    metal1 0.0 0.25
-label_at pd_b   metal3 -19.75 12.0
+label_at pd_b   metal3 -19.75 16.0
 label_at inp    metal2 0.0 [expr {$y_pair - 0.39 - 0.6}]
 label_at inn    metal2 0.0 [expr {$y_pair - 0.39 - 1.5}]
-label_at outp   metal3 -22.2 50.0
-label_at outn   metal3 22.2 50.0
-label_at ib_ota metal2 0.0 [expr {$y_bias - 0.8}]
-label_at vcm    metal2 14.0 [expr {$y_pair - 0.39 - 1.5}]
+label_at outp   metal3 -22.2 [expr {$y_passive + 12.0}]
+label_at outn   metal3 22.2 [expr {$y_passive + 12.0}]
+label_at ib_ota metal2 -8.0 [expr {$y_reference + 2.4}]
+label_at vcm    metal2 14.5 [expr {$y_pair - 0.39 - 1.5}]
 label_at cm_o   metal2 17.5 [expr {$y_pmos + 3.1}]
 label_at cm_i   metal2 11.2 [expr {$y_sink - 0.75}]
 

@@ -19,7 +19,7 @@ C {devices/ipin.sym} -40 320 0 0 {name=p9 lab=vcm}
 C {devices/opin.sym} -40 360 0 0 {name=p10 lab=cm_o}
 C {devices/ipin.sym} -40 400 0 0 {name=p11 lab=cm_i}
 T {Bias mirrors} 240 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MB W=4 L=1 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MB W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -27,9 +27,8 @@ C {devices/lab_pin.sym} 260 -30 0 0 {name=l1 sig_type=std_logic lab=ib_ota}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l2 sig_type=std_logic lab=ib_ota}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {10 uA in; the bias row
-has 2 um fingers} 210 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT W=24 L=1 nf=12 mult=1
+T {10 uA in} 210 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT W=24 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +38,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {60 uA tail, low Vdsat for
 0.15 V at ss_cold} 570 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MKP W=1.6 L=1 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MKP W=1.6 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -48,9 +47,8 @@ C {devices/lab_pin.sym} 940 0 0 1 {name=l10 sig_type=std_logic lab=ib_ota}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {4 uA bleed keeps stage 2
-alive with the pair off;
-two 0.8 um fingers} 930 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MKN W=1.6 L=1 nf=2 mult=1
+alive with the pair off} 930 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MKN W=1.6 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,7 +56,7 @@ C {devices/lab_pin.sym} 1340 -30 0 0 {name=l13 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l14 sig_type=std_logic lab=ib_ota}
 C {devices/lab_pin.sym} 1340 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MCT W=8 L=1 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MCT W=8 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -66,8 +64,7 @@ C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l18 sig_type=std_logic lab=ib_ota}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {20 uA CMFB tail,
-2 um fingers} 1650 50 0 0 0.2 0.2 {}
+T {20 uA CMFB tail} 1650 50 0 0 0.2 0.2 {}
 T {First stage} 240 210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=M1P W=56 L=0.7 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,7 +178,7 @@ T {CM loop lead} 930 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 900 0 0 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 870 0 0 {name=l77 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1320 930 0 0 {name=l78 sig_type=std_logic lab=vcs}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 900 0 0 {name=MC1 W=8 L=0.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 900 0 0 {name=MC1 W=8 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -189,7 +186,7 @@ C {devices/lab_pin.sym} 1700 870 0 0 {name=l79 sig_type=std_logic lab=pc1}
 C {devices/lab_pin.sym} 1660 900 0 1 {name=l80 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l81 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 1700 900 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 900 0 0 {name=MC2 W=8 L=0.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2040 900 0 0 {name=MC2 W=8 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
