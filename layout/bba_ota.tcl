@@ -306,9 +306,8 @@ foreach {net x y1 y2} [list \
 # Passive band
 # ------------------------------------------------------------------------------
 
-
 # sense resistor heads: o1 outside, vc1 joined across the axis
-foreach side {p n} sign {-1 1} {
+foreach side {p n} {
     lassign [dict get $rs_heads $side] left right
     set outer [expr {$side eq "p" ? $left : $right}]
     set inner [expr {$side eq "p" ? $right : $left}]
@@ -332,7 +331,7 @@ foreach side {p n} {
 }
 
 # nulling resistors: o1 from its track, z up to the Miller capacitor
-foreach side {p n} plate [list $ccp_plate $ccn_plate] {
+foreach side {p n} {
     lassign [dict get $rz_heads $side] bottom top
     lassign [centre_of $bottom] x
     head_pad o1$side $x $y_pad
