@@ -121,7 +121,7 @@ The table below gives the chain's figures with both leaves drawn. Each extracted
 | loops.ugf_filter_mhz | 50.2 | 54.6 | 63.2 | 67.9 | 37.7 |
 | wakeup.offset_error_mv | 0.0000016 | 0.0000005 | 0.0000192 | 0.0000182 | |
 
-The drawn leaves move the gain at 4 MHz by at most 0.068 dB (ss_cold), HD3 by at most 0.02 dB and the phase margins by at most 2.0 deg (OTA common-mode loop at tt), against the budget of 0.3 dB, 2 dB and 5 deg. The phase margin of the filter loop is at least 80.0 deg at the three corners against the row's 45 deg. The same runs hold every row of the configuration, the hot low-supply rows included (HD3 -59.1 dBc at ff_hot moved to 1.62 V and 85 C, the gain at 4 MHz -1.22 dB at ss_cold moved). The supply bench at tt gives 1.295 mA active and 0.0055 uA in power-down with both leaves extracted.
+The drawn leaves move the gain at 4 MHz by at most 0.068 dB (ss_cold), HD3 by at most 0.02 dB and the phase margins by at most 2.0 deg (OTA common-mode loop at tt), against the budget of 0.3 dB, 2 dB and 5 deg. The phase margin of the filter loop is at least 80.0 deg at the three corners against the row's 45 deg. The same runs hold every row of the configuration, the hot low-supply rows included (HD3 -59.1 dBc at ff_hot moved to 1.62 V and 85 C, the gain at 4 MHz -1.22 dB at ss_cold moved). The supply bench at tt gives 1.295 mA active and 0.0055 uA in power-down with both leaves extracted. At tt the function bench gives 30.54 dB, the leakage bench a gain drop of 0.116 dB and the model bench an agreement of 0.004 dB, with the model's filter fitted at f0 = 6.72 MHz and Q = 0.72. The startup and sequencer benches and the mismatch samples were not run on the drawn leaves.
 
 Drawn alone (commit 397b789, OTA on its schematic), the network gave -0.479 dB, -0.975 dB and -0.211 dB at 4 MHz at tt, ss_cold and ff_hot. Its plate overlaps hold C1 and C2 about 5% high (section 4.3), which lowers the corner of the filter. The drawn OTA lowers the crossover of the filter loop by 4.3 MHz at tt. Scratch runs of the loops bench at tt with only the OTA extracted (49.2 MHz) put back 1.8 MHz when the plate overlap inside CC is left out, 3.1 MHz without the wiring on o1p and o1n, and 3.2 MHz without the wiring on outp and outn, so no single net accounts for the drop.
 
