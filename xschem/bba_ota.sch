@@ -301,24 +301,3 @@ C {devices/lab_pin.sym} 3140 1170 0 0 {name=l135 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 3100 1200 0 1 {name=l136 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 3140 1230 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3140 1200 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {Wire loads} 240 1410 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 240 1500 0 0 {name=C1 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 240 1490 0 0 {name=l139 sig_type=std_logic lab=outp}
-C {devices/parax_cap.sym} 600 1500 0 0 {name=C2 value=20f gnd=vss m=1}
-C {devices/lab_pin.sym} 600 1490 0 0 {name=l140 sig_type=std_logic lab=outn}
-C {devices/parax_cap.sym} 960 1500 0 0 {name=C3 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 960 1490 0 0 {name=l141 sig_type=std_logic lab=o1p}
-C {devices/parax_cap.sym} 1320 1500 0 0 {name=C4 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 1320 1490 0 0 {name=l142 sig_type=std_logic lab=o1n}
-C {devices/parax_cap.sym} 1680 1500 0 0 {name=C5 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 1680 1490 0 0 {name=l143 sig_type=std_logic lab=inp}
-C {devices/parax_cap.sym} 2040 1500 0 0 {name=C6 value=10f gnd=vss m=1}
-C {devices/lab_pin.sym} 2040 1490 0 0 {name=l144 sig_type=std_logic lab=inn}
-C {devices/parax_cap.sym} 2400 1500 0 0 {name=C7 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 2400 1490 0 0 {name=l145 sig_type=std_logic lab=tail}
-C {devices/parax_cap.sym} 2760 1500 0 0 {name=C8 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 2760 1490 0 0 {name=l146 sig_type=std_logic lab=cm_i}
-C {devices/parax_cap.sym} 3120 1500 0 0 {name=C9 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 3120 1490 0 0 {name=l147 sig_type=std_logic lab=vcs}
-C {devices/parax_cap.sym} 3480 1500 0 0 {name=C10 value=5f gnd=vss m=1}
-C {devices/lab_pin.sym} 3480 1490 0 0 {name=l148 sig_type=std_logic lab=vc1}
