@@ -175,7 +175,7 @@ layout-plot: $(LAYOUT)/bba_gmr.gds $(CHAIN_ORDER:%=$(LAYOUT)/%.gds)
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/bba_gmr_layout.png --layers $(LAYER_PROPERTIES) --width 900 --height 840
 	$(PYTHON_EXE) scripts/plot_chain.py $(CHAIN_ORDER:%=$(LAYOUT)/%.gds) --png doc/plots/bba_chain_layout.png \
-	    --layers $(LAYER_PROPERTIES) --width 1400 --height 600
+	    --layers $(LAYER_PROPERTIES) --width 1400 --height 520
 
 # ------------------------------------------------------------------------------
 # Sequencer through the stock OpenROAD flow, layout view under doc/plots

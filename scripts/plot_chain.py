@@ -56,7 +56,7 @@ def main():
         words = f"{source.name}  {area_um2(source, leaf.dbu):,.0f} um2"
         region = text.text(words, chain.dbu, height).moved(db.Point(round(x / chain.dbu), round(-2.0 * height / chain.dbu)))
         top.shapes(label_layer).insert(region)
-        x += max(box.width(), region.bbox().width() * chain.dbu) + GAP_UM
+        x += max(box.width(), region.bbox().width() * chain.dbu) + max(GAP_UM, 2.0 * height)
 
     with tempfile.TemporaryDirectory() as folder:
         merged = os.path.join(folder, "chain.gds")
