@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 load bba_filter_rc_build -silent
 
-
 # ==============================================================================
 # Procedures of this cell
 # ==============================================================================
@@ -18,56 +17,6 @@ proc head_stub {head y_track} {
     rect metal1 [expr {$x - 0.2}] [expr {min($y, $y_track - 0.25)}] [expr {$x + 0.2}] [expr {max($y, $y_track + 0.25)}]
     via1_box [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
 }
-
-# m3 stub from an m2 track at y_track to y_end, with its via2
-proc m3_stub {x y_track y_end} {
-    rect metal3 [expr {$x - 0.3}] [expr {min($y_track - 0.3, $y_end)}] [expr {$x + 0.3}] [expr {max($y_track + 0.3, $y_end)}]
-    via2_box [expr {$x - 0.2}] [expr {$y_track - 0.2}] [expr {$x + 0.2}] [expr {$y_track + 0.2}]
-}
-
-# Top plate of a MIM taken out past its box edge on m4 and down to m3 by a
-# via3. The m3 keeps 1.4 um from the box, for the spacing of unrelated m3 to
-# the capacitor. Returns the y of the m3 end.
-proc plate_exit {x edge inward} {
-    set out [expr {-$inward}]
-    rect metal4 [expr {$x - 0.3}] [expr {$edge + 0.6 * $inward}] [expr {$x + 0.3}] [expr {$edge + 2.05 * $out}]
-    set via_near [expr {$edge + 1.5 * $out}]
-    set via_far  [expr {$edge + 1.9 * $out}]
-    via3_box [expr {$x - 0.2}] [expr {min($via_near, $via_far)}] [expr {$x + 0.2}] [expr {max($via_near, $via_far)}]
-    rect metal3 [expr {$x - 0.3}] [expr {min($edge + 1.4 * $out, $edge + 2.0 * $out)}] \
-                [expr {$x + 0.3}] [expr {max($edge + 1.4 * $out, $edge + 2.0 * $out)}]
-    return [expr {$edge + 1.4 * $out}]
-}
-
-# MIM capacitor placed by its box, turned over left to right where flip is set.
-# Returns the box and the top plate (the m4 over the plate contact), in um.
-proc mim_placed {name w l x y flip} {
-    load $name -silent
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    lassign [layer_box mimcapcontact] px1 py1 px2 py2
-    load $::layout_cell -silent
-    box values [um $x] [um $y] [um $x] [um $y]
-    # a flipped cell lands by its fixed box, narrower than the capacitor's
-    # m3, so it is moved back onto the wanted corner
-    if {$flip} {
-        getcell $name h
-        move to [um $x] [um $y]
-    } else {
-        getcell $name
-    }
-    set width [to_um [expr {$bx2 - $bx1}]]
-    set left  [to_um [expr {$px1 - $bx1}]]
-    set right [to_um [expr {$px2 - $bx1}]]
-    if {$flip} {
-        lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
-    }
-    return [list [list $x $y [expr {$x + $width}] [expr {$y + [to_um [expr {$by2 - $by1}]]}]] \
-                 [list [expr {$x + $left}] [expr {$y + [to_um [expr {$py1 - $by1}]]}] \
-                       [expr {$x + $right}] [expr {$y + [to_um [expr {$py2 - $by1}]]}]]]
-}
-
 
 # ==============================================================================
 # Resistor array
@@ -133,7 +82,6 @@ foreach index {0 17} side {-1 1} {
     rect metal1 [expr {$x - 0.3 * $side}] [expr {$y_array + 0.5}] [expr {22.8 * $side}] [expr {$y_array + 1.5}]
 }
 
-
 # ==============================================================================
 # Capacitors
 # ==============================================================================
@@ -145,7 +93,6 @@ lassign [mim_placed c1b 18.96 18.96 0.5 $y_c1 1] c1b_box c1b_plate
 lassign [mim_placed c2p 16.51 16.51 -18.87 $y_c2 0] c2p_box c2p_plate
 lassign [mim_placed c2n 16.51 16.51 0.5 $y_c2 1] c2n_box c2n_plate
 set y_c2_top [lindex $c2p_box 3]
-
 
 # ==============================================================================
 # Routing
@@ -217,7 +164,6 @@ foreach {net x plate_edge} [list outn -20.5 [lindex $c2p_box 0] outp 20.5 [linde
     rect metal3 [expr {min($x, $inner)}] [expr {$y_c2_middle - 0.3}] [expr {max($x, $inner)}] [expr {$y_c2_middle + 0.3}]
 }
 
-
 # ==============================================================================
 # Substrate ring
 # ==============================================================================
@@ -225,7 +171,6 @@ foreach {net x plate_edge} [list outn -20.5 [lindex $c2p_box 0] outp 20.5 [linde
 set x_edge 23.1
 set y_top  [expr {[lindex $c1a_box 3] + 1.3}]
 tap_ring p -$x_edge 0 $x_edge $y_top
-
 
 # ==============================================================================
 # Output

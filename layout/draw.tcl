@@ -537,3 +537,52 @@ proc mim {name w l x y} {
     }
     return [list [lrange $placed 0 3] [lrange $placed 4 7]]
 }
+
+# m3 stub from an m2 pad or strap at y_from to y_end, with its via2
+proc m3_stub {x y_from y_end} {
+    rect metal3 [expr {$x - 0.3}] [expr {min($y_from - 0.3, $y_end)}] [expr {$x + 0.3}] [expr {max($y_from + 0.3, $y_end)}]
+    via2_box [expr {$x - 0.2}] [expr {$y_from - 0.2}] [expr {$x + 0.2}] [expr {$y_from + 0.2}]
+}
+
+# Top plate of a MIM taken out past its box edge on m4 and down to m3 by a
+# via3. The m3 keeps 1.4 um from the box, for the spacing of unrelated m3 to
+# the capacitor. Returns the y of the m3 end.
+proc plate_exit {x edge inward} {
+    set out [expr {-$inward}]
+    rect metal4 [expr {$x - 0.3}] [expr {$edge + 0.6 * $inward}] [expr {$x + 0.3}] [expr {$edge + 2.05 * $out}]
+    set via_near [expr {$edge + 1.5 * $out}]
+    set via_far  [expr {$edge + 1.9 * $out}]
+    via3_box [expr {$x - 0.2}] [expr {min($via_near, $via_far)}] [expr {$x + 0.2}] [expr {max($via_near, $via_far)}]
+    rect metal3 [expr {$x - 0.3}] [expr {min($edge + 1.4 * $out, $edge + 2.0 * $out)}] \
+                [expr {$x + 0.3}] [expr {max($edge + 1.4 * $out, $edge + 2.0 * $out)}]
+    return [expr {$edge + 1.4 * $out}]
+}
+
+# MIM capacitor placed by its box, turned over left to right where flip is set.
+# Returns the box and the top plate (the m4 over the plate contact), in um.
+proc mim_placed {name w l x y flip} {
+    load $name -silent
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    lassign [layer_box mimcapcontact] px1 py1 px2 py2
+    load $::layout_cell -silent
+    box values [um $x] [um $y] [um $x] [um $y]
+    # a flipped cell lands by its fixed box, narrower than the capacitor's
+    # m3, so it is moved back onto the wanted corner
+    if {$flip} {
+        getcell $name h
+        move to [um $x] [um $y]
+    } else {
+        getcell $name
+    }
+    set width [to_um [expr {$bx2 - $bx1}]]
+    set left  [to_um [expr {$px1 - $bx1}]]
+    set right [to_um [expr {$px2 - $bx1}]]
+    if {$flip} {
+        lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
+    }
+    return [list [list $x $y [expr {$x + $width}] [expr {$y + [to_um [expr {$by2 - $by1}]]}]] \
+                 [list [expr {$x + $left}] [expr {$y + [to_um [expr {$py1 - $by1}]]}] \
+                       [expr {$x + $right}] [expr {$y + [to_um [expr {$py2 - $by1}]]}]]]
+}
