@@ -254,7 +254,7 @@ mismatch: all
 	        || { echo "  exited with $$?, see $(MISMATCH)/$${bench}_$$corner.log"; status=1; }; \
 	done; \
 	python3 scripts/mismatch.py doc/mismatch.md --command "make mismatch" --note "$(NOTE)" \
-	    --netlists "the extracted layout of bba_gmr and the schematics of the other leaves" \
+	    --netlists "the extracted layouts of the five leaves" \
 	    --note "Each bench ran as signoff sim $(CONFIG) BENCH --corner CORNER --samples N -j $(JOBS)." \
 	    --note "The standard deviation of the differential output DC offset is the figure for the datasheet." \
 	    --figure "HD3 at 1 MHz, 1.0 Vpp differential"         dBc max       $(MISMATCH)/hd3_tt         hd3    hd3_dbc          tt      30 \
@@ -288,7 +288,7 @@ swing: all venv
 	done; \
 	python3 scripts/swing_table.py $(SWING) --codes "$(SWING_CODES)" --swings $(SWINGS) \
 	    --output doc/hd3_swing.md --csv $(SWING)/hd3_swing.csv --command "make swing" \
-	    --note "Each code ran as signoff sim $(CONFIG) hd3 --corner tt,ss_cold,ff_hot --samples 0 --at gain_code=CODE --at swing=$(SWINGS), with the extracted bba_gmr and the schematics of the other leaves. The rows moved to 1.62 V and 85 C come from the project's hd3 row at that crossing." \
+	    --note "Each code ran as signoff sim $(CONFIG) hd3 --corner tt,ss_cold,ff_hot --samples 0 --at gain_code=CODE --at swing=$(SWINGS), with the five leaves extracted. The rows moved to 1.62 V and 85 C come from the project's hd3 row at that crossing." \
 	    && $(BUILD)/venv/bin/python scripts/plot_results.py swing $(SWING)/hd3_swing.csv doc/plots/hd3_swing.png
 
 # ------------------------------------------------------------------------------
