@@ -58,12 +58,20 @@ class DatasheetTableTest(unittest.TestCase):
     def test_min_typ_max_over_corners(self):
         self.assertEqual(self.run_table(), 0)
         self.assertEqual(self.line("| Gain at 1 MHz |"),
-                         "| Gain at 1 MHz | three corners | 30.2 | 30.5 | 30.6 | dB | 28.5 to 31.5 | extracted bba_gmr | run A |")
+                         "| Gain at 1 MHz | three corners | 30.2 | 30.5 | 30.6 | dB | 28.5 to 31.5 | extracted bba_gmr, other leaves schematic | run A |")
 
     def test_samples_and_moved_corners(self):
         self.assertEqual(self.run_table(), 0)
         self.assertIn("| HD3, mismatch samples | 3 samples | -66 |  | -64.5 | dBc | ≤ -55 | schematic | run A |", self.text)
         self.assertIn("| Gain at 1 MHz, hot at low supply | corners at 1.62 V, 85 C | 29.8 | 30.1 | 30.4 |", self.text)
+
+    def test_every_leaf_extracted(self):
+        for corner in ("tt", "ss_cold", "ff_hot", "tt_temp_85_vdd_1.62"):
+            with open(os.path.join(self.spec, "ac", corner, "cells.spice"), "w") as cells:
+                cells.write("* bba_gmr, extracted by the project\n.subckt bba_gmr a b\n.ends\n"
+                            "* bba_ota, extracted by the project\n.subckt bba_ota a b\n.ends\n")
+        self.assertEqual(self.run_table(), 0)
+        self.assertIn("| 28.5 to 31.5 | extracted layout | run A |", self.line("| Gain at 1 MHz |"))
 
     def test_command_bench_takes_its_label(self):
         self.assertEqual(self.run_table(), 0)
@@ -91,7 +99,7 @@ class DatasheetTableTest(unittest.TestCase):
         with open(os.path.join(later, "values.csv"), "w") as table:
             table.write(text)
         self.assertEqual(self.run_table(extra=("--spec", f"{later}=run B")), 0)
-        self.assertIn("| Gain at 1 MHz | three corners | 30.2 | 30.5 | 30.6 | dB | 28.5 to 31.5 | extracted bba_gmr | run A |",
+        self.assertIn("| Gain at 1 MHz | three corners | 30.2 | 30.5 | 30.6 | dB | 28.5 to 31.5 | extracted bba_gmr, other leaves schematic | run A |",
                       self.text)
         self.assertIn("| Outputs known after reset | tt | 0 | 0 | 0 |  | ≤ 0 | logic, Icarus | run B |", self.text)
 
@@ -125,7 +133,7 @@ class DatasheetTableTest(unittest.TestCase):
         with open(os.path.join(self.spec, "ac", "tt", "cells.spice"), "w") as cells:
             cells.write("* bba_gmr\n.subckt bba_gmr a b\n.ends\n")
         self.assertEqual(self.run_table(), 1)
-        self.assertIn("some runs", self.messages)
+        self.assertIn("different extracted leaves", self.messages)
 
     def test_document_without_markers_fails(self):
         with open(self.document, "w") as document:

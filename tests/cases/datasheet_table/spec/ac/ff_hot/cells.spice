@@ -2,3 +2,6 @@
 * bba_gmr, extracted by the project
 .subckt bba_gmr a b
 .ends
+* bba_ota
+.subckt bba_ota a b
+.ends
