@@ -8,7 +8,7 @@ bosbeatamp is the beat-frequency amplifier of a short-range FMCW radar receiver,
 
 ## 1. Design
 
-The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a tapped res_high_po resistor across the outputs sets the gain without carrying bias current. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the stage gain is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the tap switches keep their gate drive at 1.62 V. The gm-R stage is drawn in Magic, and every bench simulates its extracted netlist. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
+The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a tapped res_high_po resistor across the outputs sets the gain without carrying bias current. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the stage gain is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the tap switches keep their gate drive at 1.62 V. Every leaf is drawn in Magic, and every bench simulates the extracted netlists. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
 
 ```
              bba_coupling           bba_gmr                         bba_filter
@@ -103,7 +103,7 @@ The sweeps that CI does not run are make targets, whose records are committed:
 | `make swing` | `doc/hd3_swing.md`, `doc/plots/hd3_swing.png` | HD3 against output swing for each code at the three corners |
 | `make records` | `doc/records.md`, `doc/plots/records_*.png` | the model's 50 us chirp beside the leakage tone, and a chirp train with power-down |
 | `make flow` | `build/flow` | the sequencer through the stock OpenROAD flow, as the flow bench runs it |
-| `make layout-plot`, `make flow-plot` | `doc/plots/bba_gmr_layout.png`, `doc/plots/bba_sequencer_layout.png` | views of the drawn gm-R core and the routed sequencer |
+| `make layout-plot`, `make flow-plot` | `doc/plots/bba_gmr_layout.png`, `doc/plots/bba_chain_layout.png`, `doc/plots/bba_sequencer_layout.png` | views of the drawn gm-R core, of the five drawn leaves and of the routed sequencer |
 | `make plots` | `doc/plots/gain_tt.png`, `noise_tt.png`, `wakeup_tt.png` | gain, noise and wake-up curves at tt |
 
 ## 4. Ports
@@ -127,16 +127,16 @@ The input must be quiet from en until ready, because a signal present when the f
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics: bba_bias, bba_coupling, bba_gmr, bba_ota, bba_filter_rc |
-| `layout/` | Magic Tcl scripts that draw and extract bba_gmr |
+| `layout/` | Magic Tcl scripts that draw each leaf, their shared drawing procedures (`draw.tcl`) and the extraction |
 | `spice/` | hand-written levels above the leaves, the held core for operating-point benches, the two sequencer views |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `model/` | the real-number model, its block simulations and parameter fit, its bench, and the chirp records |
 | `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches run by `signoff` |
-| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, flow report, crossing, mismatch and swing records, datasheet table, plots |
+| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, flow report, crossing, mismatch and swing records, datasheet table, plots and layout views |
 | `tb/` | the sequencer's self-checking testbench around the model, its bench command and the Icarus reset test |
 | `tests/` | unit tests of the measurement scripts, planted faults |
 | `design/pair_sizing/` | the input pair sizing runs |
 | `design/crossings/` | the configuration of the crossed corners, outside CI |
-| `doc/` | datasheet, pair sizing note, design review, design notes of each block, crossing, mismatch, swing and chirp records, plots |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | datasheet, pair sizing note, design review, design notes of each block and of the drawn chain, crossing, mismatch, swing and chirp records, plots |
+| `signoff/` | the sign-off configuration of the macro, one analog configuration for each drawn leaf, the locked limits and the open items |
