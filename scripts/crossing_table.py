@@ -98,8 +98,9 @@ def read_crossings(path):
 
 
 def read_configuration(path):
-    """Cells simulated from a layout and the names of stretch rows, over the includes."""
-    drawn, stretch, pending, seen = set(), set(), [path], set()
+    """Cells simulated from a layout, the names of stretch rows and the corners
+    of rows bound to named corners only, over the includes."""
+    drawn, stretch, bound, pending, seen = set(), set(), {}, [path], set()
     while pending:
         current = pending.pop()
         if current in seen:
@@ -116,7 +117,9 @@ def read_configuration(path):
                 cells[cell["name"]] = bool(cell.get("layout", default) or cell.get("extracted", default))
         drawn |= {name for name, laid in cells.items() if laid}
         stretch |= {spec["name"] for spec in settings.get("spec", []) if spec.get("stretch") and "name" in spec}
-    return sorted(drawn), stretch
+        bound.update({spec["name"]: list(spec["corners"]) for spec in settings.get("spec", [])
+                      if spec.get("corners") and "name" in spec})
+    return sorted(drawn), stretch, bound
 
 
 def to_number(text):
@@ -351,12 +354,16 @@ def row_cell(entry):
     return f"{number(value)} **miss**" if verdict == "missed" else number(value)
 
 
-def bench_section(index, bench, crossings, runs, stretch):
+def bench_section(index, bench, crossings, runs, stretch, bound):
     columns = columns_of(bench, runs, crossings)
     header = ["Crossing"]
     for name, unit, is_row in columns:
         label = f"{name} ({unit})" if unit else name
-        header.append(f"{label}, stretch" if name in stretch else label)
+        if name in stretch:
+            label += ", stretch"
+        if name in bound:
+            label += f", {words(bound[name])} only"
+        header.append(label)
 
     limits = []
     for name, _unit, is_row in columns:
@@ -382,14 +389,16 @@ def bench_section(index, bench, crossings, runs, stretch):
     return out + table(header, lines) + [""]
 
 
-def misses_of(runs, order, stretch):
-    found = []
+def misses_of(runs, order, stretch, bound):
+    """Missed rows that bind at the crossing, then those bound to other corners."""
+    found, elsewhere = [], []
     for bench, name in order:
         for row, (value, unit, verdict, limit) in runs[bench, name].rows.items():
             if verdict == "missed":
-                found.append([bench, row + (" (stretch)" if row in stretch else ""), name,
-                              f"{number(value)} {unit}".strip(), limit])
-    return found
+                line = [bench, row + (" (stretch)" if row in stretch else ""), name,
+                        f"{number(value)} {unit}".strip(), limit]
+                (elsewhere if row in bound and name not in bound[row] else found).append(line)
+    return found, elsewhere
 
 
 def netlist_sentence(runs, drawn):
@@ -405,7 +414,8 @@ def netlist_sentence(runs, drawn):
     return source + " The values files name the netlists " + ", ".join(netlists) + "."
 
 
-def render(config, folder, crossings, runs, benches, drawn=(), stretch=()):
+def render(config, folder, crossings, runs, benches, drawn=(), stretch=(), bound=None):
+    bound = bound or {}
     order = [(bench, corner["name"]) for bench in benches for corner in crossings if (bench, corner["name"]) in runs]
     failed = [runs[key] for key in order if runs[key].failures]
     run_benches = [bench for bench in benches if any(key[0] == bench for key in order)]
@@ -476,17 +486,21 @@ def render(config, folder, crossings, runs, benches, drawn=(), stretch=()):
     else:
         out += [f"Every one of the {len(order)} runs gave all its figures."]
 
-    misses = misses_of(runs, order, set(stretch))
+    misses, elsewhere = misses_of(runs, order, set(stretch), bound)
     out += ["", "## 4. Misses", ""]
     if misses:
         out += ["signoff reported the rows below as missed.", ""]
         out += table(["Bench", "Row", "Crossing", "Value", "Limit"], misses)
     else:
         out += ["signoff reported no row as missed."]
+    if elsewhere:
+        out += ["", "The rows below are bound to other corners only, which the table header of their bench names. "
+                "A run at a crossing still prints them against their limit, and signoff reported them as missed there.", ""]
+        out += table(["Bench", "Row", "Crossing", "Value", "Limit"], elsewhere)
     out += [""]
 
     for index, bench in enumerate(run_benches, 5):
-        out += bench_section(index, bench, crossings, runs, set(stretch))
+        out += bench_section(index, bench, crossings, runs, set(stretch), bound)
     return "\n".join(out).rstrip("\n") + "\n", failed
 
 
@@ -516,8 +530,8 @@ def main(argv):
         runs = collect(arguments.runs, benches, crossings, set(arguments.benches.split()), set(started))
         if not runs:
             raise RecordError(f"{arguments.runs} holds no runs")
-        drawn, stretch = read_configuration(arguments.config)
-        text, failed = render(arguments.config, arguments.runs.rstrip("/"), crossings, runs, benches, drawn, stretch)
+        drawn, stretch, bound = read_configuration(arguments.config)
+        text, failed = render(arguments.config, arguments.runs.rstrip("/"), crossings, runs, benches, drawn, stretch, bound)
     except RecordError as error:
         print(f"crossing_table.py: {error}", file=sys.stderr)
         return 2

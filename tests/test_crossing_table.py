@@ -86,8 +86,8 @@ class RecordTest(unittest.TestCase):
                       '[[cell]]\nname = "bba_ota"\nlayout = ""\nextracted = ""\n')
         config = os.path.join(self.folder.name, "crossings.toml")
         with open(CONFIG) as source, open(config, "w") as out:
-            out.write(source.read().replace('include = "tests/cases/crossing_table/stretch.toml"',
-                                            f'include = ["{drawn}", "tests/cases/crossing_table/stretch.toml"]'))
+            out.write(source.read().replace('include = "tests/cases/crossing_table/rows.toml"',
+                                            f'include = ["{drawn}", "tests/cases/crossing_table/rows.toml"]'))
         self.write_record(config=config)
         with open(self.output) as record:
             text = record.read()
@@ -123,12 +123,16 @@ class RecordTest(unittest.TestCase):
         _, text = self.write_record()
         self.assertNotIn("hot_low_supply", text)
 
-    def test_row_of_another_corner_is_absent(self):
+    def test_row_bound_to_another_corner_is_named(self):
         _, text = self.write_record()
         table = self.section(text, "(supply)")
-        self.assertEqual(table[0], "| Crossing | standby_current (uA) | active_ma (mA) |")
-        self.assertIn("| ss_1v62_85c | 0.12 | 1.52 |", table)
-        self.assertIn("| ff_highrc | not run | not run |", table)
+        self.assertEqual(table[0], "| Crossing | active_current (mA), tt only | standby_current (uA) | active_ma (mA) |")
+        self.assertIn("| ss_1v62_85c | 1.52 **miss** | 0.12 | 1.52 |", table)
+        self.assertIn("| ff_highrc | not run | not run | not run |", table)
+        misses = self.section(text, "Misses")
+        self.assertIn("| supply | active_current | ss_1v62_85c | 1.52 mA | at most 1.4 |", misses)
+        self.assertEqual(misses.index("| supply | active_current | ss_1v62_85c | 1.52 mA | at most 1.4 |"), len(misses) - 1)
+        self.assertEqual(sum(line.startswith("| Bench |") for line in misses), 2)
 
     def test_misses_are_listed(self):
         _, text = self.write_record()
@@ -137,7 +141,7 @@ class RecordTest(unittest.TestCase):
         self.assertIn("| noise | noise_1mhz_stretch (stretch) | ff_highrc | 6.5 nV/rtHz | at most 5 |", misses)
         self.assertIn("| loops | phase_margin_filter | ss_1v62_85c | 44.2 deg | at least 45 |", misses)
         self.assertIn("| ac | gain_1mhz | ff_highrc | 31.62 dB | at least 28.5, at most 31.5 |", misses)
-        self.assertEqual(len(misses), 2 + 5)
+        self.assertEqual(len(misses), 2 + 5 + 2 + 1)
 
     # Failed runs
     def test_garbled_values_fail_the_run(self):

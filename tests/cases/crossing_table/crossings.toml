@@ -2,7 +2,7 @@
 # crossings.toml   Two crossings for the crossing table tests
 # ==============================================================================
 
-include = "tests/cases/crossing_table/stretch.toml"
+include = "tests/cases/crossing_table/rows.toml"
 
 [[corner]]
 name    = "ss_1v62_85c"

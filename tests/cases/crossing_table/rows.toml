@@ -1,5 +1,5 @@
 # ==============================================================================
-# stretch.toml   Stretch row for the crossing table tests
+# rows.toml   Rows of the crossing table tests that the record names
 # ==============================================================================
 
 [[spec]]
@@ -7,3 +7,9 @@ name    = "noise_1mhz_stretch"
 figure  = "noise.input_nv"
 max     = 5.0
 stretch = true
+
+[[spec]]
+name    = "active_current"
+figure  = "supply.active_ma"
+max     = 1.4
+corners = ["tt"]
