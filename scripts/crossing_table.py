@@ -174,6 +174,9 @@ def read_log(path, bench, crossing):
     figures, verdicts, reasons = {}, {}, []
     prefix = f"{bench} {crossing}: "
     for line in lines:
+        if line.startswith("Not a sign-off. "):
+            figures["_closing"] = line[len("Not a sign-off. "):].split("; runs in")[0]
+            continue
         if line.startswith(prefix):
             words = line[len(prefix):].split(", ")
             if all("=" in word for word in words):
@@ -233,6 +236,7 @@ class Run:
         self.rows = {}         # row: (value, unit, verdict, limit)
         self.figures = {}      # figure printed beside the rows: value
         self.netlists = set()
+        self.closing = ""
         self.failures = []
         self.info = {}
 
@@ -250,6 +254,7 @@ def collect_run(root, bench, crossing, expected):
         info = {}
     run.info = info
     logged, verdicts, reasons = read_log(base + ".log", bench, crossing)
+    run.closing = logged.pop("_closing", "")
 
     try:
         values = read_values(os.path.join(base, "spec", "values.csv"), crossing)
@@ -407,15 +412,18 @@ def netlist_sentence(runs, drawn):
         return "No run gave a values file naming its netlist, so the source of the figures is not known."
     if drawn:
         source = (f"The configuration simulates {words(drawn)} from {'its' if len(drawn) == 1 else 'their'} "
-                  "extracted layout, and every other leaf from the netlist written by xschem, with the levels above "
-                  "them in SPICE.")
+                  f"extracted {'layout' if len(drawn) == 1 else 'layouts'}, with the levels above in SPICE.")
     else:
         source = "The configuration simulates every leaf from the netlist written by xschem, with the levels above them in SPICE."
-    return source + " The values files name the netlists " + ", ".join(netlists) + "."
+    closings = sorted({run.closing for run in runs.values() if run.closing})
+    said = (" signoff closed the runs with the words below, which name the cells that it simulated from a schematic."
+            if closings else "")
+    return source + " The values files name the netlists " + ", ".join(netlists) + "." + said, closings
 
 
 def render(config, folder, crossings, runs, benches, drawn=(), stretch=(), bound=None):
     bound = bound or {}
+    sentence, closings = netlist_sentence(runs, list(drawn))
     order = [(bench, corner["name"]) for bench in benches for corner in crossings if (bench, corner["name"]) in runs]
     failed = [runs[key] for key in order if runs[key].failures]
     run_benches = [bench for bench in benches if any(key[0] == bench for key in order)]
@@ -437,8 +445,8 @@ def render(config, folder, crossings, runs, benches, drawn=(), stretch=(), bound
            "values file of its run and its verdict from the line that signoff printed for it, with the limit that "
            "line gives. A row that signoff reports as missed is marked **miss**. Mismatch rows are not run here.",
            "",
-           netlist_sentence(runs, list(drawn)),
-           "",
+           sentence,
+           ""] + [f"    {closing}" for closing in closings] + ["",
            "## 1. Crossings",
            "",
            "The crossings are the corners below. Resistors and capacitors are typical where no corner is given for them.",

@@ -91,7 +91,7 @@ class RecordTest(unittest.TestCase):
         self.write_record(config=config)
         with open(self.output) as record:
             text = record.read()
-        self.assertIn("simulates bba_bias and bba_gmr from their extracted layout", text)
+        self.assertIn("simulates bba_bias and bba_gmr from their extracted layouts", text)
         self.assertNotIn("bba_ota and", text)
 
     # Verdicts are signoff's own
