@@ -20,5 +20,5 @@ The first whole run on the drawn core lost the operating point of the ac bench a
 ## 5. signoff sim at a crossing
 - `signoff sim` draws the mismatch samples of every row with `samples` at a named corner too: the hd3 bench ran eleven times at one crossing. The target passes `--samples 0`, so each bench runs once.
 - `signoff sim` exits 1 when a row is missed, the same as when a run gives no value, so the exit status cannot tell a miss from a failed run. The record reads the values file and the log instead.
-- `signoff sim` prints its verdict on rows that the limits give at tt only (`corners = ["tt"]`, for example function_tt and active_current) at the crossings too. The record keeps that verdict, names such a row in its bench's table header (tt only) and lists its misses apart from those of the rows that bind at the crossing. The active current at 1.62 V and 85 C reads 1.44 to 1.53 mA, against its 1.4 mA limit at tt.
+- `signoff sim` prints its verdict on rows that the limits give at tt only (`corners = ["tt"]`, for example function_tt and active_current) at the crossings too. The record keeps that verdict, names such a row in its bench's table header (tt only) and lists its misses apart from those of the rows that bind at the crossing. The active current reads 1.44 to 1.48 mA at 1.62 V and 85 C and 1.53 mA at sf, 1.98 V and 85 C, against its 1.4 mA limit at tt.
 - The project's .gitignore ignores every `*.log`, so the run logs among the test cases in tests/cases/crossing_table were added with `git add -f`.
