@@ -2,21 +2,21 @@
 
 # Mismatch samples
 
-These are the figures of the design with the tracking common-mode reference and the drawn gm-R core. Each bench ran as signoff sim signoff/bosbeatamp.toml BENCH --corner CORNER --samples N -j 3. The standard deviation of the differential output DC offset is the figure for the datasheet.
+Each bench ran as signoff sim signoff/bosbeatamp.toml BENCH --corner CORNER --samples N -j 3. The standard deviation of the differential output DC offset is the figure for the datasheet.
 
 ## 1. Figures
 
-Every figure comes from the extracted layout of bba_gmr and the schematics of the other leaves through `signoff sim ... --samples N`, one fixed-seed mismatch sample a run, with the seeds 1 to N. The record was written by `make mismatch`.
+Every figure comes from the extracted layouts of the five leaves through `signoff sim ... --samples N`, one fixed-seed mismatch sample a run, with the seeds 1 to N. The record was written by `make mismatch`.
 
 The table gives each figure over its samples. The standard deviation is that of the samples (n - 1).
 
 | Figure | Corner | Seeds | Failed | Worst | Worst seed | Mean | Std. dev. | Unit |
 |---|---|---|---|---|---|---|---|---|
-| HD3 at 1 MHz, 1.0 Vpp differential | tt | 1 to 30 | 0 | -64.8 | 19 | -65.28 | 0.2555 | dBc |
-| Output offset 3 us after en, from final | tt | 1 to 30 | 0 | 1.228 | 12 | 0.4232 | 0.3038 | mV |
-| Gain 3 to 4 us after en, from steady state | tt | 1 to 30 | 0 | 0.0194 | 2 | 0.006357 | 0.004945 | dB |
-| Differential output DC offset, run state | tt | 1 to 30 | 0 | -19.18 | 30 | 0.8212 | 10.44 | mV |
-| HD3 at 1 MHz, 1.0 Vpp differential | ss_cold | 1 to 10 | 0 | -60.8 | 8 | -61.31 | 0.407 | dBc |
-| Output offset 3 us after en, from final | ss_cold | 1 to 10 | 0 | 0.5709 | 4 | 0.2158 | 0.1667 | mV |
-| Gain 3 to 4 us after en, from steady state | ss_cold | 1 to 10 | 0 | 0.0357 | 2 | 0.0103 | 0.01031 | dB |
-| Differential output DC offset, run state | ss_cold | 1 to 10 | 0 | 19.03 | 1 | -1.745 | 11.27 | mV |
+| HD3 at 1 MHz, 1.0 Vpp differential | tt | 1 to 30 | 0 | -64.47 | 17 | -65.28 | 0.3533 | dBc |
+| Output offset 3 us after en, from final | tt | 1 to 30 | 0 | 1.208 | 20 | 0.4574 | 0.3216 | mV |
+| Gain 3 to 4 us after en, from steady state | tt | 1 to 30 | 0 | 0.0179 | 12 | 0.005597 | 0.004983 | dB |
+| Differential output DC offset, run state | tt | 1 to 30 | 0 | -25.83 | 15 | 1.002 | 9.014 | mV |
+| HD3 at 1 MHz, 1.0 Vpp differential | ss_cold | 1 to 10 | 0 | -60.39 | 4 | -61.26 | 0.6471 | dBc |
+| Output offset 3 us after en, from final | ss_cold | 1 to 10 | 0 | 0.4062 | 9 | 0.2017 | 0.1105 | mV |
+| Gain 3 to 4 us after en, from steady state | ss_cold | 1 to 10 | 0 | 0.0203 | 1 | 0.01082 | 0.006886 | dB |
+| Differential output DC offset, run state | ss_cold | 1 to 10 | 0 | 11.55 | 9 | 3.58 | 7.068 | mV |
