@@ -23,29 +23,29 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit 8385b3b, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench bba_gmr is simulated from its extracted layout (Magic, capacitance only, fingers merged) and the other leaves from their schematics, with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" because each bench also holds undrawn leaves.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit e2f7ffe, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench all five leaves are simulated from their extracted layouts (Magic, capacitance only, fingers and MIM units merged under the schematic's device names), the levels above them from SPICE with estimated wire loads between blocks, and the kit's tie cells, buffers and the sequencer's gate view from the kit's SPICE netlists. signoff labels the rows of benches that hold those kit cells "met on the schematic", and names the kit cells in a note.
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
-| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.23 to 30.60 dB | ff_hot, ss_cold | ac | bba_gmr extracted |
-| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.23 dB | ff_hot | ac | bba_gmr extracted |
-| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.88 dB | ss_cold | ac | bba_gmr extracted |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.23 nV/rtHz | ff_hot | noise | bba_gmr extracted |
-| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -61.3 dBc | ss_cold | hd3 | bba_gmr extracted |
-| HD3, mismatch samples | at most -55 dBc | -65.0 dBc | tt sample 9 | hd3 | bba_gmr extracted |
-| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.175 dB | ss_cold | leakage | bba_gmr extracted |
-| Output offset 3 us after en, from final | within 5 mV | 0.00002 mV (0.89 mV over samples) | ss_cold, tt sample 4 | wakeup | bba_gmr extracted |
-| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0072 dB (0.019 dB over samples) | ss_cold, tt sample 2 | wakeup | bba_gmr extracted |
-| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.295 mA | tt | supply | bba_gmr extracted, gate view |
-| Power-down current, clock stopped | at most 2 uA | 0.160 uA | ff_hot | supply | bba_gmr extracted, gate view |
-| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.23 to 30.59 dB | ff_hot, ss_cold | function | bba_gmr extracted |
-| Phase margin, gm-R common-mode loop | at least 45 deg | 70.7 deg | ff_hot | loops | bba_gmr extracted |
-| Phase margin, filter loop | at least 45 deg | 81.2 deg | ss_cold | loops | schematic |
-| Phase margin, OTA common-mode loop | at least 45 deg | 70.2 deg | ss_cold | loops | schematic |
-| Bias start-up, from en or a supply ramp | at most 3.0 us | 0.31 us | ss_cold | startup | schematic |
+| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.19 to 30.55 dB | ff_hot, ss_cold | ac | extracted leaves |
+| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.22 dB | ff_hot | ac | extracted leaves |
+| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.95 dB | ss_cold | ac | extracted leaves |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.26 nV/rtHz | ff_hot | noise | extracted leaves |
+| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -61.3 dBc | ss_cold | hd3 | extracted leaves |
+| HD3, mismatch samples | at most -55 dBc | -64.9 dBc | tt sample 4 | hd3 | extracted leaves |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.173 dB | ss_cold | leakage | extracted leaves |
+| Output offset 3 us after en, from final | within 5 mV | 0.067 mV (0.59 mV over samples) | ff_hot, tt sample 9 | wakeup | extracted leaves |
+| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0075 dB (0.012 dB over samples) | ss_cold, tt sample 1 | wakeup | extracted leaves |
+| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.296 mA | tt | supply | extracted leaves, gate view |
+| Power-down current, clock stopped | at most 2 uA | 0.199 uA | ff_hot | supply | extracted leaves, gate view |
+| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.19 to 30.55 dB | ff_hot, ss_cold | function | extracted leaves |
+| Phase margin, gm-R common-mode loop | at least 45 deg | 70.7 deg | ff_hot | loops | extracted leaves |
+| Phase margin, filter loop | at least 45 deg | 80.0 deg | ss_cold | loops | extracted leaves |
+| Phase margin, OTA common-mode loop | at least 45 deg | 68.0 deg | ff_hot | loops | extracted leaves |
+| Bias start-up, from en or a supply ramp | at most 3.0 us | 0.38 us | ss_cold | startup | extracted bias |
 | Sequencer outputs known after reset (Icarus) | none unknown | 0 | RTL and Yosys netlist | sequencer | logic |
-| Model against transistors, 1 MHz gain | within 0.3 dB | 0.0039 dB | tt, ff_hot | model | model, held core with bba_gmr extracted |
-| Self-checking sequencer bench around the model | no failure | 0 | tt | sequencer | RTL and model, parameters from bba_gmr extracted |
+| Model against transistors, 1 MHz gain | within 0.3 dB | 0.0040 dB | tt | model | model, held core with extracted leaves |
+| Self-checking sequencer bench around the model | no failure | 0 | tt | sequencer | RTL and model, parameters from extracted leaves |
 | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 36.45 ns | slow library | flow | routed sequencer |
 | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.230 ns | fast library | flow | routed sequencer |
 | Routing and antenna violations | none | 0 | | flow | routed sequencer |
@@ -54,31 +54,41 @@ The locked corners never pair low supply with heat, where the gm-R cascodes have
 
 | Row at 1.62 V and 85 C | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz | 28.5 to 31.5 dB | 29.77 to 30.58 dB | ff_hot, ss_cold moved | ac |
+| Gain at 1 MHz | 28.5 to 31.5 dB | 29.73 to 30.57 dB | ff_hot, ss_cold moved | ac |
 | Gain at 100 kHz, relative | within 3 dB | -0.23 dB | ff_hot moved | ac |
-| Gain at 4 MHz, relative | within 3 dB | -1.13 dB | ss_cold moved | ac |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.53 nV/rtHz | ss_cold moved | noise |
+| Gain at 4 MHz, relative | within 3 dB | -1.22 dB | ss_cold moved | ac |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.55 nV/rtHz | ss_cold moved | noise |
 | HD3 at 1 MHz, 1.0 Vpp | at most -55 dBc | -59.1 dBc | ff_hot moved | hd3 |
 
-The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. Every figure there is within its limit. The gain at 1 MHz spans 30.01 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.19 dB at 4 MHz and 6.48 nV/rtHz of noise (ff with high R and C), and -60.3 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C).
+The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. signoff reports every row that binds there as met. The gain at 1 MHz spans 29.92 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.28 dB at 4 MHz and 6.50 nV/rtHz of noise (ff with high R and C), and -60.2 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C).
 
-The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.23 nV/rtHz at ff_hot against 5). The four planted faults are caught: the start-up branch on the wrong gate by the startup bench, the pair finger on the wrong drain by LVS, and the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench.
+The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.26 nV/rtHz at ff_hot against 5). The four planted faults are caught: the start-up branch on the wrong gate (in the schematic and the layout script of bba_bias) by the startup bench, the pair finger on the wrong drain by LVS, and the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench.
 
 The datasheet, `doc/datasheet.md`, gives the figures over the three corners with the curves, HD3 against output swing for each code, the wake-up timeline, the model's chirp records, the crossed-corner table and the layout.
 
-The drawn gm-R core has its own configuration of kind analog, `signoff/bba_gmr.toml`. In the same run it passes DRC in Magic and KLayout with no violation, matches its schematic in LVS (39 devices and 12 ports), catches the planted pair-finger fault in LVS and holds the 1 MHz gain at 30.23 to 30.60 dB on its extracted netlist. It still ends SIGNOFF OPEN, because signoff counts the four leaves that are not drawn against its one row (the `tool:` row of `signoff/pending`). The cell measures 17,032 um2.
+Every leaf is drawn in Magic by its own script in `layout/`, and has its own configuration of kind analog, `signoff/CELL.toml`, which includes its locked limits, lists the leaves that its row's bench holds and runs that bench at the three corners. In the same run each of the five ends SIGNOFF PASS, with no DRC violation in Magic or KLayout and an LVS match for each leaf it lists. The leaves and their rows are listed below.
 
-![Layout of bba_gmr](doc/plots/bba_gmr_layout.png)
+| Leaf | Area | LVS | Row of its configuration | Bench | Worst figure |
+|---|---|---|---|---|---|
+| bba_bias | 14,572 um2 | 55 devices, 8 ports | bias start-up, at most 3.0 us | startup | 0.38 us at ss_cold |
+| bba_coupling | 162,644 um2 | 33 devices, 9 ports | wake-up offset, within 5 mV | wakeup | 0.067 mV at ff_hot |
+| bba_gmr | 17,032 um2 | 39 devices, 12 ports | gain at 1 MHz, 28.5 to 31.5 dB | ac | 30.19 to 30.55 dB |
+| bba_filter_rc | 4,633 um2 | 20 devices, 7 ports | gain at 4 MHz relative to 1 MHz, within 3 dB | ac | -0.95 dB at ss_cold |
+| bba_ota | 4,263 um2 | 38 devices, 11 ports | filter loop phase margin, at least 45 deg | loops | 80.0 deg at ss_cold |
 
-The plots below come from `make plots`, which runs the ac and function benches at tt with the extracted gm-R core and draws them with `scripts/plot_results.py`.
+The coupling network holds the two 79 pF MIM arrays and takes 80% of the 203,144 um2 of the five leaves. Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees, against budgets of 0.3 dB, 2 dB and 5 degrees (the drawn-chain notes, `doc/notes/layout.md`).
+
+![The five drawn leaves](doc/plots/bba_chain_layout.png)
+
+The plots below come from `make plots`, which runs the ac and function benches at tt with every leaf extracted and draws them with `scripts/plot_results.py`.
 
 ![Gain of the three codes at tt](doc/plots/gain_tt.png)
 
 ![Wake-up from power-down and a 1 MHz tone at tt](doc/plots/wakeup_tt.png)
 
-The 24 and 18 dB codes give 24.47 to 24.80 dB and 18.45 to 18.77 dB at 1 MHz over the locked corners (ac bench). The macro draws 1.295 mA at tt (supply bench). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 10.4 mV, the wake-up offset reaches 1.23 mV and HD3 -64.8 dBc.
+The 24 and 18 dB codes give 24.43 to 24.76 dB and 18.41 to 18.72 dB at 1 MHz over the locked corners (ac bench). The macro draws 1.296 mA at tt (supply bench). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 9.0 mV, the wake-up offset reaches 1.21 mV and HD3 -64.5 dBc.
 
-The clean-clone `.ci/run` of commit 8385b3b took 5.8 minutes of wall time on 8 cores and 34 processor-minutes (33.3 user, 0.9 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 306 s and that of `signoff/bba_gmr.toml` 20 s. The bench times that `make check` prints were 742 s over the 13 wakeup runs, 377 s over 3 supply runs, 250 s over 3 leakage runs, 234 s over 3 function runs, 135 s over 16 hd3 runs, 82 s for the flow, 45 s over 3 model runs and 12 s for the sequencer bench, with the three planted faults of the macro 92 s in all, their builds included, and every other bench under 30 s in all. After the model bench and the parameter script were given one shared deck runner, a second clean-clone `.ci/run` at commit 3a8f5f8 ended the same way (SIGNOFF PASS for the macro, SIGNOFF OPEN on the one `tool:` row for bba_gmr) in 6.1 minutes and 36 processor-minutes.
+The clean-clone `.ci/run` of commit e2f7ffe took 22.7 minutes of wall time on 8 cores and 119 processor-minutes (117.7 user, 1.7 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 892 s, that of `signoff/bba_coupling.toml` 211 s, and each of the other four leaf configurations 19 to 88 s. The bench times that `make check` prints for the macro were 2,513 s over the 13 wakeup runs, 958 s over 3 supply runs, 753 s over 3 function runs, 663 s over 3 leakage runs, 426 s over 16 hd3 runs, 146 s for the flow, 119 s over 3 model runs and 28 s for the sequencer bench, with the three planted faults of the macro 146 s in all, their builds included, and every other bench under 75 s in all. The wake-up bench of `signoff/bba_coupling.toml` added 577 s over its 3 runs. With the four leaves drawn the CI takes about three times the 36 processor-minutes that it took with only bba_gmr drawn, most of it in the transient benches of the whole macro. On a 2-core machine it should take about an hour.
 
 ## 3. Use
 
