@@ -202,8 +202,11 @@ schematic unless a row says otherwise.
      - ``make check`` prints each bench's run count and time after each
        configuration. The clean-clone ``.ci/run`` of commit 8385b3b, with
        the model, the sequencer bench, the flow and all four planted faults
-       in it, took 34 processor-minutes and 5.8 minutes on 8 cores. The
-       comparison runs of each shortened bench are in the testbench notes.
+       in it, took 34 processor-minutes and 5.8 minutes on 8 cores. With
+       all five leaves drawn and five more analog configurations, the
+       clean-clone run of commit e2f7ffe took 119 processor-minutes and
+       22.7 minutes, within the 150 processor-minute budget. The comparison
+       runs of each shortened bench are in the testbench notes.
    * - 19
      - The I/Q gain match (0.1 dB over 10 samples) fails at today's sizes.
        Each chain's tail reference (10/1 um), gain resistor segments
@@ -263,7 +266,8 @@ schematic unless a row says otherwise.
        leaves its row's bench holds. While a row waited for an undrawn leaf,
        its pending reason said so, without a tool reason.
      - The five analog configurations in ``signoff/``, each run whole by
-       ``.ci/run``.
+       ``.ci/run``. In the clean-clone run of commit e2f7ffe every one ended
+       SIGNOFF PASS and ``signoff/pending`` held no row.
    * - 24
      - ``scripts/crossing_table.py`` judged each crossing's figures against the
        limits again (limit_at, margin, is_miss, worst), which ``signoff sim``
