@@ -493,14 +493,8 @@ foreach net {pd_b fs ib_gmr ib_ota vcm_in vcm} {
     label_at $net metal3 $x [expr {($low + $high) / 2.0}]
 }
 
-# inner nets on their first strap
-set labelled {vdd vss pd_b fs ib_gmr ib_ota vcm_in vcm}
-foreach entry $straps {
-    lassign $entry net x1 y1 x2 y2
-    if {[lsearch $labelled $net] >= 0} continue
-    lappend labelled $net
-    label_at $net metal2 [expr {$x1 + 0.12}] [expr {($y1 + $y2) / 2.0}]
-}
+# inner nets, named as in the schematic, on their first strap
+label_straps {vdd vss pd_b fs ib_gmr ib_ota vcm_in vcm}
 foreach net {rs1 rs2 rs3} {
     label_at $net metal1 {*}[set joint_$net]
 }

@@ -441,13 +441,7 @@ label_at gn     metal5 $x_gn 0.0
 label_at vcm_in metal3 [dict get $trunk_x vcm_in] [expr {$y_switch - 4.0}]
 
 # inner nets, named as in the schematic, on their first strap
-set labelled {vdd vss pd_b fs inp inn gp gn vcm_in}
-foreach entry $straps {
-    lassign $entry net x1 y1 x2 y2
-    if {[lsearch $labelled $net] >= 0} continue
-    lappend labelled $net
-    label_at $net metal2 [expr {$x1 + 0.12}] [expr {($y1 + $y2) / 2.0}]
-}
+label_straps {vdd vss pd_b fs inp inn gp gn vcm_in}
 
 foreach {net centre} $joints {
     label_at $net metal1 {*}$centre

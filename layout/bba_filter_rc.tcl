@@ -88,10 +88,10 @@ foreach index {0 17} side {-1 1} {
 
 # C1 halves side by side in their two plate orders, C2 halves below the
 # array; the right-hand capacitor of each pair is the mirror of the left
-lassign [mim_placed c1a 18.96 18.96 -21.32 $y_c1 0] c1a_box c1a_plate
-lassign [mim_placed c1b 18.96 18.96 0.5 $y_c1 1] c1b_box c1b_plate
-lassign [mim_placed c2p 16.51 16.51 -18.87 $y_c2 0] c2p_box c2p_plate
-lassign [mim_placed c2n 16.51 16.51 0.5 $y_c2 1] c2n_box c2n_plate
+lassign [mim c1a 18.96 18.96 -21.32 $y_c1 0] c1a_box - c1a_plate
+lassign [mim c1b 18.96 18.96 0.5 $y_c1 1] c1b_box - c1b_plate
+lassign [mim c2p 16.51 16.51 -18.87 $y_c2 0] c2p_box - c2p_plate
+lassign [mim c2n 16.51 16.51 0.5 $y_c2 1] c2n_box - c2n_plate
 set y_c2_top [lindex $c2p_box 3]
 
 # ==============================================================================

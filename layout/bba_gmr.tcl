@@ -462,13 +462,7 @@ label_at cm_o   metal3 58.0 [expr {$y_deep - 3.0}]
 label_at cm_i   metal2 50.0 [expr {$y_source_band - 0.7}]
 
 # inner nets, named as in the schematic, on their first strap
-set labelled {vdd vss pd_b g24 g18 gp gn xp xn ib_gmr cm_o cm_i}
-foreach entry $straps {
-    lassign $entry net x1 y1 x2 y2
-    if {[lsearch $labelled $net] >= 0} continue
-    lappend labelled $net
-    label_at $net metal2 [expr {$x1 + 0.12}] [expr {($y1 + $y2) / 2.0}]
-}
+label_straps {vdd vss pd_b g24 g18 gp gn xp xn ib_gmr cm_o cm_i}
 
 gds write bba_gmr.gds
 save bba_gmr

@@ -154,10 +154,10 @@ foreach {side x} {p -13.3 n 11.89} {
         {w 1.41 l 7 guard 0} $x $y_passive]
 }
 
-lassign [mim_placed csp 5 5 -20.6 [expr {$y_passive + 3.0}] 0] csp_box csp_plate
-lassign [mim_placed csn 5 5 13.74 [expr {$y_passive + 3.0}] 1] csn_box csn_plate
-lassign [mim_placed ccp 17 17 -20.36 $y_miller 0] ccp_box ccp_plate
-lassign [mim_placed ccn 17 17 1.5 $y_miller 1] ccn_box ccn_plate
+lassign [mim csp 5 5 -20.6 [expr {$y_passive + 3.0}] 0] csp_box - csp_plate
+lassign [mim csn 5 5 13.74 [expr {$y_passive + 3.0}] 1] csn_box - csn_plate
+lassign [mim ccp 17 17 -20.36 $y_miller 0] ccp_box - ccp_plate
+lassign [mim ccn 17 17 1.5 $y_miller 1] ccn_box - ccn_plate
 
 set y_top [expr {[lindex $ccp_box 3] + 1.3}]
 tap_ring p -$x_edge 0 $x_edge $y_top
@@ -333,13 +333,7 @@ label_at cm_o   metal2 17.5 [expr {$y_pmos + 3.1}]
 label_at cm_i   metal2 11.2 [expr {$y_sink - 0.75}]
 
 # inner nets, named as in the schematic, on their first strap
-set labelled {vdd vss pd_b inp inn outp outn ib_ota vcm cm_o cm_i}
-foreach entry $straps {
-    lassign $entry net x1 y1 x2 y2
-    if {[lsearch $labelled $net] >= 0} continue
-    lappend labelled $net
-    label_at $net metal2 [expr {$x1 + 0.12}] [expr {($y1 + $y2) / 2.0}]
-}
+label_straps {vdd vss pd_b inp inn outp outn ib_ota vcm cm_o cm_i}
 
 gds write bba_ota.gds
 save bba_ota

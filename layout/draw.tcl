@@ -520,24 +520,6 @@ proc centred {row} {
     return [expr {-[row_width $row] / 2.0}]
 }
 
-# A generator MIM capacitor of w x l um placed with the lower left corner of its
-# box at (x, y). Returns its box and the box of its top plate (mimcap), in um.
-proc mim {name w l x y} {
-    load $name -silent
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    lassign [layer_box mimcap] mx1 my1 mx2 my2
-    load $::layout_cell -silent
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $name
-    set placed {}
-    foreach {px py} [list $bx1 $by1 $bx2 $by2 $mx1 $my1 $mx2 $my2] {
-        lappend placed [expr {$x + [to_um [expr {$px - $bx1}]]}] [expr {$y + [to_um [expr {$py - $by1}]]}]
-    }
-    return [list [lrange $placed 0 3] [lrange $placed 4 7]]
-}
-
 # m3 stub from an m2 pad or strap at y_from to y_end, with its via2
 proc m3_stub {x y_from y_end} {
     rect metal3 [expr {$x - 0.3}] [expr {min($y_from - 0.3, $y_end)}] [expr {$x + 0.3}] [expr {max($y_from + 0.3, $y_end)}]
@@ -558,14 +540,16 @@ proc plate_exit {x edge inward} {
     return [expr {$edge + 1.4 * $out}]
 }
 
-# MIM capacitor placed by its box, turned over left to right where flip is set.
-# Returns the box and the top plate (the m4 over the plate contact), in um.
-proc mim_placed {name w l x y flip} {
+# A generator MIM capacitor of w x l um placed with the lower left corner of its
+# box at (x, y), turned over left to right where flip is set. Returns its box,
+# its top plate (mimcap) and the m4 over the plate contact, in um.
+proc mim {name w l x y {flip 0}} {
     load $name -silent
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
     select top cell
     lassign [box values] bx1 by1 bx2 by2
-    lassign [layer_box mimcapcontact] px1 py1 px2 py2
+    set plate [layer_box mimcap]
+    set contact [layer_box mimcapcontact]
     load $::layout_cell -silent
     box values [um $x] [um $y] [um $x] [um $y]
     # a flipped cell lands by its fixed box, narrower than the capacitor's
@@ -577,12 +561,27 @@ proc mim_placed {name w l x y flip} {
         getcell $name
     }
     set width [to_um [expr {$bx2 - $bx1}]]
-    set left  [to_um [expr {$px1 - $bx1}]]
-    set right [to_um [expr {$px2 - $bx1}]]
-    if {$flip} {
-        lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
+    set placed [list [list $x $y [expr {$x + $width}] [expr {$y + [to_um [expr {$by2 - $by1}]]}]]]
+    foreach part [list $plate $contact] {
+        lassign $part px1 py1 px2 py2
+        set left  [to_um [expr {$px1 - $bx1}]]
+        set right [to_um [expr {$px2 - $bx1}]]
+        if {$flip} {
+            lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
+        }
+        lappend placed [list [expr {$x + $left}] [expr {$y + [to_um [expr {$py1 - $by1}]]}] \
+                             [expr {$x + $right}] [expr {$y + [to_um [expr {$py2 - $by1}]]}]]
     }
-    return [list [list $x $y [expr {$x + $width}] [expr {$y + [to_um [expr {$by2 - $by1}]]}]] \
-                 [list [expr {$x + $left}] [expr {$y + [to_um [expr {$py1 - $by1}]]}] \
-                       [expr {$x + $right}] [expr {$y + [to_um [expr {$py2 - $by1}]]}]]]
+    return $placed
+}
+
+# Every strap net not yet labelled gets its name on its first strap
+proc label_straps {labelled} {
+    global straps
+    foreach entry $straps {
+        lassign $entry net x1 y1 x2 y2
+        if {[lsearch $labelled $net] >= 0} continue
+        lappend labelled $net
+        label_at $net metal2 [expr {$x1 + 0.12}] [expr {($y1 + $y2) / 2.0}]
+    }
 }
