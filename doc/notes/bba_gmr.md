@@ -183,7 +183,7 @@ The snake generator for the 0.35 um resistor gave 25.97 um from Magic for two st
 Magic put the area of the whole tail net (166 um2) on one pair dummy and 91 um2 of d2 on one cascode dummy. The merge now gives each dummy finger its own outer column and half of its inner one.
 
 #### Row of kind analog with undrawn leaves
-The row gain_1mhz of `signoff/bba_gmr.toml` reads "bba_bias, bba_coupling, bba_ota, bba_filter_rc has no layout yet", because the ac bench holds those four leaves, which are not drawn. The item gain_1mhz/schematic of the same run is simulated with the extracted core (30.23 to 30.60 dB), and the row stays open in `signoff/pending` with a tool reason.
+The row gain_1mhz of `signoff/bba_gmr.toml` read "bba_bias, bba_coupling, bba_ota, bba_filter_rc has no layout yet", because the ac bench holds those four leaves, which were not drawn. A row of kind analog passes only when every leaf that its bench holds is drawn, as signoff's notes on analog configurations say, so the first pending reason, which called this a tool fault, was wrong. The row waited in `signoff/pending` for the undrawn leaves until all four were drawn, and it has passed since (30.19 to 30.55 dB in the clean-clone CI run of e2f7ffe, drawn-chain notes).
 
 #### Tap switch M14 widened
 M14 went from 40 fingers of 10 um to 40 fingers of 16 um (W = 640 um), for the Ron budget of the 18 dB code at 1.62 V and 85 C. The taller row pushed the middle of the deep n-well more than 15 um from its p-well tap ring (Magic LU.2.1), so a p-well tap line now runs between the two switch rows. The cell grew to 17,032 um2.
