@@ -165,17 +165,18 @@ class Verdict:
 
 
 def read_log(path, bench, crossing):
-    """Summary figures, signoff's verdict on each row at the crossing, and the reasons given."""
+    """Summary figures, signoff's verdict on each row at the crossing, the reasons
+    given and signoff's closing words."""
     try:
         with open(path, errors="replace") as source:
             lines = [line.rstrip("\n") for line in source]
     except OSError:
-        return {}, {}, ["the run left no log"]
-    figures, verdicts, reasons = {}, {}, []
+        return {}, {}, ["the run left no log"], ""
+    figures, verdicts, reasons, closing = {}, {}, [], ""
     prefix = f"{bench} {crossing}: "
     for line in lines:
         if line.startswith("Not a sign-off. "):
-            figures["_closing"] = line[len("Not a sign-off. "):].split("; runs in")[0]
+            closing = line[len("Not a sign-off. "):].split("; runs in")[0]
             continue
         if line.startswith(prefix):
             words = line[len(prefix):].split(", ")
@@ -209,7 +210,7 @@ def read_log(path, bench, crossing):
     if not figures and not verdicts and not reasons:
         last = [line for line in lines if line.strip()]
         reasons.append(last[-1] if last else "the log is empty")
-    return figures, verdicts, reasons
+    return figures, verdicts, reasons, closing
 
 
 def read_run_file(path):
@@ -253,8 +254,7 @@ def collect_run(root, bench, crossing, expected):
         run.failures.append("the run left no record of its end (stopped, or never started)")
         info = {}
     run.info = info
-    logged, verdicts, reasons = read_log(base + ".log", bench, crossing)
-    run.closing = logged.pop("_closing", "")
+    logged, verdicts, reasons, run.closing = read_log(base + ".log", bench, crossing)
 
     try:
         values = read_values(os.path.join(base, "spec", "values.csv"), crossing)

@@ -84,11 +84,10 @@ def netlist_source(spec_folder, bench, labels):
         cells = [path for path in cells if os.path.exists(path)]
     if not cells:
         raise TableError(f"bench {bench}: no cells.spice in {folder} and no --source label")
-    kinds = {tuple(sorted(extracted)) + ("|",) + tuple(sorted(held - extracted)) for held, extracted in map(leaves_of, cells)}
+    kinds = {(frozenset(extracted), frozenset(held - extracted)) for held, extracted in map(leaves_of, cells)}
     if len(kinds) != 1:
         raise TableError(f"bench {bench}: its runs held different extracted leaves")
-    extracted, schematic = " ".join(kinds.pop()).split("|")
-    extracted, schematic = extracted.split(), schematic.split()
+    extracted, schematic = (sorted(names) for names in kinds.pop())
     if not extracted and not schematic:
         raise TableError(f"bench {bench}: its runs hold no leaf cell")
     if not schematic:
