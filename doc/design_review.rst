@@ -14,7 +14,10 @@ architecture. Cases 13 to 18 came from a review of the first transistor-level
 cut, which ran its own benches at the crossings of the supply, temperature,
 process and passive ranges, and of the plan for the rest. Cases 19 to 25 came
 from a review of the signed-off macro, with the gm-R core drawn, and of the
-plan for the steps beyond the specification. The figures quoted come from the
+plan for the steps beyond the specification. Cases 26 to 32 came from a
+review of the macro with every leaf drawn, and of the plan for the sampling
+ADC load, the Q channel, the second bandwidth range and the assembled
+macros. The figures quoted come from the
 schematic unless a row says otherwise.
 
 .. list-table::
@@ -291,3 +294,84 @@ schematic unless a row says otherwise.
        beat.
      - Not built yet. A make target that sweeps the leakage amplitude with the
        leakage bench will cover it.
+   * - 26
+     - The outputs are held to their rows into a static 2 pF, but the ADC
+       resets its sampling capacitor to vdd/2 each cycle. With 2 pF a side
+       tracking through 100 ohm for 25 ns at 20 MS/s, the values held at the
+       end of track give -54.6 dBc of HD3 at tt and -48.7 dBc at ss_cold at
+       1.0 Vpp, against -66.7 and -61.9 dBc into the static load, and the
+       output common mode rises by up to 60 mV. The class-A second stage of
+       bba_ota sinks only its 100 uA.
+     - high
+     - Planned for the sampling ADC step: an output stage that takes the
+       kick back linearly within 25 ns with the macro's current at tt still
+       within 1.4 mA, and rows on the held values at the three corners and
+       at 1.62 V and 85 C.
+     - Not built yet. An ADC load bench (2 pF, 100 ohm switch, reset to
+       vdd/2, clocked at 20 MHz) and the loops bench with the ADC capacitors
+       connected and cut off will cover it.
+   * - 27
+     - ``signoff/pending`` was empty while the specification's own later work
+       (the matching Q channel and the second bandwidth range) was not built,
+       so the printed list of open items read as if nothing of the
+       specification were missing.
+     - medium
+     - Each unbuilt part stands in ``signoff/pending`` under a key without a
+       colon (``q_channel``, ``bandwidth_range``) until it is built.
+     - The list of open items that ``make check`` prints after the sign-off.
+   * - 28
+     - The later steps, each run as a fresh whole-macro transient, would add
+       45 to 120 processor-minutes to CI (held values at six corners, the
+       I/Q wake-up and separate I/Q current runs, HD3 at 300 kHz in
+       bw = 1, the extracted macro's wake-up), and an extracted macro would
+       simulate the routed sequencer's kit cells at every clock edge.
+     - high
+     - Planned for the later steps: each new bench is timed at one corner
+       before it joins CI, the I/Q currents come from the I/Q wake-up run,
+       the slow benches of today are shortened first, and the assembled
+       macro keeps the sequencer's d_cosim view.
+     - The bench times that ``make check`` prints and the processor time of
+       each closing CI run.
+   * - 29
+     - A DC-coupled class-AB output stage has no room at ss_cold, where the
+       NMOS and PMOS thresholds sum to about 1.78 V against 1.62 V, and a
+       copy of the first-stage current into a driver would take most of the
+       current left under 1.4 mA.
+     - medium
+     - Planned for the sampling ADC step: a class-AB sink driven from the
+       PMOS gate through a MIM capacitor, its DC set by the CMFB through
+       res_high_po, with the new pole in the common-mode loop's margin.
+     - Not built yet. The held-value rows at ss_cold and at 1.62 V and 85 C,
+       and the margins with the ADC connected and cut off, will cover it.
+   * - 30
+     - The ADC's charge step reaches the OTA's input whatever the second
+       stage. The output falls by about 0.2 V within 40 ps, and C2 passes
+       0.14 to 0.21 V differential to the pair, which then steers almost
+       its whole current (about 0.3 V with the bw = 1 capacitors).
+     - medium
+     - Planned for the sampling ADC step: the ADC load bench prints the
+       OTA's differential input at each track start, and a kickback network
+       at each output pin (res_high_po in series, MIM to vss) takes the step
+       where it leaves the pair's linear range.
+     - Not built yet. The held-value rows and the bench's printed input step
+       will cover it.
+   * - 31
+     - With the bw = 1 capacitors the filter loop's feedback factor near
+       80 MHz rises from about 0.5 to 0.8 and its phase lead falls from about
+       15 to 5 degrees, so the filter loop can lose about 19 degrees of
+       margin, worst with the ADC connected.
+     - medium
+     - Planned for the second bandwidth step: bw = 1 switches in about twice
+       the Miller capacitance of the OTA.
+     - Not built yet. The bw = 1 filter margin rows at every locked corner,
+       with the ADC capacitors connected and cut off, will cover it.
+   * - 32
+     - At the I/Q plan's minimum sizes the I-Q gain sigma is about 0.040 dB,
+       and the bias's own copy to each chain raises it to 0.048 dB, so all
+       10 samples stay under 0.1 dB with a chance of only 68%.
+     - medium
+     - Planned for the Q channel step: the match budget counts the bias copy
+       as a term of its own and aims at 0.035 dB of I-Q sigma, with the
+       reference and its copies near 600 um2 each.
+     - Not built yet. The printed match budget and the I/Q gain mismatch row
+       over 10 fixed seeds will cover it.
