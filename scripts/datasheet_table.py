@@ -16,7 +16,7 @@ END = "<!-- end of results table -->"
 EXTRACTED_MARK = re.compile(r"^\* (?P<cell>bba_\w+), extracted by the project")
 SUBCIRCUIT = re.compile(r"^\.subckt (?P<cell>bba_\w+)\b", re.IGNORECASE)
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample \d+$")
-MOVED = re.compile(r"^(?P<corner>\S+) (?P<crossing>temp=\S+ vdd=\S+)$")
+SETTING = re.compile(r"^(?P<name>\w+)=\S+$")
 
 
 class TableError(Exception):
@@ -120,7 +120,7 @@ def limit_text(row):
 def condition(row, corners):
     if row.get("samples"):
         return f"{row['samples']} samples"
-    if row.get("at"):
+    if row.get("at") and ("temp" in row["at"] or "vdd" in row["at"]):
         at = row["at"]
         temps = at.get("temp", [])
         temps = temps if isinstance(temps, list) else [temps]
@@ -131,14 +131,23 @@ def condition(row, corners):
     return "three corners"
 
 
+def settings_of(where):
+    """Corner and the names of the settings of a run moved by a row's at, or None."""
+    words = where.split()
+    if len(words) < 2 or not all(SETTING.match(word) for word in words[1:]):
+        return None
+    return words[0], {SETTING.match(word)["name"] for word in words[1:]}
+
+
 def row_values(row, found, corners):
     if row.get("samples"):
         picked = {where: value for where, value in found.items() if SAMPLE.match(where)}
         return None, picked
     if row.get("at"):
+        names = set(row["at"])
         picked = {where: value for where, value in found.items()
-                  if MOVED.match(where) and MOVED.match(where)["corner"] in corners}
-        typical = next((value for where, value in picked.items() if MOVED.match(where)["corner"] == corners[0]), None)
+                  if settings_of(where) and settings_of(where)[0] in corners and settings_of(where)[1] == names}
+        typical = next((value for where, value in picked.items() if settings_of(where)[0] == corners[0]), None)
         return typical, picked
     picked = {where: value for where, value in found.items() if where in corners}
     return picked.get(corners[0]), picked

@@ -65,6 +65,24 @@ class DatasheetTableTest(unittest.TestCase):
         self.assertIn("| HD3, mismatch samples | 3 samples | -66 |  | -64.5 | dBc | ≤ -55 | schematic | run A |", self.text)
         self.assertIn("| Gain at 1 MHz, hot at low supply | corners at 1.62 V, 85 C | 29.8 | 30.1 | 30.4 |", self.text)
 
+    def test_rows_moved_by_other_settings(self):
+        self.assertEqual(self.run_table(), 0)
+        self.assertIn("| HD3, 24 dB code | three corners | -63 | -62 | -58 | dBc | ≤ -55 | schematic | run A |", self.text)
+        self.assertIn("| HD3, 24 dB code, hot at low supply | corners at 1.62 V, 85 C | -59 | -59 | -56 | dBc |", self.text)
+
+    def test_run_with_other_settings_left_out(self):
+        path = os.path.join(self.spec, "values.csv")
+        with open(path, "a") as table:
+            table.write("hd3_code,tt gain_code=24 temp=85 vdd=1.62,-40.0,dBc,schematic\n")
+        self.assertEqual(self.run_table(), 0)
+        self.assertIn("| HD3, 24 dB code | three corners | -63 | -62 | -58 |", self.text)
+
+    def test_garbled_settings_fail(self):
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            self.rewrite_values(f"hd3_code,{corner} gain_code=24,", f"hd3_code,{corner} gain_code,")
+        self.assertEqual(self.run_table(), 1)
+        self.assertIn("row hd3_code", self.messages)
+
     def test_every_leaf_extracted(self):
         for corner in ("tt", "ss_cold", "ff_hot", "tt_temp_85_vdd_1.62"):
             with open(os.path.join(self.spec, "ac", corner, "cells.spice"), "w") as cells:

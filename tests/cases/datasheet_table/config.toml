@@ -19,3 +19,19 @@ max    = 31.5
 unit   = "dB"
 at     = {temp = [85], vdd = 1.62}
 about  = "Gain at 1 MHz, hot at low supply"
+
+[[spec]]
+name   = "hd3_code"
+figure = "hd3.hd3_dbc"
+max    = -55.0
+unit   = "dBc"
+at     = {gain_code = 24}
+about  = "HD3, 24 dB code"
+
+[[spec]]
+name   = "hd3_code_hot"
+figure = "hd3.hd3_dbc"
+max    = -55.0
+unit   = "dBc"
+at     = {gain_code = 24, temp = [85], vdd = 1.62}
+about  = "HD3, 24 dB code, hot at low supply"
