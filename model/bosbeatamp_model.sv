@@ -20,7 +20,7 @@ module bosbeatamp_model #(
     localparam real PI       = 3.14159265358979;
     localparam real STEP     = STEP_NS * 1e-9;
     localparam real CM_BAND  = 10e-3;
-    localparam int  KEYS     = 19;
+    localparam int  KEYS     = 21;
 
     // -------------------------------------------------------------------------
     // Parameters from the block simulations
@@ -34,7 +34,7 @@ module bosbeatamp_model #(
     real filter_gain;            // DC gain of the MFB low-pass
     real filter_f0;              // Hz
     real filter_q;
-    real cubic;                  // 1/V^2 on the differential output
+    real cubic_30, cubic_24, cubic_18;                     // 1/V^2 on the differential output
     real input_noise_30, input_noise_24, input_noise_18;   // V/rtHz
     real bias_delay;             // s from pd_b to 10 % of the tail current
     real bias_start;             // s from pd_b to 95 % of the tail current
@@ -56,15 +56,17 @@ module bosbeatamp_model #(
             7:  return "filter_gain";
             8:  return "filter_f0";
             9:  return "filter_q";
-            10: return "cubic";
-            11: return "input_noise_30";
-            12: return "input_noise_24";
-            13: return "input_noise_18";
-            14: return "bias_delay";
-            15: return "bias_start";
-            16: return "output_cm_down";
-            17: return "output_cm_run";
-            18: return "output_cm_settle";
+            10: return "cubic_30";
+            11: return "cubic_24";
+            12: return "cubic_18";
+            13: return "input_noise_30";
+            14: return "input_noise_24";
+            15: return "input_noise_18";
+            16: return "bias_delay";
+            17: return "bias_start";
+            18: return "output_cm_down";
+            19: return "output_cm_run";
+            20: return "output_cm_settle";
             default: return "";
         endcase
     endfunction
@@ -147,15 +149,17 @@ module bosbeatamp_model #(
         filter_gain         = found[7];
         filter_f0           = found[8];
         filter_q            = found[9];
-        cubic               = found[10];
-        input_noise_30      = found[11];
-        input_noise_24      = found[12];
-        input_noise_18      = found[13];
-        bias_delay          = found[14];
-        bias_start          = found[15];
-        output_cm_down      = found[16];
-        output_cm_run       = found[17];
-        output_cm_settle    = found[18];
+        cubic_30            = found[10];
+        cubic_24            = found[11];
+        cubic_18            = found[12];
+        input_noise_30      = found[13];
+        input_noise_24      = found[14];
+        input_noise_18      = found[15];
+        bias_delay          = found[16];
+        bias_start          = found[17];
+        output_cm_down      = found[18];
+        output_cm_run       = found[19];
+        output_cm_settle    = found[20];
     endtask
 
     // -------------------------------------------------------------------------
@@ -209,7 +213,7 @@ module bosbeatamp_model #(
     // -------------------------------------------------------------------------
 
     task automatic advance();
-        real now, input_diff, noise_density, gate, a, gain, stage_in, lowpass, output_diff;
+        real now, input_diff, noise_density, gate, a, gain, cubic, stage_in, lowpass, output_diff;
         now = $realtime * 1e-9;
 
         // Power-down: no gain, gates held, outputs at their power-down level
@@ -250,14 +254,18 @@ module bosbeatamp_model #(
         gate          = input_diff - capacitor;
         gate_previous = gate;
 
-        // Bias start and gm-R stage of the code
+        // Bias start, and gm-R stage and cubic term of the code
         bias_level = now - woken_at > bias_offset ? 1.0 - $exp(-(now - woken_at - bias_offset) / bias_tau) : 0.0;
-        if (g18 === 1'b1)
-            gain = gmr_gain_18;
-        else if (g24 === 1'b1)
-            gain = gmr_gain_24;
-        else
-            gain = gmr_gain_30;
+        if (g18 === 1'b1) begin
+            gain  = gmr_gain_18;
+            cubic = cubic_18;
+        end else if (g24 === 1'b1) begin
+            gain  = gmr_gain_24;
+            cubic = cubic_24;
+        end else begin
+            gain  = gmr_gain_30;
+            cubic = cubic_30;
+        end
         stage_in = bias_level * gain * coupling_gain * gate;
 
         // MFB low-pass and the cubic term

@@ -6,7 +6,8 @@
 
   fit_params.py OUTDIR [--corner NAME]
 
-OUTDIR holds ac.log, wake.log and cubic_curve.txt from model_params.sh.
+OUTDIR holds ac.log, wake.log and cubic_curve_CODE.txt of each gain code from
+model_params.sh.
 """
 
 import argparse
@@ -33,6 +34,11 @@ WAKE_FIGURES = [
 # full-scale differential output of the specification's distortion row, peak
 FULL_SCALE = 0.5
 BENCH_FREQ = 1e6
+CODES = (30, 24, 18)
+
+# The static gain of a code's curve may differ from its 1 MHz .ac gain by the
+# small rise of the gm-R stage in frequency, never by a code step.
+CURVE_GAIN_TOLERANCE = 0.1
 
 
 class FitError(Exception):
@@ -120,7 +126,9 @@ def fit_cubic(points, full_scale=FULL_SCALE):
     """Linear gain and output cubic coefficient of a transfer curve.
 
     y = a0 + a1 x + a2 x^2 + a3 x^3 is fitted by least squares where the output
-    stays within 1.2 times full scale; the cubic term on the output is a3 / a1^3.
+    stays within 1.2 times full scale. The cubic term on the output is a3 / a1^3.
+    A curve that does not reach 1.2 times full scale on either side fails,
+    because a shorter one would fit a weaker term.
     """
     if len(points) < 8:
         raise FitError(f"the curve holds {len(points)} points")
@@ -130,6 +138,9 @@ def fit_cubic(points, full_scale=FULL_SCALE):
         raise FitError("the curve must span inputs of either sign")
     ends = sorted(points)
     slope = (ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0])
+    reach = min(abs(slope * ends[0][0]), abs(slope * ends[-1][0]))
+    if reach < 1.2 * full_scale:
+        raise FitError(f"the curve reaches {reach:.3f} V, short of 1.2 times the {full_scale:g} V full scale")
     kept = [(x / scale, y) for x, y in points if abs(slope * x) <= 1.2 * full_scale]
     if len(kept) < 8 or min(x for x, _ in kept) > -0.2 or max(x for x, _ in kept) < 0.2:
         raise FitError("too few points within full scale on either side")
@@ -143,9 +154,26 @@ def fit_cubic(points, full_scale=FULL_SCALE):
     return a1, a3 / a1 ** 3
 
 
-def parameters(ac, wake, curve):
+def fit_codes(curves, ac, filter_gain):
+    """Linear gain and cubic term of each code's curve, checked against the code's .ac gain."""
+    fitted = {}
+    for code in CODES:
+        if code not in curves:
+            raise FitError(f"no transfer curve of the {code} dB code")
+        try:
+            linear, cubic = fit_cubic(curves[code])
+        except FitError as error:
+            raise FitError(f"{code} dB code: {error}") from None
+        expected = ac[f"gmr_gain_{code}"] * filter_gain
+        if abs(abs(linear) / expected - 1) > CURVE_GAIN_TOLERANCE:
+            raise FitError(f"{code} dB code: the curve's gain {linear:.3f} is not the .ac gain {expected:.3f}")
+        fitted[code] = (linear, cubic)
+    return fitted
+
+
+def parameters(ac, wake, curves):
     filter_gain, filter_q = fit_filter(ac["filter_gain_1mhz"], BENCH_FREQ, ac["filter_f0_hz"], ac["filter_gain_at_f0"])
-    linear, cubic = fit_cubic(curve)
+    fitted = fit_codes(curves, ac, filter_gain)
     coupling = ac["coupling_gain"] / highpass_gain(BENCH_FREQ, wake["coupling_tau_run"])
     values = {
         "coupling_gain":       coupling,
@@ -158,7 +186,9 @@ def parameters(ac, wake, curve):
         "filter_gain":         filter_gain,
         "filter_f0":           ac["filter_f0_hz"],
         "filter_q":            filter_q,
-        "cubic":               cubic,
+        "cubic_30":            fitted[30][1],
+        "cubic_24":            fitted[24][1],
+        "cubic_18":            fitted[18][1],
         "input_noise_30":      ac["input_noise_30"],
         "input_noise_24":      ac["input_noise_24"],
         "input_noise_18":      ac["input_noise_18"],
@@ -173,8 +203,9 @@ def parameters(ac, wake, curve):
         "coupling tau of that corner, s":         1 / (2 * math.pi * ac["coupling_corner_hz"]),
         "gm-R gain at 4 MHz over 1 MHz":          ac["gmr_droop_4mhz"],
         "bba_core gain at 1 MHz, dB":             ac["core_gain_db"],
-        "gm-R and filter DC gain of the cubic fit": linear,
     }
+    for code in CODES:
+        notes[f"gm-R and filter DC gain of the {code} dB cubic fit"] = fitted[code][0]
     for name, value in values.items():
         if not math.isfinite(value):
             raise FitError(f"{name} is not finite")
@@ -207,8 +238,8 @@ def main(argv):
     try:
         ac = read_figures(f"{arguments.outdir}/ac.log", AC_FIGURES)
         wake = read_figures(f"{arguments.outdir}/wake.log", WAKE_FIGURES)
-        curve = read_curve(f"{arguments.outdir}/cubic_curve.txt")
-        values, notes = parameters(ac, wake, curve)
+        curves = {code: read_curve(f"{arguments.outdir}/cubic_curve_{code}.txt") for code in CODES}
+        values, notes = parameters(ac, wake, curves)
         write_params(f"{arguments.outdir}/model_params.txt", values, notes, arguments.corner)
     except FitError as error:
         print(f"fit_params.py: {error}", file=sys.stderr)

@@ -64,6 +64,7 @@ print(f"model_gain_db = {model:.4f}")
 print(f"core_gain_db = {core:.4f}")
 for line in open(sys.argv[3]):
     words = line.split()
-    if len(words) == 3 and words[1] == "=" and words[0] in ("filter_f0", "filter_q", "coupling_tau_run", "cubic", "input_noise_30"):
+    if len(words) == 3 and words[1] == "=" and words[0] in ("filter_f0", "filter_q", "coupling_tau_run", "cubic_30",
+                                                             "cubic_24", "cubic_18", "input_noise_30"):
         print(f"model_{words[0]} = {float(words[2]):.6g}")
 PYTHON

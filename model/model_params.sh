@@ -30,7 +30,9 @@ source "$root/model/run_deck.sh"
 
 run_deck ac "$outdir"
 run_deck wake "$outdir"
-run_deck cubic "$outdir"
+for code in 30 24 18; do
+    run_deck cubic "$outdir" "$code"
+done
 
 # ------------------------------------------------------------------------------
 # Parameters

@@ -28,7 +28,11 @@ def biquad_gain(freq, dc, f0, q):
     return dc * fit_params.lowpass_gain(freq, f0, q)
 
 
-def curve(a0, a1, a2, a3, span=0.024, count=201):
+# cubic term of each code, of its own size and sign
+CUBIC = {30: -0.01, 24: 0.004, 18: -0.02}
+
+
+def curve(a0, a1, a2, a3, span=0.048, count=201):
     points = []
     for index in range(count):
         x = -span / 2 + span * index / (count - 1)
@@ -48,6 +52,19 @@ def write_curve(path, points):
     with open(path, "w") as out:
         for x, y in points:
             out.write(f"{x:.9e} {x:.9e} {x:.9e} {y:.9e}\n")
+
+
+def code_curve(code, cubic=None):
+    """Transfer of a code at its .ac gain, over 1.7 times full scale."""
+    dc, _ = fit_params.fit_filter(AC["filter_gain_1mhz"], 1e6, AC["filter_f0_hz"], AC["filter_gain_at_f0"])
+    a1 = AC[f"gmr_gain_{code}"] * dc
+    cubic = CUBIC[code] if cubic is None else cubic
+    return curve(0.01, a1, 40.0, cubic * a1 ** 3, span=2 * 0.85 / a1)
+
+
+def write_curves(folder, curves=None):
+    for code in fit_params.CODES:
+        write_curve(os.path.join(folder, f"cubic_curve_{code}.txt"), (curves or {}).get(code, code_curve(code)))
 
 
 class FilterTest(unittest.TestCase):
@@ -75,7 +92,7 @@ class CubicTest(unittest.TestCase):
 
     def test_inverting_stage_keeps_the_sign_of_the_cubic(self):
         a1 = -20.0
-        gain, fitted = fit_params.fit_cubic(curve(0.0, a1, 0.0, -0.01 * a1 ** 3))
+        gain, fitted = fit_params.fit_cubic(curve(0.0, a1, 0.0, -0.01 * a1 ** 3, span=0.096))
         self.assertAlmostEqual(gain, a1, places=6)
         self.assertAlmostEqual(fitted, -0.01, places=8)
 
@@ -87,6 +104,27 @@ class CubicTest(unittest.TestCase):
     def test_too_few_points_fail(self):
         with self.assertRaises(fit_params.FitError):
             fit_params.fit_cubic(curve(0, 35, 0, 0, count=5))
+
+    def test_curve_short_of_full_scale_fails(self):
+        with self.assertRaises(fit_params.FitError):
+            fit_params.fit_cubic(curve(0, 35, 0, -0.01 * 35 ** 3, span=0.024))
+
+    def test_each_code_keeps_its_own_term(self):
+        curves = {code: code_curve(code) for code in fit_params.CODES}
+        fitted = fit_params.fit_codes(curves, AC, 2.0)
+        for code in fit_params.CODES:
+            self.assertAlmostEqual(fitted[code][1], CUBIC[code], places=8)
+
+    def test_curves_of_swapped_codes_fail(self):
+        curves = {code: code_curve(code) for code in fit_params.CODES}
+        curves[24], curves[18] = curves[18], curves[24]
+        with self.assertRaises(fit_params.FitError):
+            fit_params.fit_codes(curves, AC, 2.0)
+
+    def test_missing_code_fails(self):
+        curves = {code: code_curve(code) for code in (30, 24)}
+        with self.assertRaises(fit_params.FitError):
+            fit_params.fit_codes(curves, AC, 2.0)
 
 
 class InputTest(unittest.TestCase):
@@ -135,23 +173,39 @@ class MainTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_log(os.path.join(folder, "ac.log"), AC)
             write_log(os.path.join(folder, "wake.log"), WAKE)
-            write_curve(os.path.join(folder, "cubic_curve.txt"), curve(0.0, 35.0, 0.0, -0.01 * 35.0 ** 3))
+            write_curves(folder)
             self.assertEqual(fit_params.main([folder, "--corner", "tt"]), 0)
             values = self.read_params(os.path.join(folder, "model_params.txt"))
-        self.assertEqual(len(values), 19)
+        self.assertEqual(len(values), 21)
         passband = 2 * math.pi * 1e6 * WAKE["coupling_tau_run"]
         self.assertAlmostEqual(values["coupling_gain"], 0.95 * math.hypot(1, passband) / passband, places=8)
         self.assertAlmostEqual(values["gmr_gain_24"], 9.1)
-        self.assertAlmostEqual(values["cubic"], -0.01, places=8)
+        self.assertAlmostEqual(values["cubic_30"], -0.01, places=8)
+        self.assertAlmostEqual(values["cubic_24"], 0.004, places=8)
+        self.assertAlmostEqual(values["cubic_18"], -0.02, places=8)
+        self.assertNotIn("cubic", values)
         self.assertAlmostEqual(values["filter_q"] * values["filter_gain"], 1.42, places=6)
         self.assertEqual(values["coupling_tau_settle"], 2.8e-8)
 
     def test_missing_log_or_bad_time_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_log(os.path.join(folder, "ac.log"), AC)
-            write_curve(os.path.join(folder, "cubic_curve.txt"), curve(0.0, 35.0, 0.0, 0.0))
+            write_curves(folder)
             self.assertEqual(fit_params.main([folder]), 1)
             write_log(os.path.join(folder, "wake.log"), dict(WAKE, bias_start=1e-8))
+            self.assertEqual(fit_params.main([folder]), 1)
+            self.assertFalse(os.path.exists(os.path.join(folder, "model_params.txt")))
+
+    def test_missing_or_garbled_curve_of_a_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_log(os.path.join(folder, "ac.log"), AC)
+            write_log(os.path.join(folder, "wake.log"), WAKE)
+            write_curves(folder)
+            os.remove(os.path.join(folder, "cubic_curve_24.txt"))
+            self.assertEqual(fit_params.main([folder]), 1)
+            write_curves(folder)
+            with open(os.path.join(folder, "cubic_curve_18.txt"), "a") as out:
+                out.write("1e-3 1e-3 1e-3 garbled\n")
             self.assertEqual(fit_params.main([folder]), 1)
             self.assertFalse(os.path.exists(os.path.join(folder, "model_params.txt")))
 

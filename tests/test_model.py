@@ -38,10 +38,10 @@ class ModelTest(unittest.TestCase):
     def tearDownClass(cls):
         cls.folder.cleanup()
 
-    def run_model(self, params, gain="10"):
+    def run_model(self, params, gain="10", amplitude=1e-3):
         wave = os.path.join(self.folder.name, "wave.txt")
         result = subprocess.run(["vvp", "-n", self.binary, f"+model_params={params}", f"+wave={wave}",
-                                 "+amplitude=1e-3", f"+gain={gain}"], capture_output=True, text=True)
+                                 f"+amplitude={amplitude:.9g}", f"+gain={gain}"], capture_output=True, text=True)
         return result, wave
 
     def gain_db(self, wave):
@@ -53,6 +53,33 @@ class ModelTest(unittest.TestCase):
             result, wave = self.run_model(os.path.join(CASES, "params_known.txt"), code)
             self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
             self.assertAlmostEqual(self.gain_db(wave), expected_db(stage), delta=0.01)
+
+    def test_cubic_term_of_each_code(self):
+        # A linear output of 0.5 V peak gives a fundamental of A (1 + 3/4 c A^2)
+        # and a third harmonic of |c| A^3 / 4, so a doubled or inverted term, or
+        # the term of another code, misses both figures.
+        swing = 0.5
+        for code, stage, cubic in (("10", 20.0, -0.2), ("01", 10.0, 0.1), ("00", 5.0, -0.05)):
+            linear = 10 ** (expected_db(stage) / 20)
+            result, wave = self.run_model(os.path.join(CASES, "params_cubic.txt"), code, swing / linear)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            compression = 1 + 0.75 * cubic * swing ** 2
+            self.assertAlmostEqual(self.gain_db(wave), expected_db(stage) + 20 * math.log10(compression), delta=0.01)
+            times, columns = tone.read_wrdata(wave, 2)
+            amplitudes, _ = tone.fit(times, columns[0], 1e6, 10e-6, 8)
+            third = abs(cubic) * swing ** 2 / 4 / compression
+            self.assertAlmostEqual(20 * math.log10(amplitudes[2] / amplitudes[0]), 20 * math.log10(third), delta=0.2)
+
+    def test_missing_or_garbled_code_stops(self):
+        result, _ = self.run_model(os.path.join(CASES, "params_missing_code.txt"), "01")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no cubic_24", result.stdout + result.stderr)
+        result, _ = self.run_model(os.path.join(CASES, "params_garbled_code.txt"), "00")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("line 14: -0.05x is not a number", result.stdout + result.stderr)
+        result, _ = self.run_model(os.path.join(CASES, "params_one_cubic.txt"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("unknown name cubic", result.stdout + result.stderr)
 
     def test_missing_key_stops(self):
         result, _ = self.run_model(os.path.join(CASES, "params_missing.txt"))

@@ -1,4 +1,4 @@
-model blocks: static transfer of the gm-R stage into the filter, 30 dB code
+model blocks: static transfer of the gm-R stage into the filter, one gain code
 * ==============================================================================
 * cubic.sp   Slow differential ramp through gm-R and filter
 * ==============================================================================
@@ -7,11 +7,19 @@ model blocks: static transfer of the gm-R stage into the filter, 30 dB code
 .include @NETLIST@
 .include @ROOT@/spice/bba_filter.spice
 
+* Ramp peak at each gate about vcm_in, 1:2:4 with the 6 dB steps of the codes,
+* so that every code reaches about 1.7 times full-scale output. An unknown code
+* gets no ramp, which the fit refuses.
+.param code = @CODE@
+.param ramp = {code == 30 ? 12m : code == 24 ? 24m : code == 18 ? 48m : 0}
+
 vsupply vdd    0 {vdd}
-rpd_b   pd_b   vdd  50
-rfs     fs     0    50
-rg24    g24    0    50
-rg18    g18    0    50
+vcode24 code24 0 {code == 24 ? vdd : 0}
+vcode18 code18 0 {code == 18 ? vdd : 0}
+rpd_b   pd_b   vdd    50
+rfs     fs     0      50
+rg24    g24    code24 50
+rg18    g18    code18 50
 
 * ------------------------------------------------------------------------------
 * Bias, gm-R stage and filter as in bba_core, gates driven about vcm_in
@@ -26,7 +34,7 @@ cadc_n  outn 0 2p
 * The coupling network passes no DC, so the gates are driven in its place, by
 * a ramp slow enough against the filter to give the static transfer. A .dc
 * sweep lost its operating point at every step at ss_cold.
-vgate_p gp vcm_in pwl(0 -12m 0.5u -12m 8.5u 12m)
+vgate_p gp vcm_in pwl(0 {-ramp} 0.5u {-ramp} 8.5u {ramp})
 egate_n gn vcm_in vcm_in gp 1
 
 .control
@@ -35,7 +43,7 @@ optran 1 1 1 100n 200u 0
 tran 20n 8.5u 0.5u 20n
 let input  = v(gp) - v(gn)
 let output = v(outp) - v(outn)
-wrdata cubic_curve.txt input output
+wrdata cubic_curve_@CODE@.txt input output
 .endc
 
 .end
