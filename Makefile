@@ -292,6 +292,30 @@ swing: all venv
 	    && $(BUILD)/venv/bin/python scripts/plot_results.py swing $(SWING)/hd3_swing.csv doc/plots/hd3_swing.png
 
 # ------------------------------------------------------------------------------
+# Gain drop against leakage amplitude, recorded in doc/leakage_sweep.md
+# ------------------------------------------------------------------------------
+
+LEAKAGE_SWEEP      := $(BUILD)/leakage_sweep
+LEAKAGE_RECORD     ?= doc/leakage_sweep.md
+LEAKAGE_CORNERS    ?= tt,ss_cold,ff_hot
+LEAKAGE_AMPLITUDES ?= 40,80,160
+LEAKAGE_MAKE       := make leakage-sweep$(if $(filter file,$(origin LEAKAGE_CORNERS)),, LEAKAGE_CORNERS=$(LEAKAGE_CORNERS))$(if $(filter file,$(origin LEAKAGE_AMPLITUDES)),, LEAKAGE_AMPLITUDES=$(LEAKAGE_AMPLITUDES))
+
+.PHONY: leakage-sweep
+# The leakage bench runs at each corner and amplitude (mVpp differential), JOBS
+# runs at a time, and the record gives the amplitude at which each beat's 1 MHz
+# gain drops by 1 dB. signoff sim exits 1 wherever a drop passes the 1 dB row,
+# so its status is only printed. The record marks a run without figures as
+# failed, and the target then fails.
+leakage-sweep: all
+	@rm -rf $(LEAKAGE_SWEEP) && mkdir -p $(LEAKAGE_SWEEP); \
+	command="signoff sim $(CONFIG) leakage --corner $(LEAKAGE_CORNERS) --samples 0 --at leakage_mvpp=$(LEAKAGE_AMPLITUDES) -j $(JOBS) --out $(LEAKAGE_SWEEP)"; \
+	echo "$$command"; $$command > $(LEAKAGE_SWEEP)/signoff.log 2>&1; echo "  exit $$?"; \
+	python3 scripts/leakage_sweep.py $(LEAKAGE_SWEEP) --corners $(LEAKAGE_CORNERS) --amplitudes $(LEAKAGE_AMPLITUDES) \
+	    --output $(LEAKAGE_RECORD) --command "$(LEAKAGE_MAKE)" \
+	    --note "The runs were made by $$command, with the five leaves extracted and the 30 dB code. Each run holds a 2 mVpp and a full-scale 1 MHz beat beside a 5 kHz leakage tone that starts at its peak as the chirp starts, and gives the drop of each beat's gain against the same beat without leakage, the worst over leakage from either peak and over 1-period windows that start 0, 1, 2, 3 and 4 us after the chirp."
+
+# ------------------------------------------------------------------------------
 # Chirp records of the model, recorded in doc/records.md
 # ------------------------------------------------------------------------------
 

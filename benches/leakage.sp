@@ -10,14 +10,19 @@ bosbeatamp leakage: 1 MHz gain under a 40 mVpp 5 kHz leakage tone
 * sets the time step: beat tones of 2 mVpp and of full scale, each without
 * leakage and with leakage from either peak, and leakage alone from either
 * peak. The leakage-alone responses are taken off the others, so the fast part
-* of the leakage step does not land in the 1 MHz fit.
+* of the leakage step does not land in the 1 MHz fit. The post script prints
+* the drop of the small beat (group0) and of the full-scale beat (group1), and
+* the worse of the two.
 .include ../spice/bba_core_run.spice
 .include mixer.spice
+
+* leakage amplitude in mVpp differential, swept by make leakage-sweep
+.param leakage_mvpp = 40
 
 .param start = 0.1u
 .param small = 0.5m
 .param full  = 8.5m
-.param leak  = 10m
+.param leak  = {leakage_mvpp/4000}
 
 vsupply vdd 0 {vdd}
 

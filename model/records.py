@@ -27,6 +27,9 @@ CM_BAND = 10e-3
 SPECTRUM_POINTS = 16384
 SPUR_LOW, SPUR_HIGH = 300e3, 20e6
 MAIN_LOBE_BINS = 5
+CODES = (30, 24, 18)
+BENCH_FREQ = 1e6
+FULL_SCALE = 0.5
 
 
 def read_wave(path):
@@ -228,6 +231,41 @@ def train_figures(train, beat):
     return rows
 
 
+def predicted_hd3(cubic, amplitude=FULL_SCALE):
+    """HD3 in dBc of y = u + cubic u^3 at an output amplitude, |cubic| A^2 / 4."""
+    if cubic == 0:
+        raise MeasureError("a cubic term of zero predicts no HD3")
+    return tone.decibels(abs(cubic) * amplitude ** 2 / 4)
+
+
+def chain_gain_db(params, code, freq=BENCH_FREQ):
+    """Gain of the model's chain at freq for a code, from its parameters."""
+    product = 2 * math.pi * freq * params["coupling_tau_run"]
+    highpass = product / math.hypot(1.0, product)
+    ratio = freq / params["filter_f0"]
+    lowpass = params["filter_gain"] / math.hypot(1.0 - ratio * ratio, ratio / params["filter_q"])
+    return tone.decibels(params["coupling_gain"] * highpass * params[f"gmr_gain_{code}"] * lowpass)
+
+
+def code_terms(params):
+    """Gain, cubic term, input noise and predicted HD3 of each code."""
+    rows = []
+    for code in CODES:
+        names = [f"gmr_gain_{code}", f"cubic_{code}", f"input_noise_{code}"]
+        missing = [name for name in names if name not in params]
+        if missing:
+            raise MeasureError(f"the parameters hold no {', '.join(missing)}")
+        rows.append({
+            "code": code,
+            "gmr_gain": params[f"gmr_gain_{code}"],
+            "gain_db": chain_gain_db(params, code),
+            "cubic": params[f"cubic_{code}"],
+            "noise_nv": params[f"input_noise_{code}"] * 1e9,
+            "hd3_dbc": predicted_hd3(params[f"cubic_{code}"]),
+        })
+    return rows
+
+
 def read_params(path):
     values = {}
     try:
@@ -242,7 +280,7 @@ def read_params(path):
     return values
 
 
-def write_record(path, figures, train, params, notes):
+def write_record(path, figures, train, params, notes, terms):
     chirp_table = [
         ("Beat gain, last 20 periods", f"{figures['beat_gain_db']:.3f} dB"),
         ("Beat at the output", f"{figures['beat_output_vpp'] * 1e3:.1f} mVpp"),
@@ -314,7 +352,21 @@ def write_record(path, figures, train, params, notes):
         "",
         "![Chirp train](plots/records_train.png)",
         "",
+        "## 4. Model terms of each gain code",
+        "",
+        "The model takes a gain, a cubic term and an input noise for each gain code from the block simulations of",
+        f"model/model_params.sh, here those of `{notes['params_command']}` at the {notes['corner']} corner. The cubic term",
+        "of each code is fitted to the static transfer of bba_gmr loaded by the filter at that code.",
+        "The table below gives the terms, the 1 MHz gain of the chain that the parameters give, and the HD3 that the",
+        f"cubic term predicts at 1 MHz and {2 * FULL_SCALE:.1f} Vpp differential output (|cubic| A^2/4 with A = {FULL_SCALE:g} V).",
+        "",
+        "| Code | gm-R gain | Gain at 1 MHz, dB | Cubic term, 1/V^2 | Input noise, nV/rtHz | Predicted HD3, dBc |",
+        "|---|---:|---:|---:|---:|---:|",
     ]
+    for row in terms:
+        lines.append(f"| {row['code']} dB | {row['gmr_gain']:.3f} | {row['gain_db']:.2f} | {row['cubic']:.5f} | "
+                     f"{row['noise_nv']:.2f} | {row['hd3_dbc']:.1f} |")
+    lines.append("")
     with open(path, "w") as out:
         out.write("\n".join(lines))
 
@@ -339,13 +391,14 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         params = read_params(arguments.params)
+        terms = code_terms(params)
         figures = chirp_figures(read_wave(arguments.chirp), read_wave(arguments.clean),
                                 read_wave(arguments.quiet), arguments.beat_hz, 20)
         train = train_figures(read_wave(arguments.train), arguments.beat_hz)
         notes = {"corner": arguments.corner, "command": arguments.command, "params_command": arguments.params_command,
                  "beat_hz": arguments.beat_hz, "beat_vpp": arguments.beat_vpp, "leakage_hz": arguments.leakage_hz,
                  "train_chirp_us": arguments.train_chirp_us, "gap_us": arguments.gap_us}
-        write_record(arguments.output, figures, train, params, notes)
+        write_record(arguments.output, figures, train, params, notes, terms)
         with open(arguments.spectrum, "w") as out:
             for freq, level in zip(*figures["spectrum"]):
                 out.write(f"{freq:.6e} {level:.6e}\n")
@@ -357,6 +410,9 @@ def main(argv):
             print(f"{name} = {value:.6g}")
     for number, row in enumerate(train, 1):
         print(f"chirp{number}: " + ", ".join(f"{name} = {value:.4f}" for name, value in row.items()))
+    for row in terms:
+        print(f"code{row['code']}: gain_db = {row['gain_db']:.4f}, cubic = {row['cubic']:.6g}, "
+              f"hd3_dbc = {row['hd3_dbc']:.2f}")
     return 0
 
 

@@ -89,6 +89,46 @@ class SpectrumTest(unittest.TestCase):
             records.largest_spur(freqs, [0.0] * 200, 1.3333333e6)
 
 
+class CodeTermTest(unittest.TestCase):
+
+    PARAMS = {"coupling_gain": 0.9, "coupling_tau_run": 8e-6, "filter_gain": 2.0, "filter_f0": 7e6, "filter_q": 0.7071,
+              "gmr_gain_30": 20.0, "gmr_gain_24": 10.0, "gmr_gain_18": 5.0,
+              "cubic_30": -0.01, "cubic_24": 0.02, "cubic_18": -0.08,
+              "input_noise_30": 5.8e-9, "input_noise_24": 7.3e-9, "input_noise_18": 11.6e-9}
+
+    def test_hd3_of_a_known_term(self):
+        self.assertAlmostEqual(records.predicted_hd3(-0.01), 20 * math.log10(0.01 * 0.25 / 4), places=9)
+        self.assertAlmostEqual(records.predicted_hd3(-0.01), -64.08, delta=0.01)
+        self.assertAlmostEqual(records.predicted_hd3(0.02), -58.06, delta=0.01)
+        with self.assertRaises(records.MeasureError):
+            records.predicted_hd3(0.0)
+
+    def test_terms_of_each_code(self):
+        product = 2 * math.pi * 1e6 * 8e-6
+        ratio = 1e6 / 7e6
+        chain = 0.9 * product / math.hypot(1, product) * 2.0 / math.hypot(1 - ratio * ratio, ratio / 0.7071)
+        rows = records.code_terms(self.PARAMS)
+        self.assertEqual([row["code"] for row in rows], [30, 24, 18])
+        for row, stage, hd3 in zip(rows, (20.0, 10.0, 5.0), (-64.08, -58.06, -46.02)):
+            self.assertAlmostEqual(row["gain_db"], 20 * math.log10(chain * stage), places=9)
+            self.assertAlmostEqual(row["hd3_dbc"], hd3, delta=0.01)
+        self.assertAlmostEqual(rows[2]["noise_nv"], 11.6, places=9)
+
+    def test_missing_code_fails(self):
+        params = dict(self.PARAMS)
+        del params["cubic_24"]
+        with self.assertRaises(records.MeasureError):
+            records.code_terms(params)
+
+    def test_garbled_params_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "params.txt")
+            with open(path, "w") as out:
+                out.write("cubic_30 = -0.0087\ncubic_24 = -0.02x\n")
+            with self.assertRaises(records.MeasureError):
+                records.read_params(path)
+
+
 class MainTest(unittest.TestCase):
 
     def test_missing_wave_fails(self):
