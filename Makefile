@@ -298,7 +298,7 @@ swing: all venv
 LEAKAGE_SWEEP      := $(BUILD)/leakage_sweep
 LEAKAGE_RECORD     ?= doc/leakage_sweep.md
 LEAKAGE_CORNERS    ?= tt,ss_cold,ff_hot
-LEAKAGE_AMPLITUDES ?= 40,80,160
+LEAKAGE_AMPLITUDES ?= 40,50,60,70,80,90,100,120
 LEAKAGE_MAKE       := make leakage-sweep$(if $(filter file,$(origin LEAKAGE_CORNERS)),, LEAKAGE_CORNERS=$(LEAKAGE_CORNERS))$(if $(filter file,$(origin LEAKAGE_AMPLITUDES)),, LEAKAGE_AMPLITUDES=$(LEAKAGE_AMPLITUDES))
 
 .PHONY: leakage-sweep
@@ -306,11 +306,12 @@ LEAKAGE_MAKE       := make leakage-sweep$(if $(filter file,$(origin LEAKAGE_CORN
 # runs at a time, and the record gives the amplitude at which each beat's 1 MHz
 # gain drops by 1 dB. signoff sim exits 1 wherever a drop passes the 1 dB row,
 # so its status is only printed. The record marks a run without figures as
-# failed, and the target then fails.
+# failed, and the target then fails. signoff refuses an --out folder holding
+# files of its own, so the log stands beside the folder.
 leakage-sweep: all
-	@rm -rf $(LEAKAGE_SWEEP) && mkdir -p $(LEAKAGE_SWEEP); \
+	@rm -rf $(LEAKAGE_SWEEP) $(LEAKAGE_SWEEP).log && mkdir -p $(BUILD); \
 	command="signoff sim $(CONFIG) leakage --corner $(LEAKAGE_CORNERS) --samples 0 --at leakage_mvpp=$(LEAKAGE_AMPLITUDES) -j $(JOBS) --out $(LEAKAGE_SWEEP)"; \
-	echo "$$command"; $$command > $(LEAKAGE_SWEEP)/signoff.log 2>&1; echo "  exit $$?"; \
+	echo "$$command"; $$command > $(LEAKAGE_SWEEP).log 2>&1; echo "  exit $$?, see $(LEAKAGE_SWEEP).log"; \
 	python3 scripts/leakage_sweep.py $(LEAKAGE_SWEEP) --corners $(LEAKAGE_CORNERS) --amplitudes $(LEAKAGE_AMPLITUDES) \
 	    --output $(LEAKAGE_RECORD) --command "$(LEAKAGE_MAKE)" \
 	    --note "The runs were made by $$command, with the five leaves extracted and the 30 dB code. Each run holds a 2 mVpp and a full-scale 1 MHz beat beside a 5 kHz leakage tone that starts at its peak as the chirp starts, and gives the drop of each beat's gain against the same beat without leakage, the worst over leakage from either peak and over 1-period windows that start 0, 1, 2, 3 and 4 us after the chirp."
@@ -344,7 +345,8 @@ records: all venv
 	    --params $(RECORD_PARAMS) --output doc/records.md --spectrum $(RECORDS)/spectrum.txt \
 	    --corner $(RECORD_CORNER) --command "make records" \
 	    --params-command "signoff sim $(CONFIG) model --corner $(RECORD_CORNER) --samples 0" \
-	    --beat-hz 1.3333333e6 --beat-vpp 10e-3 --leakage-hz 5e3 --train-chirp-us 30 --gap-us 20
+	    --beat-hz 1.3333333e6 --beat-vpp 10e-3 --leakage-hz 5e3 --train-chirp-us 30 --gap-us 20 \
+	    --netlists "the extracted layouts of the five leaves"
 	@mkdir -p doc/plots
 	$(BUILD)/venv/bin/python model/plot_records.py $(RECORDS)/chirp.txt $(RECORDS)/train.txt \
 	    $(RECORDS)/spectrum.txt $(RECORD_CORNER) doc/plots

@@ -356,7 +356,8 @@ def write_record(path, figures, train, params, notes, terms):
         "",
         "The model takes a gain, a cubic term and an input noise for each gain code from the block simulations of",
         f"model/model_params.sh, here those of `{notes['params_command']}` at the {notes['corner']} corner. The cubic term",
-        "of each code is fitted to the static transfer of bba_gmr loaded by the filter at that code.",
+        "of each code is fitted to the static transfer of bba_gmr loaded by the filter at that code."
+        + (f" The block simulations held {notes['netlists']}." if notes.get("netlists") else ""),
         "The table below gives the terms, the 1 MHz gain of the chain that the parameters give, and the HD3 that the",
         f"cubic term predicts at 1 MHz and {2 * FULL_SCALE:.1f} Vpp differential output (|cubic| A^2/4 with A = {FULL_SCALE:g} V).",
         "",
@@ -388,6 +389,7 @@ def main(argv):
     parser.add_argument("--leakage-hz", type=float, required=True)
     parser.add_argument("--train-chirp-us", type=float, required=True)
     parser.add_argument("--gap-us", type=float, required=True)
+    parser.add_argument("--netlists", help="the netlists that the block simulations held, for the record")
     arguments = parser.parse_args(argv)
     try:
         params = read_params(arguments.params)
@@ -397,7 +399,8 @@ def main(argv):
         train = train_figures(read_wave(arguments.train), arguments.beat_hz)
         notes = {"corner": arguments.corner, "command": arguments.command, "params_command": arguments.params_command,
                  "beat_hz": arguments.beat_hz, "beat_vpp": arguments.beat_vpp, "leakage_hz": arguments.leakage_hz,
-                 "train_chirp_us": arguments.train_chirp_us, "gap_us": arguments.gap_us}
+                 "train_chirp_us": arguments.train_chirp_us, "gap_us": arguments.gap_us,
+                 "netlists": arguments.netlists}
         write_record(arguments.output, figures, train, params, notes, terms)
         with open(arguments.spectrum, "w") as out:
             for freq, level in zip(*figures["spectrum"]):

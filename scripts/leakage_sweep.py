@@ -153,7 +153,7 @@ def write_record(runs, corners, amplitudes, output, command, notes):
     lines += ["## 1. Amplitude for a 1 dB drop", "",
               f"The table below gives, for each corner and beat, the differential leakage amplitude at which the "
               f"1 MHz gain drops by {LIMIT_DB:g} dB.", "",
-              "| Corner | " + " | ".join(label for _, _, label in BEATS) + " |",
+              "| Corner | " + " | ".join(label[0].upper() + label[1:] for _, _, label in BEATS) + " |",
               "|---|" + "---|" * len(BEATS)]
     for corner in corners:
         cells = [shown(amplitude, relation) for where, _, amplitude, relation in results if where == corner]
@@ -163,6 +163,8 @@ def write_record(runs, corners, amplitudes, output, command, notes):
     if worst:
         lines += ["", f"The lowest amplitude found is {shown(worst[2], worst[3])}, for the {label[worst[1]]} "
                       f"at {worst[0]}."]
+    elif any(relation == "?" for *_, relation in results):
+        lines += ["", f"No amplitude for a {LIMIT_DB:g} dB drop was found, because runs failed below it."]
     else:
         lines += ["", f"No swept amplitude reaches a {LIMIT_DB:g} dB drop."]
     lines.append("")

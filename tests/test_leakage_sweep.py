@@ -120,6 +120,8 @@ class LeakageSweepTest(unittest.TestCase):
     def test_unknown_corner_fails(self):
         self.assertEqual(self.run_record("tt,ff_hot"), 1)
         self.assertIn("| ff_hot | 40 | no run folder |", self.record())
+        self.assertEqual(self.run_record("ff_hot"), 1)
+        self.assertIn("No amplitude for a 1 dB drop was found, because runs failed below it.", self.record())
 
     def test_garbled_amplitudes_fail(self):
         self.assertEqual(self.run_record(amplitudes="40,eighty"), 1)

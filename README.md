@@ -111,6 +111,7 @@ The sweeps that CI does not run are make targets, whose records are committed:
 | `make crossings` | `doc/crossings.md` | each block's bench at the ten crossings of supply, temperature, process and passives |
 | `make mismatch` | `doc/mismatch.md` | 30 mismatch samples of hd3 and wakeup at tt and 10 at ss_cold, with the output DC offset |
 | `make swing` | `doc/hd3_swing.md`, `doc/plots/hd3_swing.png` | HD3 against output swing for each code at the three corners |
+| `make leakage-sweep` | `doc/leakage_sweep.md` | the leakage bench at each locked corner and at eight leakage amplitudes from 40 to 120 mVpp, with the amplitude at which the 1 MHz gain of the small and of the full-scale beat drops by 1 dB |
 | `make records` | `doc/records.md`, `doc/plots/records_*.png` | the model's 50 us chirp beside the leakage tone, and a chirp train with power-down |
 | `make flow` | `build/flow` | the sequencer through the stock OpenROAD flow, as the flow bench runs it |
 | `make layout-plot`, `make flow-plot` | `doc/plots/bba_gmr_layout.png`, `doc/plots/bba_chain_layout.png`, `doc/plots/bba_sequencer_layout.png` | views of the drawn gm-R core, of the five drawn leaves and of the routed sequencer |

@@ -25,18 +25,18 @@ The table below gives the figures of the 50 us chirp.
 
 | Figure | Value |
 |---|---|
-| Beat gain, last 20 periods | 30.536 dB |
-| Beat at the output | 336.3 mVpp |
-| HD2 and HD3 of the beat, noise off | -70.3 and -85.3 dBc |
-| Largest spur, 0.3 to 20 MHz, noise off | -78.9 dBc at 2.680 MHz |
+| Beat gain, last 20 periods | 30.502 dB |
+| Beat at the output | 335.0 mVpp |
+| HD2 and HD3 of the beat, noise off | -70.3 and -85.4 dBc |
+| Largest spur, 0.3 to 20 MHz, noise off | -79.0 dBc at 2.680 MHz |
 | Largest bin, 0.3 to 20 MHz, with noise | -62.4 dBc at 3.180 MHz |
 | Gain drop under the leakage, worst of 8 8-period windows | 0.035 dB |
-| Leakage at the output, peak | 638.4 mV |
-| Leakage at the output, end of the chirp | 163.6 mV |
+| Leakage at the output, peak | 636.1 mV |
+| Leakage at the output, end of the chirp | 165.5 mV |
 | Leakage peak below the passband gain | 0.45 dB |
 
 The leakage starts at its peak, so the coupling network sees a step and passes it at nearly the passband gain.
-The step then decays with the coupling time constant (8.39 us in this parameter set).
+The step then decays with the coupling time constant (8.56 us in this parameter set).
 The model holds no even-order term of its own. Its second harmonic comes from the cubic term acting on the
 leakage that stands at the output, so it follows the leakage and changes sign with it over the chirp.
 
@@ -51,9 +51,23 @@ half a period after ready, and its error is taken against the last 8 periods of 
 
 | Chirp | en at, us | ready after en, us | Output common mode within 10 mV, us after en | Early gain, dB | Early gain error, dB |
 |---|---|---|---|---|---|
-| 1 | 0.501 | 3.025 | 0.491 | 30.471 | -0.067 |
-| 2 | 53.526 | 3.050 | 0.516 | 30.462 | -0.074 |
-| 3 | 106.575 | 3.050 | 0.516 | 30.474 | -0.058 |
-| 4 | 159.625 | 3.050 | 0.516 | 30.464 | -0.067 |
+| 1 | 0.501 | 3.025 | 0.640 | 30.438 | -0.067 |
+| 2 | 53.526 | 3.050 | 0.665 | 30.429 | -0.073 |
+| 3 | 106.575 | 3.050 | 0.665 | 30.440 | -0.058 |
+| 4 | 159.625 | 3.050 | 0.665 | 30.431 | -0.067 |
 
 ![Chirp train](plots/records_train.png)
+
+## 4. Model terms of each gain code
+
+The model takes a gain, a cubic term and an input noise for each gain code from the block simulations of
+model/model_params.sh, here those of `signoff sim signoff/bosbeatamp.toml model --corner tt --samples 0` at the tt corner. The cubic term
+of each code is fitted to the static transfer of bba_gmr loaded by the filter at that code. The block simulations held the extracted layouts of the five leaves.
+The table below gives the terms, the 1 MHz gain of the chain that the parameters give, and the HD3 that the
+cubic term predicts at 1 MHz and 1.0 Vpp differential output (|cubic| A^2/4 with A = 0.5 V).
+
+| Code | gm-R gain | Gain at 1 MHz, dB | Cubic term, 1/V^2 | Input noise, nV/rtHz | Predicted HD3, dBc |
+|---|---:|---:|---:|---:|---:|
+| 30 dB | 17.830 | 30.51 | -0.00868 | 5.78 | -65.3 |
+| 24 dB | 9.151 | 24.71 | -0.02653 | 7.28 | -55.6 |
+| 18 dB | 4.570 | 18.68 | -0.10196 | 11.61 | -43.9 |

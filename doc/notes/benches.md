@@ -74,3 +74,22 @@ A generated deck rerun by hand with plain ngspice read an active current 0.6% hi
 
 ## Gain code chosen by .if
 The first deck for HD3 against output swing chose the held core of each code with `.if (code == 24)` blocks around the instances. Under signoff a small trial deck with such a block stopped with "Undefined parameter [crdlm3]" in the kit's model files, and the same deck without the block ran. The hd3 deck now drives the tap-switch buffers of one held core (`bba_core_run_code`) from two sources whose level follows `gain_code`, so one deck serves every code, and the sign-off run keeps the 30 dB code and 1.0 Vpp as its defaults (-65.346 dBc at tt before and after the change).
+
+## Leakage amplitude as a parameter
+The leakage deck takes the amplitude of its leakage tone as `leakage_mvpp` (mVpp differential, 40 by default), and each side carries leakage_mvpp/4000 V of it. The default gives each side exactly the 10 mV of the former deck, and `signoff sim signoff/bosbeatamp.toml leakage --corner tt --samples 0` after the change wrote a waveform identical byte for byte to the run before it (group0_drop_db 0.0965, group1_drop_db 0.1146, gain_drop_db 0.1146 dB, 229 s of wall time). The post script prints group0_drop_db for the 2 mVpp beat and group1_drop_db for the full-scale beat beside their worst, which the leakage row reads.
+
+`make leakage-sweep` runs the leakage bench at the three locked corners and at 40, 50, 60, 70, 80, 90, 100 and 120 mVpp with `--at leakage_mvpp=...`, JOBS runs at a time (2 by default). scripts/leakage_sweep.py writes doc/leakage_sweep.md with each beat's drop at each amplitude and the amplitude of a 1 dB drop, by linear interpolation between the two swept amplitudes that bracket it. A run that gave no figures is written as failed, and the target then fails. At about 230 s a run, the sweep takes about 6,000 processor-seconds, or 50 minutes with two runs at a time. It has not been run in full. A trial at tt (`make leakage-sweep LEAKAGE_CORNERS=tt LEAKAGE_AMPLITUDES=40,80,160 LEAKAGE_RECORD=build/leakage_sweep_tt.md`, 7.5 minutes) gave the drops below.
+
+| Leakage, mVpp | 2 mVpp beat, dB | Full-scale beat, dB | Largest outp of the full-scale core, V |
+|---|---|---|---|
+| 40 | 0.097 | 0.115 | 1.501 |
+| 80 | 0.768 | 1.189 | 1.744 |
+| 160 | 50.8 | 48.1 | 1.779 |
+
+The trial put the 1 dB drop at 73.0 mVpp for the full-scale beat and 80.4 mVpp for the small beat.
+
+## Leakage sweep log in the run folder
+The first trial of the sweep wrote the log of `signoff sim` into the folder given as its `--out`, and signoff refused to run ("holds files that signoff did not write"). The record marked all three runs as failed and the target failed, as it should. The log now stands beside the folder.
+
+## Leakage sweep across the outputs' saturation
+In the trial the small beat's drop rose from 0.77 dB at 80 mVpp to 50.8 dB at 160 mVpp, where the leakage step drives the outputs to the supply. Linear interpolation over so steep a rise gives little more than the lower point (80.4 mVpp), so the sweep's amplitudes are spaced 10 mVpp apart from 40 to 100 mVpp, with 120 mVpp above them.

@@ -7,7 +7,7 @@ The real-number model (model/bosbeatamp_model.sv, module bosbeatamp_model) follo
 1. The coupling network holds the charge of Cc as a voltage. The gate voltage is the input less that charge, and the charge follows the gate voltage with the run time constant Rb Cc, or with the much shorter constant of the closed fast-settle switches while fs is high (trapezoidal rule). When fs falls, the measured differential release step is added at the gates.
 2. The gm-R stage multiplies the gate voltage by the coupling passband gain and by the gain of the code (g18 over g24 over the 30 dB code, because the 18 dB switch shorts the taps of the 24 dB one). The bias start scales that gain by 1 - exp(-(t - t0)/tau), fitted through 10 % and 95 % of the tail current.
 3. The MFB filter is a biquad with DC gain, f0 and Q, by the bilinear transform prewarped at f0.
-4. A cubic term acts on the differential output: y = u + cubic u^3.
+4. The cubic term of the selected code acts on the differential output: y = u + cubic u^3.
 5. The output common mode moves with a first-order lag from its power-down level to its run level after pd_b rises, with the constant that brings it within 10 mV at the measured settling time.
 
 With pd_b low the model has no gain, holds the gate voltage at zero, clears the filter and drives both outputs to the power-down level. White input noise is added to the input at the .noise density of bba_core at 1 MHz for the selected code, drawn with $dist_normal from the seed of `+model_seed=N`. It is an estimate from .noise, because ngspice devices make no noise in a transient.
@@ -16,57 +16,79 @@ The parameters are read at time 0 from the file named by `+model_params=PATH`. A
 
 ## 2. Parameters
 
-`bash model/model_params.sh OUTDIR` runs three block decks (model/blocks) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST one after another and writes OUTDIR/model_params.txt with model/fit_params.py. The decks need only the five leaves, because their controls are tied through 50 ohm and not through kit cells.
+`bash model/model_params.sh OUTDIR` runs the block decks (model/blocks) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST one after another, the cubic deck once for each code, and writes OUTDIR/model_params.txt with model/fit_params.py. The decks need only the five leaves, because their controls are tied through 50 ohm and not through kit cells.
 
 | Deck | Circuit | Parameters |
 |---|---|---|
 | ac.sp | three cores, one per code, each block loaded by the next, 2 pF a side, mixer source | coupling gain (at 1 MHz, corrected for the high-pass), gm-R gain of each code at 1 MHz, filter f0 (90 degree lag) and Q (gain at f0 over DC gain), input noise of each code (.noise, sparse solver) |
 | wake.sp | bba_core from power-down, pd_b and fs from sources, fs released 1.8 us after pd_b, a 20 mV input step in fast-settle and another in run | bias delay and start (tail current through 10 % and 95 %), output common mode in power-down and in run and its settling into 10 mV, fast-settle and run time constants, release step |
-| cubic.sp | bias, gm-R stage and filter, gates driven about vcm_in by an 8 us ramp of 24 mV differential | cubic term, from a least-squares cubic over outputs up to 0.6 V |
+| cubic.sp | bias, gm-R stage and filter at one gain code a run, gates driven about vcm_in by an 8 us ramp over plus and minus 24, 48 or 96 mV differential for the 30, 24 and 18 dB codes | cubic term of each code, from a least-squares cubic over outputs up to 0.6 V |
 
-The ac deck checks the run state of every core (pd_b, fs, tail current above 300 uA, gate common mode within 5 mV of vcm_in) and gives no figure otherwise. The script stops on an ngspice error, on an error line in a log and on any missing or non-finite figure. The cubic term is the static curve of the 30 dB code, applied to every code at the output. The gm-R gain is taken flat at its 1 MHz value, although it rises by 1.1 to 2.5 % toward 4 MHz, which the model leaves out.
+The ac deck checks the run state of every core (pd_b, fs, tail current above 300 uA, gate common mode within 5 mV of vcm_in) and gives no figure otherwise. The script stops on an ngspice error, on an error line in a log and on any missing or non-finite figure. The gm-R gain is taken flat at its 1 MHz value, although it rises by 1.1 to 2.5 % toward 4 MHz, which the model leaves out.
 
-The table below gives the parameters from the model bench runs named in section 3 (extracted bba_gmr, the other leaves from their schematics).
+The table below gives the parameters from the model bench runs named in section 3 (all five leaves extracted).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| coupling_gain | | 0.9506 | 0.9541 | 0.9450 |
-| coupling_tau_run | us | 8.387 | 10.206 | 6.680 |
-| coupling_tau_settle | ns | 27.97 | 31.56 | 24.80 |
-| gmr_gain_30 | | 17.814 | 17.888 | 17.268 |
-| gmr_gain_24 | | 9.144 | 9.178 | 8.891 |
-| gmr_gain_18 | | 4.566 | 4.578 | 4.448 |
-| filter_gain | | 1.9883 | 1.9845 | 1.9903 |
-| filter_f0 | MHz | 7.066 | 5.596 | 9.112 |
-| filter_q | | 0.711 | 0.719 | 0.710 |
-| cubic | 1/V^2 | -0.00870 | -0.01410 | -0.00712 |
-| input_noise_30 | nV/rtHz | 5.75 | 5.18 | 6.23 |
-| input_noise_24 | nV/rtHz | 7.24 | 6.62 | 7.76 |
-| input_noise_18 | nV/rtHz | 11.54 | 10.73 | 12.24 |
-| bias_delay | ns | 31.7 | 47.9 | 23.9 |
-| bias_start | us | 0.407 | 1.404 | 0.263 |
-| output_cm_run | V | 0.904 | 0.814 | 0.997 |
-| output_cm_settle | us | 0.417 | 0.849 | 0.265 |
+| coupling_gain | | 0.9454 | 0.9495 | 0.9394 |
+| coupling_tau_run | us | 8.561 | 10.399 | 6.835 |
+| coupling_tau_settle | ns | 28.06 | 31.74 | 24.89 |
+| gmr_gain_30 | | 17.830 | 17.875 | 17.290 |
+| gmr_gain_24 | | 9.151 | 9.170 | 8.903 |
+| gmr_gain_18 | | 4.570 | 4.574 | 4.454 |
+| filter_gain | | 1.9875 | 1.9833 | 1.9898 |
+| filter_f0 | MHz | 6.720 | 5.348 | 8.611 |
+| filter_q | | 0.721 | 0.728 | 0.721 |
+| cubic_30 | 1/V^2 | -0.00868 | -0.01413 | -0.00712 |
+| cubic_24 | 1/V^2 | -0.02653 | -0.04880 | -0.01680 |
+| cubic_18 | 1/V^2 | -0.10196 | -0.18726 | -0.06124 |
+| input_noise_30 | nV/rtHz | 5.78 | 5.20 | 6.26 |
+| input_noise_24 | nV/rtHz | 7.28 | 6.66 | 7.80 |
+| input_noise_18 | nV/rtHz | 11.61 | 10.82 | 12.31 |
+| bias_delay | ns | 67.5 | 106.7 | 48.0 |
+| bias_start | us | 0.476 | 0.817 | 0.298 |
+| output_cm_run | V | 0.904 | 0.815 | 0.997 |
+| output_cm_settle | us | 0.566 | 0.849 | 0.351 |
 
-The release step is below 1 nV at every corner and the power-down output level below 4 uV, because these runs hold no mismatch. The cubic term gives HD3 = |cubic| A^2/4 at a differential output amplitude A, which is -61.1 dBc at ss_cold for A = 0.5 V, beside -61.3 dBc from the hd3 bench of the same corner.
+The release step is at most 2.3 uV and the power-down output level at most 2.6 uV at every corner, because these runs hold no mismatch.
+
+### 2.1 Terms of each gain code
+
+The model takes the gain, cubic term and input noise of the selected code. The gain and the input noise come from the three cores of ac.sp. The cubic term comes from cubic.sp, which model_params.sh runs once for each code, filling the code into the deck, and fit_params.py fits each code's curve on its own. A code's cubic term gives HD3 = |cubic| A^2/4 at a differential output amplitude A.
+
+The ramp at the gates is 1, 2 and 4 times that of the 30 dB code for the 24 and 18 dB codes, following the 6 dB steps of their gains, so every curve reaches about 1.7 times the 0.5 V peak of full-scale output. The lower codes need the larger ramp because their full-scale input at the gates is larger. The fit stops on a curve that reaches less than 1.2 times full scale, because a shorter curve would give a weaker term. It also stops where the linear gain of a curve lies more than 10 % from the code's gm-R gain times the filter's DC gain from ac.sp, which catches a code tied wrongly or two curves swapped (the three agree within 0.4 % at every corner). An unknown code gets no ramp in the deck, so its fit fails.
+
+The three codes run as three decks one after another. One deck holding the three chains took about twice the processor time: 12.5 s against 6.9 s for three decks at tt, and 63 s against 26 s at ss_cold (ngspice run directly on the decks with signoff's start-up file and the sign-off header of each corner). Inside the model bench the three cubic decks take 8.3 s at tt, 23.7 s at ss_cold and 5.7 s at ff_hot, where the one deck of the 30 dB code took 1.8 s at tt.
+
+The table below gives the terms of each code at tt from `signoff sim signoff/bosbeatamp.toml model --corner tt --out build/a/model` (model figures from block simulations of the five extracted leaves), with the HD3 that each cubic term predicts at 1 MHz and 1.0 Vpp differential output. The last column gives the hd3 bench at 1.0 Vpp from the HD3 swing record (`make swing`, transistors, with bba_gmr extracted and the other leaves from their schematics).
+
+| Code | gm-R gain | Gain at 1 MHz, dB | Cubic term, 1/V^2 | Input noise, nV/rtHz | HD3 predicted, dBc | HD3 of the hd3 bench, dBc |
+|---|---|---|---|---|---|---|
+| 30 dB | 17.830 | 30.51 | -0.00868 | 5.78 | -65.3 | -65.3 |
+| 24 dB | 9.151 | 24.71 | -0.02653 | 7.28 | -55.6 | -55.8 |
+| 18 dB | 4.570 | 18.68 | -0.10196 | 11.61 | -43.9 | -44.0 |
+
+The runs at ss_cold and ff_hot of section 3 predict -61.1, -50.3 and -38.6 dBc at ss_cold and -67.0, -59.6 and -48.3 dBc at ff_hot for the 30, 24 and 18 dB codes, where the swing record gives -61.3, -50.6 and -38.6 dBc, and -67.0, -59.6 and -48.4 dBc. The gain at 1 MHz is that of the chain's parameters (coupling, gm-R stage and filter biquad), which for the 30 dB code lies within 0.01 dB of core_gain_db of the same run.
 
 ## 3. Model bench
 
 The bench `model` (model/model_bench.sh) runs model_params.sh in its own folder, then the .ac of the held core at the 30 dB code (model/blocks/core_ac.sp, with the same run-state check), then the model in Icarus woken by the sequencer RTL (model/model_bench_tb.sv) with a 1 MHz tone of 1 mV peak differential from 5 us. The model gain comes from scripts/tone.py over 8 periods from 10 us, and gain_error_db is the distance from the .ac gain.
 
-The table below gives the runs of `signoff sim signoff/bosbeatamp.toml model --corner C --samples 0` (extracted bba_gmr, the other leaves from their schematics), with the wall and user time of each.
+The table below gives the runs of `signoff sim signoff/bosbeatamp.toml model --corner C --out build/a/model_C` (build/c/model at tt) with all five leaves extracted, and the wall and user time of each under `/usr/bin/time`. The runs at ss_cold and ff_hot ran side by side, and the run at tt beside the sequencer bench, on a machine shared with other work. About 23 s of each run is signoff's own work before the bench's command starts.
 
 | Corner | gain_error_db | model_gain_db | core_gain_db | Wall time, s | User time, s |
 |---|---|---|---|---|---|
-| tt | 0.0039 | 30.547 | 30.543 | 20.0 | 17.6 |
-| ss_cold | 0.0036 | 30.603 | 30.599 | 26.7 | 24.6 |
-| ff_hot | 0.0039 | 30.234 | 30.230 | 20.5 | 18.1 |
+| tt | 0.0040 | 30.510 | 30.506 | 49.6 | 46.5 |
+| ss_cold | 0.0036 | 30.557 | 30.554 | 77.3 | 74.0 |
+| ff_hot | 0.0040 | 30.195 | 30.191 | 44.7 | 41.7 |
+
+Before the cubic term of each code, the same bench at tt took 49.5 s of wall time (45.9 s user), and the sequencer bench beside it 48.4 s (45.2 s user), where the sequencer bench now took 48.0 s (45.3 s user). The two extra cubic decks add about 5 s at tt to each of the two benches, which the scatter of the shared machine hides in their totals.
 
 Only the 1 MHz gain of the 30 dB code is held to a limit. As a further check, the model was run at tt with the parameters of that bench run on the stimulus of the function bench (5 mV peak differential at 1 MHz from 3.5 us after en), beside that bench's transistor waveform of the whole macro (`signoff sim signoff/bosbeatamp.toml function --corner tt --samples 0`). Over 2-period windows from 0, 2, 4, 6 and 8 us after the tone starts, the macro gave 30.498, 30.539, 30.539, 30.539 and 30.539 dB and the model 30.515, 30.540, 30.541, 30.542 and 30.550 dB, where the model's noise moves its figures by about 0.01 dB.
 
 ## 4. Records
 
-`make records` runs the model bench at tt for its parameters, then the 50 us chirp, the same chirp without leakage and with the noise off, and a train of four chirps, and writes doc/records.md and three plots with model/records.py and model/plot_records.py. It takes about 35 s.
+`make records` runs the model bench at tt for its parameters, then the 50 us chirp, the same chirp without leakage and with the noise off, and a train of four chirps, and writes doc/records.md and three plots with model/records.py and model/plot_records.py. The record also gives the model terms of each code with the HD3 that each cubic term predicts. It takes about 110 s.
 
 ## 5. Failures met
 
@@ -78,6 +100,11 @@ Only the 1 MHz gain of the 30 dB code is held to a limit. As a further check, th
 
 **Icarus and strings.** Icarus 13 has no getc method on strings, compares strings in a case statement by width and fails at run time, and reads "\r" as the letter r. The first parameter reader so dropped the leading r of release_step. The reader now indexes the string, looks names up with an if chain, and tests white space by byte value.
 
-**Figures outside signoff differ.** A deck run by hand gave an output common mode of 0.884 V at tt where the same deck under signoff gives 0.904 V, because signoff starts ngspice with its own start-up file (SPICE_USERINIT_DIR, with ngbehavior=hsa). Every figure in this note comes from runs under signoff.
+**Figures outside signoff differ.** A deck run by hand gave an output common mode of 0.884 V at tt where the same deck under signoff gives 0.904 V, because signoff starts ngspice with its own start-up file (SPICE_USERINIT_DIR, with ngbehavior=hsa). Every figure in this note comes from runs under signoff, and only the deck times of section 2.1 from ngspice run directly, with signoff's start-up file.
 
 **Spur search in the leakage skirt.** The first record searched for spurs from 0.1 MHz and found the skirt of the decaying leakage step at the lowest bin. The search now starts at 0.3 MHz, where that skirt is below -95 dBc.
+
+**Block decks by hand stopped on the model check.** The first timing runs of the cubic decks outside signoff, with the sign-off header alone, stopped in every deck with "Dsub = -0.544632 is negative" for a dummy device of the OTA, because they did not read signoff's start-up file, which among other settings turns off ngspice's model check (ng_nomodcheck). The timing runs then set SPICE_USERINIT_DIR to the spice folder of a model bench run.
+
+**Cubic term of the 30 dB code on every code.** The model applied the 30 dB code's term to every code, although the static curves at tt give -0.0265 and -0.102 1/V^2 for the 24 and 18 dB codes against -0.0087 for the 30 dB code, so the model understated the HD3 of the lower codes by 9.7 and 21.4 dB (-55.6 and -43.9 dBc at 1.0 Vpp from the new terms, against -55.8 and -44.0 dBc in the HD3 swing record). Each code now has its own cubic term, from its own deck.
+
