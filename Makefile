@@ -306,8 +306,8 @@ LEAKAGE_MAKE       := make leakage-sweep$(if $(filter file,$(origin LEAKAGE_CORN
 # runs at a time, and the record gives the amplitude at which each beat's 1 MHz
 # gain drops by 1 dB. signoff sim exits 1 wherever a drop passes the 1 dB row,
 # so its status is only printed. The record marks a run without figures as
-# failed, and the target then fails. signoff refuses an --out folder holding
-# files of its own, so the log stands beside the folder.
+# failed, and the target then fails. signoff refuses an --out folder that holds
+# files it did not write, so the log stands beside the folder.
 leakage-sweep: all
 	@rm -rf $(LEAKAGE_SWEEP) $(LEAKAGE_SWEEP).log && mkdir -p $(BUILD); \
 	command="signoff sim $(CONFIG) leakage --corner $(LEAKAGE_CORNERS) --samples 0 --at leakage_mvpp=$(LEAKAGE_AMPLITUDES) -j $(JOBS) --out $(LEAKAGE_SWEEP)"; \
