@@ -42,8 +42,8 @@ op
 set op_plot = $curplot
 
 * run state from the operating point
-* the tail device of the gm-R stage is XM8, named as in its schematic
-let tail_ua    = @m.xcore30.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]*1e6
+* the gm-R tail is two halves, XM8 and XM28, named as in its schematic
+let tail_ua    = (@m.xcore30.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore30.xcore.xgmr.xm28.msky130_fd_pr__nfet_01v8[id])*1e6
 let core_ma    = -i(vsupply30)*1e3
 let pd_b_level = v(pd_b30)/v(vdd30)
 let fs_level   = v(fs30)/v(vdd30)
@@ -63,7 +63,11 @@ meas ac g30_1mhz   find gain30 at=1meg
 meas ac g30_100khz find gain30 at=100k
 meas ac g30_4mhz   find gain30 at=4meg
 meas ac g24_1mhz   find gain24 at=1meg
+meas ac g24_100khz find gain24 at=100k
+meas ac g24_4mhz   find gain24 at=4meg
 meas ac g18_1mhz   find gain18 at=1meg
+meas ac g18_100khz find gain18 at=100k
+meas ac g18_4mhz   find gain18 at=4meg
 wrdata ac_gain.txt gain30 gain24 gain18
 
 * figures only from a core that runs
@@ -74,7 +78,12 @@ if core_running
   let rel_4mhz_db    = g30_4mhz - g30_1mhz
   let gain24_1mhz_db = g24_1mhz
   let gain18_1mhz_db = g18_1mhz
+  let rel24_100khz_db = g24_100khz - g24_1mhz
+  let rel24_4mhz_db   = g24_4mhz - g24_1mhz
+  let rel18_100khz_db = g18_100khz - g18_1mhz
+  let rel18_4mhz_db   = g18_4mhz - g18_1mhz
   print gain_1mhz_db rel_100khz_db rel_4mhz_db gain24_1mhz_db gain18_1mhz_db
+  print rel24_100khz_db rel24_4mhz_db rel18_100khz_db rel18_4mhz_db
 else
   echo "core not in its run state: no gain figures"
 end

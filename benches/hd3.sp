@@ -24,8 +24,8 @@ cadc_n outn 0 2p
 .control
 set num_threads=1
 op
-* the tail device of the gm-R stage is XM8, named as in its schematic
-let tail_ua    = @m.xcore.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]*1e6
+* the gm-R tail is two halves, XM8 and XM28, named as in its schematic
+let tail_ua    = (@m.xcore.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcore.xgmr.xm28.msky130_fd_pr__nfet_01v8[id])*1e6
 let core_ma    = -i(vsupply)*1e3
 let pd_b_level = v(pd_b)/v(vdd)
 let fs_level   = v(fs)/v(vdd)

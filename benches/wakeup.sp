@@ -58,7 +58,8 @@ rhold_pd_b pd_b_hold xmacro.pd_b 1e12
 .control
 set num_threads=1
 save v(outp) v(outn) v(outp_ref) v(outn_ref) v(ready) v(xmacro.pd_b) v(xmacro.fs)
-save v(xmacro.xcore.gp) v(xmacro.xcore.gn) v(xmacro.xcore.vcm_in) v(xmacro.xcore.xgmr.tail)
+save v(xmacro.xcore.gp) v(xmacro.xcore.gn) v(xmacro.xcore.vcm_in)
+save v(xmacro.xcore.xgmr.tail1) v(xmacro.xcore.xgmr.tail2)
 save v(vdd) v(xmacro.xcore.xp) v(xmacro.xcore.xn)
 tran 2n 4.2u 0 2n
 
@@ -68,11 +69,12 @@ let reference = v(outp_ref) - v(outn_ref)
 meas tran offset_early avg output from=2.902u to=3.002u
 wrdata wakeup_wave.txt output reference
 
-* gate common mode against vcm_in at release, tail drain at 3 us
+* gate common mode against vcm_in at release, mean tail drain at 3 us
 let gate_cm = (v(xmacro.xcore.gp) + v(xmacro.xcore.gn))/2 - v(xmacro.xcore.vcm_in)
 meas tran fs_release when v(xmacro.fs)=0.9 fall=1
 meas tran gate_cm_at_release find gate_cm at=fs_release
-meas tran tail_drain_at_3us find v(xmacro.xcore.xgmr.tail) at=3.002u
+let tail_drain = (v(xmacro.xcore.xgmr.tail1) + v(xmacro.xcore.xgmr.tail2))/2
+meas tran tail_drain_at_3us find tail_drain at=3.002u
 let output_cm = (v(outp) + v(outn))/2
 meas tran output_cm_at_release find output_cm at=fs_release
 meas tran ready_time when v(ready)=0.9 rise=1

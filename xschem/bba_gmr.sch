@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {==============================================================================} -40 -260 0 0 0.3 0.3 {}
-T {bba_gmr.sch   gm-R stage with tapped gain resistor and CMFB} -40 -230 0 0 0.3 0.3 {}
+T {bba_gmr.sch   gm-R stage with switched degeneration and CMFB} -40 -230 0 0 0.3 0.3 {}
 T {==============================================================================} -40 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -40 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -40 30 0 0 {name=p2 lab=vss}
@@ -45,16 +45,16 @@ C {devices/lab_pin.sym} 560 -30 0 0 {name=l9 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l10 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l11 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l12 sel=true lab=vss}
-T {25 uA reference, two tail fingers} 600 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=340 L=1 nf=68 mult=1
+T {25 uA reference, 1:17 to each tail half} 600 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=M8 W=170 L=1 nf=34 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 130 0 0 {name=l13 sel=true lab=tail}
+C {devices/lab_pin.sym} 560 130 0 0 {name=l13 sel=true lab=tail1}
 C {devices/lab_pin.sym} 560 190 0 0 {name=l14 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 160 0 0 {name=l15 sel=true lab=ib_gmr}
 C {devices/lab_pin.sym} 560 160 0 0 {name=l16 sel=true lab=vss}
-T {68 fingers, 850 uA for pair gm and noise, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
+T {tail half under M1, 34 fingers, 425 uA for pair gm and noise, Vds down to 0.2 V} 600 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,13 +64,22 @@ C {devices/lab_pin.sym} 560 350 0 0 {name=l18 sel=true lab=vss}
 C {devices/lab_pin.sym} 520 320 0 0 {name=l19 sel=true lab=pd}
 C {devices/lab_pin.sym} 560 320 0 0 {name=l20 sel=true lab=vss}
 T {bias off in power-down} 600 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 480 0 0 {name=M28 W=170 L=1 nf=34 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 450 0 0 {name=l301 sel=true lab=tail2}
+C {devices/lab_pin.sym} 560 510 0 0 {name=l302 sel=true lab=vss}
+C {devices/lab_pin.sym} 520 480 0 0 {name=l303 sel=true lab=ib_gmr}
+C {devices/lab_pin.sym} 560 480 0 0 {name=l304 sel=true lab=vss}
+T {tail half under M2, as M8} 600 460 0 0 0.2 0.2 {}
 T {Input pair and cascodes} 900 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=M1 W=340 L=2 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 290 0 0 {name=l21 sel=true lab=d1}
-C {devices/lab_pin.sym} 960 350 0 0 {name=l22 sel=true lab=tail}
+C {devices/lab_pin.sym} 960 350 0 0 {name=l22 sel=true lab=tail1}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l23 sel=true lab=gp}
 C {devices/lab_pin.sym} 960 320 0 0 {name=l24 sel=true lab=vss}
 T {1.25 uA/um, L for flicker and HD3, four 8-finger units} 1000 300 0 0 0.2 0.2 {}
@@ -79,7 +88,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l25 sel=true lab=d2}
-C {devices/lab_pin.sym} 1260 350 0 0 {name=l26 sel=true lab=tail}
+C {devices/lab_pin.sym} 1260 350 0 0 {name=l26 sel=true lab=tail2}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l27 sel=true lab=gn}
 C {devices/lab_pin.sym} 1260 320 0 0 {name=l28 sel=true lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=M3 W=240 L=0.5 nf=32 mult=1
@@ -152,11 +161,15 @@ C {devices/lab_pin.sym} 1920 190 0 0 {name=l58 sel=true lab=ncr}
 C {devices/lab_pin.sym} 1880 160 0 0 {name=l59 sel=true lab=ncas}
 C {devices/lab_pin.sym} 1920 160 0 0 {name=l60 sel=true lab=vss}
 T {near the cascode density} 1960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 320 0 0 {name=R7 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 290 0 0 {name=l61 sel=true lab=ncr}
-C {devices/lab_pin.sym} 1920 350 0 0 {name=l62 sel=true lab=tail}
+C {devices/lab_pin.sym} 1920 350 0 0 {name=l62 sel=true lab=tail1}
 C {devices/lab_pin.sym} 1900 320 0 0 {name=l63 sel=true lab=vss}
-T {pair drain 0.3 V above the tail, tracks it over corners} 1960 300 0 0 0.2 0.2 {}
+T {R7 and R12 return 5 uA each into their own tail half, pair drain 0.3 V above the tail} 1960 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 440 0 0 {name=R12 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 410 0 0 {name=l305 sel=true lab=ncr}
+C {devices/lab_pin.sym} 1920 470 0 0 {name=l306 sel=true lab=tail2}
+C {devices/lab_pin.sym} 1900 440 0 0 {name=l307 sel=true lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 160 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,48 +186,98 @@ C {devices/lab_pin.sym} 2180 -30 0 0 {name=l68 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2180 30 0 0 {name=l69 sel=true lab=pcb}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l70 sel=true lab=pd_b}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l71 sel=true lab=vdd}
-T {Gain resistor and tap switches} 900 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R1 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l72 sel=true lab=xp}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l73 sel=true lab=t18p}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l74 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 720 0 0 {name=R2 W=1.41 L=2.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 690 0 0 {name=l75 sel=true lab=t18p}
-C {devices/lab_pin.sym} 1000 750 0 0 {name=l76 sel=true lab=t24p}
-C {devices/lab_pin.sym} 980 720 0 0 {name=l77 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 840 0 0 {name=R3 W=1.41 L=7.95 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 810 0 0 {name=l78 sel=true lab=t24p}
-C {devices/lab_pin.sym} 1000 870 0 0 {name=l79 sel=true lab=ctap}
-C {devices/lab_pin.sym} 980 840 0 0 {name=l80 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1240 840 0 0 {name=R4 W=1.41 L=7.95 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1240 810 0 0 {name=l81 sel=true lab=ctap}
-C {devices/lab_pin.sym} 1240 870 0 0 {name=l82 sel=true lab=t24n}
-C {devices/lab_pin.sym} 1220 840 0 0 {name=l83 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1240 720 0 0 {name=R5 W=1.41 L=2.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1240 690 0 0 {name=l84 sel=true lab=t24n}
-C {devices/lab_pin.sym} 1240 750 0 0 {name=l85 sel=true lab=t18n}
-C {devices/lab_pin.sym} 1220 720 0 0 {name=l86 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1240 600 0 0 {name=R6 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1240 570 0 0 {name=l87 sel=true lab=t18n}
-C {devices/lab_pin.sym} 1240 630 0 0 {name=l88 sel=true lab=xn}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l89 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=M13 W=360 L=0.35 nf=36 mult=1
+T {Gain resistor} 900 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R1 W=1.41 L=16.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l308 sel=true lab=xp}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l309 sel=true lab=ctap}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l310 sel=true lab=vss}
+T {whole load in every code, L sets the 30 dB gain} 1040 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 600 0 0 {name=R2 W=1.41 L=16.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 570 0 0 {name=l311 sel=true lab=ctap}
+C {devices/lab_pin.sym} 1240 630 0 0 {name=l312 sel=true lab=xn}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l313 sel=true lab=vss}
+T {Switched degeneration} 900 700 0 0 0.3 0.3 {}
+T {No DC flows between the tail halves, so the degeneration drops no bias. Each path is split about the axis with its switch at the differential virtual ground.} 900 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=M29 W=240 L=0.15 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 690 0 0 {name=l90 sel=true lab=t24p}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=l91 sel=true lab=t24n}
-C {devices/lab_pin.sym} 1580 720 0 0 {name=l92 sel=true lab=g24}
-C {devices/lab_pin.sym} 1620 720 0 0 {name=l93 sel=true lab=ctap}
-T {isolated p-well at the center tap, Ron under 2% of the load left at 1.62 V and 85 C, 16 um fingers} 1660 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M14 W=640 L=0.35 nf=40 mult=1
+C {devices/lab_pin.sym} 1020 810 0 0 {name=l314 sel=true lab=tail1}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l315 sel=true lab=tail2}
+C {devices/lab_pin.sym} 980 840 0 0 {name=l316 sel=true lab=g30}
+C {devices/lab_pin.sym} 1020 840 0 0 {name=l317 sel=true lab=vss}
+T {30 dB code, Ron 1.5% of 2/gm at 1.62 V and 85 C} 1060 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 980 0 0 {name=R3 W=5.73 L=1.81 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 950 0 0 {name=l318 sel=true lab=tail1}
+C {devices/lab_pin.sym} 1000 1010 0 0 {name=l319 sel=true lab=s24p}
+C {devices/lab_pin.sym} 980 980 0 0 {name=l320 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=M13 W=120 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l94 sel=true lab=t18p}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l95 sel=true lab=t18n}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l96 sel=true lab=g18}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l97 sel=true lab=ctap}
+C {devices/lab_pin.sym} 1020 1070 0 0 {name=l321 sel=true lab=s24p}
+C {devices/lab_pin.sym} 1020 1130 0 0 {name=l322 sel=true lab=s24n}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l323 sel=true lab=g24}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l324 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 1220 0 0 {name=R4 W=5.73 L=1.81 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1190 0 0 {name=l325 sel=true lab=s24n}
+C {devices/lab_pin.sym} 1000 1250 0 0 {name=l326 sel=true lab=tail2}
+C {devices/lab_pin.sym} 980 1220 0 0 {name=l327 sel=true lab=vss}
+T {24 dB code, R3 + R4 + Ron near 2/gm, W = 5.73 for small heads} 1060 960 0 0 0.2 0.2 {}
+T {Ron 3% of its path at 1.62 V and 85 C, gate drive vdd less the tail} 1060 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 980 0 0 {name=R5 W=5.73 L=7.96 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 950 0 0 {name=l328 sel=true lab=tail1}
+C {devices/lab_pin.sym} 1400 1010 0 0 {name=l329 sel=true lab=s18p}
+C {devices/lab_pin.sym} 1380 980 0 0 {name=l330 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=M14 W=40 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1070 0 0 {name=l331 sel=true lab=s18p}
+C {devices/lab_pin.sym} 1420 1130 0 0 {name=l332 sel=true lab=s18n}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l333 sel=true lab=g18}
+C {devices/lab_pin.sym} 1420 1100 0 0 {name=l334 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1220 0 0 {name=R6 W=5.73 L=7.96 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1190 0 0 {name=l335 sel=true lab=s18n}
+C {devices/lab_pin.sym} 1400 1250 0 0 {name=l336 sel=true lab=tail2}
+C {devices/lab_pin.sym} 1380 1220 0 0 {name=l337 sel=true lab=vss}
+T {18 dB code, R5 + R6 + Ron near three times 2/gm} 1460 960 0 0 0.2 0.2 {}
+T {Ron 3% of its path at 1.62 V and 85 C} 1460 1080 0 0 0.2 0.2 {}
+T {30 dB decode} 900 1320 0 0 0.3 0.3 {}
+T {g30 is high when g24 and g18 are both low. The NOR draws no static current.} 900 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1460 0 0 {name=M30 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1430 0 0 {name=l338 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1020 1490 0 0 {name=l339 sel=true lab=g30m}
+C {devices/lab_pin.sym} 980 1460 0 0 {name=l340 sel=true lab=g24}
+C {devices/lab_pin.sym} 1020 1460 0 0 {name=l341 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1580 0 0 {name=M31 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1550 0 0 {name=l342 sel=true lab=g30m}
+C {devices/lab_pin.sym} 1020 1610 0 0 {name=l343 sel=true lab=g30}
+C {devices/lab_pin.sym} 980 1580 0 0 {name=l344 sel=true lab=g18}
+C {devices/lab_pin.sym} 1020 1580 0 0 {name=l345 sel=true lab=vdd}
+T {series pair sized to charge the M29 gate in a few ns} 1060 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1720 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1690 0 0 {name=l346 sel=true lab=g30}
+C {devices/lab_pin.sym} 1020 1750 0 0 {name=l347 sel=true lab=vss}
+C {devices/lab_pin.sym} 980 1720 0 0 {name=l348 sel=true lab=g24}
+C {devices/lab_pin.sym} 1020 1720 0 0 {name=l349 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1720 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1690 0 0 {name=l350 sel=true lab=g30}
+C {devices/lab_pin.sym} 1260 1750 0 0 {name=l351 sel=true lab=vss}
+C {devices/lab_pin.sym} 1220 1720 0 0 {name=l352 sel=true lab=g18}
+C {devices/lab_pin.sym} 1260 1720 0 0 {name=l353 sel=true lab=vss}
 T {Common-mode feedback} 1600 880 0 0 0.3 0.3 {}
 T {C1 returns to the center tap, which carries no differential signal, so it splits the loop poles without loading xp and xn.} 1600 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 1000 0 0 {name=M18 W=16 L=1 nf=2 mult=1
@@ -277,6 +340,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1020 0 0 {name=C1 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 2200 990 0 0 {name=l228 sel=true lab=cm_o}
 C {devices/lab_pin.sym} 2200 1050 0 0 {name=l229 sel=true lab=ctap}
 T {1.8 pF Miller capacitor} 2240 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1160 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1130 0 0 {name=l354 sel=true lab=ctap}
+C {devices/lab_pin.sym} 2200 1190 0 0 {name=l355 sel=true lab=vss}
+T {1.8 pF of common mode on the center tap, keeps the CMFB margin near 70 deg} 2240 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 880 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -295,7 +362,7 @@ C {devices/lab_pin.sym} 2420 1070 0 0 {name=l121 sel=true lab=cm_i}
 C {devices/lab_pin.sym} 2380 1040 0 0 {name=l122 sel=true lab=pd_b}
 C {devices/lab_pin.sym} 2420 1040 0 0 {name=l123 sel=true lab=vdd}
 T {Common-mode reference} 2400 1200 0 0 0.3 0.3 {}
-T {The outputs sit above the pair drains by 0.29 of the room to vdd, so the cascodes keep their margin when hot and the tap switches keep their overdrive at 1.62 V.} 2400 1240 0 0 0.2 0.2 {}
+T {The outputs sit above the pair drains by 0.29 of the room to vdd, so the cascodes keep their margin when hot and the PMOS sources keep theirs at 1.62 V.} 2400 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2440 1340 0 0 {name=R9 W=0.69 L=180 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2440 1310 0 0 {name=l240 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2440 1370 0 0 {name=l241 sel=true lab=cmref}

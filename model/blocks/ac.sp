@@ -61,13 +61,13 @@ set op_plot = $curplot
 * Run state of each core
 * a failed operating point falls back to a short transient, which leaves the
 * gates off vcm_in because Rb and Cc have not settled
-let tail30    = @m.xcore30.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let tail30    = @m.xcore30.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore30.xgmr.xm28.msky130_fd_pr__nfet_01v8[id]
 let gate_cm30 = (v(xcore30.gp) + v(xcore30.gn))/2 - v(xcore30.vcm_in)
 let run30     = (v(pd_b30) gt 0.9*v(vdd30)) * (v(fs30) lt 0.1*v(vdd30)) * (tail30 gt 300e-6) * (abs(gate_cm30) lt 0.005)
-let tail24    = @m.xcore24.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let tail24    = @m.xcore24.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore24.xgmr.xm28.msky130_fd_pr__nfet_01v8[id]
 let gate_cm24 = (v(xcore24.gp) + v(xcore24.gn))/2 - v(xcore24.vcm_in)
 let run24     = (v(pd_b24) gt 0.9*v(vdd24)) * (v(fs24) lt 0.1*v(vdd24)) * (tail24 gt 300e-6) * (abs(gate_cm24) lt 0.005)
-let tail18    = @m.xcore18.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let tail18    = @m.xcore18.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore18.xgmr.xm28.msky130_fd_pr__nfet_01v8[id]
 let gate_cm18 = (v(xcore18.gp) + v(xcore18.gn))/2 - v(xcore18.vcm_in)
 let run18     = (v(pd_b18) gt 0.9*v(vdd18)) * (v(fs18) lt 0.1*v(vdd18)) * (tail18 gt 300e-6) * (abs(gate_cm18) lt 0.005)
 let running = run30 * run24 * run18

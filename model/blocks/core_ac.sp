@@ -23,7 +23,7 @@ optran 1 1 1 100n 200u 0
 op
 * a failed operating point falls back to a short transient, which leaves the
 * gates off vcm_in because Rb and Cc have not settled
-let tail    = @m.xcore.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let tail    = @m.xcore.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xcore.xgmr.xm28.msky130_fd_pr__nfet_01v8[id]
 let gate_cm = (v(xcore.xcore.gp) + v(xcore.xcore.gn))/2 - v(xcore.xcore.vcm_in)
 let running = (v(pd_b) gt 0.9*v(vdd)) * (v(fs) lt 0.1*v(vdd)) * (tail gt 300e-6) * (abs(gate_cm) lt 0.005)
 set op_plot = $curplot

@@ -42,9 +42,9 @@ cadc_n outn 0 2p
 set num_threads=1
 optran 1 1 1 100n 200u 0
 save v(outp) v(outn) v(xcore.gp) v(xcore.gn) v(xcore.vcm_in) v(fs) v(pd_b)
-save @m.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] @m.xcore.xgmr.xm28.msky130_fd_pr__nfet_01v8[id]
 tran 1n 3u 0 2n
-let tail      = @m.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id]
+let tail      = @m.xcore.xgmr.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xgmr.xm28.msky130_fd_pr__nfet_01v8[id]
 let gate      = v(xcore.gp) - v(xcore.gn)
 let output_cm = (v(outp) + v(outn))/2
 wrdata wake_wave.txt tail gate output_cm
