@@ -18,18 +18,28 @@ set pfet sky130_fd_pr__pfet_01v8
 # Main column
 # ------------------------------------------------------------------------------
 
-# Tail M8 with its reference M7 and the CMFB tails M17, M27, source vss. The
-# two rows face each other across one ib_gmr gate strap.
-set tail_upper [shared_source vss [concat [drain_units 9 tail ib_gmr] [drain_units 1 ib_gmr ib_gmr] [drain_units 9 tail ib_gmr]]]
-set tail_lower [shared_source vss [concat [drain_units 8 tail ib_gmr] [drain_units 1 ct1 ib_gmr] \
-                                          [drain_units 1 ct2 ib_gmr] [drain_units 8 tail ib_gmr]]]
+# Tail halves M8 (A, tail1) and M28 (B, tail2) with their reference M7 and the
+# CMFB tails M17, M27, source vss. The two rows face each other across one
+# ib_gmr gate strap. Each row holds as many A as B units, alternating, and
+# the right half of a row is its left half mirrored with A and B swapped.
+proc tail_units {pattern} {
+    set result {}
+    foreach side [split $pattern ""] {
+        lappend result [expr {$side eq "A" ? {tail1 ib_gmr} : {tail2 ib_gmr}}]
+    }
+    return $result
+}
+set tail_upper [shared_source vss [concat [tail_units ABABABABA] [drain_units 1 ib_gmr ib_gmr] [tail_units BABABABAB]]]
+set tail_lower [shared_source vss [concat [tail_units BABABABA] [drain_units 1 ct1 ib_gmr] \
+                                          [drain_units 1 ct2 ib_gmr] [tail_units BABABABA]]]
 set row_tail_upper [mos_row row_tail_upper $nfet 5 1 bottom [list $tail_upper] \
-    {{tail 1.0 2.4} {ib_gmr 2.8 4.2}} {{ib_gmr 0.25 0.85}} {{vss 0.7}} 1.5]
+    {{tail1 0.4 1.3} {tail2 1.7 2.6} {ib_gmr 2.9 4.2}} {{ib_gmr 0.25 0.85}} {{vss 0.7}} 1.5]
 set row_tail_lower [mos_row row_tail_lower $nfet 5 1 top [list $tail_lower] \
-    {{ct1 0.4 1.3} {ct2 1.7 2.6} {tail 3.0 4.6}} {{ib_gmr 0.25 0.85}} {{vss 0.7}} 1.5]
+    {{ct1 0.4 1.3} {ct2 1.7 2.6} {tail1 2.9 3.7} {tail2 4.0 4.8}} {{ib_gmr 0.25 0.85}} {{vss 0.7}} 1.5]
 
-# Input pair, ABBA over BAAB, in units of four drain columns (eight fingers).
-# Each drain is nearer the gates in one row and farther in the other.
+# Input pair, AA BB over BB AA, in units of four drain columns (eight fingers),
+# each side on its own tail half so in islands of its own. Each drain is
+# nearer the gates in one row and farther in the other.
 proc pair_units {pattern} {
     set result {}
     foreach side [split $pattern ""] {
@@ -42,11 +52,11 @@ proc pair_units {pattern} {
     return $result
 }
 set row_pair_upper [mos_row row_pair_upper $nfet 10.625 2 bottom \
-    [list [shared_source tail [pair_units ABBA]]] \
-    {{tail 0.4 3.0} {d1 3.6 6.2} {d2 6.8 9.4}} {{gp 0.3 0.9} {gn 1.2 1.8}} {} 2.0]
+    [list [shared_source tail1 [pair_units AA]] [shared_source tail2 [pair_units BB]]] \
+    {{tail1 0.4 1.9} {tail2 2.3 3.8} {d1 4.4 6.6} {d2 7.2 9.4}} {{gp 0.3 0.9} {gn 1.2 1.8}} {} 1.0]
 set row_pair_lower [mos_row row_pair_lower $nfet 10.625 2 top \
-    [list [shared_source tail [pair_units BAAB]]] \
-    {{d1 1.225 3.825} {d2 4.425 7.025} {tail 7.625 10.225}} {{gn 0.3 0.9} {gp 1.2 1.8}} {} 2.0]
+    [list [shared_source tail2 [pair_units BB]] [shared_source tail1 [pair_units AA]]] \
+    {{d1 1.225 3.425} {d2 4.025 6.225} {tail1 6.825 8.325} {tail2 8.725 10.225}} {{gn 0.3 0.9} {gp 1.2 1.8}} {} 1.0]
 
 # Cascodes, M3 at both ends and M4 in the middle
 set row_cascode [mos_row row_cascode $nfet 7.5 0.5 top \
@@ -94,13 +104,34 @@ set row_m25 [mos_row row_m25 $pfet 1 0.15 top [list {{vdd cm_o} {pd_b}} {{vdd cm
     {{cm_o -0.6 -0.3} {cm_i -1.1 -0.8}} {{pd_b 0.25 0.85}} {{vdd 2.8}} 1.6]
 
 # ------------------------------------------------------------------------------
-# Tap switches, in the deep n-well
+# Degeneration switches and the 30 dB decode, below the tail
 # ------------------------------------------------------------------------------
 
-set row_m14 [mos_row row_m14 $nfet 16 0.35 top [list [alternating t18p t18n 40 g18]] \
-    {{t18p 1.5 6.5} {t18n 9.5 14.5}} {{g18 0.3 0.9}} {} 1.0]
-set row_m13 [mos_row row_m13 $nfet 10 0.35 bottom [list [alternating t24p t24n 36 g24]] \
-    {{t24n 1.5 4.5} {t24p 6.0 9.0}} {{g24 1.2 1.8}} {} 1.0]
+# Each switch alternates its two terminals under one gate, a b a ... a, so that
+# both sides of the axis see the same columns. At L = 0.15 the generator puts
+# the gate contacts of neighbouring fingers on opposite sides, so the rows
+# have no end dummies and their upper contacts are joined after placement.
+# The straps of M13 and M14 run out to the resistor heads on either side.
+proc switch_island {a b fingers gate} {
+    set columns [list $a]
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend columns [expr {$k % 2 ? $a : $b}]
+    }
+    return [list $columns [repeat $fingers $gate]]
+}
+set row_m29 [mos_row row_m29 $nfet 5 0.15 bottom [list [switch_island tail1 tail2 48 g30]] \
+    {{tail1 0.6 1.8} {tail2 3.0 4.2}} {{g30 0.3 0.9}} {} 1.6]
+set row_m13 [mos_row row_m13 $nfet 5 0.15 bottom [list [switch_island s24p s24n 24 g24]] \
+    {{s24p 0.6 1.8} {s24n 3.0 4.2}} {{g24 0.3 0.9}} {} 13.3]
+set row_m14 [mos_row row_m14 $nfet 5 0.15 bottom [list [switch_island s18p s18n 8 g18]] \
+    {{s18p 0.6 1.8} {s18n 3.0 4.2}} {{g18 0.3 0.9}} {} 24.1]
+
+# NOR of g24 and g18: M30, M31 in series from vdd, M32, M33 to vss, one
+# finger an island
+set row_nor_p [mos_row row_nor_p $pfet 2 0.15 bottom [list {{vdd g30m} {g24}} {{g30m g30} {g18}}] \
+    {{g30m 0.25 0.75} {g30 1.15 1.65}} {{g24 0.3 0.9} {g18 1.2 1.8}} {{vdd 0.7}} 2.0]
+set row_nor_n [mos_row row_nor_n $nfet 1 0.15 top [list {{g30 vss} {g24}} {{vss g30} {g18}}] \
+    {{g30 0.25 0.75}} {{g24 0.3 0.9} {g18 1.2 1.8}} {{vss 0.7}} 2.0]
 
 # ==============================================================================
 # Placement
@@ -125,7 +156,6 @@ set y_well_tap_1   [expr {$y_source - 2.5}]
 set y_well_tap_2   [expr {$y_source + 25 + 0.7}]
 set y_well_top     [expr {$y_well_tap_2 + 1.2}]
 set y_resistor     [expr {$y_well_top + 2.2}]
-set y_deep         [expr {$y_well_top + 4.9}]
 
 foreach {name y} [list row_tail_lower $y_tail_lower row_tail_upper $y_tail_upper \
                      row_pair_lower $y_pair_lower row_pair_upper $y_pair_upper \
@@ -134,15 +164,46 @@ foreach {name y} [list row_tail_lower $y_tail_lower row_tail_upper $y_tail_upper
 }
 
 # ------------------------------------------------------------------------------
+# Degeneration band below the tail, each y a diffusion bottom
+# ------------------------------------------------------------------------------
+
+set y_m29     -5.7
+set y_m13     -12.8
+set y_m14     -19.9
+set y_bottom  -22.7
+set y_nor_n   [expr {$y_bottom + 0.5 + 0.7}]
+set y_nor_p   -15.0
+set x_nor     44.0
+
+# upper gate contacts joined to the lower gate bar around both row ends
+proc join_gate_contacts {row x y} {
+    set width [row_width $row]
+    set x2 [expr {$x + $width}]
+    rect metal1 [expr {$x + 0.2}] [expr {$y + 5.16}] [expr {$x2 - 0.2}] [expr {$y + 5.39}]
+    foreach {outer inner} [list [expr {$x - 0.6}] [expr {$x + 0.3}] [expr {$x2 + 0.6}] [expr {$x2 - 0.3}]] {
+        rect metal1 [expr {min($outer, $inner)}] [expr {$y + 5.16}] [expr {max($outer, $inner)}] [expr {$y + 5.39}]
+        rect metal1 [expr {min($outer, $inner)}] [expr {$y - 0.39}] [expr {max($outer, $inner)}] [expr {$y - 0.16}]
+        rect metal1 [expr {$outer - 0.12}] [expr {$y - 0.39}] [expr {$outer + 0.12}] [expr {$y + 5.39}]
+    }
+}
+foreach {name y} [list row_m29 $y_m29 row_m13 $y_m13 row_m14 $y_m14] {
+    place_row $name [set $name] [centred [set $name]] $y
+    join_gate_contacts [set $name] [centred [set $name]] $y
+}
+place_row row_nor_n $row_nor_n $x_nor $y_nor_n
+place_row row_nor_p $row_nor_p $x_nor $y_nor_p
+
+# ------------------------------------------------------------------------------
 # Outline, substrate ring and the n-well band
 # ------------------------------------------------------------------------------
 
 set x_left   -62.0
 set x_right   70.5
-set y_top    [expr {$y_deep + 39.5}]
+set y_top    [expr {$y_well_top + 39.35}]
 set main_edge 42.0
 
-tap_ring p $x_left 0 $x_right $y_top
+tap_ring p $x_left $y_bottom $x_right $y_top
+tap_line p $x_left 0 $x_right 0.5
 tap_line p $x_left $y_tap_1 $x_right [expr {$y_tap_1 + 0.5}]
 tap_line p -$main_edge $y_tap_2 $main_edge [expr {$y_tap_2 + 0.5}]
 tap_line p $x_left $y_tap_3 $x_right [expr {$y_tap_3 + 0.5}]
@@ -151,6 +212,12 @@ set well_left  [expr {$x_left + 1.6}]
 set well_right [expr {$x_right - 1.6}]
 rect nwell $well_left [expr {$y_well_tap_1 - 0.2}] $well_right $y_well_top
 tap_ring n [expr {$well_left + 0.2}] $y_well_tap_1 [expr {$well_right - 0.2}] [expr {$y_well_tap_2 + 0.5}]
+
+# n-well of the NOR, tapped above its pfets
+set nor_width [row_width $row_nor_p]
+set y_nor_tap [expr {$y_nor_p + 2 + 0.7}]
+rect nwell [expr {$x_nor - 1.0}] [expr {$y_nor_p - 0.6}] [expr {$x_nor + $nor_width + 1.0}] [expr {$y_nor_tap + 0.7}]
+tap_line n [expr {$x_nor - 0.6}] $y_nor_tap [expr {$x_nor + $nor_width + 0.6}] [expr {$y_nor_tap + 0.5}]
 
 # ------------------------------------------------------------------------------
 # Left column
@@ -163,9 +230,6 @@ place_row row_m12 $row_m12 -46.5 1.2
 place_row row_m10 $row_m10 -58.3 [expr {$y_well_tap_2 - 0.7 - 4}]
 place_row row_m20 $row_m20 -58.3 [expr {$y_well_tap_1 + 0.5 + 1.8}]
 
-# R7 lies along x under the first tap line, heads on the right
-set r7_heads [resistor r7 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 17.0 nx 2 snake 1 guard 0} -60.0 8.0 270]
-
 # ------------------------------------------------------------------------------
 # Right column
 # ------------------------------------------------------------------------------
@@ -176,32 +240,63 @@ place_row row_m25    $row_m25    56.0 [expr {$y_well_tap_1 + 0.5 + 2.8}]
 
 set r8_heads [resistor r8 sky130_fd_pr__res_high_po_1p41 {w 1.41 l 22.1 nx 4 snake 1 guard 0} 46.0 15.5]
 
-# Common-mode reference divider, top right beside the tap switches
+# Common-mode reference divider, top right
 set y_divider [expr {$y_resistor + 0.15}]
 set r10_heads [resistor r10 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 27.5 nx 6 snake 1 guard 0} 47.0 $y_divider]
 set r11_heads [resistor r11 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 27.5 nx 6 snake 1 guard 0} 54.5 $y_divider]
 set r9_heads  [resistor r9  sky130_fd_pr__res_high_po_0p69 {w 0.69 l 30 nx 6 snake 1 guard 0} 62.0 $y_divider]
 
 # ------------------------------------------------------------------------------
-# Gain resistor, interleaved about the centre tap
+# Degeneration resistors and the cascode bias return
 # ------------------------------------------------------------------------------
 
-# Strips from left to right: dummy, R6 .. R1, dummy, bottoms aligned. xp and
-# xn are the bottoms of R1 and R6; the taps are joined in m1 between strips.
-set gain_strips {
-    {dummy -7 2.5}  {R6 -5 2.5}  {R5 -3 2.9}  {R4 -1 7.95}
-    {R3 1 7.95}     {R2 3 2.9}   {R1 5 2.5}   {dummy 7 2.5}
+# Strips from the axis outwards: R3 or R4, R5 or R6, a dummy of R5's length.
+# Tops are aligned and carry the tail halves; the bottoms go to the switches.
+set y_strip_top -1.2
+set degeneration_heads {}
+foreach {name x l} {R3 -21.5 1.81  R5 -28.5 7.96  dummy_left -35.5 7.96
+                    R4 15.77 1.81  R6 22.77 7.96  dummy_right 29.77 7.96} {
+    set height [expr {$l + 4.16}]
+    set heads [resistor degeneration_$name sky130_fd_pr__res_high_po_5p73 [list w 5.73 l $l guard 0] \
+        $x [expr {$y_strip_top - $height}]]
+    dict set degeneration_heads $name $heads
+    if {[string match dummy* $name]} {
+        foreach head $heads {
+            lassign $head hx1 hy1 hx2 hy2
+            rect metal1 [expr {$hx1 + 2.5}] $hy1 [expr {$hx1 + 3.2}] $hy2
+        }
+        lassign [lindex $heads 0] hx1 hy1
+        lassign [lindex $heads 1] - - - hy2
+        rect metal1 [expr {$hx1 + 2.5}] $hy1 [expr {$hx1 + 3.2}] $hy2
+        rect metal1 [expr {$hx1 + 2.5}] $y_bottom [expr {$hx1 + 3.2}] $hy1
+    }
 }
+
+proc degeneration_head {name which} {
+    global degeneration_heads
+    return [centre_of [lindex [dict get $degeneration_heads $name] [expr {$which eq "top" ? 1 : 0}]]]
+}
+
+# R7 and R12, heads at the bottom, mirrored about the axis
+set r7_heads  [resistor r7  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 16.2 nx 4 snake 1 guard 0} -39.34 -18.2]
+set r12_heads [resistor r12 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 16.2 nx 4 snake 1 guard 0} 36.5 -18.2]
+
+# ------------------------------------------------------------------------------
+# Gain resistor about the centre tap
+# ------------------------------------------------------------------------------
+
+# Strips from left to right: dummy, R2, R1, dummy, bottoms aligned. xn and xp
+# are the bottoms of R2 and R1; the centre tap joins their tops in m1.
+set gain_strips {{dummy -3} {R2 -1} {R1 1} {dummy 3}}
 tap_line p $x_left [expr {$y_resistor - 1.5}] $x_right [expr {$y_resistor - 1.0}]
 set gain_heads {}
 set index 0
 foreach strip $gain_strips {
-    lassign $strip name x l
-    set heads [resistor gain_$index sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l guard 0] \
+    lassign $strip name x
+    set heads [resistor gain_$index sky130_fd_pr__res_high_po_1p41 {w 1.41 l 16.1 guard 0} \
         [expr {$x - 0.705}] $y_resistor]
     dict set gain_heads $name$index $heads
     if {$name eq "dummy"} {
-        lassign [lindex $heads 0] hx1 hy1 hx2 hy2
         lassign [lindex $heads 1] tx1 ty1 tx2 ty2
         rect metal1 [expr {$x - 0.3}] [expr {$y_resistor - 1.1}] [expr {$x + 0.3}] $ty2
     }
@@ -218,56 +313,13 @@ proc gain_head {name which} {
     error "no strip $name"
 }
 
-set joint_t18p [joint [gain_head R1 top] [gain_head R2 top]]
-set joint_t24p [joint [gain_head R2 bottom] [gain_head R3 bottom]]
-set joint_ctap [joint [gain_head R3 top] [gain_head R4 top]]
-set joint_t24n [joint [gain_head R4 bottom] [gain_head R5 bottom]]
-set joint_t18n [joint [gain_head R5 top] [gain_head R6 top]]
-foreach net {t18p t24p ctap t24n t18n} {
-    head_pad $net {*}[set joint_$net]
-}
+set joint_ctap [joint [gain_head R2 top] [gain_head R1 top]]
+head_pad ctap {*}$joint_ctap
 head_pad xp {*}[centre_of [gain_head R1 bottom]]
-head_pad xn {*}[centre_of [gain_head R6 bottom]]
+head_pad xn {*}[centre_of [gain_head R2 bottom]]
 
 # ------------------------------------------------------------------------------
-# Tap switches in a deep n-well, their p-well on the centre tap
-# ------------------------------------------------------------------------------
-
-# The deep n-well keeps 4.5 um from the n-well band below it
-set x_deep 28.0
-set deep_left [expr {$x_deep - 17.5}]
-set deep_right [expr {$x_deep + 17.5}]
-set deep_top [expr {$y_deep + 37.0}]
-rect dnwell $deep_left $y_deep $deep_right $deep_top
-foreach {x1 y1 x2 y2} [list \
-    [expr {$deep_left - 0.4}] [expr {$y_deep - 0.4}] [expr {$deep_right + 0.4}] [expr {$y_deep + 1.03}] \
-    [expr {$deep_left - 0.4}] [expr {$deep_top - 1.03}] [expr {$deep_right + 0.4}] [expr {$deep_top + 0.4}] \
-    [expr {$deep_left - 0.4}] [expr {$y_deep - 0.4}] [expr {$deep_left + 1.03}] [expr {$deep_top + 0.4}] \
-    [expr {$deep_right - 1.03}] [expr {$y_deep - 0.4}] [expr {$deep_right + 0.4}] [expr {$deep_top + 0.4}]] {
-    rect nwell $x1 $y1 $x2 $y2
-}
-tap_ring n [expr {$deep_left + 0.1}] [expr {$y_deep + 0.1}] [expr {$deep_right - 0.1}] [expr {$deep_top - 0.1}]
-tap_ring p [expr {$deep_left + 1.5}] [expr {$y_deep + 1.5}] [expr {$deep_right - 1.5}] [expr {$deep_top - 1.5}]
-
-set y_m14 [expr {$y_deep + 2.9}]
-set y_m13 [expr {$y_m14 + 16 + 5.3}]
-place_row row_m14 $row_m14 [expr {$x_deep + [centred $row_m14]}] $y_m14
-place_row row_m13 $row_m13 [expr {$x_deep + [centred $row_m13]}] $y_m13
-
-# The rows are too tall for the ring alone to keep every diffusion within
-# 15 um of a p-well tap, so a tap line runs between them
-tap_line p [expr {$deep_left + 1.5}] [expr {$y_m14 + 16 + 2.4}] [expr {$deep_right - 1.5}] [expr {$y_m14 + 16 + 2.9}]
-
-# n-well ring to vdd, p-well ring to the centre tap
-foreach x [list [expr {$x_deep - 16.8}] [expr {$x_deep + 16.8}]] {
-    rect metal2 [expr {$x - 0.3}] [expr {$y_well_tap_2 + 0.05}] [expr {$x + 0.3}] [expr {$y_deep + 0.55}]
-    via1_box [expr {$x - 0.15}] [expr {$y_well_tap_2 + 0.1}] [expr {$x + 0.15}] [expr {$y_well_tap_2 + 0.4}]
-    via1_box [expr {$x - 0.15}] [expr {$y_deep + 0.2}] [expr {$x + 0.15}] [expr {$y_deep + 0.5}]
-}
-head_pad ctap [expr {$deep_left + 3.5}] [expr {$y_deep + 1.75}]
-
-# ------------------------------------------------------------------------------
-# Miller capacitor
+# Capacitors
 # ------------------------------------------------------------------------------
 
 set cap_x -52.5
@@ -276,6 +328,14 @@ lassign [mim capacitor 30 30 $cap_x $cap_y] cap_box plate_box
 lassign $cap_box - - cap_right cap_top
 lassign $plate_box mx1 - mx2 plate_top
 set plate_x [expr {($mx1 + $mx2) / 2.0}]
+
+# C2 from the centre tap to vss, right of the gain resistor
+set c2_x 12.0
+set c2_y [expr {$y_resistor + 2.6}]
+lassign [mim centre_capacitor 30 30 $c2_x $c2_y] c2_box c2_plate_box
+lassign $c2_box c2_left c2_bottom c2_right c2_top
+lassign $c2_plate_box cx1 c2_plate_bottom cx2 -
+set c2_plate_x [expr {($cx1 + $cx2) / 2.0}]
 
 # ==============================================================================
 # Routing
@@ -287,15 +347,18 @@ set plate_x [expr {($mx1 + $mx2) / 2.0}]
 
 set y_track_d1 [expr {$y_cascode + 3.5}]
 set y_track_d2 [expr {$y_track_d1 + 0.9}]
+set y_track_tail [expr {$y_strip_top - 1.8}]
 
-foreach x {-18 -6 6 18} {
-    trunk tail $x 0.6 [expr {$y_tail_lower + 2.9}] [expr {$y_pair_upper + 3.1}]
+# tail1 and tail2 alternate, mirrored with the sides swapped
+foreach {net x} {tail1 -18 tail2 -6 tail1 6 tail2 18} {
+    set y_from [expr {abs($x) < 10 ? $y_m29 + 0.55 : $y_track_tail - 0.35}]
+    trunk $net $x 0.6 $y_from [expr {$y_pair_upper + 3.85}]
 }
 foreach x {-24 -12} {
     trunk d1 $x 0.6 [expr {$y_pair_lower + 1.1}] [expr {$y_track_d1 + 0.7}]
 }
 foreach x {12 24} {
-    trunk d2 $x 0.6 [expr {$y_pair_lower + 4.3}] [expr {$y_track_d2 + 0.7}]
+    trunk d2 $x 0.6 [expr {$y_pair_lower + 3.95}] [expr {$y_track_d2 + 0.7}]
 }
 foreach x {-20 -8} {
     trunk xn $x 0.6 [expr {$y_cascode + 3.8}] [expr {$y_source + 5.1}]
@@ -305,29 +368,90 @@ foreach x {8 20} {
 }
 
 set pair_half [expr {[row_width $row_pair_upper] / 2.0}]
-trunk gp [expr {-$pair_half - 1.0}] 0.6 [expr {$y_pair_lower + 10.625}] $y_pair_upper
-trunk gn [expr {$pair_half + 1.0}] 0.6 [expr {$y_pair_lower + 10.625}] $y_pair_upper
+set x_gate_trunk [expr {$pair_half - 1.0}]
+trunk gp -$x_gate_trunk 0.6 [expr {$y_pair_lower + 10.625}] $y_pair_upper
+trunk gn $x_gate_trunk 0.6 [expr {$y_pair_lower + 10.625}] $y_pair_upper
 
 # ib_gmr joins the tail rows' gate strap to M7's drain at the left end
 set tail_half [expr {[row_width $row_tail_upper] / 2.0}]
 trunk ib_gmr [expr {-$tail_half - 0.8}] 0.6 [expr {$y_tail_lower + 5.5}] [expr {$y_tail_upper + 4.3}]
 
 # ------------------------------------------------------------------------------
+# Degeneration band
+# ------------------------------------------------------------------------------
+
+# Tail halves: the strip tops in m2, R7 and R12 on m4 tracks
+foreach {net outer inner x_trunk} {tail1 R5 R3 -18 tail2 R6 R4 18} {
+    lassign [degeneration_head $outer top] outer_x head_y
+    lassign [degeneration_head $inner top] inner_x head_y
+    head_pad $net $outer_x $head_y
+    head_pad $net $inner_x $head_y
+    set far [expr {$x_trunk < 0 ? $outer_x - 0.45 : $outer_x + 0.45}]
+    strap $net $far [expr {$head_y - 0.25}] [expr {$x_trunk + ($x_trunk < 0 ? 0.5 : -0.5)}] [expr {$head_y + 0.25}]
+}
+lassign [centre_of [lindex $r7_heads 0]] r7_ncr_x r7_head_y
+lassign [centre_of [lindex $r7_heads 1]] r7_tail_x r7_head_y
+lassign [centre_of [lindex $r12_heads 0]] r12_tail_x r12_head_y
+lassign [centre_of [lindex $r12_heads 1]] r12_ncr_x r12_head_y
+head_pad ncr   $r7_ncr_x   $r7_head_y
+head_pad tail1 $r7_tail_x  $r7_head_y
+head_pad tail2 $r12_tail_x $r12_head_y
+head_pad ncr   $r12_ncr_x  $r12_head_y
+track tail1 [expr {$r7_tail_x - 0.3}] [expr {$y_track_tail - 0.3}] -17.7 [expr {$y_track_tail + 0.3}]
+track tail2 17.7 [expr {$y_track_tail - 0.3}] [expr {$r12_tail_x + 0.3}] [expr {$y_track_tail + 0.3}]
+trunk tail1 $r7_tail_x 0.6 [expr {$r7_head_y - 0.3}] [expr {$y_track_tail + 0.35}]
+trunk tail2 $r12_tail_x 0.6 [expr {$r12_head_y - 0.3}] [expr {$y_track_tail + 0.35}]
+
+# ncr from M12 down to both resistors
+set y_track_ncr [expr {$y_bottom + 2.2}]
+track ncr -45.3 [expr {$y_track_ncr - 0.3}] [expr {$r12_ncr_x + 0.3}] [expr {$y_track_ncr + 0.3}]
+trunk ncr -45.0 0.6 [expr {$y_track_ncr - 0.35}] 2.75
+trunk ncr $r7_ncr_x 0.6 [expr {$y_track_ncr - 0.35}] [expr {$r7_head_y + 0.3}]
+trunk ncr $r12_ncr_x 0.6 [expr {$y_track_ncr - 0.35}] [expr {$r12_head_y + 0.3}]
+
+# Strip bottoms down to the straps of their switch
+foreach {net name row_y} [list s24p R3 $y_m13 s24n R4 $y_m13 s18p R5 $y_m14 s18n R6 $y_m14] {
+    lassign [degeneration_head $name bottom] head_x head_y
+    head_pad $net $head_x $head_y
+    set strap_bottom [expr {[string match *p $net] ? $row_y + 0.6 : $row_y + 3.0}]
+    trunk $net $head_x 0.6 [expr {$strap_bottom - 0.05}] [expr {$head_y + 0.3}]
+}
+
+# Gates: g30 from the NOR, g24 and g18 to the NOR inputs
+set y_track_g30 [expr {$y_m29 + 1.4}]
+set y_track_g24 [expr {$y_m13 - 2.0}]
+set y_track_g18 [expr {$y_bottom + 1.1}]
+set x_nor_g24 [expr {$x_nor - 1.3}]
+set x_nor_g30 [expr {$x_nor + $nor_width / 2.0}]
+set x_nor_g18 [expr {$x_nor + $nor_width + 1.3}]
+set x_nor_vdd [expr {$x_nor + $nor_width + 1.3}]
+track g30 12.3 [expr {$y_track_g30 - 0.3}] [expr {$x_nor_g30 + 0.3}] [expr {$y_track_g30 + 0.3}]
+track g24 17.7 [expr {$y_track_g24 - 0.3}] [expr {$x_nor_g24 + 0.3}] [expr {$y_track_g24 + 0.3}]
+track g18 24.9 [expr {$y_track_g18 - 0.3}] [expr {$x_nor_g18 + 0.3}] [expr {$y_track_g18 + 0.3}]
+trunk g30 12.6 0.6 [expr {$y_m29 - 1.35}] [expr {$y_track_g30 + 0.35}]
+trunk g24 18.0 0.6 [expr {$y_track_g24 - 0.35}] [expr {$y_m13 - 0.6}]
+trunk g18 25.2 0.6 [expr {$y_track_g18 - 0.35}] [expr {$y_m14 - 0.6}]
+trunk g30 $x_nor_g30 0.6 [expr {$y_nor_n + 0.2}] [expr {$y_track_g30 + 0.35}]
+trunk g24 $x_nor_g24 0.6 [expr {$y_nor_n + 1 + 0.39 + 0.25}] [expr {$y_track_g24 + 0.35}]
+trunk g18 $x_nor_g18 0.6 [expr {$y_track_g18 - 0.35}] [expr {$y_nor_p - 0.39 - 1.1}]
+
+# vdd for the NOR, down from the n-well band
+set y_track_vdd [expr {$y_nor_tap + 1.6}]
+strap vdd [expr {$x_nor + $nor_width - 0.25}] $y_nor_tap [expr {$x_nor_vdd + 0.4}] [expr {$y_nor_tap + 0.5}]
+via1_box [expr {$x_nor + $nor_width + 0.1}] [expr {$y_nor_tap + 0.1}] [expr {$x_nor + $nor_width + 0.4}] [expr {$y_nor_tap + 0.4}]
+strap vdd 29.55 $y_well_tap_1 30.45 [expr {$y_well_tap_1 + 0.5}]
+via1_box 29.85 [expr {$y_well_tap_1 + 0.1}] 30.15 [expr {$y_well_tap_1 + 0.4}]
+track vdd 29.7 [expr {$y_track_vdd - 0.3}] [expr {$x_nor_vdd + 0.3}] [expr {$y_track_vdd + 0.3}]
+trunk vdd 30.0 0.6 [expr {$y_track_vdd - 0.35}] [expr {$y_well_tap_1 + 0.55}]
+trunk vdd $x_nor_vdd 0.6 $y_nor_tap [expr {$y_track_vdd + 0.35}]
+
+# ------------------------------------------------------------------------------
 # Left column
 # ------------------------------------------------------------------------------
 
-set y_track_tail 8.6
 set y_track_ib   9.8
 set y_track_pd   10.8
 set y_track_ncas 11.8
-
-lassign [centre_of [lindex $r7_heads 0]] ncr_x ncr_y
-lassign [centre_of [lindex $r7_heads 1]] tail_x tail_y
-set r7_end [lindex [lindex $r7_heads 1] 2]
-head_pad ncr [expr {$r7_end - 1.9}] $ncr_y
-head_pad tail [expr {$r7_end - 0.6}] $tail_y
-track tail [expr {$r7_end - 0.9}] [expr {$tail_y - 0.3}] -17.7 [expr {$tail_y + 0.3}]
-trunk tail [expr {$r7_end - 0.6}] 0.6 [expr {$tail_y - 0.35}] [expr {$tail_y + 0.35}]
 
 set y_cascode_band [expr {$y_cascode + 7.5 + 0.39}]
 strap ncas -44.0 [expr {$y_cascode_band + 0.3}] -29.0 [expr {$y_cascode_band + 0.9}]
@@ -350,7 +474,6 @@ trunk pd     -50.0  0.6 1.15 [expr {$y_track_pd + 0.65}]
 trunk pd     -55.8  0.6 [expr {$y_track_pd - 0.05}] [expr {$y_well_tap_1 + 2.1}]
 trunk pd_b   -48.8  0.6 2.9 [expr {$y_track_pd_b + 0.65}]
 trunk pd_b   -58.6  0.6 [expr {$y_well_tap_1 + 3.6}] [expr {$y_track_pd_b + 0.65}]
-trunk ncr    [expr {$r7_end - 1.9}] 0.6 1.45 [expr {$ncr_y + 0.3}]
 trunk ncas   -43.3  0.6 [expr {$y_track_ncas - 0.05}] [expr {$y_m10 + 3.4}]
 trunk ncas   -55.2  0.6 [expr {$y_m10 + 2.4}] [expr {$y_m10 + 3.8}]
 
@@ -407,34 +530,27 @@ trunk d15 57.0 0.6 4.25 [expr {$y_well_tap_2 - 0.7 - 4.9}]
 trunk pd_b 59.2 0.6 [expr {$y_well_tap_1 + 4.1}] [expr {$y_track_pd_b + 0.65}]
 
 # ------------------------------------------------------------------------------
-# Top: gain resistor, switches and capacitor
+# Top: gain resistor and capacitors
 # ------------------------------------------------------------------------------
 
-trunk xp 5 0.6 [expr {$y_source + 5.9}] [expr {[lindex [centre_of [gain_head R1 bottom]] 1] + 0.3}]
-trunk xn -5 0.6 [expr {$y_source + 1.9}] [expr {[lindex [centre_of [gain_head R6 bottom]] 1] + 0.3}]
-# taps of the gain resistor across to the switches, one m4 track each
-set y_track_tap [expr {[lindex [gain_head R3 top] 3] + 0.6}]
-foreach {net switch_x strap_top} [list t18p 16.0 [expr {$y_m14 + 6.6}] t18n 18.0 [expr {$y_m14 + 14.6}] \
-                                      t24p 20.0 [expr {$y_m13 + 9.1}] t24n 22.0 [expr {$y_m13 + 4.6}]] {
-    lassign [set joint_$net] joint_x joint_y
-    track $net [expr {$joint_x - 0.3}] $y_track_tap [expr {$switch_x + 0.3}] [expr {$y_track_tap + 0.6}]
-    trunk $net $joint_x 0.6 [expr {$joint_y - 0.3}] [expr {$y_track_tap + 0.65}]
-    if {[string match t18* $net]} {
-        trunk $net $switch_x 0.6 [expr {$y_m14 + 0.9}] [expr {max($strap_top, $y_track_tap + 0.65)}]
-    } else {
-        trunk $net $switch_x 0.6 [expr {$y_track_tap - 0.05}] $strap_top
-    }
-    set y_track_tap [expr {$y_track_tap + 1.0}]
-}
+trunk xp 1 0.6 [expr {$y_source + 5.9}] [expr {[lindex [centre_of [gain_head R1 bottom]] 1] + 0.3}]
+trunk xn -1 0.6 [expr {$y_source + 1.9}] [expr {[lindex [centre_of [gain_head R2 bottom]] 1] + 0.3}]
 
 set y_track_ctap [expr {$y_resistor + 1.4}]
 track ctap 46.1 $y_track_ctap [expr {$cap_right - 0.45}] [expr {$y_track_ctap + 0.6}]
 trunk ctap 0 0.6 $y_track_ctap [expr {[lindex $joint_ctap 1] + 0.3}]
-trunk ctap [expr {$deep_left + 3.5}] 0.6 [expr {$y_track_ctap - 0.05}] [expr {$y_deep + 2.05}]
 trunk ctap 45.7 0.6 11.85 [expr {$y_track_ctap + 0.65}]
 
-# top plate of C1 up to the cm_o track
+# top plate of C1 up to the cm_o track, of C2 down to the ctap track
 rect metal4 [expr {$plate_x - 0.5}] [expr {$plate_top - 1.0}] [expr {$plate_x + 0.5}] [expr {$y_top_track + 0.6}]
+rect metal4 [expr {$c2_plate_x - 0.5}] $y_track_ctap [expr {$c2_plate_x + 0.5}] [expr {$c2_plate_bottom + 1.0}]
+
+# bottom plate of C2 up to the substrate ring
+set x_c2_vss [expr {($c2_left + $c2_right) / 2.0}]
+rect metal3 [expr {$x_c2_vss - 0.3}] [expr {$c2_top - 0.1}] [expr {$x_c2_vss + 0.3}] [expr {$y_top - 0.05}]
+via2_box [expr {$x_c2_vss - 0.2}] [expr {$y_top - 0.45}] [expr {$x_c2_vss + 0.2}] [expr {$y_top - 0.05}]
+rect metal2 [expr {$x_c2_vss - 0.3}] [expr {$y_top - 0.5}] [expr {$x_c2_vss + 0.3}] $y_top
+via1_box [expr {$x_c2_vss - 0.15}] [expr {$y_top - 0.4}] [expr {$x_c2_vss + 0.15}] [expr {$y_top - 0.1}]
 
 draw_trunks
 
@@ -449,16 +565,14 @@ load bba_gmr
 label_at vdd    metal1 -30.0 [expr {$y_well_tap_2 + 0.25}]
 label_at vss    metal1 0.0 0.25
 label_at pd_b   metal4 -40.0 [expr {$y_track_pd_b + 0.3}]
-set m14_band [expr {$y_m14 + 16 + 0.39 + 0.6}]
-set m13_band [expr {$y_m13 - 0.39 - 1.5}]
-label_at g24    metal2 [expr {$x_deep - [row_width $row_m13] / 2.0 - 0.5}] $m13_band
-label_at g18    metal2 [expr {$x_deep - [row_width $row_m14] / 2.0 - 0.5}] $m14_band
-label_at gp     metal3 [expr {-$pair_half - 1.0}] [expr {$y_pair_lower + 12.0}]
-label_at gn     metal3 [expr {$pair_half + 1.0}] [expr {$y_pair_lower + 12.0}]
-label_at xp     metal3 5 [expr {$y_well_top + 1.0}]
-label_at xn     metal3 -5 [expr {$y_well_top + 1.0}]
+label_at g24    metal2 [expr {[centred $row_m13] - 12.8}] [expr {$y_m13 - 0.39 - 0.6}]
+label_at g18    metal2 [expr {[centred $row_m14] - 23.6}] [expr {$y_m14 - 0.39 - 0.6}]
+label_at gp     metal3 -$x_gate_trunk [expr {$y_pair_lower + 12.0}]
+label_at gn     metal3 $x_gate_trunk [expr {$y_pair_lower + 12.0}]
+label_at xp     metal3 1 [expr {$y_well_top + 1.0}]
+label_at xn     metal3 -1 [expr {$y_well_top + 1.0}]
 label_at ib_gmr metal4 -40.0 [expr {$y_track_ib + 0.3}]
-label_at cm_o   metal3 58.0 [expr {$y_deep - 3.0}]
+label_at cm_o   metal3 58.0 [expr {$y_well_top + 1.9}]
 label_at cm_i   metal2 50.0 [expr {$y_source_band - 0.7}]
 
 # inner nets, named as in the schematic, on their first strap
