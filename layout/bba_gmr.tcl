@@ -565,8 +565,8 @@ load bba_gmr
 label_at vdd    metal1 -30.0 [expr {$y_well_tap_2 + 0.25}]
 label_at vss    metal1 0.0 0.25
 label_at pd_b   metal4 -40.0 [expr {$y_track_pd_b + 0.3}]
-label_at g24    metal2 [expr {[centred $row_m13] - 12.8}] [expr {$y_m13 - 0.39 - 0.6}]
-label_at g18    metal2 [expr {[centred $row_m14] - 23.6}] [expr {$y_m14 - 0.39 - 0.6}]
+label_at g24    metal2 [expr {$x_nor - 1.85}] [expr {$y_nor_n + 1 + 0.39 + 0.6}]
+label_at g18    metal2 [expr {$x_nor - 1.85}] [expr {$y_nor_n + 1 + 0.39 + 1.5}]
 label_at gp     metal3 -$x_gate_trunk [expr {$y_pair_lower + 12.0}]
 label_at gn     metal3 $x_gate_trunk [expr {$y_pair_lower + 12.0}]
 label_at xp     metal3 1 [expr {$y_well_top + 1.0}]

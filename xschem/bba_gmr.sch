@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 1240 630 0 0 {name=l312 sel=true lab=xn}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l313 sel=true lab=vss}
 T {Switched degeneration} 900 700 0 0 0.3 0.3 {}
 T {No DC flows between the tail halves, so the degeneration drops no bias. Each path is split about the axis with its switch at the differential virtual ground.} 900 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=M29 W=240 L=0.15 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=M29 W=240 L=0.15 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -206,12 +206,12 @@ C {devices/lab_pin.sym} 1020 810 0 0 {name=l314 sel=true lab=tail1}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l315 sel=true lab=tail2}
 C {devices/lab_pin.sym} 980 840 0 0 {name=l316 sel=true lab=g30}
 C {devices/lab_pin.sym} 1020 840 0 0 {name=l317 sel=true lab=vss}
-T {30 dB code, Ron 1.5% of 2/gm at 1.62 V and 85 C} 1060 820 0 0 0.2 0.2 {}
+T {30 dB code, Ron under 1.8% of 2/gm at 1.62 V and 85 C, 5 um fingers} 1060 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 980 0 0 {name=R3 W=5.73 L=1.81 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 950 0 0 {name=l318 sel=true lab=tail1}
 C {devices/lab_pin.sym} 1000 1010 0 0 {name=l319 sel=true lab=s24p}
 C {devices/lab_pin.sym} 980 980 0 0 {name=l320 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=M13 W=120 L=0.15 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=M13 W=120 L=0.15 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -224,12 +224,12 @@ C {devices/lab_pin.sym} 1000 1190 0 0 {name=l325 sel=true lab=s24n}
 C {devices/lab_pin.sym} 1000 1250 0 0 {name=l326 sel=true lab=tail2}
 C {devices/lab_pin.sym} 980 1220 0 0 {name=l327 sel=true lab=vss}
 T {24 dB code, R3 + R4 + Ron near 2/gm, W = 5.73 for small heads} 1060 960 0 0 0.2 0.2 {}
-T {Ron 3% of its path at 1.62 V and 85 C, gate drive vdd less the tail} 1060 1080 0 0 0.2 0.2 {}
+T {Ron near 3.5% of its path at 1.62 V and 85 C, gate drive vdd less the tail} 1060 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 980 0 0 {name=R5 W=5.73 L=7.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 950 0 0 {name=l328 sel=true lab=tail1}
 C {devices/lab_pin.sym} 1400 1010 0 0 {name=l329 sel=true lab=s18p}
 C {devices/lab_pin.sym} 1380 980 0 0 {name=l330 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=M14 W=40 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=M14 W=40 L=0.15 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1400 1190 0 0 {name=l335 sel=true lab=s18n}
 C {devices/lab_pin.sym} 1400 1250 0 0 {name=l336 sel=true lab=tail2}
 C {devices/lab_pin.sym} 1380 1220 0 0 {name=l337 sel=true lab=vss}
 T {18 dB code, R5 + R6 + Ron near three times 2/gm} 1460 960 0 0 0.2 0.2 {}
-T {Ron 3% of its path at 1.62 V and 85 C} 1460 1080 0 0 0.2 0.2 {}
+T {Ron near 3.5% of its path at 1.62 V and 85 C} 1460 1080 0 0 0.2 0.2 {}
 T {30 dB decode} 900 1320 0 0 0.3 0.3 {}
 T {g30 is high when g24 and g18 are both low. The NOR draws no static current.} 900 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1460 0 0 {name=M30 W=2 L=0.15 nf=1 mult=1
