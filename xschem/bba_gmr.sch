@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 1020 1550 0 0 {name=l342 sel=true lab=g30m}
 C {devices/lab_pin.sym} 1020 1610 0 0 {name=l343 sel=true lab=g30}
 C {devices/lab_pin.sym} 980 1580 0 0 {name=l344 sel=true lab=g18}
 C {devices/lab_pin.sym} 1020 1580 0 0 {name=l345 sel=true lab=vdd}
-T {series pair sized to charge the M29 gate in a few ns} 1060 1440 0 0 0.2 0.2 {}
+T {series pair charges the M29 gate in about 4 ns at tt} 1060 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1720 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

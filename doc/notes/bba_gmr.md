@@ -1,47 +1,136 @@
+<!-- ======================================================================= -->
+<!-- bba_gmr.md   Design notes of the gm-R stage                          -->
+<!-- ======================================================================= -->
+
 # bba_gmr design notes
 
 ## 1. Design
 
-The NMOS pair (W = 340 um, L = 2.0 um a side, four 8-finger units) runs from an 850 uA tail, so each side carries about 420 uA at tt after the 10 uA cascode bias current, which returns into the tail through R7. The cascode gate sits one cascode Vgs plus 0.3 V (R7) above the tail, so the pair drain follows the tail over the corners. The cascodes are W = 240 um, L = 0.5 um and the PMOS sources W = 400 um, L = 2 um.
+The NMOS pair (W = 340 um, L = 2.0 um a side, four 8-finger units) runs from a tail split in two halves. M8 sits under M1 and drives tail1, M28 sits under M2 and drives tail2, and each half (W = 170 um, 34 fingers) mirrors the 25 uA reference M7 at 1:17, so each side carries about 425 uA at tt. The 10 uA of cascode bias returns through R7 into tail1 and through R12 into tail2, 5 uA each, so the halves stay balanced and the cascode gate sits one cascode Vgs plus 0.3 V above the tail. The pair drain therefore follows the tail over the corners. The cascodes are W = 240 um, L = 0.5 um and the PMOS sources W = 400 um, L = 2 um.
 
-The outputs do not sit at vdd/2. The CMFB compares the center tap with its own reference cmref, which a res_high_po divider (R9 from vdd, R10 and R11 to the two pair drains) holds at 0.29 of the way from the pair drains to vdd. The pair drains rise with temperature and with the input common mode, so the output common mode follows them and the cascodes keep their room when hot, while the PMOS sources and the tap switches keep theirs at 1.62 V. The divider draws 10 uA from vdd into the pair drains. Its current is common mode, so its noise cancels at the output, and a 1% mismatch of R10 and R11 moves the output offset by about 0.1 mV.
+The gain resistor R1, R2 (W = 1.41 um, L = 16.1 um, about 3.9 kohm each) stays across the outputs in every code, with the center tap between the two halves. The stage gain is R_load / (R_s + 2/gm), where R_load is R1 + R2 and R_s is the resistance closed between tail1 and tail2. No DC flows between the tail halves, so R_s drops no bias. The constant-gm bias ties 2/gm to the res_high_po resistor of the beta multiplier, which keeps the gain of every code a ratio of res_high_po resistors. 2/gm of the pair is 355 ohm at tt.
 
-The CMFB amplifier is an NMOS pair (M15, M16) with a PMOS mirror load, two 25 uA tails (M17, M27) and a 20 kohm resistor (R8) between its sources. Its output cm_o drives the PMOS source gates directly. The Miller capacitor C1 (1.8 pF) runs from cm_o to the center tap of the gain resistor. The center tap carries only the output common mode, so C1 splits the loop poles without loading xp and xn. R8 lowers the small-signal gm of the pair, which keeps the phase margin near 70 deg, while an error of more than about 0.35 V still steers the whole tail. In power-down M25 holds cm_o at vdd. On wake-up the full 25 uA discharges cm_o and the PMOS gates, so the outputs reach their common mode in under 1 us.
+Each code closes one path between the tail halves, as listed below. The resistances are nominal at tt, with the switch resistance from the operating point of the extracted core.
 
-The gain resistor has six segments (R1 to R6, W = 1.41 um) about the center tap. The 24 dB and 18 dB codes short the inner segments with the tap switches M13 (W = 360 um) and M14 (W = 640 um in 16 um fingers), both at L = 0.35 um, where the threshold is lowest for the length. Their bodies sit on the center tap in an isolated p-well, so they see no body effect, and their gate drive is vdd less the output common mode.
+| Code | g24 | g18 | Path from tail1 to tail2 | R_s at tt, ohm | Stage gain against the 30 dB code |
+|---|---|---|---|---|---|
+| 30 dB | 0 | 0 | M29 (W = 240 um, L = 0.15 um) | 3.4 | |
+| 24 dB | 1 | 0 | R3, M13 (W = 120 um), R4 (W = 5.73 um, L = 1.81 um) | 352 | about -6.5 dB |
+| 18 dB | 0 | 1 | R5, M14 (W = 40 um), R6 (W = 5.73 um, L = 7.96 um) | 1,047 | about -12.6 dB |
+
+Each lower code's path is split in two halves about the axis with its switch in the middle, where the differential signal is zero. The switch then carries no signal swing, and its source sits near the tail voltage (0.22 V at ss_cold to 0.35 V at ff_hot). With their gates at vdd, the switches keep at least 0.56 V of overdrive at every corner, the least at 1.62 V and 85 C, against a threshold near 0.82 V at ss_cold for L = 0.15 um. Ron of M13 and M14 is about 3.4% of its path at 1.62 V and 85 C, and M29 adds about 1% of 2/gm at tt and at most 1.71% at 1.62 V and 85 C (section 2.4). The degeneration resistors are 5.73 um wide, because a narrower strip would be mostly head resistance at these values.
+
+At the same output swing the pair sees the same gate-source swing in every code, and the degeneration linearises it further, so the lower codes distort less than the 30 dB code. Their gates see two and four times the input of the 30 dB code, which the coupling network passes linearly, and the HD3 figures of section 2 include it. An attenuator at the gates was not used, because with the 79 pF coupling capacitors it forms a high-pass inside the band (design review, row R19).
+
+In the 30 dB code M29 shorts the tail halves, so their noise is common mode as with one tail, and the differential part of the two halves' noise flows through M29 rather than through the pair. The 30 dB code's input noise rises by at most 0.04 nV/rtHz against the single tail (section 2.2).
+
+g30 drives M29 and is decoded inside the leaf by a static NOR of g24 and g18 (M30 and M31 in series from vdd, M32 and M33 to vss), which draws no current once settled. In a scratch transient of the extracted core at tt, g30 reaches 90% of vdd 4.3 ns after g24 falls and 10% 1.5 ns after it rises. The sequencer is unchanged.
+
+The outputs do not sit at vdd/2. The CMFB compares the center tap with its own reference cmref, which a res_high_po divider (R9 from vdd, R10 and R11 to the two pair drains) holds at 0.29 of the way from the pair drains to vdd. The pair drains rise with temperature and with the input common mode, so the output common mode follows them and the cascodes keep their room when hot, while the PMOS sources keep theirs at 1.62 V. The divider draws 10 uA from vdd into the pair drains. Its current is common mode, so its noise cancels at the output, and a 1% mismatch of R10 and R11 moves the output offset by about 0.1 mV.
+
+The CMFB amplifier is an NMOS pair (M15, M16) with a PMOS mirror load, two 25 uA tails (M17, M27) and a 20 kohm resistor (R8) between its sources. Its output cm_o drives the PMOS source gates directly. The Miller capacitor C1 (1.8 pF) runs from cm_o to the center tap of the gain resistor, and C2 (1.8 pF) from the center tap to vss. The center tap carries only the output common mode, so C1 and C2 shape the loop without loading xp and xn, and C2 holds the margin near 70 deg (section 3). R8 lowers the small-signal gm of the pair, while an error of more than about 0.35 V still steers the whole tail. In power-down M25 holds cm_o at vdd. On wake-up the full 25 uA discharges cm_o and the PMOS gates, so the outputs reach their common mode in under 1 us.
 
 ## 2. Results
 
-The figures below are from the schematic, with M14 still at W = 400 um and before the layout existed, from `signoff sim signoff/bosbeatamp.toml BENCH --corner C --samples 0` (mismatch from the same command with its 10 default samples). The figures of the drawn core are in section 4 and in the README. The crossings come from `make crossings` (doc/crossings.md). The saturation margins come from a scratch .op bench of the held core with the same corner models.
+Every figure below comes from `signoff sim signoff/bosbeatamp.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, whose ac, noise and hd3 runs also cover the project's rows at each corner moved to 1.62 V and 85 C (the columns marked 1.62 V). hd3 ran once for each code with `--at gain_code=CODE`. "Extracted" means the default, every leaf simulated from its extracted layout, and "schematic" means `--schematic`, every leaf from its schematic.
 
-| Figure | tt | ss_cold | ff_hot | worst crossing |
+### 2.1 Before the change
+
+The table below gives the figures of commit 115cbdc (single tail, tap switches), extracted, as the reference for the 30 dB code.
+
+| Figure | tt | ss_cold | ff_hot | tt, 1.62 V | ss_cold, 1.62 V | ff_hot, 1.62 V |
+|---|---|---|---|---|---|---|
+| Gain at 1 MHz, 30 dB code, dB | 30.51 | 30.55 | 30.19 | 30.22 | 30.57 | 29.73 |
+| Gain at 100 kHz relative, 30 dB code, dB | -0.14 | -0.09 | -0.22 | -0.13 | -0.07 | -0.23 |
+| Gain at 4 MHz relative, 30 dB code, dB | -0.46 | -0.95 | -0.19 | -0.52 | -1.22 | -0.18 |
+| Gain at 1 MHz, 24 dB code, dB | 24.71 | 24.76 | 24.43 | 24.55 | 24.88 | 24.09 |
+| Gain at 1 MHz, 18 dB code, dB | 18.68 | 18.72 | 18.41 | 18.56 | 18.89 | 18.12 |
+| Input-referred noise at 1 MHz, 30 dB code, nV/rtHz | 5.782 | 5.205 | 6.261 | 6.429 | 6.549 | 6.326 |
+| HD3 at 1 MHz and 1.0 Vpp, 30 dB code, dBc | -65.36 | -61.33 | -66.96 | -60.70 | -61.76 | -59.07 |
+| HD3 at 1 MHz and 1.0 Vpp, 24 dB code, dBc | -55.78 | -50.62 | -59.66 | -56.38 | -56.56 | -56.08 |
+| HD3 at 1 MHz and 1.0 Vpp, 18 dB code, dBc | -43.98 | -38.62 | -48.40 | -46.43 | -46.23 | -46.85 |
+| Phase margin, gm-R common-mode loop, deg | 71.7 | 72.2 | 70.7 |  |  |  |
+| Core supply current from the ac operating point, mA | 1.295 | 0.869 | 1.841 | 1.460 | 1.272 | 1.738 |
+
+The lower codes reached their gain by shorting part of the load while the pair saw two and four times the input of the 30 dB code, so they missed -55 dBc at 1.0 Vpp at most corners.
+
+### 2.2 Extracted core
+
+The table below gives the extracted core of this layout. Every code meets its gain, band edges and HD3 at every corner, and the 30 dB code stays within 0.04 nV/rtHz of its former noise and gains 0.1 to 0.3 dB of HD3.
+
+| Figure | tt | ss_cold | ff_hot | tt, 1.62 V | ss_cold, 1.62 V | ff_hot, 1.62 V |
+|---|---|---|---|---|---|---|
+| Gain at 1 MHz, 30 dB code, dB | 30.54 | 30.57 | 30.20 | 30.22 | 30.58 | 29.69 |
+| Gain at 100 kHz relative, 30 dB code, dB | -0.14 | -0.10 | -0.23 | -0.13 | -0.08 | -0.23 |
+| Gain at 4 MHz relative, 30 dB code, dB | -0.43 | -0.92 | -0.18 | -0.49 | -1.18 | -0.16 |
+| Gain at 1 MHz, 24 dB code, dB | 23.99 | 23.97 | 23.82 | 23.78 | 23.96 | 23.47 |
+| Gain at 100 kHz relative, 24 dB code, dB | -0.15 | -0.10 | -0.23 | -0.14 | -0.08 | -0.24 |
+| Gain at 4 MHz relative, 24 dB code, dB | -0.43 | -0.92 | -0.18 | -0.49 | -1.18 | -0.16 |
+| Gain at 1 MHz, 18 dB code, dB | 17.92 | 17.92 | 17.80 | 17.70 | 17.77 | 17.52 |
+| Gain at 100 kHz relative, 18 dB code, dB | -0.15 | -0.10 | -0.24 | -0.14 | -0.08 | -0.24 |
+| Gain at 4 MHz relative, 18 dB code, dB | -0.43 | -0.92 | -0.18 | -0.49 | -1.17 | -0.16 |
+| Input-referred noise at 1 MHz, 30 dB code, nV/rtHz | 5.793 | 5.215 | 6.282 | 6.455 | 6.575 | 6.362 |
+| HD3 at 1 MHz and 1.0 Vpp, 30 dB code, dBc | -65.64 | -61.64 | -67.17 | -60.81 | -61.92 | -59.15 |
+| HD3 at 1 MHz and 1.0 Vpp, 24 dB code, dBc | -70.16 | -66.94 | -70.49 | -63.28 | -64.60 | -61.40 |
+| HD3 at 1 MHz and 1.0 Vpp, 18 dB code, dBc | -73.94 | -71.23 | -73.12 | -64.20 | -65.61 | -62.11 |
+| Phase margin, gm-R common-mode loop, deg | 71.6 | 70.5 | 72.9 |  |  |  |
+| Core supply current from the ac operating point, mA | 1.295 | 0.869 | 1.841 | 1.460 | 1.272 | 1.738 |
+
+### 2.3 Schematic
+
+The table below gives the same benches with `--schematic`.
+
+| Figure | tt | ss_cold | ff_hot | tt, 1.62 V | ss_cold, 1.62 V | ff_hot, 1.62 V |
+|---|---|---|---|---|---|---|
+| Gain at 1 MHz, 30 dB code, dB | 30.58 | 30.62 | 30.25 | 30.27 | 30.63 | 29.74 |
+| Gain at 100 kHz relative, 30 dB code, dB | -0.15 | -0.10 | -0.24 | -0.14 | -0.07 | -0.24 |
+| Gain at 4 MHz relative, 30 dB code, dB | -0.42 | -0.86 | -0.19 | -0.48 | -1.09 | -0.17 |
+| Gain at 1 MHz, 24 dB code, dB | 24.04 | 24.02 | 23.88 | 23.83 | 24.00 | 23.53 |
+| Gain at 100 kHz relative, 24 dB code, dB | -0.15 | -0.10 | -0.24 | -0.14 | -0.08 | -0.25 |
+| Gain at 4 MHz relative, 24 dB code, dB | -0.42 | -0.86 | -0.19 | -0.48 | -1.09 | -0.17 |
+| Gain at 1 MHz, 18 dB code, dB | 17.97 | 17.96 | 17.86 | 17.74 | 17.81 | 17.57 |
+| Gain at 100 kHz relative, 18 dB code, dB | -0.15 | -0.10 | -0.25 | -0.14 | -0.08 | -0.25 |
+| Gain at 4 MHz relative, 18 dB code, dB | -0.42 | -0.86 | -0.19 | -0.48 | -1.09 | -0.17 |
+| Input-referred noise at 1 MHz, 30 dB code, nV/rtHz | 5.751 | 5.178 | 6.235 | 6.407 | 6.528 | 6.315 |
+| HD3 at 1 MHz and 1.0 Vpp, 30 dB code, dBc | -65.70 | -61.68 | -67.22 | -60.84 | -61.94 | -59.14 |
+| HD3 at 1 MHz and 1.0 Vpp, 24 dB code, dBc | -70.20 | -66.98 | -70.51 | -63.30 | -64.62 | -61.38 |
+| HD3 at 1 MHz and 1.0 Vpp, 18 dB code, dBc | -74.02 | -71.31 | -73.15 | -64.21 | -65.63 | -62.07 |
+| Phase margin, gm-R common-mode loop, deg | 70.6 | 69.8 | 71.4 |  |  |  |
+| Core supply current from the ac operating point, mA | 1.297 | 0.870 | 1.845 | 1.462 | 1.274 | 1.741 |
+
+### 2.4 Switches at their operating point
+
+The switch resistance is 1/gds of the switch at its operating point (Vds = 0), and 2/gm comes from gm of M1. Both were read from a scratch copy of the deck that signoff wrote for the ac runs of section 2.1 at each corner, with its control section replaced by an .op that prints them and with the extracted bba_gmr of this layout in place of the former one. M29 is read in the 30 dB core, M13 in the 24 dB core and M14 in the 18 dB core.
+
+| Figure | tt | ss_cold | ff_hot | tt, 1.62 V | ss_cold, 1.62 V | ff_hot, 1.62 V |
+|---|---|---|---|---|---|---|
+| Pair gm (M1), mS | 5.63 | 5.10 | 6.20 | 5.39 | 4.94 | 5.99 |
+| 2/gm, ohm | 355 | 392 | 323 | 371 | 405 | 334 |
+| Tail voltage, V | 0.284 | 0.216 | 0.351 | 0.326 | 0.321 | 0.333 |
+| Switch overdrive Vgs - Vth, M29, M13 and M14 alike, V | 0.76 | 0.58 | 0.92 | 0.57 | 0.56 | 0.58 |
+| Ron of M29, ohm | 3.40 | 3.53 | 4.02 | 5.38 | 6.00 | 5.70 |
+| Ron of M29 against 2/gm, % | 0.96 | 0.90 | 1.25 | 1.45 | 1.48 | 1.71 |
+| Ron of M13, ohm | 6.8 | 7.1 | 8.0 | 10.8 | 12.0 | 11.4 |
+| Ron of M14, ohm | 20.4 | 21.2 | 24.1 | 32.3 | 36.0 | 34.2 |
+
+### 2.5 Whole macro
+
+The benches of the whole macro ran once on the extracted leaves with `signoff sim signoff/bosbeatamp.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, the sequencer bench at tt and the mismatch rows with `--corner tt --samples 10`, with the results below. Every locked row that they bear is met. Running the supply bench at all three corners also judges its active-current row, which binds at tt only, at ss_cold and ff_hot, where it reads as missed.
+
+| Bench and figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| ac.gain_1mhz_db | 30.55 | 30.61 | 30.24 | 30.02 to 31.02 |
-| ac.rel_100khz_db | -0.15 | -0.10 | -0.23 | -0.29 |
-| ac.rel_4mhz_db | -0.42 | -0.86 | -0.18 | -1.16 (ff_highrc) |
-| ac.gain24_1mhz_db | 24.76 | 24.81 | 24.48 | 24.30 to 25.19 |
-| ac.gain18_1mhz_db | 18.77 | 18.82 | 18.50 | 18.35 to 19.17 |
-| noise.input_nv, nV/rtHz | 5.74 | 5.17 | 6.22 | 6.46 (ff_highrc) |
-| hd3.hd3_dbc | -65.4 | -61.4 | -67.0 | -60.4 (sf_1v62_85c) |
-| hd3.hd3_dbc, 10 mismatch samples | -65.6 to -65.0 | | | |
-| loops.pm_gmr_cmfb_deg | 69.9 | 69.7 | 69.8 | 67.8 (ss_lowrc) |
-| Core supply current from the ac operating point, mA | 1.293 | 0.870 | 1.837 | |
-
-The stage takes about 920 uA at tt (850 uA tail, 50 uA CMFB, 10 uA cascode bias, 10 uA reference divider). The macro draws 1.295 mA at tt in the supply bench against its 1.4 mA limit.
-
-The saturation margins (Vds - Vdsat) and the output common mode are listed below. The hot, low-supply crossings are the tight ones for the cascodes.
-
-| Figure | tt | ss_cold | ff_hot | ss, 1.62 V, 85 C | sf, 1.62 V, 85 C |
-|---|---|---|---|---|---|
-| Output common mode, V | 0.983 | 0.819 | 1.147 | 0.932 | 0.934 |
-| Pair drain, V | 0.610 | 0.453 | 0.767 | 0.621 | 0.642 |
-| Tail M8, V | 0.151 | 0.124 | 0.175 | 0.162 | 0.161 |
-| Pair M1, M2, V | 0.189 | 0.143 | 0.232 | 0.123 | 0.152 |
-| Cascode M3, M4, V | 0.284 | 0.304 | 0.261 | 0.197 | 0.180 |
-| Source M5, M6, V | 0.597 | 0.639 | 0.551 | 0.429 | 0.430 |
-| Tap switch gate drive less threshold, V | 0.178 | 0.084 | 0.263 | 0.088 | 0.132 |
-
-With M14 at W = 400 um the 18 dB code read 0.26 dB above a switch ten times as wide at ss, 1.62 V and 85 C (3% of the load left in place), against a budget of 2%. M14 was widened to 640 um, which gives 0.15 dB there in a trial on the schematic, and 0.11 dB at ss_cold before the change. The 24 dB code stays within 0.13 dB.
+| function.gain_db, 1 MHz gain woken from en, dB | 30.53 | 30.57 | 30.20 | 28.5 to 31.5 |
+| leakage.gain_drop_db, dB | 0.113 | 0.169 | 0.092 | under 1 |
+| wakeup.offset_error_mv, mV | 0.060 | 0.051 | 0.067 | at most 5 |
+| wakeup.gain_error_db, dB | 0.0029 | 0.0067 | 0.0009 | at most 0.5 |
+| supply.active_ma, mA | 1.297 | 0.870 | 1.844 | at most 1.4 at tt |
+| supply.standby_ua, uA | 0.006 | 0.004 | 0.200 | at most 2 |
+| startup.settle_us, us | 0.335 | 0.380 | 0.296 | at most 3.0 |
+| model.gain_error_db, dB | 0.0040 | 0.0036 | 0.0040 | at most 0.3 |
+| sequencer.failures | 0 | | | 0, tt only |
+| hd3.hd3_dbc, 10 mismatch samples, dBc | -66.07 to -65.18 | | | at most -55 |
+| wakeup.offset_error_mv, 10 mismatch samples, mV | 0.024 to 0.585 | | | at most 5 |
+| wakeup.gain_error_db, 10 mismatch samples, dB | 0.0014 to 0.0136 | | | at most 0.5 |
 
 ## 3. Failures met
 
@@ -93,67 +182,89 @@ Halving the PMOS width raised their Vdsat and lowered their gm, but cut noise by
 ### Reference divider at W = 0.35 um
 The first divider (W = 0.35 um, 10 uA) left the operating point of the held core at ss_cold without convergence, and the benches read a fallback state with the tail at 40 mV (benches notes). The divider is drawn at W = 0.69 um, and every simulation runs with rshunt.
 
+### Lower codes by shorting the load
+With the tap switches M13 and M14 shorting inner segments of the gain resistor, the 24 and 18 dB codes put two and four times the 30 dB code's input on the pair at the same output swing. At 1.0 Vpp and ss_cold HD3 read -50.6 dBc at 24 dB and -38.6 dBc at 18 dB (section 2.1). The tap switches were removed, the whole load stays in every code, and the lower codes now degenerate the pair between split tail halves (section 1), which gives -66.9 dBc and -71.2 dBc there.
+
+### CMFB margin without the tap switches
+With the tap switches gone and no C2, the gm-R common-mode loop crossed over at 59 MHz in place of 26 MHz at tt, and its margin fell from 70.8 to 63.3 deg at ss_cold on the schematic (loops bench, `--schematic`). The capacitance of the switches on the taps of the gain resistor had loaded the output common mode: a scratch copy of the former schematic's loops deck without M13 and M14 gave 60 MHz and 66.5 deg at tt and 63.4 deg at ss_cold. C2 (1.8 pF from the center tap to vss) lowers the crossover again without loading xp and xn, and the margin reads 69.8 to 71.4 deg on the schematic.
+
+### Switch fingers in the schematic
+The first schematic gave M29, M13 and M14 10 um fingers while the layout draws 5 um fingers. The narrower fingers have a higher threshold, so the extracted M29 read 5.70 ohm at ff_hot moved to 1.62 V and 85 C against 4.92 ohm on the schematic (1.71% of 2/gm against 1.47%). The schematic now gives each switch its drawn finger count (nf = 48, 24 and 8).
+
 ## 4. Layout
 
-The core is drawn by `layout/bba_gmr.tcl`, which `make layout` runs in Magic into `build/layout/bba_gmr.gds`. Every device comes from the kit's Magic generators, and every wire is an explicit box. Diffusion columns are joined by horizontal m2 straps inside each row, gates by m1 bars and m2 gate straps beside the row, rows by vertical m3 trunks, and long runs by m4 tracks. The cell measures 132.8 um by 120.8 um (16,036 um2). The estimated wire loads C10 to C25 are off the schematic, and both `signoff/bba_gmr.toml` and `signoff/bosbeatamp.toml` simulate the extracted core.
+The core is drawn by `layout/bba_gmr.tcl`, which `make layout` runs in Magic into `build/layout/bba_gmr.gds`. Every device comes from the kit's Magic generators, and every wire is an explicit box. Diffusion columns are joined by horizontal m2 straps inside each row, gates by m1 bars and m2 gate straps beside the row, rows by vertical m3 trunks, and long runs by m4 tracks. The cell measures 132.75 um by 145.95 um (19,375 um2, against 17,032 um2 with the tap switches). Both `signoff/bba_gmr.toml` and `signoff/bosbeatamp.toml` simulate the extracted core.
 
 ### 4.1 Floorplan
 
-The main column holds, from the bottom, the two tail rows, the two pair rows, the cascode row and the PMOS source row, all centred on one vertical axis. The gain resistor sits above the PMOS row on the same axis. The tap switches sit to its right in a deep n-well, which keeps 4.5 um from the n-well band below, and the common-mode divider lies beyond them at the top right. The Miller capacitor sits at the top left. The bias and power-down devices, R7 and the port ib_gmr are in a narrow column on the left, and the CMFB amplifier, R8 and the CMFB mirror are on the right. One substrate ring (vss) surrounds the cell, with two more substrate tap lines across it, and one n-well band with its own tap ring (vdd) holds every PMOS device.
+The main column holds, from the bottom, the degeneration band, the two tail rows, the two pair rows, the cascode row and the PMOS source row, all centred on one vertical axis. In the degeneration band the three switch rows are stacked on the axis (M29, M13 and M14 from the top), the degeneration resistors stand on both sides of them, and R7 and R12 stand beyond those. The NOR sits at the right end of the band in an n-well of its own, fed with vdd by one m3 trunk from the n-well band. The gain resistor sits above the PMOS row on the axis, with C1 at the top left and C2 at the top right, where the deep n-well of the tap switches was, and the common-mode divider beyond C2. The bias and power-down devices and the port ib_gmr are in a narrow column on the left, and the CMFB amplifier, R8 and the CMFB mirror are on the right. One substrate ring (vss) surrounds the cell, with substrate tap lines between the row groups, and one n-well band with its own tap ring (vdd) holds every PMOS device but those of the NOR.
 
 The regions are listed below.
 
 | Region | Content | Size, um |
 |---|---|---|
-| Pair | M1, M2, two rows of 34 fingers, L = 2 um, 10.63 um fingers | 78.2 x 26.1 |
-| Tail | M8 with M7, M17, M27, two rows of 40 and 38 fingers | 51.9 x 11.9 |
+| Pair | M1, M2, two rows of two islands, each 16 fingers and two dummies, L = 2 um, 10.63 um fingers | 83.6 x 26.1 |
+| Tail | M8, M28 with M7, M17, M27, two rows of 38 and 36 fingers | 51.9 x 11.9 |
 | Cascodes | M3, M4, three islands of 18, 34 and 18 fingers | 57.2 x 7.5 |
 | PMOS sources | M5, M6, one row of 34 fingers of 25 um | 78.2 x 25.0 |
-| Gain resistor | R1 to R6 and two dummies, 2 um pitch | 15.4 x 12.1 |
-| Tap switches | M13, M14, deep n-well with its rings | 35.8 x 30.3 |
+| Gain resistor | R1, R2 and two dummies, 2 um pitch | 7.4 x 20.3 |
+| Degeneration switches | M29, M13, M14, rows of 48, 24 and 8 fingers of 5 um at L = 0.15 um | 23.3 x 20.5 |
+| Degeneration resistors | R3 to R6 and two dummies, 5.73 um strips at 7 um pitch, about the switches | 71.0 x 12.1 |
+| Cascode bias return | R7, R12, snakes of four 0.35 um strips | 2.8 x 16.2 each |
+| 30 dB decode | M30, M31 in their n-well, M32, M33, one finger an island | 4.1 x 9.9 |
 | CMFB | M15, M16, three islands; R8 snake; R9 to R11 snakes | 20.1 x 10.0; 7.1 x 24.8; 21.5 x 32.7 |
-| Miller capacitor | C1, 30 um x 30 um | 31.9 x 30.4 |
+| Capacitors | C1, C2, 30 um x 30 um each | 31.9 x 30.4 each |
 
 ### 4.2 Matching
 
-The pair is a two-row common centroid. The upper row is ABBA and the lower BAAB, in units of four drain columns (eight fingers), so each side has four units, two in each row. Every tail column is shared, and one dummy finger at each row end is tied on all terminals to tail. Each drain strap lies nearer the gate straps in one row and farther in the other, so d1 and d2 see the same gate coupling. The gp and gn straps run between the rows and are picked up by m3 at opposite ends, gp on the left and gn on the right.
+The pair is a two-row cross-coupled common centroid. Each side has its own tail half, so units of the two sides cannot share a source column, and each row holds two islands, AA BB in the upper row and BB AA in the lower, in units of four drain columns (eight fingers). A dummy at each island end is tied to that island's tail half. Each side has four units, two in each row at opposite ends, so both centroids lie on the axis between the rows. Each drain strap lies nearer the gate straps in one row and farther in the other, and so do the tail1 and tail2 straps, so d1 and d2, and tail1 and tail2, see the same gate coupling. The gp and gn straps run between the rows and are picked up by m3 at opposite ends, gp on the left and gn on the right.
 
-The tail row holds M7 at the centre of the upper row and M17, M27 side by side at the centre of the lower row, with M8 on both sides of each. The cascodes are M3, M4, M3 in three diffusion islands, since their sources differ, with a dummy at every island end tied to that island's source. The PMOS drains follow ABBA ABBA ABBA ABBA along one row with dummies at both ends. The CMFB pair is M15, M16, M15 in three islands with end dummies, and the mirror M18, M19 shares one island.
+The tail rows interdigitate M8 (A) and M28 (B) unit by unit about the reference: A B A B A B A B A, M7, B A B A B A B A B in the upper row and B A B A B A B A, M17, M27, B A B A B A B A in the lower, with a vss dummy at each row end. Each row holds as many A as B units, and its right half is its left half mirrored with A and B swapped, which leaves the centroids of M8 and M28 within 0.12 unit pitch of each other. The tail1 and tail2 trunks alternate along the rows (tail1 at x = -18 um and 6 um, tail2 at -6 um and 18 um), mirrored with the sides swapped.
 
-The gain resistor is one strip for each segment, R6 to R1 from left to right, so that the two halves mirror each other about the centre tap between R4 and R3. A dummy strip of R1's length, tied to vss, closes each end. The taps are joined in m1 between neighbouring heads: t18p, t18n and ctap at the top, t24p and t24n at the bottom. The tap switches sit in one deep n-well whose n-well ring is tied to vdd. A p-tap ring inside it ties their p-well to ctap. xp and xn reach R1 and R6 on mirrored m3 trunks, as d1 and d2 reach the cascodes. The extraction of section 4.3 gives 148.7 fF and 151.4 fF of wiring on xp and xn, 194.5 fF and 192.6 fF on d1 and d2, and 145.1 fF and 144.7 fF on gp and gn. The taps of the gain resistor reach the switches on m4 tracks of unequal length, so t24p and t24n carry 81.5 fF and 78.0 fF.
+The degeneration resistors are straight strips, R3 and R4 beside the switches and R5 and R6 outside them, so each path's two halves mirror each other about the axis, with a dummy strip of R5's length tied to vss at each end. Their tops carry tail1 on the left and tail2 on the right, and their bottoms run down to the straps of their switch. Each switch alternates its two terminals under one gate, so its two sides see the same columns on either side of the axis. R7 and R12 mirror each other at the ends of the band.
+
+The cascodes are M3, M4, M3 in three diffusion islands, since their sources differ, with a dummy at every island end tied to that island's source. The PMOS drains follow ABBA ABBA ABBA ABBA along one row with dummies at both ends. The CMFB pair is M15, M16, M15 in three islands with end dummies, and the mirror M18, M19 shares one island. The gain resistor is R2 and R1 side by side about the axis, joined at the top by the center tap, with a dummy strip of the same length tied to vss on each side. xp and xn reach R1 and R2 on mirrored m3 trunks, as d1 and d2 reach the cascodes.
+
+The extraction of section 4.3 gives the wiring below on the nets that carry the signal.
+
+| Net pair | Wiring, fF |
+|---|---|
+| xp, xn | 148.9, 151.4 |
+| d1, d2 | 194.1, 192.2 |
+| gp, gn | 146.8, 146.9 |
+| tail1, tail2 | 237.1, 237.7 |
+| s24p, s24n | 32.1, 30.5 |
+| s18p, s18n | 18.5, 16.7 |
 
 ### 4.3 Extraction
 
-The benches probe the tail device as `xm8`, and Magic's netlist numbers every finger as a device of its own. Magic's flat extraction holds 375 devices and 185 wiring capacitors, and the ac bench stops on the netlist that signoff makes from it with "no such device or model name m.xcore30.xcore.xgmr.xm8" (`signoff sim signoff/bba_gmr.toml ac --corner tt` on an earlier cut of this layout, before `extracted` was set). The configurations therefore name the project's own extraction as `extracted`. `layout/extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns. Magic gives the area of a whole net to one shorted dummy, which would count those junctions twice. Every wiring capacitor is kept as Magic gives it.
+The benches probe the tail halves as `xm8` and `xm28`, and Magic's netlist numbers every finger as a device of its own, so the configurations name the project's own extraction as `extracted`. `layout/extract.tcl` extracts the GDS in Magic with capacitance only, as the sign-off does, and `scripts/merge_fingers.py` merges the fingers of each schematic device into one device with its name, its summed width, nf and junction areas. Shorted dummies stay in the netlist, merged by net, with the area of their own columns, and every wiring capacitor is kept as Magic gives it. The merge needed no change for the split tail, the switches or the new resistors.
 
-The merged netlist holds the 39 devices of the schematic, 10 dummy transistors and 2 dummy resistors, and 185 wiring capacitors with 2.17 pF in all. Of that, 0.57 pF lies between the n-well and the substrate, and 80 fF is Magic's m4 to m3 overlap inside C1, which the MIM model already counts. signoff accepts the netlist in its pex check (`signoff run signoff/bba_gmr.toml`).
+The merged netlist holds the 47 devices of the schematic, 9 groups of dummy transistors and 4 dummy resistors, and 221 wiring capacitors with 2.03 pF in all. `signoff run signoff/bba_gmr.toml` ends SIGNOFF PASS with no DRC violation in Magic or KLayout, an LVS match of 47 devices and 12 ports, the pex check and the planted pair finger caught by LVS.
 
 ### 4.4 Extracted against schematic
 
-The table below gives the 30 dB code at each corner. Every figure comes from `signoff sim signoff/bosbeatamp.toml BENCH --corner C --samples 0`, once on the extracted core and once with `--schematic`, which simulates the schematic without its former wire loads. The mismatch row is `--samples 10` at tt.
+The table below compares the extracted chain with `--schematic`, from the runs of sections 2.2 and 2.3. Note that `--schematic` puts all five leaves on their schematics, so the filter and OTA margins move with the drawn OTA and filter network as well (drawn-chain notes, section 3). The budget of a drawn block is 0.3 dB of gain at 4 MHz, 2 dB of HD3 and 5 degrees of phase margin.
 
-| Figure | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic | ff_hot, extracted | ff_hot, schematic |
+| Figure | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic | Largest move | Budget |
 |---|---|---|---|---|---|---|
-| ac.gain_1mhz_db | 30.543 | 30.553 | 30.600 | 30.609 | 30.230 | 30.241 |
-| ac.rel_100khz_db | -0.145 | -0.146 | -0.095 | -0.096 | -0.233 | -0.235 |
-| ac.rel_4mhz_db | -0.428 | -0.419 | -0.873 | -0.859 | -0.191 | -0.184 |
-| hd3.hd3_dbc | -65.35 | -65.38 | -61.34 | -61.36 | -66.98 | -67.02 |
-| hd3.hd3_dbc, 10 samples | -65.63 to -65.02 | -65.57 to -65.05 | | | | |
+| Gain at 1 MHz, 30 dB code, dB | 30.535 | 30.584 | 30.575 | 30.619 | -0.049 |  |
+| Gain at 1 MHz, 24 dB code, dB | 23.987 | 24.041 | 23.971 | 24.018 | -0.054 |  |
+| Gain at 1 MHz, 18 dB code, dB | 17.922 | 17.971 | 17.919 | 17.961 | -0.049 |  |
+| Gain at 4 MHz relative, 30 dB code, dB | -0.433 | -0.423 | -0.918 | -0.860 | -0.058 | 0.3 |
+| Gain at 4 MHz relative, 24 dB code, dB | -0.433 | -0.423 | -0.918 | -0.860 | -0.058 | 0.3 |
+| Gain at 4 MHz relative, 18 dB code, dB | -0.433 | -0.423 | -0.917 | -0.860 | -0.058 | 0.3 |
+| HD3, 30 dB code, dBc | -65.64 | -65.70 | -61.64 | -61.68 | +0.06 | 2 |
+| HD3, 24 dB code, dBc | -70.16 | -70.20 | -66.94 | -66.98 | +0.05 | 2 |
+| HD3, 18 dB code, dBc | -73.94 | -74.02 | -71.23 | -71.31 | +0.08 | 2 |
+| Input-referred noise, 30 dB code, nV/rtHz | 5.793 | 5.751 | 5.215 | 5.178 | +0.042 |  |
+| Phase margin, gm-R common-mode loop, deg | 71.65 | 70.60 | 70.49 | 69.82 | +1.05 | 5 |
+| Phase margin, filter loop, deg | 84.30 | 85.08 | 80.01 | 81.44 | -1.43 | 5 |
+| Phase margin, OTA common-mode loop, deg | 68.70 | 72.33 | 68.91 | 71.71 | -3.63 | 5 |
 
-The drawn core moves the gain at 4 MHz by at most 0.014 dB (ss_cold) and HD3 by at most 0.04 dB (ff_hot), against its budget of 0.3 dB and 2 dB. At tt the extracted core also gives 24.75 dB and 18.76 dB for the lower codes (24.76 and 18.77 on the schematic), 5.754 nV/rtHz of input noise (5.742), a gm-R CMFB margin of 72.0 deg at 26.8 MHz (70.5 deg at 29.9 MHz), 30.54 dB from the function bench, 1.295 mA of active supply current, a wake-up offset of 0.035 mV and gain error of 0.003 dB, and a leakage gain drop of 0.11 dB. The noise, loops, function, supply, wakeup and leakage benches were run on the extracted core at tt only, without mismatch samples.
+No figure moved past its budget.
 
-### 4.5 Bench times
-
-The times below are for the deck that signoff generates at tt, rerun alone in ngspice three times on a machine shared with other work, so they spread by two to three seconds.
-
-| Bench | Extracted, s | Schematic, s |
-|---|---|---|
-| ac | 5.6 to 7.4 | 4.9 to 6.8 |
-| hd3 | 6.0 to 9.6 | 5.6 to 8.2 |
-
-The extracted core adds 12 dummy devices and 185 capacitors to the 39 devices of the schematic, and its runs take about as long as the schematic's. `signoff sim` of one corner takes about 4 s more on the extracted core, because each call extracts the GDS again to check the capacitance of the netlist (ac 8.2 s against 4.2 s, hd3 15.3 s against 10.5 s on the first cut of the layout). A whole `signoff run` extracts once. The 10 mismatch samples of hd3 took 51.8 s against 43.3 s with three runs sharing the machine, on that first cut.
-
-### 4.6 Failures met in the layout
+### 4.5 Failures met in the layout
 
 #### Helper named snap
 A coordinate helper named `snap` replaced Magic's own command, which the kit's generators call, so the first generator stopped with a wrong argument count. The helper is now `on_grid`, and no helper shares a name with a Magic command.
@@ -187,3 +298,13 @@ The row gain_1mhz of `signoff/bba_gmr.toml` read "bba_bias, bba_coupling, bba_ot
 
 #### Tap switch M14 widened
 M14 went from 40 fingers of 10 um to 40 fingers of 16 um (W = 640 um), for the Ron budget of the 18 dB code at 1.62 V and 85 C. The taller row pushed the middle of the deep n-well more than 15 um from its p-well tap ring (Magic LU.2.1), so a p-well tap line now runs between the two switch rows. The cell grew to 17,032 um2.
+
+#### Gate contacts of the short switches
+The first extraction left half the fingers of M29 and M13 and one finger of each NOR row with floating gates. Below L = 0.26 um the kit's generator puts the gate contacts of neighbouring fingers on opposite sides of the diffusion, and the rows joined only the lower ones. The switch rows now have no end dummies, whose ties would land on the wrong side, and their upper contacts are joined to the lower gate bar around both row ends. The NOR rows use one finger an island.
+
+#### Tail trunks short of the upper pair row
+In the same extraction the sources of the upper row's M2 island sat on a net of their own, because the tail trunks ended below that row's tail2 strap. The trunks now run up to the top of the tail straps.
+
+#### Trunks beyond their straps
+Three trunks (ncr from M12, s24p from R3 and g30 to the M29 gate strap) stopped the build with "joins 1 pieces", because the straps that they had to reach ended a few tens of nanometres short of the trunk's edge. The straps of M13, M14 and M29 were run out further and the ncr trunk moved onto the M12 strap.
+
