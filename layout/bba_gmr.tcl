@@ -175,20 +175,21 @@ set y_nor_n   [expr {$y_bottom + 0.5 + 0.7}]
 set y_nor_p   -15.0
 set x_nor     44.0
 
-# upper gate contacts joined to the lower gate bar around both row ends
-proc join_gate_contacts {row x y} {
-    set width [row_width $row]
-    set x2 [expr {$x + $width}]
-    rect metal1 [expr {$x + 0.2}] [expr {$y + 5.16}] [expr {$x2 - 0.2}] [expr {$y + 5.39}]
+# Upper gate contacts of an nfet row joined to its lower gate bar around both
+# row ends; the pads sit 0.16 to 0.39 um beyond the diffusion
+proc join_gate_contacts {row x y height} {
+    set x2 [expr {$x + [row_width $row]}]
+    set top [expr {$y + $height}]
+    rect metal1 [expr {$x + 0.2}] [expr {$top + 0.16}] [expr {$x2 - 0.2}] [expr {$top + 0.39}]
     foreach {outer inner} [list [expr {$x - 0.6}] [expr {$x + 0.3}] [expr {$x2 + 0.6}] [expr {$x2 - 0.3}]] {
-        rect metal1 [expr {min($outer, $inner)}] [expr {$y + 5.16}] [expr {max($outer, $inner)}] [expr {$y + 5.39}]
+        rect metal1 [expr {min($outer, $inner)}] [expr {$top + 0.16}] [expr {max($outer, $inner)}] [expr {$top + 0.39}]
         rect metal1 [expr {min($outer, $inner)}] [expr {$y - 0.39}] [expr {max($outer, $inner)}] [expr {$y - 0.16}]
-        rect metal1 [expr {$outer - 0.12}] [expr {$y - 0.39}] [expr {$outer + 0.12}] [expr {$y + 5.39}]
+        rect metal1 [expr {$outer - 0.12}] [expr {$y - 0.39}] [expr {$outer + 0.12}] [expr {$top + 0.39}]
     }
 }
 foreach {name y} [list row_m29 $y_m29 row_m13 $y_m13 row_m14 $y_m14] {
     place_row $name [set $name] [centred [set $name]] $y
-    join_gate_contacts [set $name] [centred [set $name]] $y
+    join_gate_contacts [set $name] [centred [set $name]] $y 5
 }
 place_row row_nor_n $row_nor_n $x_nor $y_nor_n
 place_row row_nor_p $row_nor_p $x_nor $y_nor_p
@@ -260,15 +261,11 @@ foreach {name x l} {R3 -21.5 1.81  R5 -28.5 7.96  dummy_left -35.5 7.96
     set heads [resistor degeneration_$name sky130_fd_pr__res_high_po_5p73 [list w 5.73 l $l guard 0] \
         $x [expr {$y_strip_top - $height}]]
     dict set degeneration_heads $name $heads
+    # a dummy's heads are tied together and down to the ring
     if {[string match dummy* $name]} {
-        foreach head $heads {
-            lassign $head hx1 hy1 hx2 hy2
-            rect metal1 [expr {$hx1 + 2.5}] $hy1 [expr {$hx1 + 3.2}] $hy2
-        }
         lassign [lindex $heads 0] hx1 hy1
         lassign [lindex $heads 1] - - - hy2
-        rect metal1 [expr {$hx1 + 2.5}] $hy1 [expr {$hx1 + 3.2}] $hy2
-        rect metal1 [expr {$hx1 + 2.5}] $y_bottom [expr {$hx1 + 3.2}] $hy1
+        rect metal1 [expr {$hx1 + 2.5}] $y_bottom [expr {$hx1 + 3.2}] $hy2
     }
 }
 

@@ -308,3 +308,15 @@ In the same extraction the sources of the upper row's M2 island sat on a net of 
 #### Trunks beyond their straps
 Three trunks (ncr from M12, s24p from R3 and g30 to the M29 gate strap) stopped the build with "joins 1 pieces", because the straps that they had to reach ended a few tens of nanometres short of the trunk's edge. The straps of M13, M14 and M29 were run out further and the ncr trunk moved onto the M12 strap.
 
+
+## 5. Planted faults
+
+Three planted faults patch bba_gmr, each in the schematic or the layout script as listed below. Each was applied with `patch -p1` to a copy of the project and built with `make netlists layout`, and the figure comes from that copy.
+
+| Fault | Slip | Check on the copy | Figure |
+|---|---|---|---|
+| `tail_mirror_ratio` | M7 takes two units, one of them from M8, in the schematic and the layout script | `signoff sim signoff/bosbeatamp.toml sequencer --corner tt` | 4 failures (30, 24 and 18 dB at 26.27, 21.52 and 16.42 dB in the model) |
+| `pair_finger` | one M1 drain column on d2 in the upper pair row, layout script only | `signoff run signoff/bba_gmr.toml --only lvs` | LVS fails on bba_gmr |
+| `degeneration_code` | M14 gated by g24 in place of g18, in the schematic and the layout script | `signoff sim signoff/bosbeatamp.toml ac --corner tt` | gain18_1mhz_db -5.82 dB, gain24_1mhz_db 25.22 dB |
+
+In the degeneration_code copy the layout still passes DRC and LVS, because the slip is the same in the schematic and the layout script, so only a row on the lower codes' gain can catch it.
