@@ -278,6 +278,7 @@ C {devices/lab_pin.sym} 1260 1690 0 0 {name=l350 sel=true lab=g30}
 C {devices/lab_pin.sym} 1260 1750 0 0 {name=l351 sel=true lab=vss}
 C {devices/lab_pin.sym} 1220 1720 0 0 {name=l352 sel=true lab=g18}
 C {devices/lab_pin.sym} 1260 1720 0 0 {name=l353 sel=true lab=vss}
+T {pull-downs, g30 falls in 1.5 ns at tt} 1300 1700 0 0 0.2 0.2 {}
 T {Common-mode feedback} 1600 880 0 0 0.3 0.3 {}
 T {C1 returns to the center tap, which carries no differential signal, so it splits the loop poles without loading xp and xn.} 1600 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 1000 0 0 {name=M18 W=16 L=1 nf=2 mult=1
