@@ -1,4 +1,4 @@
-bosbeatamp noise: input-referred noise at 1 MHz, 30 dB code
+bosbeatamp noise: input-referred noise at 1 MHz of a gain code
 * ==============================================================================
 * noise.sp   Input-referred noise of the core from .noise
 * ==============================================================================
@@ -13,8 +13,13 @@ vsupply   vdd 0 {vdd}
 vsignal_p sp  0 dc 0 ac 1
 vsignal_n sn  0 dc 0
 
-xmixer sp sn inp inn mixer_lti
-xcore  vdd 0 inp inn outp outn pd_b fs bba_core_run30
+* gain code, 30 dB in the specification's row
+.param gain_code=30
+
+xmixer  sp sn inp inn mixer_lti
+vcode24 code24 0 {gain_code == 24 ? vdd : 0}
+vcode18 code18 0 {gain_code == 18 ? vdd : 0}
+xcore   vdd 0 inp inn outp outn pd_b fs code24 code18 bba_core_run_code
 cadc_p outp 0 2p
 cadc_n outn 0 2p
 
