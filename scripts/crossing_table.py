@@ -17,7 +17,7 @@ BENCH_ORDER = ["startup", "loops", "ac", "noise", "hd3", "function", "supply", "
 EXTRA_FIGURES = {
     "startup":  [("ib_gmr_final_ua", "uA")],
     "loops":    [("ugf_gmr_cmfb_mhz", "MHz"), ("ugf_filter_mhz", "MHz"), ("ugf_ota_cmfb_mhz", "MHz")],
-    "ac":       [("gain24_1mhz_db", "dB"), ("gain18_1mhz_db", "dB"), ("core_ma", "mA")],
+    "ac":       [("core_ma", "mA")],
     "noise":    [],
     "hd3":      [("output_vpp", "V")],
     "function": [("ready_us", "us")],
@@ -43,13 +43,14 @@ INTRODUCTIONS = {
                 "from enable or from a supply ramp, and the final gm-R bias current, as tabulated below.",
     "loops":    "The loops bench gives the phase margin and unity-gain frequency of the gm-R common-mode loop, "
                 "the OTA in the low-pass loop and the OTA common-mode loop, as tabulated below.",
-    "ac":       "The ac bench gives the 1 MHz gain of the 30 dB code with its band edges relative to 1 MHz, "
-                "the 1 MHz gain of the 24 dB and 18 dB codes and the core supply current, as tabulated below. "
-                "The specification binds the gain of the 30 dB code only.",
+    "ac":       "The ac bench gives the 1 MHz gain of each code with its band edges relative to that code's own "
+                "1 MHz gain, and the core supply current, as tabulated below. The specification binds the 30 dB "
+                "code, and the rows of the 24 dB and 18 dB codes are the project's own.",
     "noise":    "The noise bench gives the input-referred noise density of the 30 dB code at 1 MHz, "
                 "source noise excluded, as tabulated below.",
-    "hd3":      "The hd3 bench gives the third harmonic of the 30 dB code at 1 MHz and the differential output "
-                "swing at which it was measured, as tabulated below.",
+    "hd3":      "The hd3 bench gives the third harmonic at 1 MHz and 1.0 Vpp differential output of the 30 dB "
+                "code and, through the project's rows moved to each code, of the 24 dB and 18 dB codes, with the "
+                "swing of the 30 dB run, as tabulated below.",
     "function": "The function bench wakes the whole macro from enable through its sequencer, and gives the "
                 "1 MHz gain in transient and the time of ready after enable, as tabulated below.",
     "supply":   "The supply bench gives the power-down current with the clock stopped and the active current "
@@ -122,6 +123,19 @@ def read_configuration(path):
     return sorted(drawn), stretch, bound
 
 
+def at_crossing(where, crossing):
+    """A row run at the crossing itself, or moved there by a setting other than
+    supply and temperature (such as the gain code)."""
+    words = where.split()
+    if not words or words[0] != crossing:
+        return False
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not value or name in ("temp", "vdd"):
+            return False
+    return True
+
+
 def to_number(text):
     try:
         value = float(text)
@@ -147,7 +161,7 @@ def read_values(path, crossing):
         if len(fields) != len(VALUES_HEADER):
             raise RecordError(f"{name} line {number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, text, unit, netlist = fields
-        if where != crossing or text == "":
+        if not at_crossing(where, crossing) or text == "":
             continue
         value = to_number(text)
         if value is None:
@@ -205,7 +219,7 @@ def read_log(path, bench, crossing):
         if not judged:
             reasons.append(f"unread line: {line}")
             continue
-        if judged.group("where") == crossing:
+        if at_crossing(judged.group("where"), crossing):
             verdicts[row] = Verdict(row, verdict, limit=judged.group("limit"))
     if not figures and not verdicts and not reasons:
         last = [line for line in lines if line.strip()]

@@ -65,12 +65,36 @@ class RecordTest(unittest.TestCase):
     def test_known_ac_table(self):
         _, text = self.write_record()
         self.assertEqual(self.section(text, "(ac)"), [
-            "| Crossing | gain_1mhz (dB) | gain24_1mhz_db (dB) | gain18_1mhz_db (dB) | core_ma (mA) |",
-            "|---|---|---|---|---|",
-            "| Limit | at least 28.5, at most 31.5 | none | none | none |",
-            "| ss_1v62_85c | 29.59 | 23.98 | 18.35 | 1.277 |",
-            "| ff_highrc | 31.62 **miss** | 25.71 | 19.9 | 1.612 |",
+            "| Crossing | gain_1mhz (dB) | core_ma (mA) |",
+            "|---|---|---|",
+            "| Limit | at least 28.5, at most 31.5 | none |",
+            "| ss_1v62_85c | 29.59 | 1.277 |",
+            "| ff_highrc | 31.62 **miss** | 1.612 |",
         ])
+
+    def test_row_moved_by_the_gain_code_is_kept(self):
+        runs = self.copy_runs()
+        for crossing, value in (("ss_1v62_85c", "-64.2"), ("ff_highrc", "-54.1")):
+            verdict = "met" if crossing == "ss_1v62_85c" else "missed"
+            with open(os.path.join(runs, "ac", f"{crossing}.log"), "a") as log:
+                log.write(f"row hd3_24db, {verdict} on the schematic: {value} dBc (at most -55) at {crossing} gain_code=24\n"
+                          f"row hd3_24db_hot, met on the schematic: -60.0 dBc (at most -55) at {crossing} gain_code=24 temp=85 vdd=1.62\n")
+            with open(os.path.join(runs, "ac", crossing, "spec", "values.csv"), "a") as values:
+                values.write(f"hd3_24db,{crossing} gain_code=24,{value},dBc,schematic\n"
+                             f"hd3_24db_hot,{crossing} gain_code=24 temp=85 vdd=1.62,-60.0,dBc,schematic\n")
+        _, text = self.write_record(runs=runs)
+        ac = self.section(text, "(ac)")
+        self.assertEqual(ac[0], "| Crossing | gain_1mhz (dB) | hd3_24db (dBc) | core_ma (mA) |")
+        self.assertEqual(ac[3], "| ss_1v62_85c | 29.59 | -64.2 | 1.277 |")
+        self.assertEqual(ac[4], "| ff_highrc | 31.62 **miss** | -54.1 **miss** | 1.612 |")
+        self.assertNotIn("hd3_24db_hot", text)
+
+    def test_garbled_setting_is_not_at_the_crossing(self):
+        self.assertTrue(crossing_table.at_crossing("tt gain_code=24", "tt"))
+        self.assertFalse(crossing_table.at_crossing("tt gain_code", "tt"))
+        self.assertFalse(crossing_table.at_crossing("tt gain_code=", "tt"))
+        self.assertFalse(crossing_table.at_crossing("tt gain_code=24 temp=85 vdd=1.62", "tt"))
+        self.assertFalse(crossing_table.at_crossing("tt_1v62_85c gain_code=24", "tt"))
 
     def test_record_names_generator_and_netlist(self):
         _, text = self.write_record()
@@ -174,9 +198,9 @@ class RecordTest(unittest.TestCase):
 
     def test_figure_missing_from_log_fails(self):
         runs = self.copy_runs()
-        self.edit(os.path.join(runs, "ac", "ss_1v62_85c.log"), ", gain18_1mhz_db=18.348", "")
+        self.edit(os.path.join(runs, "ac", "ss_1v62_85c.log"), ", core_ma=1.277", "")
         run = crossing_table.collect_run(runs, "ac", "ss_1v62_85c", True)
-        self.assertEqual(run.failures, ["no figure gain18_1mhz_db"])
+        self.assertEqual(run.failures, ["no figure core_ma"])
 
     def test_value_without_verdict_fails(self):
         runs = self.copy_runs()
