@@ -149,12 +149,18 @@ schematic unless a row says otherwise.
        shorted while the pair sees a larger input (-49.4 dBc at 24 dB and
        -38.1 dBc at 18 dB at ss_cold). Only the 30 dB code is bound.
      - medium
-     - The datasheet gives HD3 against output swing for each code with the
-       swing at -55 dBc. At ss_cold the 24 dB code reaches -55 dBc at
-       0.77 Vpp and the 18 dB code at 0.39 Vpp, while the 30 dB code stays
-       below -58 dBc up to 1.2 Vpp at every locked corner.
-     - ``make swing`` (hd3 bench at eight swings, three codes, three corners
-       and each corner at 1.62 V and 85 C), recorded in ``doc/hd3_swing.md``.
+     - Closed. The lower codes take their gain from switched source
+       degeneration between the two halves of a split tail, and the whole
+       gain resistor stays across the outputs in every code, so the pair
+       sees the gate-source swing of the 30 dB code at the same output
+       swing. On the extracted leaves HD3 at 1.0 Vpp is -66.9 dBc or better
+       at 24 dB and -71.2 dBc or better at 18 dB at the locked corners, and
+       -61.4 and -62.1 dBc at worst at 1.62 V and 85 C (gm-R notes). The
+       datasheet gives HD3 against output swing for each code.
+     - The project's rows ``hd3_24db_1mhz``, ``hd3_18db_1mhz`` and their
+       ``_hot_low_supply`` forms in CI; ``make swing`` (hd3 bench at eight
+       swings, three codes, three corners and each corner at 1.62 V and
+       85 C), recorded in ``doc/hd3_swing.md``.
    * - 15
      - A higher gm-R common mode starves the tap switches, whose gate is vdd
        and whose body is the center tap. The 18 dB code read 19.5 to
@@ -166,7 +172,13 @@ schematic unless a row says otherwise.
        of a switch ten times wider at ss, 1.62 V and 85 C (2% of the load
        left in place), and the 24 dB code within 0.13 dB.
      - ``ac`` prints the 24 and 18 dB gains at every corner, at 1.62 V and
-       85 C in CI, and at every crossing in the crossed-corner record.
+       85 C in CI, and at every crossing in the crossed-corner record. The
+       tap switches were later removed with the switched degeneration (case
+       14). Its switches sit near the tail voltage with their gates at vdd
+       and keep at least 0.56 V of overdrive at every corner and at 1.62 V
+       and 85 C, and the 30 dB switch adds at most 1.71% of 2/gm there
+       (gm-R notes). The rows ``gain_24db_1mhz`` and ``gain_18db_1mhz``
+       hold the lower codes in CI.
    * - 16
      - The planted tail-mirror fault names the sequencer bench, but a bench
        that reads parameters made elsewhere never sees the patched netlist,
@@ -177,9 +189,10 @@ schematic unless a row says otherwise.
        configuration's netlist (``model/model_params.sh``) and checks each
        code's model gain within 1.5 dB.
      - The planted fault ``tail_mirror_ratio`` (reference drawn with two
-       units, mirror ratio 34 to 16.5, in the schematic and the layout
-       script) moves every code's model gain by about 4 dB, and the
-       ``sequencer`` bench counts 4 failures (26.23, 20.34 and 14.36 dB).
+       units, in the schematic and the layout script) halves the tail and
+       moves the 30 dB code's model gain by about 4 dB and the degenerated
+       lower codes by about 2.3 and 1.4 dB, and the ``sequencer`` bench
+       counts 4 failures.
    * - 17
      - ready 59 clocks after a two-flop synchroniser comes 3.0 us plus the
        phase of en, so a window of 3.0 to 3.05 us fails by about 1 ns when en
@@ -240,12 +253,14 @@ schematic unless a row says otherwise.
        2.6 MHz), and rows on the 1 MHz gain and HD3 of the lower codes would
        not see it.
      - medium
-     - Planned for the linear gain-code step: the attenuator is struck, and
-       the lower codes use switched source degeneration between split tails.
-       Each lower code gets rows for 100 kHz and 4 MHz within 3 dB of its own
-       1 MHz gain.
-     - Not built yet. The ac bench's band-edge rows for the 24 and 18 dB codes
-       at every locked corner will cover it.
+     - Closed. The attenuator is struck, and the lower codes use switched
+       source degeneration between split tails, with no element at the
+       gates. On the extracted leaves each lower code's 100 kHz and 4 MHz
+       gains stay within -0.24 and -1.18 dB of its own 1 MHz gain at the
+       locked corners and at 1.62 V and 85 C, the same as the 30 dB code.
+     - The ac bench's rows ``gain_24db_100khz``, ``gain_24db_4mhz``,
+       ``gain_18db_100khz`` and ``gain_18db_4mhz`` at every locked corner
+       in CI.
    * - 22
      - The I/Q macro's shared bias precharges four 79 pF gate nodes through
        its fast-settle buffer, so vcm_in reaches its level about 1.15 us after
