@@ -25,14 +25,14 @@ The table below gives the figures of the 50 us chirp.
 
 | Figure | Value |
 |---|---|
-| Beat gain, last 20 periods | 30.502 dB |
-| Beat at the output | 335.0 mVpp |
-| HD2 and HD3 of the beat, noise off | -70.3 and -85.4 dBc |
-| Largest spur, 0.3 to 20 MHz, noise off | -79.0 dBc at 2.680 MHz |
+| Beat gain, last 20 periods | 30.532 dB |
+| Beat at the output | 336.2 mVpp |
+| HD2 and HD3 of the beat, noise off | -70.5 and -85.6 dBc |
+| Largest spur, 0.3 to 20 MHz, noise off | -79.2 dBc at 2.680 MHz |
 | Largest bin, 0.3 to 20 MHz, with noise | -62.4 dBc at 3.180 MHz |
-| Gain drop under the leakage, worst of 8 8-period windows | 0.035 dB |
-| Leakage at the output, peak | 636.1 mV |
-| Leakage at the output, end of the chirp | 165.5 mV |
+| Gain drop under the leakage, worst of 8 8-period windows | 0.034 dB |
+| Leakage at the output, peak | 638.3 mV |
+| Leakage at the output, end of the chirp | 166.0 mV |
 | Leakage peak below the passband gain | 0.45 dB |
 
 The leakage starts at its peak, so the coupling network sees a step and passes it at nearly the passband gain.
@@ -51,10 +51,10 @@ half a period after ready, and its error is taken against the last 8 periods of 
 
 | Chirp | en at, us | ready after en, us | Output common mode within 10 mV, us after en | Early gain, dB | Early gain error, dB |
 |---|---|---|---|---|---|
-| 1 | 0.501 | 3.025 | 0.640 | 30.438 | -0.067 |
-| 2 | 53.526 | 3.050 | 0.665 | 30.429 | -0.073 |
-| 3 | 106.575 | 3.050 | 0.665 | 30.440 | -0.058 |
-| 4 | 159.625 | 3.050 | 0.665 | 30.431 | -0.067 |
+| 1 | 0.501 | 3.025 | 0.627 | 30.469 | -0.065 |
+| 2 | 53.526 | 3.050 | 0.652 | 30.460 | -0.071 |
+| 3 | 106.575 | 3.050 | 0.652 | 30.472 | -0.056 |
+| 4 | 159.625 | 3.050 | 0.652 | 30.462 | -0.065 |
 
 ![Chirp train](plots/records_train.png)
 
@@ -68,6 +68,6 @@ cubic term predicts at 1 MHz and 1.0 Vpp differential output (|cubic| A^2/4 with
 
 | Code | gm-R gain | Gain at 1 MHz, dB | Cubic term, 1/V^2 | Input noise, nV/rtHz | Predicted HD3, dBc |
 |---|---:|---:|---:|---:|---:|
-| 30 dB | 17.830 | 30.51 | -0.00868 | 5.78 | -65.3 |
-| 24 dB | 9.151 | 24.71 | -0.02653 | 7.28 | -55.6 |
-| 18 dB | 4.570 | 18.68 | -0.10196 | 11.61 | -43.9 |
+| 30 dB | 17.883 | 30.54 | -0.00842 | 5.79 | -65.6 |
+| 24 dB | 8.266 | 23.83 | -0.00489 | 11.51 | -70.3 |
+| 18 dB | 4.079 | 17.70 | -0.00293 | 26.16 | -74.7 |
