@@ -132,6 +132,18 @@ The benches of the whole macro ran once on the extracted leaves with `signoff si
 | wakeup.offset_error_mv, 10 mismatch samples, mV | 0.024 to 0.585 | | | at most 5 |
 | wakeup.gain_error_db, 10 mismatch samples, dB | 0.0014 to 0.0136 | | | at most 0.5 |
 
+### 2.6 Noise of each code
+
+The table below gives the input-referred noise at 1 MHz of each code in nV/rtHz, from `signoff sim signoff/bosbeatamp.toml noise --corner tt,ss_cold,ff_hot --samples 0 --at gain_code=30,24,18` on the extracted leaves (commit 9fc451e). Only the 30 dB code is bound, by the specification's 7 nV/rtHz.
+
+| Code | tt | ss_cold | ff_hot | tt, 1.62 V | ss_cold, 1.62 V | ff_hot, 1.62 V |
+|---|---|---|---|---|---|---|
+| 30 dB | 5.79 | 5.22 | 6.28 | 6.46 | 6.58 | 6.36 |
+| 24 dB | 11.51 | 10.60 | 12.14 | 12.72 | 13.26 | 12.23 |
+| 18 dB | 26.16 | 24.05 | 27.48 | 28.90 | 30.35 | 27.46 |
+
+The lower codes pay for their linearity in noise. The degeneration leaves every noise source after the pair (PMOS sources, load, filter) referred to a gain two and four times lower, and the two tail halves no longer share one source node, so their noise reaches the output differentially. The noise bench's device shares at tt (`noise_shares.txt` of each run) put the tail halves M8 and M28 at 34% of the 24 dB code's output noise and 47% of the 18 dB code's, the OTA at 23% and 22%, and the PMOS sources at 20% and 19%. In the 30 dB code M29 joins the tail halves, so their noise is common mode as before, and M29 itself takes 2% of the output noise. A lower code is chosen for a strong echo, where this noise stays far below the signal. Longer or degenerated tail devices would lower it, at the cost of tail headroom.
+
 ## 3. Failures met
 
 ### Pair at the planned density
