@@ -8,14 +8,15 @@ bosbeatamp is the beat-frequency amplifier of a short-range FMCW radar receiver,
 
 ## 1. Design
 
-The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a tapped res_high_po resistor across the outputs sets the gain without carrying bias current. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the stage gain is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the tap switches keep their gate drive at 1.62 V. Every leaf is drawn in Magic, and every bench simulates the extracted netlists. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
+The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes each close a switched res_high_po path between them, so the stage gain R_load / (R_s + 2/gm) drops by 6 or 12 dB while the whole load stays in place and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the gain of every code is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the PMOS sources keep theirs at 1.62 V. Every leaf is drawn in Magic, and every bench simulates the extracted netlists. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
 
 ```
              bba_coupling           bba_gmr                         bba_filter
  inp ──┤Cc├──┬── gp ──►┌─────────────────────────┐ xp ─►┌──────────────────────┐
              Rb   fs   │ NMOS pair, cascodes,    │      │ bba_filter_rc (MFB)  │── outp ─ 2 pF
- inn ──┤Cc├──┴── gn ──►│ PMOS loads, tapped R,   │ xn ─►│ bba_ota + its CMFB   │── outn ─ 2 pF
-          vcm_in       │ CMFB                    │      └──────────────────────┘
+ inn ──┤Cc├──┴── gn ──►│ PMOS loads, load R,     │ xn ─►│ bba_ota + its CMFB   │── outn ─ 2 pF
+          vcm_in       │ switched degeneration,  │      └──────────────────────┘
+                       │ CMFB                    │
                        └─────────────────────────┘
  bba_bias: beta multiplier, start-up, vcm_in driver, vcm ─► ib_gmr ib_ota vcm_in vcm
  bba_sequencer: clk en gain[1:0] ─► pd_b fs g24 g18 ready      (bba_core is all but the sequencer)

@@ -8,14 +8,15 @@
 
 bosbeatamp is the beat-frequency (IF) amplifier of a short-range FMCW radar receiver, delivered as an analog hard macro in SKY130 (sky130A). It sits behind a 4-phase passive mixer and drives the 2 pF sampling capacitors of an ADC, one on each output. It gives 18, 24 or 30 dB of differential gain from 100 kHz to 4 MHz, wakes from an enable pin in 3 us and draws well under 2 uA in power-down, so it can be duty-cycled between chirps.
 
-The chain is AC coupled. A first-order high-pass network (79 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC level and attenuates the near-DC TX leakage tone. A voltage-mode gm-R stage gives 24 dB. Its NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a tapped res_high_po resistor across the outputs sets the gain without carrying bias current. The pair current comes from a constant-gm beta multiplier built on the same resistor type, so the stage gain is a resistor ratio. A res_high_po divider from vdd onto the pair drains sets the gm-R common mode, so the cascodes keep their headroom when hot at low supply. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load at vdd/2. A synchronous sequencer wakes the chain, holds the fast-settle switches of the coupling network for 36 clocks and raises ready after 59.
+The chain is AC coupled. A first-order high-pass network (79 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC level and attenuates the near-DC TX leakage tone. A voltage-mode gm-R stage gives 24 dB. Its NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes close a switched res_high_po degeneration path between them, so every code keeps the whole load and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier built on the same resistor type, so the gain of every code is a resistor ratio. A res_high_po divider from vdd onto the pair drains sets the gm-R common mode, so the cascodes keep their headroom when hot at low supply. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load at vdd/2. A synchronous sequencer wakes the chain, holds the fast-settle switches of the coupling network for 36 clocks and raises ready after 59.
 
 ```
              bba_coupling           bba_gmr                         bba_filter
  inp ──┤Cc├──┬── gp ──►┌─────────────────────────┐ xp ─►┌──────────────────────┐
              Rb   fs   │ NMOS pair, cascodes,    │      │ bba_filter_rc (MFB)  │── outp ─ 2 pF
- inn ──┤Cc├──┴── gn ──►│ PMOS loads, tapped R,   │ xn ─►│ bba_ota + its CMFB   │── outn ─ 2 pF
-          vcm_in       │ CMFB                    │      └──────────────────────┘
+ inn ──┤Cc├──┴── gn ──►│ PMOS loads, load R,     │ xn ─►│ bba_ota + its CMFB   │── outn ─ 2 pF
+          vcm_in       │ switched degeneration,  │      └──────────────────────┘
+                       │ CMFB                    │
                        └─────────────────────────┘
  bba_bias: beta multiplier, start-up, vcm_in driver, vcm ─► ib_gmr ib_ota vcm_in vcm
  bba_sequencer: clk en gain[1:0] ─► pd_b fs g24 g18 ready
@@ -177,7 +178,7 @@ The sequencer (rtl/bba_sequencer.sv) is synchronous to clk, with en as the async
 |---|---|
 | pd_b | en after two synchroniser stages, enables the bias and every block |
 | fs | high for 36 clocks from pd_b, closes the fast-settle switches |
-| g24, g18 | tap switches of the 24 and 18 dB codes, gated by pd_b |
+| g24, g18 | degeneration switches of the 24 and 18 dB codes, gated by pd_b; the gm-R leaf decodes the 30 dB switch from both |
 | ready | high 59 clocks after pd_b, until en falls |
 
 A self-checking testbench around the RTL and the model sweeps the phase of en across one clock period in 25 steps and checks pd_b, the 36 clocks of fs, ready between 3.0 us and 3.05 us plus 3 ns of cell delay after en, the tap controls, the model's 1 MHz gain of each code within 1.5 dB (18.72, 24.69 and 30.51 dB at tt), power-down with the clock held and en pulses shorter than the wake-up (run CI e2f7ffe, no failure). It runs its own block simulations at tt for the model's parameters, so a fault in a leaf moves the gains that it checks. A reset test in Icarus finds no unknown output on the RTL or on the Yosys netlist. The stock OpenROAD flow places and routes the sequencer on sky130_fd_sc_hd at 20 MHz with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate. It gives 36.4 ns of setup slack and 0.23 ns of hold slack with no routing or antenna violation, in 772 um2 of cells on a 37.5 um square die (flow bench, run CI e2f7ffe).
@@ -192,11 +193,11 @@ Every analog leaf is drawn in Magic by its own Tcl script with the kit's device 
 |---|---:|---|---|
 | bba_bias | 14,572 | 55 devices, 8 ports | beta-multiplier pair and PMOS mirror interdigitated with dummies, Rs in four strips with end dummies |
 | bba_coupling | 162,644 | 33 devices, 9 ports | the two 44-unit MIM arrays as one common-centroid checkerboard with dummy units at the row ends, Rb interdigitated, switches and bootstrap mirrored about the axis |
-| bba_gmr | 17,032 | 39 devices, 12 ports | input pair as a two-row common centroid (ABBA over BAAB), tail, cascodes, PMOS sources and CMFB pair interdigitated with dummies, gain resistor interleaved about the center tap, tap switches in a deep n-well |
+| bba_gmr | 19,375 | 47 devices, 12 ports | input pair as two rows of cross-coupled islands (AA BB over BB AA) on their own tail halves, the tail halves interdigitated about their reference, cascodes, PMOS sources and CMFB pair interdigitated with dummies, degeneration resistors mirrored about the axis with end dummies, their switches stacked on the axis |
 | bba_filter_rc | 4,633 | 20 devices, 7 ports | resistor units of both sides interleaved, C1 in its two plate orders side by side, C2 mirrored |
 | bba_ota | 4,263 | 38 devices, 11 ports | input pair common centroid with dummies, loads, second stage and CMFB pair interdigitated, Miller RC pairs mirrored |
 
-The five leaves take 203,144 um2, of which the coupling capacitors take most. Each leaf is ringed by substrate and n-well taps and labels its ports on metal. Every bench simulates the extracted netlists (Magic, capacitance only, fingers and MIM units merged under the schematic's names). Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees (the drawn-chain notes).
+The five leaves take 205,487 um2, of which the coupling capacitors take most. Each leaf is ringed by substrate and n-well taps and labels its ports on metal. Every bench simulates the extracted netlists (Magic, capacitance only, fingers and MIM units merged under the schematic's names). Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees (the drawn-chain notes). The gm-R core, redrawn with the switched degeneration, moves the 4 MHz gain by at most 0.058 dB and HD3 by at most 0.08 dB against its schematic (gm-R notes).
 
 ![The five drawn leaves](plots/bba_chain_layout.png)
 
