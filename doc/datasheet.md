@@ -94,7 +94,7 @@ The 24 and 18 dB codes give 24.43 to 24.76 dB and 18.41 to 18.72 dB at 1 MHz ove
 
 ## 5. Gain and noise
 
-The plots below come from `make plots`, which runs the ac, noise and function benches at tt with every leaf extracted (commit e2f7ffe). Across the band the gain stays within 0.57 dB of its 1 MHz value at every code, with the largest fall at 4 MHz in the 18 dB code. The high-pass corner of the coupling network lies near 20 kHz and the low-pass f0 near 7 MHz at tt. The input-referred noise falls from 14.7 nV/rtHz at 100 kHz, where the flicker noise of the pair dominates, to 5.78 nV/rtHz at 1 MHz and 5.4 nV/rtHz at 2.5 MHz. The specification binds the noise at 1 MHz only, and the dashed line marks its 7 nV/rtHz limit.
+The plots below come from `make plots`, which runs the ac, noise and function benches at tt with every leaf extracted (commit f29beb2). Across the band the gain stays within 0.43 dB of its 1 MHz value at every code, and the three codes fall alike at both edges, because they share one load and one filter. The high-pass corner of the coupling network lies near 20 kHz and the low-pass f0 near 7 MHz at tt. The input-referred noise of the 30 dB code falls from 14.7 nV/rtHz at 100 kHz, where the flicker noise of the pair dominates, to 5.79 nV/rtHz at 1 MHz and 5.4 nV/rtHz at 2.5 MHz. The specification binds the noise at 1 MHz only, and the dashed line marks its 7 nV/rtHz limit.
 
 ![Gain of the three codes at tt](plots/gain_tt.png)
 
