@@ -100,15 +100,23 @@ The plots below come from `make plots`, which runs the ac, noise and function be
 
 ![Input-referred noise at tt](plots/noise_tt.png)
 
-## 6. Distortion against output swing
+## 6. Distortion and noise of each code
 
-The lower codes distort more at the same output swing, because they short part of the load while the pair sees a larger input. The table below gives the output swing at which HD3 at 1 MHz reaches -55 dBc for each code, from `make swing` (the hd3 bench at eight swings from 0.2 to 1.2 Vpp, extracted gm-R core, recorded in the HD3 swing record). Only the 30 dB code is bound by the specification, at 1.0 Vpp.
+Every code keeps the whole gm-R load, and the 24 and 18 dB codes lower the gain by degenerating the pair, so the pair sees the same gate-source swing at the same output swing in every code. The lower codes therefore distort no more than the 30 dB code. The table below gives HD3 at 1 MHz and 1.0 Vpp differential output and the output swing at which HD3 reaches -55 dBc for each code, from `make swing` (the hd3 bench at eight swings from 0.2 to 1.2 Vpp, every leaf extracted, commit 9fc451e, recorded in the HD3 swing record). HD3 at 1.0 Vpp of every code is also a row of CI at the three corners and at 1.62 V and 85 C.
+
+| Code | HD3 at 1.0 Vpp, tt | ss_cold | ff_hot | Worst at 1.62 V and 85 C | Swing at -55 dBc, worst |
+|---|---:|---:|---:|---:|---:|
+| 30 dB | -65.6 dBc | -61.6 dBc | -67.2 dBc | -59.2 dBc (ff) | 1.19 Vpp (ff at 1.62 V, 85 C) |
+| 24 dB | -70.2 dBc | -66.9 dBc | -70.5 dBc | -61.4 dBc (ff) | above 1.2 Vpp |
+| 18 dB | -73.9 dBc | -71.2 dBc | -73.1 dBc | -62.1 dBc (ff) | above 1.2 Vpp |
+
+The lower codes pay for their linearity in noise, because every noise source after the pair is referred to a lower gain and the two tail halves no longer share one source node. The table below gives the input-referred noise at 1 MHz of each code, from `signoff sim signoff/bosbeatamp.toml noise --corner tt,ss_cold,ff_hot --samples 0 --at gain_code=30,24,18` on the extracted leaves (commit 9fc451e). Only the 30 dB code is bound by the specification.
 
 | Code | tt | ss_cold | ff_hot | Worst at 1.62 V and 85 C |
 |---|---:|---:|---:|---:|
-| 30 dB | above 1.2 Vpp | above 1.2 Vpp | above 1.2 Vpp | 1.19 Vpp (ff) |
-| 24 dB | 1.04 Vpp | 0.77 Vpp | above 1.19 Vpp | 1.05 Vpp (ff) |
-| 18 dB | 0.53 Vpp | 0.39 Vpp | 0.68 Vpp | 0.60 Vpp (ss) |
+| 30 dB | 5.79 nV/rtHz | 5.22 nV/rtHz | 6.28 nV/rtHz | 6.58 nV/rtHz (ss) |
+| 24 dB | 11.5 nV/rtHz | 10.6 nV/rtHz | 12.1 nV/rtHz | 13.3 nV/rtHz (ss) |
+| 18 dB | 26.2 nV/rtHz | 24.1 nV/rtHz | 27.5 nV/rtHz | 30.4 nV/rtHz (ss) |
 
 ![HD3 against output swing for each code](plots/hd3_swing.png)
 
