@@ -304,11 +304,13 @@ schematic unless a row says otherwise.
        no leakage level at which the 1 MHz gain drops by 1 dB, which a system
        designer needs to place the TX-RX isolation.
      - low
-     - Planned for the linear gain-code step: the datasheet gives the leakage
-       amplitude for a 1 dB drop at each corner, for a small and a full-scale
-       beat.
-     - Not built yet. A make target that sweeps the leakage amplitude with the
-       leakage bench will cover it.
+     - Closed. The datasheet gives the leakage amplitude for a 1 dB drop at
+       each locked corner, for a 2 mVpp and a full-scale beat: 69.2 mVpp at
+       worst (full-scale beat at ss_cold) and 76.0 to 90.0 mVpp elsewhere,
+       on the extracted leaves.
+     - ``make leakage-sweep`` (the leakage bench at 40 to 120 mVpp at the
+       three corners, ``scripts/leakage_sweep.py``), recorded in
+       ``doc/leakage_sweep.md``.
    * - 26
      - The outputs are held to their rows into a static 2 pF, but the ADC
        resets its sampling capacitor to vdd/2 each cycle. With 2 pF a side

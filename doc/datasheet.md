@@ -138,17 +138,17 @@ The wakeup bench holds the output offset 3 us after en within 5 mV of its final 
 
 ## 8. Leakage tone and chirps
 
-The real-number SystemVerilog model (model/bosbeatamp_model.sv) takes the gain of each code, the high-pass time constants, the low-pass f0 and Q, a cubic term, the input noise and the wake-up timeline from block simulations at the corner, and runs at a fixed 1 ns step. Its noise is white input noise at the .noise density of the core at 1 MHz with a fixed seed, which is an estimate, because ngspice devices make no noise in a transient. The model bench holds its 1 MHz gain within 0.004 dB of the transistor .ac gain at each corner (results table). The parameters at each corner are given in the model notes.
+The real-number SystemVerilog model (model/bosbeatamp_model.sv) takes the gain, the cubic term and the input noise of each code, the high-pass time constants, the low-pass f0 and Q and the wake-up timeline from block simulations at the corner, and runs at a fixed 1 ns step. Its noise is white input noise at the .noise density of the core at 1 MHz with a fixed seed, which is an estimate, because ngspice devices make no noise in a transient. The model bench holds its 1 MHz gain within 0.004 dB of the transistor .ac gain at each corner (results table). The parameters at each corner are given in the model notes.
 
 The long records run on the model (`make records`, parameters from the tt corner, recorded in the chirp record). A 50 us chirp carries the 1.33 MHz beat of a 10 m target under a 1 GHz, 50 us chirp (10 mVpp differential) beside the 40 mVpp differential 5 kHz leakage tone, both applied from ready, with the leakage starting at its peak. The figures below are model figures.
 
 | Figure | Value |
 |---|---|
-| Beat gain | 30.54 dB |
-| Gain drop under the leakage, worst 8-period window | 0.035 dB |
-| Leakage at the output, peak and at the end of the chirp | 638 mV and 164 mV |
-| HD2 and HD3 of the beat, noise off | -70.3 and -85.3 dBc |
-| Largest spur from 0.3 to 20 MHz, noise off | -78.9 dBc |
+| Beat gain | 30.53 dB |
+| Gain drop under the leakage, worst 8-period window | 0.034 dB |
+| Leakage at the output, peak and at the end of the chirp | 638 mV and 166 mV |
+| HD2 and HD3 of the beat, noise off | -70.5 and -85.6 dBc |
+| Largest spur from 0.3 to 20 MHz, noise off | -79.2 dBc |
 
 The leakage tone reaches the coupling network as a step, which passes at nearly the passband gain and decays with the 8.4 us time constant of the network. The cubic term acting on that standing leakage gives the second harmonic of the beat. In a train of four 30 us chirps with 20 us of power-down between them, ready came 3.025 to 3.050 us after each en and the gain over the first two periods after ready was within 0.08 dB of the same chirp's settled gain.
 
@@ -157,6 +157,16 @@ The leakage tone reaches the coupling network as a step, which passes at nearly 
 ![Output spectrum of the chirp](plots/records_spectrum.png)
 
 ![Chirp train with power-down between chirps](plots/records_train.png)
+
+The leakage row holds the 1 MHz gain drop under a 40 mVpp tone. A stronger tone compresses the full-scale beat first, most at ss_cold. The table below gives the differential leakage amplitude at which the 1 MHz gain drops by 1 dB, from `make leakage-sweep` (the leakage bench at 40 to 120 mVpp in eight steps, every leaf extracted, 30 dB code, commit 9fc451e, recorded in the leakage sweep record). Each figure is interpolated between the two swept amplitudes that bracket it. These are transistor figures, not model figures.
+
+| Corner | 2 mVpp beat | Full-scale beat |
+|---|---:|---:|
+| tt | 83.8 mVpp | 76.0 mVpp |
+| ss_cold | 80.0 mVpp | 69.2 mVpp |
+| ff_hot | 90.0 mVpp | 84.5 mVpp |
+
+The TX-RX isolation must therefore hold the leakage tone at the input below about 69 mVpp differential for a drop of at most 1 dB at every corner.
 
 ## 9. Crossed corners
 
