@@ -38,19 +38,19 @@ Each run is `signoff sim design/crossings/crossings.toml BENCH --corner CROSSING
 
 | Bench | Runs | Failed | Netlist | Started | Longest run (s) |
 |---|---|---|---|---|---|
-| startup | 10 | 0 | configured | 2026-12-20 16:07 to 2026-12-20 16:08 | 15 |
-| loops | 10 | 0 | configured | 2026-12-20 16:08 | 16 |
-| ac | 10 | 0 | schematic | 2026-12-20 16:08 to 2026-12-20 16:09 | 164 |
-| noise | 10 | 0 | schematic | 2026-12-20 16:10 to 2026-12-20 16:11 | 30 |
-| hd3 | 10 | 0 | schematic | 2026-12-20 16:11 to 2026-12-20 16:13 | 57 |
-| function | 10 | 0 | schematic | 2026-12-20 16:13 to 2026-12-20 16:17 | 199 |
-| supply | 10 | 0 | schematic | 2026-12-20 16:19 to 2026-12-20 16:24 | 378 |
-| wakeup | 10 | 0 | schematic | 2026-12-20 16:28 to 2026-12-20 16:33 | 335 |
-| leakage | 10 | 0 | schematic | 2026-12-20 16:35 to 2026-12-20 16:43 | 532 |
+| startup | 10 | 0 | configured | 2026-12-20 20:20 to 2026-12-20 20:21 | 17 |
+| loops | 10 | 0 | configured | 2026-12-20 20:21 to 2026-12-20 20:22 | 19 |
+| ac | 10 | 0 | schematic | 2026-12-20 20:22 to 2026-12-20 20:24 | 54 |
+| noise | 10 | 0 | schematic | 2026-12-20 20:24 to 2026-12-20 20:26 | 40 |
+| hd3 | 10 | 0 | schematic | 2026-12-20 20:26 to 2026-12-20 20:31 | 115 |
+| function | 10 | 0 | schematic | 2026-12-20 20:31 to 2026-12-20 20:42 | 240 |
+| supply | 10 | 0 | schematic | 2026-12-20 20:42 to 2026-12-20 20:55 | 284 |
+| wakeup | 10 | 0 | schematic | 2026-12-20 20:56 to 2026-12-20 21:05 | 171 |
+| leakage | 10 | 0 | schematic | 2026-12-20 21:06 to 2026-12-20 21:17 | 255 |
 
 The runs were started by the commands below.
 
-    make crossings BENCHES="startup loops ac noise hd3 function supply wakeup leakage" JOBS=5    # 2026-12-20 16:07
+    make crossings BENCHES="startup loops ac noise hd3 function supply wakeup leakage" JOBS=3    # 2026-12-20 20:20
 
 ## 3. Failed runs
 
@@ -62,16 +62,16 @@ signoff reported the rows below as missed.
 
 | Bench | Row | Crossing | Value | Limit |
 |---|---|---|---|---|
-| noise | noise_1mhz_stretch (stretch) | ss_1v62_85c | 6.421 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | tt_1v62_85c | 6.429 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | ff_1v62_85c | 6.442 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | sf_1v62_85c | 6.445 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | fs_1v62_85c | 6.417 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | fs_1v62_n40c | 5.094 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | sf_1v62_n40c | 5.14 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | sf_1v98_85c | 6.367 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | ss_lowrc | 5.014 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | ff_highrc | 6.495 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ss_1v62_85c | 6.454 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | tt_1v62_85c | 6.455 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ff_1v62_85c | 6.47 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | sf_1v62_85c | 6.466 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | fs_1v62_85c | 6.447 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | fs_1v62_n40c | 5.105 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | sf_1v62_n40c | 5.147 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | sf_1v98_85c | 6.377 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ss_lowrc | 5.034 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ff_highrc | 6.504 nV/rtHz | at most 5 |
 
 The rows below are bound to other corners only, which the table header of their bench names. A run at a crossing still prints them against their limit, and signoff reported them as missed there.
 
@@ -80,9 +80,9 @@ The rows below are bound to other corners only, which the table header of their 
 | supply | active_current | ss_1v62_85c | 1.482 mA | at most 1.4 |
 | supply | active_current | tt_1v62_85c | 1.461 mA | at most 1.4 |
 | supply | active_current | ff_1v62_85c | 1.438 mA | at most 1.4 |
-| supply | active_current | sf_1v62_85c | 1.443 mA | at most 1.4 |
-| supply | active_current | fs_1v62_85c | 1.476 mA | at most 1.4 |
-| supply | active_current | sf_1v98_85c | 1.528 mA | at most 1.4 |
+| supply | active_current | sf_1v62_85c | 1.444 mA | at most 1.4 |
+| supply | active_current | fs_1v62_85c | 1.475 mA | at most 1.4 |
+| supply | active_current | sf_1v98_85c | 1.529 mA | at most 1.4 |
 
 ## 5. Bias start-up (startup)
 
@@ -109,34 +109,34 @@ The loops bench gives the phase margin and unity-gain frequency of the gm-R comm
 | Crossing | phase_margin_gmr_cmfb (deg) | phase_margin_filter (deg) | phase_margin_ota_cmfb (deg) | ugf_gmr_cmfb_mhz (MHz) | ugf_filter_mhz (MHz) | ugf_ota_cmfb_mhz (MHz) |
 |---|---|---|---|---|---|---|
 | Limit | at least 45 | at least 45 | at least 45 | none | none | none |
-| ss_1v62_85c | 71.82 | 87.39 | 69.27 | 21.25 | 41.71 | 17.93 |
-| tt_1v62_85c | 72.12 | 87.5 | 69.78 | 21.53 | 41.93 | 17.55 |
-| ff_1v62_85c | 72.43 | 87.66 | 70.19 | 21.78 | 42.1 | 17.17 |
-| sf_1v62_85c | 72.99 | 88.11 | 70.5 | 21.72 | 41.09 | 16.86 |
-| fs_1v62_85c | 71.87 | 87.11 | 68.83 | 21.3 | 42.52 | 18.19 |
-| fs_1v62_n40c | 70.9 | 80.64 | 65.9 | 24.61 | 61.12 | 21.57 |
-| sf_1v62_n40c | 73.04 | 82.87 | 67.72 | 25.34 | 57.16 | 19 |
-| sf_1v98_85c | 71.63 | 87.7 | 70.36 | 21.77 | 42.8 | 17.32 |
-| ss_lowrc | 68.22 | 84.51 | 64.3 | 23.38 | 53.84 | 23.24 |
-| ff_highrc | 72.38 | 85.56 | 72.19 | 22.58 | 46.76 | 16.05 |
+| ss_1v62_85c | 71.49 | 87.39 | 69.27 | 25.74 | 41.71 | 17.93 |
+| tt_1v62_85c | 72.14 | 87.5 | 69.78 | 26.04 | 41.93 | 17.55 |
+| ff_1v62_85c | 72.92 | 87.66 | 70.19 | 26.3 | 42.1 | 17.17 |
+| sf_1v62_85c | 73.44 | 88.11 | 70.5 | 25.94 | 41.09 | 16.86 |
+| fs_1v62_85c | 71.46 | 87.11 | 68.83 | 25.99 | 42.52 | 18.19 |
+| fs_1v62_n40c | 70.65 | 80.64 | 65.9 | 30.95 | 61.12 | 21.57 |
+| sf_1v62_n40c | 73.29 | 82.87 | 67.72 | 31.12 | 57.16 | 19 |
+| sf_1v98_85c | 72.35 | 87.7 | 70.36 | 27.15 | 42.8 | 17.32 |
+| ss_lowrc | 70.53 | 84.51 | 64.3 | 30.38 | 53.84 | 23.24 |
+| ff_highrc | 72.13 | 85.56 | 72.19 | 27.07 | 46.76 | 16.05 |
 
 ## 7. Gain and band edges (ac)
 
-The ac bench gives the 1 MHz gain of the 30 dB code with its band edges relative to 1 MHz, the 1 MHz gain of the 24 dB and 18 dB codes and the core supply current, as tabulated below. The specification binds the gain of the 30 dB code only.
+The ac bench gives the 1 MHz gain of each code with its band edges relative to that code's own 1 MHz gain, and the core supply current, as tabulated below. The specification binds the 30 dB code, and the rows of the 24 dB and 18 dB codes are the project's own.
 
-| Crossing | gain_1mhz (dB) | gain_100khz (dB) | gain_4mhz (dB) | gain24_1mhz_db (dB) | gain18_1mhz_db (dB) | core_ma (mA) |
-|---|---|---|---|---|---|---|
-| Limit | at least 28.5, at most 31.5 | at least -3, at most 3 | at least -3, at most 3 | none | none | none |
-| ss_1v62_85c | 30.16 | -0.1352 | -0.5086 | 24.5 | 18.53 | 1.482 |
-| tt_1v62_85c | 30.22 | -0.131 | -0.5206 | 24.55 | 18.56 | 1.46 |
-| ff_1v62_85c | 30.26 | -0.1271 | -0.5324 | 24.57 | 18.59 | 1.436 |
-| sf_1v62_85c | 30.19 | -0.132 | -0.5123 | 24.48 | 18.49 | 1.442 |
-| fs_1v62_85c | 30.23 | -0.1303 | -0.5272 | 24.59 | 18.62 | 1.474 |
-| fs_1v62_n40c | 30.38 | -0.1537 | -0.3757 | 24.62 | 18.6 | 1.012 |
-| sf_1v62_n40c | 30.18 | -0.1552 | -0.361 | 24.39 | 18.35 | 0.9759 |
-| sf_1v98_85c | 30.6 | -0.1298 | -0.5305 | 24.79 | 18.76 | 1.526 |
-| ss_lowrc | 29.92 | -0.2727 | -0.09335 | 24.19 | 18.18 | 1.219 |
-| ff_highrc | 31.01 | -0.06498 | -1.282 | 25.18 | 19.14 | 1.302 |
+| Crossing | gain_1mhz (dB) | gain_100khz (dB) | gain_4mhz (dB) | gain_24db_1mhz (dB) | gain_24db_100khz (dB) | gain_24db_4mhz (dB) | gain_18db_1mhz (dB) | gain_18db_100khz (dB) | gain_18db_4mhz (dB) | core_ma (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | at least 28.5, at most 31.5 | at least -3, at most 3 | at least -3, at most 3 | at least 22.5, at most 25.5 | at least -3, at most 3 | at least -3, at most 3 | at least 16.5, at most 19.5 | at least -3, at most 3 | at least -3, at most 3 | none |
+| ss_1v62_85c | 30.14 | -0.1369 | -0.4802 | 23.7 | -0.142 | -0.4796 | 17.61 | -0.1444 | -0.4789 | 1.481 |
+| tt_1v62_85c | 30.22 | -0.1326 | -0.4942 | 23.78 | -0.1375 | -0.4937 | 17.69 | -0.1399 | -0.493 | 1.46 |
+| ff_1v62_85c | 30.26 | -0.1285 | -0.5081 | 23.83 | -0.1332 | -0.5076 | 17.74 | -0.1355 | -0.5071 | 1.436 |
+| sf_1v62_85c | 30.21 | -0.1334 | -0.4895 | 23.79 | -0.1383 | -0.489 | 17.72 | -0.1406 | -0.4884 | 1.442 |
+| fs_1v62_85c | 30.22 | -0.1321 | -0.4971 | 23.76 | -0.137 | -0.4965 | 17.67 | -0.1393 | -0.4958 | 1.474 |
+| fs_1v62_n40c | 30.39 | -0.1551 | -0.351 | 23.89 | -0.1607 | -0.3507 | 17.9 | -0.1633 | -0.3502 | 1.012 |
+| sf_1v62_n40c | 30.22 | -0.1563 | -0.3425 | 23.81 | -0.1619 | -0.3422 | 17.87 | -0.1645 | -0.3418 | 0.9826 |
+| sf_1v98_85c | 30.65 | -0.131 | -0.5081 | 24.07 | -0.136 | -0.5079 | 17.94 | -0.1382 | -0.5074 | 1.526 |
+| ss_lowrc | 29.88 | -0.2738 | -0.07805 | 23.55 | -0.2847 | -0.07778 | 17.67 | -0.2898 | -0.07735 | 1.226 |
+| ff_highrc | 31.08 | -0.06669 | -1.247 | 24.32 | -0.06942 | -1.247 | 18.09 | -0.07066 | -1.246 | 1.302 |
 
 ## 8. Input-referred noise (noise)
 
@@ -145,34 +145,34 @@ The noise bench gives the input-referred noise density of the 30 dB code at 1 MH
 | Crossing | noise_1mhz (nV/rtHz) | noise_1mhz_stretch (nV/rtHz), stretch |
 |---|---|---|
 | Limit | at most 7 | at most 5 |
-| ss_1v62_85c | 6.421 | 6.421 **miss** |
-| tt_1v62_85c | 6.429 | 6.429 **miss** |
-| ff_1v62_85c | 6.442 | 6.442 **miss** |
-| sf_1v62_85c | 6.445 | 6.445 **miss** |
-| fs_1v62_85c | 6.417 | 6.417 **miss** |
-| fs_1v62_n40c | 5.094 | 5.094 **miss** |
-| sf_1v62_n40c | 5.14 | 5.14 **miss** |
-| sf_1v98_85c | 6.367 | 6.367 **miss** |
-| ss_lowrc | 5.014 | 5.014 **miss** |
-| ff_highrc | 6.495 | 6.495 **miss** |
+| ss_1v62_85c | 6.454 | 6.454 **miss** |
+| tt_1v62_85c | 6.455 | 6.455 **miss** |
+| ff_1v62_85c | 6.47 | 6.47 **miss** |
+| sf_1v62_85c | 6.466 | 6.466 **miss** |
+| fs_1v62_85c | 6.447 | 6.447 **miss** |
+| fs_1v62_n40c | 5.105 | 5.105 **miss** |
+| sf_1v62_n40c | 5.147 | 5.147 **miss** |
+| sf_1v98_85c | 6.377 | 6.377 **miss** |
+| ss_lowrc | 5.034 | 5.034 **miss** |
+| ff_highrc | 6.504 | 6.504 **miss** |
 
 ## 9. Third harmonic (hd3)
 
-The hd3 bench gives the third harmonic of the 30 dB code at 1 MHz and the differential output swing at which it was measured, as tabulated below.
+The hd3 bench gives the third harmonic at 1 MHz and 1.0 Vpp differential output of the 30 dB code and, through the project's rows moved to each code, of the 24 dB and 18 dB codes, with the swing of the 30 dB run, as tabulated below.
 
-| Crossing | hd3_1mhz (dBc) | hd3_1mhz_stretch (dBc), stretch | output_vpp (V) |
-|---|---|---|---|
-| Limit | at most -55 | at most -60 | none |
-| ss_1v62_85c | -60.53 | -60.53 | 0.9973 |
-| tt_1v62_85c | -60.7 | -60.7 | 0.9974 |
-| ff_1v62_85c | -60.77 | -60.77 | 0.9974 |
-| sf_1v62_85c | -60.17 | -60.17 | 0.9973 |
-| fs_1v62_85c | -60.7 | -60.7 | 0.9974 |
-| fs_1v62_n40c | -61.85 | -61.85 | 0.9976 |
-| sf_1v62_n40c | -61.19 | -61.19 | 0.9973 |
-| sf_1v98_85c | -67.26 | -67.26 | 0.9987 |
-| ss_lowrc | -62.37 | -62.37 | 0.9977 |
-| ff_highrc | -67.36 | -67.36 | 0.9987 |
+| Crossing | hd3_1mhz (dBc) | hd3_1mhz_stretch (dBc), stretch | hd3_24db_1mhz (dBc) | hd3_18db_1mhz (dBc) | output_vpp (V) |
+|---|---|---|---|---|---|
+| Limit | at most -55 | at most -60 | at most -55 | at most -55 | none |
+| ss_1v62_85c | -60.65 | -60.65 | -63.03 | -63.57 | 0.9974 |
+| tt_1v62_85c | -60.81 | -60.81 | -63.28 | -64.2 | 0.9974 |
+| ff_1v62_85c | -60.88 | -60.88 | -63.41 | -64.6 | 0.9974 |
+| sf_1v62_85c | -60.27 | -60.27 | -62.91 | -64.14 | 0.9973 |
+| fs_1v62_85c | -60.82 | -60.82 | -63.2 | -63.73 | 0.9974 |
+| fs_1v62_n40c | -62.12 | -62.12 | -67.2 | -71.38 | 0.9976 |
+| sf_1v62_n40c | -61.47 | -61.47 | -66.63 | -71.24 | 0.9974 |
+| sf_1v98_85c | -67.54 | -67.54 | -71.42 | -74.47 | 0.9987 |
+| ss_lowrc | -62.62 | -62.62 | -67.2 | -70.8 | 0.9978 |
+| ff_highrc | -67.7 | -67.7 | -72.01 | -75.38 | 0.9987 |
 
 ## 10. Whole macro from enable (function)
 
@@ -181,16 +181,16 @@ The function bench wakes the whole macro from enable through its sequencer, and 
 | Crossing | function_tt (dB), tt only | function (dB) | ready_us (us) |
 |---|---|---|---|
 | Limit | at least 28.5, at most 31.5 | at least 28.5, at most 31.5 | none |
-| ss_1v62_85c | 30.16 | 30.16 | 3.013 |
+| ss_1v62_85c | 30.14 | 30.14 | 3.013 |
 | tt_1v62_85c | 30.22 | 30.22 | 3.012 |
 | ff_1v62_85c | 30.26 | 30.26 | 3.012 |
-| sf_1v62_85c | 30.19 | 30.19 | 3.012 |
-| fs_1v62_85c | 30.23 | 30.23 | 3.013 |
-| fs_1v62_n40c | 30.37 | 30.37 | 3.013 |
-| sf_1v62_n40c | 30.18 | 30.18 | 3.012 |
-| sf_1v98_85c | 30.59 | 30.59 | 3.012 |
-| ss_lowrc | 29.91 | 29.91 | 3.013 |
-| ff_highrc | 31.01 | 31.01 | 3.012 |
+| sf_1v62_85c | 30.21 | 30.21 | 3.012 |
+| fs_1v62_85c | 30.22 | 30.22 | 3.013 |
+| fs_1v62_n40c | 30.39 | 30.39 | 3.013 |
+| sf_1v62_n40c | 30.21 | 30.21 | 3.012 |
+| sf_1v98_85c | 30.65 | 30.65 | 3.012 |
+| ss_lowrc | 29.87 | 29.87 | 3.013 |
+| ff_highrc | 31.07 | 31.07 | 3.012 |
 
 ## 11. Supply current (supply)
 
@@ -199,16 +199,16 @@ The supply bench gives the power-down current with the clock stopped and the act
 | Crossing | active_current (mA), tt only | standby_current (uA) | active_ma (mA) |
 |---|---|---|---|
 | Limit | at most 1.4 | at most 2 | none |
-| ss_1v62_85c | 1.482 **miss** | 0.008326 | 1.482 |
-| tt_1v62_85c | 1.461 **miss** | 0.0207 | 1.461 |
-| ff_1v62_85c | 1.438 **miss** | 0.101 | 1.438 |
-| sf_1v62_85c | 1.443 **miss** | 0.01324 | 1.443 |
-| fs_1v62_85c | 1.476 **miss** | 0.04773 | 1.476 |
-| fs_1v62_n40c | 1.013 | 0.004338 | 1.013 |
-| sf_1v62_n40c | 0.9834 | 0.004209 | 0.9834 |
-| sf_1v98_85c | 1.528 **miss** | 0.01914 | 1.528 |
-| ss_lowrc | 1.226 | 0.004251 | 1.226 |
-| ff_highrc | 1.305 | 0.1993 | 1.305 |
+| ss_1v62_85c | 1.482 **miss** | 0.00845 | 1.482 |
+| tt_1v62_85c | 1.461 **miss** | 0.02086 | 1.461 |
+| ff_1v62_85c | 1.438 **miss** | 0.1012 | 1.438 |
+| sf_1v62_85c | 1.444 **miss** | 0.01351 | 1.444 |
+| fs_1v62_85c | 1.475 **miss** | 0.04784 | 1.475 |
+| fs_1v62_n40c | 1.013 | 0.004359 | 1.013 |
+| sf_1v62_n40c | 0.9837 | 0.004228 | 0.9837 |
+| sf_1v98_85c | 1.529 **miss** | 0.01944 | 1.529 |
+| ss_lowrc | 1.226 | 0.004272 | 1.226 |
+| ff_highrc | 1.305 | 0.1996 | 1.305 |
 
 ## 12. Wake-up (wakeup)
 
@@ -217,16 +217,16 @@ The wakeup bench gives the output offset 3 us after enable and the 1 MHz gain er
 | Crossing | wakeup_offset (mV) | wakeup_gain (dB) | ready_us (us) |
 |---|---|---|---|
 | Limit | at most 5 | at most 0.5 | none |
-| ss_1v62_85c | 0.05523 | 0.0056 | 3.01 |
-| tt_1v62_85c | 0.05526 | 0.0028 | 3.01 |
-| ff_1v62_85c | 0.05497 | 0.001 | 3.01 |
-| sf_1v62_85c | 0.05466 | 0.0009 | 3.01 |
-| fs_1v62_85c | 0.05568 | 0.0049 | 3.01 |
-| fs_1v62_n40c | 0.0548 | 0.0053 | 3.01 |
-| sf_1v62_n40c | 0.05263 | 0.0074 | 3.01 |
-| sf_1v98_85c | 0.0643 | 0.0024 | 3.01 |
-| ss_lowrc | 0.05625 | 0.0065 | 3.01 |
-| ff_highrc | 0.0618 | 0.002 | 3.01 |
+| ss_1v62_85c | 0.05517 | 0.0074 | 3.01 |
+| tt_1v62_85c | 0.05533 | 0.0042 | 3.01 |
+| ff_1v62_85c | 0.05501 | 0.0022 | 3.01 |
+| sf_1v62_85c | 0.05478 | 0.0022 | 3.01 |
+| fs_1v62_85c | 0.05568 | 0.0064 | 3.01 |
+| fs_1v62_n40c | 0.05491 | 0.0047 | 3.01 |
+| sf_1v62_n40c | 0.05283 | 0.0068 | 3.01 |
+| sf_1v98_85c | 0.06478 | 0.002 | 3.01 |
+| ss_lowrc | 0.056 | 0.0054 | 3.01 |
+| ff_highrc | 0.06235 | 0.0017 | 3.01 |
 
 ## 13. Leakage tone (leakage)
 
@@ -235,13 +235,13 @@ The leakage bench gives the drop of the 1 MHz gain at the peak of a 40 mVpp 5 kH
 | Crossing | leakage (dB) |
 |---|---|
 | Limit | at most 1 |
-| ss_1v62_85c | 0.3592 |
-| tt_1v62_85c | 0.3477 |
-| ff_1v62_85c | 0.3392 |
-| sf_1v62_85c | 0.3723 |
-| fs_1v62_85c | 0.3611 |
-| fs_1v62_n40c | 0.1504 |
-| sf_1v62_n40c | 0.1511 |
-| sf_1v98_85c | 0.1023 |
-| ss_lowrc | 0.1204 |
-| ff_highrc | 0.1198 |
+| ss_1v62_85c | 0.3536 |
+| tt_1v62_85c | 0.3461 |
+| ff_1v62_85c | 0.337 |
+| sf_1v62_85c | 0.3732 |
+| fs_1v62_85c | 0.3567 |
+| fs_1v62_n40c | 0.1469 |
+| sf_1v62_n40c | 0.148 |
+| sf_1v98_85c | 0.1018 |
+| ss_lowrc | 0.116 |
+| ff_highrc | 0.1187 |
