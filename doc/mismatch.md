@@ -12,11 +12,11 @@ The table gives each figure over its samples. The standard deviation is that of 
 
 | Figure | Corner | Seeds | Failed | Worst | Worst seed | Mean | Std. dev. | Unit |
 |---|---|---|---|---|---|---|---|---|
-| HD3 at 1 MHz, 1.0 Vpp differential | tt | 1 to 30 | 0 | -64.47 | 17 | -65.28 | 0.3533 | dBc |
-| Output offset 3 us after en, from final | tt | 1 to 30 | 0 | 1.208 | 20 | 0.4574 | 0.3216 | mV |
-| Gain 3 to 4 us after en, from steady state | tt | 1 to 30 | 0 | 0.0179 | 12 | 0.005597 | 0.004983 | dB |
-| Differential output DC offset, run state | tt | 1 to 30 | 0 | -25.83 | 15 | 1.002 | 9.014 | mV |
-| HD3 at 1 MHz, 1.0 Vpp differential | ss_cold | 1 to 10 | 0 | -60.39 | 4 | -61.26 | 0.6471 | dBc |
-| Output offset 3 us after en, from final | ss_cold | 1 to 10 | 0 | 0.4062 | 9 | 0.2017 | 0.1105 | mV |
-| Gain 3 to 4 us after en, from steady state | ss_cold | 1 to 10 | 0 | 0.0203 | 1 | 0.01082 | 0.006886 | dB |
-| Differential output DC offset, run state | ss_cold | 1 to 10 | 0 | 11.55 | 9 | 3.58 | 7.068 | mV |
+| HD3 at 1 MHz, 1.0 Vpp differential | tt | 1 to 30 | 0 | -64.88 | 17 | -65.59 | 0.3368 | dBc |
+| Output offset 3 us after en, from final | tt | 1 to 30 | 0 | 1.225 | 20 | 0.4623 | 0.3177 | mV |
+| Gain 3 to 4 us after en, from steady state | tt | 1 to 30 | 0 | 0.0136 | 2 | 0.005367 | 0.004233 | dB |
+| Differential output DC offset, run state | tt | 1 to 30 | 0 | 21.81 | 18 | -0.5905 | 9.658 | mV |
+| HD3 at 1 MHz, 1.0 Vpp differential | ss_cold | 1 to 10 | 0 | -60.75 | 4 | -61.6 | 0.6434 | dBc |
+| Output offset 3 us after en, from final | ss_cold | 1 to 10 | 0 | 0.3936 | 9 | 0.207 | 0.1072 | mV |
+| Gain 3 to 4 us after en, from steady state | ss_cold | 1 to 10 | 0 | 0.0243 | 2 | 0.00916 | 0.008545 | dB |
+| Differential output DC offset, run state | ss_cold | 1 to 10 | 0 | -16.25 | 3 | -4.039 | 8.14 | mV |
