@@ -8,10 +8,11 @@ model blocks: static transfer of the gm-R stage into the filter, one gain code
 .include @ROOT@/spice/bba_filter.spice
 
 * Ramp peak at each gate about vcm_in, 1:2:4 with the 6 dB steps of the codes,
-* so that every code reaches about 1.7 times full-scale output. An unknown code
-* gets no ramp, which the fit refuses.
+* so that every code reaches about 2.5 times full-scale output. The margin lets
+* a chain that has lost 4 dB of gain still reach the 1.2 times that the fit
+* needs. An unknown code gets no ramp, which the fit refuses.
 .param code = @CODE@
-.param ramp = {code == 30 ? 12m : code == 24 ? 24m : code == 18 ? 48m : 0}
+.param ramp = {code == 30 ? 18m : code == 24 ? 36m : code == 18 ? 72m : 0}
 
 vsupply vdd    0 {vdd}
 vcode24 code24 0 {code == 24 ? vdd : 0}

@@ -52,7 +52,7 @@ half a period after ready, and its error is taken against the last 8 periods of 
 | Chirp | en at, us | ready after en, us | Output common mode within 10 mV, us after en | Early gain, dB | Early gain error, dB |
 |---|---|---|---|---|---|
 | 1 | 0.501 | 3.025 | 0.627 | 30.469 | -0.065 |
-| 2 | 53.526 | 3.050 | 0.652 | 30.460 | -0.071 |
+| 2 | 53.526 | 3.050 | 0.652 | 30.460 | -0.072 |
 | 3 | 106.575 | 3.050 | 0.652 | 30.472 | -0.056 |
 | 4 | 159.625 | 3.050 | 0.652 | 30.462 | -0.065 |
 
@@ -68,6 +68,6 @@ cubic term predicts at 1 MHz and 1.0 Vpp differential output (|cubic| A^2/4 with
 
 | Code | gm-R gain | Gain at 1 MHz, dB | Cubic term, 1/V^2 | Input noise, nV/rtHz | Predicted HD3, dBc |
 |---|---:|---:|---:|---:|---:|
-| 30 dB | 17.883 | 30.54 | -0.00842 | 5.79 | -65.6 |
+| 30 dB | 17.883 | 30.54 | -0.00843 | 5.79 | -65.6 |
 | 24 dB | 8.266 | 23.83 | -0.00489 | 11.51 | -70.3 |
 | 18 dB | 4.079 | 17.70 | -0.00293 | 26.16 | -74.7 |

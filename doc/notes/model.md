@@ -22,33 +22,33 @@ The parameters are read at time 0 from the file named by `+model_params=PATH`. A
 |---|---|---|
 | ac.sp | three cores, one per code, each block loaded by the next, 2 pF a side, mixer source | coupling gain (at 1 MHz, corrected for the high-pass), gm-R gain of each code at 1 MHz, filter f0 (90 degree lag) and Q (gain at f0 over DC gain), input noise of each code (.noise, sparse solver) |
 | wake.sp | bba_core from power-down, pd_b and fs from sources, fs released 1.8 us after pd_b, a 20 mV input step in fast-settle and another in run | bias delay and start (tail current through 10 % and 95 %), output common mode in power-down and in run and its settling into 10 mV, fast-settle and run time constants, release step |
-| cubic.sp | bias, gm-R stage and filter at one gain code a run, gates driven about vcm_in by an 8 us ramp over plus and minus 24, 48 or 96 mV differential for the 30, 24 and 18 dB codes | cubic term of each code, from a least-squares cubic over outputs up to 0.6 V |
+| cubic.sp | bias, gm-R stage and filter at one gain code a run, gates driven about vcm_in by an 8 us ramp over plus and minus 36, 72 or 144 mV differential for the 30, 24 and 18 dB codes | cubic term of each code, from a least-squares cubic over outputs up to 0.6 V |
 
 The ac deck checks the run state of every core (pd_b, fs, tail current above 300 uA, gate common mode within 5 mV of vcm_in) and gives no figure otherwise. The script stops on an ngspice error, on an error line in a log and on any missing or non-finite figure. The gm-R gain is taken flat at its 1 MHz value, although it rises by 1.1 to 2.5 % toward 4 MHz, which the model leaves out.
 
-The table below gives the parameters from the model bench runs named in section 3 (all five leaves extracted).
+The table below gives the parameters from `signoff sim signoff/bosbeatamp.toml model --corner tt,ss_cold,ff_hot --samples 0` with the gm-R core degenerated in its lower codes and all five leaves extracted (commit fa57203 with the ramps of the cubic deck at 18, 36 and 72 mV).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| coupling_gain | | 0.9454 | 0.9495 | 0.9394 |
-| coupling_tau_run | us | 8.561 | 10.399 | 6.835 |
+| coupling_gain |  | 0.9458 | 0.9498 | 0.9400 |
+| coupling_tau_run | us | 8.557 | 10.394 | 6.830 |
 | coupling_tau_settle | ns | 28.06 | 31.74 | 24.89 |
-| gmr_gain_30 | | 17.830 | 17.875 | 17.290 |
-| gmr_gain_24 | | 9.151 | 9.170 | 8.903 |
-| gmr_gain_18 | | 4.570 | 4.574 | 4.454 |
-| filter_gain | | 1.9875 | 1.9833 | 1.9898 |
+| gmr_gain_30 |  | 17.883 | 17.912 | 17.291 |
+| gmr_gain_24 |  | 8.266 | 8.238 | 8.134 |
+| gmr_gain_18 |  | 4.079 | 4.075 | 4.033 |
+| filter_gain |  | 1.9875 | 1.9833 | 1.9898 |
 | filter_f0 | MHz | 6.720 | 5.348 | 8.611 |
-| filter_q | | 0.721 | 0.728 | 0.721 |
-| cubic_30 | 1/V^2 | -0.00868 | -0.01413 | -0.00712 |
-| cubic_24 | 1/V^2 | -0.02653 | -0.04880 | -0.01680 |
-| cubic_18 | 1/V^2 | -0.10196 | -0.18726 | -0.06124 |
-| input_noise_30 | nV/rtHz | 5.78 | 5.20 | 6.26 |
-| input_noise_24 | nV/rtHz | 7.28 | 6.66 | 7.80 |
-| input_noise_18 | nV/rtHz | 11.61 | 10.82 | 12.31 |
-| bias_delay | ns | 67.5 | 106.7 | 48.0 |
-| bias_start | us | 0.476 | 0.817 | 0.298 |
+| filter_q |  | 0.721 | 0.728 | 0.721 |
+| cubic_30 | 1/V^2 | -0.00843 | -0.01366 | -0.00697 |
+| cubic_24 | 1/V^2 | -0.00489 | -0.00723 | -0.00468 |
+| cubic_18 | 1/V^2 | -0.00293 | -0.00390 | -0.00335 |
+| input_noise_30 | nV/rtHz | 5.79 | 5.22 | 6.28 |
+| input_noise_24 | nV/rtHz | 11.51 | 10.59 | 12.14 |
+| input_noise_18 | nV/rtHz | 26.16 | 24.05 | 27.48 |
+| bias_delay | ns | 67.6 | 107.0 | 48.2 |
+| bias_start | us | 0.470 | 0.817 | 0.299 |
 | output_cm_run | V | 0.904 | 0.815 | 0.997 |
-| output_cm_settle | us | 0.566 | 0.849 | 0.351 |
+| output_cm_settle | us | 0.553 | 0.850 | 0.342 |
 
 The release step is at most 2.3 uV and the power-down output level at most 2.6 uV at every corner, because these runs hold no mismatch.
 
@@ -56,7 +56,7 @@ The release step is at most 2.3 uV and the power-down output level at most 2.6 u
 
 The model takes the gain, cubic term and input noise of the selected code. The gain and the input noise come from the three cores of ac.sp. The cubic term comes from cubic.sp, which model_params.sh runs once for each code, filling the code into the deck, and fit_params.py fits each code's curve on its own. A code's cubic term gives HD3 = |cubic| A^2/4 at a differential output amplitude A.
 
-The ramp at the gates is 1, 2 and 4 times that of the 30 dB code for the 24 and 18 dB codes, following the 6 dB steps of their gains, so every curve reaches about 1.7 times the 0.5 V peak of full-scale output. The lower codes need the larger ramp because their full-scale input at the gates is larger. The fit stops on a curve that reaches less than 1.2 times full scale, because a shorter curve would give a weaker term. It also stops where the linear gain of a curve lies more than 10 % from the code's gm-R gain times the filter's DC gain from ac.sp, which catches a code tied wrongly or two curves swapped (the three agree within 0.4 % at every corner). An unknown code gets no ramp in the deck, so its fit fails.
+The ramp at the gates is 1, 2 and 4 times that of the 30 dB code for the 24 and 18 dB codes, following the 6 dB steps of their gains, so every curve reaches about 2.5 times the 0.5 V peak of full-scale output. A chain that has lost 4 dB of gain, such as the planted tail mirror fault, still reaches the 1.2 times that the fit needs, so its model moves with the fault and the sequencer bench sees it. The lower codes need the larger ramp because their full-scale input at the gates is larger. The fit stops on a curve that reaches less than 1.2 times full scale, because a shorter curve would give a weaker term. It also stops where the linear gain of a curve lies more than 10 % from the code's gm-R gain times the filter's DC gain from ac.sp, which catches a code tied wrongly or two curves swapped (the three agree within 0.4 % at every corner). An unknown code gets no ramp in the deck, so its fit fails.
 
 The three codes run as three decks one after another. One deck holding the three chains took about twice the processor time: 12.5 s against 6.9 s for three decks at tt, and 63 s against 26 s at ss_cold (ngspice run directly on the decks with signoff's start-up file and the sign-off header of each corner). Inside the model bench the three cubic decks take 8.3 s at tt, 23.7 s at ss_cold and 5.7 s at ff_hot, where the one deck of the 30 dB code took 1.8 s at tt.
 
@@ -108,3 +108,5 @@ Only the 1 MHz gain of the 30 dB code is held to a limit. As a further check, th
 
 **Cubic term of the 30 dB code on every code.** The model applied the 30 dB code's term to every code, although the static curves at tt give -0.0265 and -0.102 1/V^2 for the 24 and 18 dB codes against -0.0087 for the 30 dB code, so the model understated the HD3 of the lower codes by 9.7 and 21.4 dB (-55.6 and -43.9 dBc at 1.0 Vpp from the new terms, against -55.8 and -44.0 dBc in the HD3 swing record). Each code now has its own cubic term, from its own deck.
 
+
+**Cubic ramp too short for a faulted chain.** With ramps of 12, 24 and 48 mV at each gate, the planted tail mirror fault (tail halved, 30 dB code about 4.3 dB lower) left the 30 dB curve at 0.517 V, short of the 1.2 times full scale that the fit needs. model_params.sh then failed inside the sequencer bench, which gave no figure instead of counting the fault's gain errors, and the sign-off's fault check read that as a fault not caught (clean-clone CI run of commit fa57203). The ramps were raised to 18, 36 and 72 mV, which reach about 2.5 times full scale on a sound chain. The cubic terms at tt moved by less than 0.1% (-0.00843 against -0.00842 1/V^2 for the 30 dB code).
