@@ -221,7 +221,9 @@ schematic unless a row says otherwise.
        in it, took 34 processor-minutes and 5.8 minutes on 8 cores. With
        all five leaves drawn and five more analog configurations, the
        clean-clone run of commit e2f7ffe took 119 processor-minutes and
-       22.7 minutes, within the 150 processor-minute budget. The comparison
+       22.7 minutes, within the 150 processor-minute budget. With the rows of
+       the lower gain codes and their fault, the clean-clone run of commit
+       a394756 took 86.8 processor-minutes and 16.0 minutes. The comparison
        runs of each shortened bench are in the testbench notes.
    * - 19
      - The I/Q gain match (0.1 dB over 10 samples) fails at today's sizes.

@@ -24,23 +24,23 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit e2f7ffe, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench all five leaves are simulated from their extracted layouts (Magic, capacitance only, fingers and MIM units merged under the schematic's device names), the levels above them from SPICE with estimated wire loads between blocks, and the kit's tie cells, buffers and the sequencer's gate view from the kit's SPICE netlists. signoff labels the rows of benches that hold those kit cells "met on the schematic", and names the kit cells in a note.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit a394756, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench all five leaves are simulated from their extracted layouts (Magic, capacitance only, fingers and MIM units merged under the schematic's device names), the levels above them from SPICE with estimated wire loads between blocks, and the kit's tie cells, buffers and the sequencer's gate view from the kit's SPICE netlists. signoff labels the rows of benches that hold those kit cells "met on the schematic", and names the kit cells in a note.
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
-| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.19 to 30.55 dB | ff_hot, ss_cold | ac | extracted leaves |
-| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.22 dB | ff_hot | ac | extracted leaves |
-| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.95 dB | ss_cold | ac | extracted leaves |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.26 nV/rtHz | ff_hot | noise | extracted leaves |
-| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -61.3 dBc | ss_cold | hd3 | extracted leaves |
-| HD3, mismatch samples | at most -55 dBc | -64.9 dBc | tt sample 4 | hd3 | extracted leaves |
-| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.173 dB | ss_cold | leakage | extracted leaves |
-| Output offset 3 us after en, from final | within 5 mV | 0.067 mV (0.59 mV over samples) | ff_hot, tt sample 9 | wakeup | extracted leaves |
-| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0075 dB (0.012 dB over samples) | ss_cold, tt sample 1 | wakeup | extracted leaves |
-| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.296 mA | tt | supply | extracted leaves, gate view |
-| Power-down current, clock stopped | at most 2 uA | 0.199 uA | ff_hot | supply | extracted leaves, gate view |
-| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.19 to 30.55 dB | ff_hot, ss_cold | function | extracted leaves |
-| Phase margin, gm-R common-mode loop | at least 45 deg | 70.7 deg | ff_hot | loops | extracted leaves |
+| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.20 to 30.57 dB | ff_hot, ss_cold | ac | extracted leaves |
+| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.23 dB | ff_hot | ac | extracted leaves |
+| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.92 dB | ss_cold | ac | extracted leaves |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.28 nV/rtHz | ff_hot | noise | extracted leaves |
+| HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -61.6 dBc | ss_cold | hd3 | extracted leaves |
+| HD3, mismatch samples | at most -55 dBc | -65.2 dBc | tt sample 4 | hd3 | extracted leaves |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.169 dB | ss_cold | leakage | extracted leaves |
+| Output offset 3 us after en, from final | within 5 mV | 0.067 mV (0.58 mV over samples) | ff_hot, tt sample 9 | wakeup | extracted leaves |
+| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0067 dB (0.014 dB over samples) | ss_cold, tt sample 2 | wakeup | extracted leaves |
+| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.297 mA | tt | supply | extracted leaves, gate view |
+| Power-down current, clock stopped | at most 2 uA | 0.200 uA | ff_hot | supply | extracted leaves, gate view |
+| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.19 to 30.57 dB | ff_hot, ss_cold | function | extracted leaves |
+| Phase margin, gm-R common-mode loop | at least 45 deg | 70.5 deg | ss_cold | loops | extracted leaves |
 | Phase margin, filter loop | at least 45 deg | 80.0 deg | ss_cold | loops | extracted leaves |
 | Phase margin, OTA common-mode loop | at least 45 deg | 68.0 deg | ff_hot | loops | extracted leaves |
 | Bias start-up, from en or a supply ramp | at most 3.0 us | 0.38 us | ss_cold | startup | extracted bias |
@@ -51,21 +51,34 @@ The table below gives each binding row of the specification with its worst figur
 | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.230 ns | fast library | flow | routed sequencer |
 | Routing and antenna violations | none | 0 | | flow | routed sequencer |
 
+The 24 and 18 dB codes get their gain from switched degeneration of the gm-R pair, and the project's own configuration holds them to the band and the distortion of the 30 dB code. The same run gives the figures below.
+
+| Row of the lower codes | Limit | Worst figure | At | Bench |
+|---|---|---|---|---|
+| Gain at 1 MHz, 24 dB code | 22.5 to 25.5 dB | 23.82 to 23.99 dB | ff_hot, tt | ac |
+| Gain at 100 kHz and 4 MHz, 24 dB code, relative to its 1 MHz gain | within 3 dB | -0.23 and -0.92 dB | ff_hot, ss_cold | ac |
+| Gain at 1 MHz, 18 dB code | 16.5 to 19.5 dB | 17.80 to 17.92 dB | ff_hot, tt | ac |
+| Gain at 100 kHz and 4 MHz, 18 dB code, relative to its 1 MHz gain | within 3 dB | -0.24 and -0.92 dB | ff_hot, ss_cold | ac |
+| HD3 at 1 MHz, 1.0 Vpp, 24 dB code | at most -55 dBc | -66.9 dBc | ss_cold | hd3 |
+| HD3 at 1 MHz, 1.0 Vpp, 18 dB code | at most -55 dBc | -71.2 dBc | ss_cold | hd3 |
+| HD3 at 1 MHz, 1.0 Vpp, 24 dB code, at 1.62 V and 85 C | at most -55 dBc | -61.4 dBc | ff_hot moved | hd3 |
+| HD3 at 1 MHz, 1.0 Vpp, 18 dB code, at 1.62 V and 85 C | at most -55 dBc | -62.1 dBc | ff_hot moved | hd3 |
+
 The locked corners never pair low supply with heat, where the gm-R cascodes have the least room, so the project's own configuration also runs each locked corner moved to 1.62 V and 85 C. The same run gives the figures below.
 
 | Row at 1.62 V and 85 C | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz | 28.5 to 31.5 dB | 29.73 to 30.57 dB | ff_hot, ss_cold moved | ac |
+| Gain at 1 MHz | 28.5 to 31.5 dB | 29.69 to 30.58 dB | ff_hot, ss_cold moved | ac |
 | Gain at 100 kHz, relative | within 3 dB | -0.23 dB | ff_hot moved | ac |
-| Gain at 4 MHz, relative | within 3 dB | -1.22 dB | ss_cold moved | ac |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.55 nV/rtHz | ss_cold moved | noise |
-| HD3 at 1 MHz, 1.0 Vpp | at most -55 dBc | -59.1 dBc | ff_hot moved | hd3 |
+| Gain at 4 MHz, relative | within 3 dB | -1.18 dB | ss_cold moved | ac |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.58 nV/rtHz | ss_cold moved | noise |
+| HD3 at 1 MHz, 1.0 Vpp | at most -55 dBc | -59.2 dBc | ff_hot moved | hd3 |
 
-The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. signoff reports every row that binds there as met. The gain at 1 MHz spans 29.92 to 31.01 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.28 dB at 4 MHz and 6.50 nV/rtHz of noise (ff with high R and C), and -60.2 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C).
+The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. signoff reports every row that binds there as met. The gain of the 30 dB code at 1 MHz spans 29.88 to 31.08 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.25 dB at 4 MHz and 6.50 nV/rtHz of noise (ff with high R and C), and -60.3 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C). The lower codes read 23.55 to 24.32 dB and 17.61 to 18.09 dB at 1 MHz, and -62.9 dBc of HD3 at worst (24 dB code, sf at 1.62 V and 85 C).
 
-The HD3 stretch row is met at every locked corner (-61.3 dBc at ss_cold against -60). The noise stretch row is not (6.26 nV/rtHz at ff_hot against 5). The four planted faults are caught: the start-up branch on the wrong gate (in the schematic and the layout script of bba_bias) by the startup bench, the pair finger on the wrong drain by LVS, and the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench.
+The HD3 stretch row is met at every locked corner (-61.6 dBc at ss_cold against -60). The noise stretch row is not (6.28 nV/rtHz at ff_hot against 5). The five planted faults are caught: the start-up branch on the wrong gate (in the schematic and the layout script of bba_bias) by the startup bench, the pair finger on the wrong drain by LVS, the 18 dB code's degeneration switch driven from the 24 dB control by the 18 dB gain row (-5.9 dB at ff_hot), and the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench.
 
-The datasheet, `doc/datasheet.md`, gives the figures over the three corners with the curves, HD3 against output swing for each code, the wake-up timeline, the model's chirp records, the crossed-corner table and the layout.
+The datasheet, `doc/datasheet.md`, gives the figures over the three corners with the curves, HD3 and noise of each code, the wake-up timeline, the model's chirp records, the leakage amplitude for a 1 dB gain drop, the crossed-corner table and the layout. Every code keeps -55 dBc of HD3 beyond 1.2 Vpp of output swing at the three corners, and beyond 1.19 Vpp at 1.62 V and 85 C (`make swing`). A leakage tone of 69.2 mVpp lowers the 1 MHz gain of a full-scale beat by 1 dB at ss_cold, and 76 to 90 mVpp at the other corners and for a small beat (`make leakage-sweep`).
 
 Every leaf is drawn in Magic by its own script in `layout/`, and has its own configuration of kind analog, `signoff/CELL.toml`, which includes its locked limits, lists the leaves that its row's bench holds and runs that bench at the three corners. In the same run each of the five ends SIGNOFF PASS, with no DRC violation in Magic or KLayout and an LVS match for each leaf it lists. The leaves and their rows are listed below.
 
@@ -73,11 +86,11 @@ Every leaf is drawn in Magic by its own script in `layout/`, and has its own con
 |---|---|---|---|---|---|
 | bba_bias | 14,572 um2 | 55 devices, 8 ports | bias start-up, at most 3.0 us | startup | 0.38 us at ss_cold |
 | bba_coupling | 162,644 um2 | 33 devices, 9 ports | wake-up offset, within 5 mV | wakeup | 0.067 mV at ff_hot |
-| bba_gmr | 17,032 um2 | 39 devices, 12 ports | gain at 1 MHz, 28.5 to 31.5 dB | ac | 30.19 to 30.55 dB |
-| bba_filter_rc | 4,633 um2 | 20 devices, 7 ports | gain at 4 MHz relative to 1 MHz, within 3 dB | ac | -0.95 dB at ss_cold |
+| bba_gmr | 19,375 um2 | 47 devices, 12 ports | gain at 1 MHz, 28.5 to 31.5 dB | ac | 30.20 to 30.57 dB |
+| bba_filter_rc | 4,633 um2 | 20 devices, 7 ports | gain at 4 MHz relative to 1 MHz, within 3 dB | ac | -0.92 dB at ss_cold |
 | bba_ota | 4,263 um2 | 38 devices, 11 ports | filter loop phase margin, at least 45 deg | loops | 80.0 deg at ss_cold |
 
-The coupling network holds the two 79 pF MIM arrays and takes 80% of the 203,144 um2 of the five leaves. Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees, against budgets of 0.3 dB, 2 dB and 5 degrees (the drawn-chain notes, `doc/notes/layout.md`).
+The coupling network holds the two 79 pF MIM arrays and takes 79% of the 205,487 um2 of the five leaves. Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees, against budgets of 0.3 dB, 2 dB and 5 degrees (the drawn-chain notes, `doc/notes/layout.md`). The gm-R core, redrawn for the switched degeneration, moves the 4 MHz gain by at most 0.058 dB and HD3 by at most 0.08 dB against its schematic (gm-R notes).
 
 ![The five drawn leaves](doc/plots/bba_chain_layout.png)
 
@@ -87,9 +100,9 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 ![Wake-up from power-down and a 1 MHz tone at tt](doc/plots/wakeup_tt.png)
 
-The 24 and 18 dB codes give 24.43 to 24.76 dB and 18.41 to 18.72 dB at 1 MHz over the locked corners (ac bench). The macro draws 1.296 mA at tt (supply bench). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 9.0 mV, the wake-up offset reaches 1.21 mV and HD3 -64.5 dBc.
+The macro draws 1.297 mA at tt (supply bench). The lower codes are noisier than the 30 dB code, at 11.5 and 26.2 nV/rtHz at 1 MHz and tt for the 24 and 18 dB codes (noise bench with `--at gain_code`, datasheet section 6). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 9.7 mV, the wake-up offset reaches 1.23 mV and HD3 -64.9 dBc.
 
-The clean-clone `.ci/run` of commit e2f7ffe took 22.7 minutes of wall time on 8 cores and 119 processor-minutes (117.7 user, 1.7 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 892 s, that of `signoff/bba_coupling.toml` 211 s, and each of the other four leaf configurations 19 to 88 s. The bench times that `make check` prints for the macro were 2,513 s over the 13 wakeup runs, 958 s over 3 supply runs, 753 s over 3 function runs, 663 s over 3 leakage runs, 426 s over 16 hd3 runs, 146 s for the flow, 119 s over 3 model runs and 28 s for the sequencer bench, with the three planted faults of the macro 146 s in all, their builds included, and every other bench under 75 s in all. The wake-up bench of `signoff/bba_coupling.toml` added 577 s over its 3 runs. With the four leaves drawn the CI takes about three times the 36 processor-minutes that it took with only bba_gmr drawn, most of it in the transient benches of the whole macro. On a 2-core machine it should take about an hour.
+The clean-clone `.ci/run` of commit a394756 took 16.0 minutes of wall time on 8 cores and 86.8 processor-minutes (85.3 user, 1.5 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 609 s, that of `signoff/bba_coupling.toml` 120 s, and each of the other four leaf configurations 16 to 76 s. The bench times that `make check` prints for the macro were 1,666 s over the 13 wakeup runs, 643 s over 3 supply runs, 559 s over 28 hd3 runs, 524 s over 3 leakage runs, 414 s over 3 function runs, 101 s over 3 model runs, 97 s for the flow and 31 s for the sequencer bench, with the four planted faults of the macro 143 s in all, their builds included, and every other bench under 65 s in all. The wake-up bench of `signoff/bba_coupling.toml` added 322 s over its 3 runs. The rows of the lower codes added 12 hd3 runs (about 4 processor-minutes) and their fault 31 s. On a 2-core machine the CI should take about 45 minutes.
 
 ## 3. Use
 
@@ -145,7 +158,7 @@ The input must be quiet from en until ready, because a signal present when the f
 | `model/` | the real-number model, its block simulations and parameter fit, its bench, and the chirp records |
 | `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches run by `signoff` |
-| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, flow report, crossing, mismatch and swing records, datasheet table, plots and layout views |
+| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, flow report, crossing, mismatch, swing and leakage sweep records, datasheet table, plots and layout views |
 | `tb/` | the sequencer's self-checking testbench around the model, its bench command and the Icarus reset test |
 | `tests/` | unit tests of the measurement scripts, planted faults |
 | `design/pair_sizing/` | the input pair sizing runs |
