@@ -20,6 +20,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import tone  # noqa: E402
 from tone import MeasureError  # noqa: E402
+from fit_params import highpass_gain, lowpass_gain  # noqa: E402
 
 VECTORS = 6
 OUTPUT, COMMON, BEAT, LEAKAGE, ENABLE, READY = range(VECTORS)
@@ -240,10 +241,8 @@ def predicted_hd3(cubic, amplitude=FULL_SCALE):
 
 def chain_gain_db(params, code, freq=BENCH_FREQ):
     """Gain of the model's chain at freq for a code, from its parameters."""
-    product = 2 * math.pi * freq * params["coupling_tau_run"]
-    highpass = product / math.hypot(1.0, product)
-    ratio = freq / params["filter_f0"]
-    lowpass = params["filter_gain"] / math.hypot(1.0 - ratio * ratio, ratio / params["filter_q"])
+    highpass = highpass_gain(freq, params["coupling_tau_run"])
+    lowpass = params["filter_gain"] * lowpass_gain(freq, params["filter_f0"], params["filter_q"])
     return tone.decibels(params["coupling_gain"] * highpass * params[f"gmr_gain_{code}"] * lowpass)
 
 
