@@ -350,3 +350,27 @@ records: all venv
 	@mkdir -p doc/plots
 	$(BUILD)/venv/bin/python model/plot_records.py $(RECORDS)/chirp.txt $(RECORDS)/train.txt \
 	    $(RECORDS)/spectrum.txt $(RECORD_CORNER) doc/plots
+
+# ------------------------------------------------------------------------------
+# Held values against track time, recorded in doc/track_sweep.md
+# ------------------------------------------------------------------------------
+
+TRACK_SWEEP   := $(BUILD)/track_sweep
+TRACK_RECORD  ?= doc/track_sweep.md
+TRACK_CORNERS ?= tt,ss_cold,ff_hot
+TRACK_TIMES   ?= 12.5,25,50
+TRACK_MAKE    := make track-sweep$(if $(filter file,$(origin TRACK_CORNERS)),, TRACK_CORNERS=$(TRACK_CORNERS))$(if $(filter file,$(origin TRACK_TIMES)),, TRACK_TIMES=$(TRACK_TIMES))
+
+.PHONY: track-sweep
+# The adc_load bench runs at each corner and track time (ns), JOBS runs at a
+# time. The bench has no rows of its own, so the status of signoff sim is only
+# printed, and the record marks a run without figures as failed, which then
+# fails the target. The log stands beside the --out folder, which signoff
+# refuses to share.
+track-sweep: all
+	@rm -rf $(TRACK_SWEEP) $(TRACK_SWEEP).log && mkdir -p $(BUILD); \
+	command="signoff sim $(CONFIG) adc_load --corner $(TRACK_CORNERS) --samples 0 --at track_ns=$(TRACK_TIMES) -j $(JOBS) --out $(TRACK_SWEEP)"; \
+	echo "$$command"; $$command > $(TRACK_SWEEP).log 2>&1; echo "  exit $$?, see $(TRACK_SWEEP).log"; \
+	python3 scripts/track_sweep.py $(TRACK_SWEEP) --corners $(TRACK_CORNERS) --tracks $(TRACK_TIMES) \
+	    --output $(TRACK_RECORD) --command "$(TRACK_MAKE)" \
+	    --note "The runs were made by $$command, with the five leaves extracted, the 30 dB code and 1.0 Vpp differential output at 1 MHz. The ADC of the bench holds 2 pF a side through a 100 ohm switch and returns it to vdd/2 in a cut-off phase of 25 ns, so the clock period is the track time and 25 ns. Each figure is fitted to the differential values held where the track switch opens, from 6 to 9 us, and the gain is taken against the macro's differential input."

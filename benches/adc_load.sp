@@ -7,8 +7,8 @@ bosbeatamp adc_load: values held by the sampling ADC at 1 MHz and 1.0 Vpp differ
 .include mixer.spice
 .include adc_sampler.spice
 
-* gain code as the hd3 bench, and the ADC's track time, swept by make track-sweep
-.param swing=1.0 gain_code=30 track_time=25n
+* gain code as the hd3 bench, and the ADC's track time in ns, swept by make track-sweep
+.param swing=1.0 gain_code=30 track_ns=25
 .csparam swing_vpp={swing}
 
 * ------------------------------------------------------------------------------
@@ -28,7 +28,7 @@ vcode24   code24 0 {gain_code == 24 ? vdd : 0}
 vcode18   code18 0 {gain_code == 18 ? vdd : 0}
 xcore     vdd 0 inp inn outp outn pd_b fs code24 code18 bba_core_run_code
 
-xclock vdd 0 track reset adc_clock track_time={track_time}
+xclock vdd 0 track reset adc_clock track_time={track_ns*1e-9}
 xadc   vdd 0 outp outn track reset holdp holdn adc_sampler
 
 .control
