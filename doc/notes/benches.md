@@ -93,3 +93,58 @@ The first trial of the sweep wrote the log of `signoff sim` into the folder give
 
 ## Leakage sweep across the outputs' saturation
 In the trial the small beat's drop rose from 0.77 dB at 80 mVpp to 50.8 dB at 160 mVpp, where the leakage step drives the outputs to the supply. Linear interpolation over so steep a rise gives little more than the lower point (80.4 mVpp), so the sweep's amplitudes are spaced 10 mVpp apart from 40 to 100 mVpp, with 120 mVpp above them.
+
+## Held values of the sampling ADC
+The outputs drive a sampling ADC, whose capacitors are reset between samples, so the adc_load bench replaces the static 2 pF of the other benches with the ADC's sampling network (`benches/adc_sampler.spice`, subcircuits adc_sampler and adc_clock). The core is bba_core_run_code held in its run state at the 30 dB code (`gain_code` as in the hd3 bench), behind the mixer's LTI equivalent. The 1 MHz tone is scaled from a 1 MHz `.ac`, taken with the ADC tracking, for 1.0 Vpp differential at the outputs. The transient runs to 9.1 us, and the figures come from 6 to 9 us, after the high-pass has settled as in the hd3 bench. As in the hd3 bench, the deck writes no waveform where the core is not in its run state, and then gives no figure.
+
+The ADC is modelled with the values below.
+
+| Part | Value |
+|---|---|
+| Sampling capacitor, each side | 2 pF |
+| Track switch, each side | 100 ohm, closed while the track phase is high |
+| Reset, each side | 100 ohm to vdd/2, closed while the reset phase is high |
+| Track time | `track_ns`, 25 ns by default |
+| Cut-off phase | 25 ns at every track time, so the period is the track time and 25 ns (50 ns, 20 MHz, by default) |
+| Phase edges | 150 ps rise and fall, linear |
+| Gap between track and reset | 1 ns before and after the reset phase |
+| Phase levels | vss and vdd |
+
+Each switch is a B-source conductance proportional to its phase voltage over vdd, so a switch opens and closes over the 150 ps of its phase edge. The corners of the phase pulses are breakpoints, and ngspice then steps at 10 to 60 ps through every edge and the first 0.3 ns of the charge step that follows a track start, and at up to 2 ns elsewhere.
+
+The figures are fitted by scripts/held.py from the wrdata file of the run. The held value of a sample is the differential voltage on the two capacitors where the falling track clock passes 10% of its swing, after which the switch keeps less than a tenth of its conductance. The sample instants come from the clock in the file. The fit takes a constant, a linear drift and harmonics 1 to 5 of 1 MHz by least squares at those instants.
+
+| Figure | Meaning |
+|---|---|
+| hd3_dbc | Third harmonic of the held values against their fundamental |
+| gain_db | Fundamental of the held values against the fundamental of the macro's differential input (inp - inn, behind the mixer), fitted at the same instants, defined as ac.gain_1mhz_db is |
+| cm_excursion_mv | Peak-to-peak of the output common mode, (outp + outn)/2, over every simulated point from 6 to 9 us, the charge steps included |
+| input_step_mv | Largest distance of the OTA's differential input (sp - sn of bba_filter) from its value 0.5 ns before the midpoint of a rising track clock, over the 5 ns that follow, taken over every track phase that ends in the window |
+| held_vpp | Twice the fundamental amplitude of the held values |
+| held_samples | Number of held values fitted (60 at 25 ns of track) |
+
+The fit gives no figure where the file is missing or holds a line that does not parse, where the clock has no edges, where a track phase in the window has no start or lasts less than 90% of the median phase, where the run ends before the window, where a clock period of the window holds no sample, or where the window holds fewer than 24 samples or three periods of the tone.
+
+A run at tt took 62 s of wall time with one thread (`signoff sim signoff/bosbeatamp.toml adc_load --corner tt --samples 0`), and wrote 15,787 points. The other corners took 57 to 59 s, and the schematic run 41 s.
+
+The table below gives the figures of the bench on the extracted leaves (`signoff sim signoff/bosbeatamp.toml adc_load --corner tt,ss_cold,ff_hot --samples 0`, then with `--at temp=85 --at vdd=1.62`), and of one schematic run at tt (`--schematic`). The last column is ac.gain_1mhz_db of the ac bench at the same corner on the extracted leaves.
+
+| Corner | Netlist | hd3_dbc | gain_db | cm_excursion_mv | input_step_mv | ac.gain_1mhz_db |
+|---|---|---:|---:|---:|---:|---:|
+| tt | extracted leaves | -54.81 | 30.622 | 61.6 | 272.1 | 30.535 |
+| ss_cold | extracted leaves | -48.86 | 30.653 | 71.2 | 283.8 | 30.575 |
+| ff_hot | extracted leaves | -63.65 | 30.288 | 54.5 | 256.9 | 30.196 |
+| tt at 1.62 V, 85 C | extracted leaves | -53.32 | 30.299 | 62.6 | 271.4 | 30.221 |
+| ss_cold at 1.62 V, 85 C | extracted leaves | -49.86 | 30.650 | 62.9 | 284.0 | 30.584 |
+| ff_hot at 1.62 V, 85 C | extracted leaves | -57.89 | 29.774 | 60.6 | 255.1 | 29.687 |
+| tt | schematic | -55.50 | 30.663 | 65.5 | 297.8 | |
+
+The gain of the held values reads 0.07 to 0.09 dB above the small-signal gain at every corner.
+
+`make track-sweep` runs the bench at the three locked corners and at track times of 12.5, 25 and 50 ns (`--at track_ns=...`, JOBS runs at a time), and scripts/track_sweep.py writes the HD3 and gain of the held values into doc/track_sweep.md. A run that gave no figures is written as failed, and the target then fails. Its first run, on the extracted leaves with two runs at a time, gave no failed run and read HD3 of -47.6, -54.8 and -58.6 dBc at tt for 12.5, 25 and 50 ns of track, -45.8, -48.9 and -58.4 dBc at ss_cold, and -50.2, -63.7 and -59.2 dBc at ff_hot. The runs at 25 ns repeat the figures of the table above to the last printed digit. At 50 ns the design review (R24) gives -59.2 and -61.4 dBc at tt and ss_cold, without stating the clock period. Here the cut-off phase stays at 25 ns, so 50 ns of track runs at a 75 ns period. At ff_hot HD3 is worse at 50 ns than at 25 ns, which was not looked into further.
+
+## Held-value HD3 of the class-A output stage
+With the ADC in place of the static 2 pF, the held values of today's design read -54.8 dBc of HD3 at tt and -48.9 dBc at ss_cold (extracted leaves), against -55 dBc for the static load's row, and -53.3 and -49.9 dBc moved to 1.62 V and 85 C. Every track start meets a capacitor at vdd/2, and the class-A second stage sinks only its 100 uA while it takes back up to 0.5 pC a side within the 25 ns of track. The charge step also reaches the OTA's input, where it reads 255 to 284 mV differential over the corners, above the 0.14 to 0.21 V estimated in the design review (R28). The fix is the output stage of the bosbeatamp architecture, section 11, step 3, which must take the step back linearly within the track time. The bench has no rows yet, so no limit is missed in sign-off.
+
+## Test records of the held-value fit
+The first synthetic record of the fit's tests placed its clock edges at floating-point multiples of the period, and some edges fell on the wrong side of a cycle boundary, so the fit refused the record as not sampled in every clock period. The record's times are now whole picoseconds.
