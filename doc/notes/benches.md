@@ -125,7 +125,7 @@ The figures are fitted by scripts/held.py from the wrdata file of the run. The h
 
 The fit gives no figure where the file is missing or holds a line that does not parse, where the clock has no edges, where a track phase in the window has no start or lasts less than 90% of the median phase, where the run ends before the window, where a clock period of the window holds no sample, or where the window holds fewer than 24 samples or three periods of the tone.
 
-A run at tt took 62 s of wall time with one thread (`signoff sim signoff/bosbeatamp.toml adc_load --corner tt --samples 0`), and wrote 15,787 points. The other corners took 57 to 59 s, and the schematic run 41 s.
+A run at tt took 59 s of wall time and 57.7 s of user time with one thread, from `/usr/bin/time` around `signoff sim signoff/bosbeatamp.toml adc_load --corner tt --samples 0`, and wrote 15,787 points. Three at a time, the runs of the table below took 57 to 62 s each by the file times of their run folders, and the schematic run alone took 41 s.
 
 The table below gives the figures of the bench on the extracted leaves (`signoff sim signoff/bosbeatamp.toml adc_load --corner tt,ss_cold,ff_hot --samples 0`, then with `--at temp=85 --at vdd=1.62`), and of one schematic run at tt (`--schematic`). The last column is ac.gain_1mhz_db of the ac bench at the same corner on the extracted leaves.
 
