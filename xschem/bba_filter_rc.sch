@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {================================================================
-bba_filter_rc.sch   Multiple-feedback low-pass network
+bba_filter_rc.sch   Multiple-feedback low-pass and kickback network
 ================================================================} -40 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -40 0 0 0 {name=p1 lab=xp}
 C {devices/ipin.sym} -40 40 0 0 {name=p2 lab=xn}
 C {devices/opin.sym} -40 80 0 0 {name=p3 lab=sp}
 C {devices/opin.sym} -40 120 0 0 {name=p4 lab=sn}
-C {devices/iopin.sym} -40 160 0 0 {name=p5 lab=outp}
-C {devices/iopin.sym} -40 200 0 0 {name=p6 lab=outn}
-C {devices/iopin.sym} -40 240 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -40 160 0 0 {name=p5 lab=ota_p}
+C {devices/iopin.sym} -40 200 0 0 {name=p6 lab=ota_n}
+C {devices/iopin.sym} -40 240 0 0 {name=p7 lab=outp}
+C {devices/iopin.sym} -40 280 0 0 {name=p8 lab=outn}
+C {devices/iopin.sym} -40 320 0 0 {name=p9 lab=vss}
 T {Positive half} 240 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 240 0 0 0 {name=R1PA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l1 sig_type=std_logic lab=xp}
@@ -40,7 +42,7 @@ C {devices/lab_pin.sym} 1680 30 0 0 {name=l14 sig_type=std_logic lab=r2pc}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2040 0 0 0 {name=R2PD W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2040 -30 0 0 {name=l16 sig_type=std_logic lab=r2pc}
-C {devices/lab_pin.sym} 2040 30 0 0 {name=l17 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2040 30 0 0 {name=l17 sig_type=std_logic lab=ota_n}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=R3PA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l19 sig_type=std_logic lab=mp}
@@ -54,7 +56,7 @@ C {devices/lab_pin.sym} 2760 30 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2740 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 0 0 0 {name=C2P model=cap_mim_m3_1 W=16.51 L=16.51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -30 0 0 {name=l25 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 3120 30 0 0 {name=l26 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 3120 30 0 0 {name=l26 sig_type=std_logic lab=ota_n}
 T {C2 0.55 pF} 3090 50 0 0 0.2 0.2 {}
 T {Negative half} 240 210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 240 300 0 0 {name=R1NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
@@ -82,7 +84,7 @@ C {devices/lab_pin.sym} 1680 330 0 0 {name=l40 sig_type=std_logic lab=r2nc}
 C {devices/lab_pin.sym} 1660 300 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2040 300 0 0 {name=R2ND W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2040 270 0 0 {name=l42 sig_type=std_logic lab=r2nc}
-C {devices/lab_pin.sym} 2040 330 0 0 {name=l43 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2040 330 0 0 {name=l43 sig_type=std_logic lab=ota_p}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=R3NA W=1.41 L=42.18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l45 sig_type=std_logic lab=mn}
@@ -96,7 +98,7 @@ C {devices/lab_pin.sym} 2760 330 0 0 {name=l49 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2740 300 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 300 0 0 {name=C2N model=cap_mim_m3_1 W=16.51 L=16.51 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 270 0 0 {name=l51 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 3120 330 0 0 {name=l52 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3120 330 0 0 {name=l52 sig_type=std_logic lab=ota_p}
 T {C2 0.55 pF} 3090 350 0 0 0.2 0.2 {}
 T {Shared} 240 510 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 600 0 0 {name=C1A model=cap_mim_m3_1 W=18.96 L=18.96 MF=1 spiceprefix=X}
@@ -109,3 +111,22 @@ C {devices/lab_pin.sym} 600 570 0 0 {name=l55 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l56 sig_type=std_logic lab=mp}
 T {plates swapped to balance
 the bottom plate} 570 650 0 0 0.2 0.2 {}
+T {Kickback network, outside the loop} 240 810 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 240 900 0 0 {name=RKP W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l57 sig_type=std_logic lab=ota_p}
+C {devices/lab_pin.sym} 240 930 0 0 {name=l58 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 220 900 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RKN W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l60 sig_type=std_logic lab=ota_n}
+C {devices/lab_pin.sym} 600 930 0 0 {name=l61 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 580 900 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {1k, with CK a pole near
+17 MHz while the ADC tracks} 210 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 900 0 0 {name=CKP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 960 870 0 0 {name=l63 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 960 930 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 900 0 0 {name=CKN model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 870 0 0 {name=l65 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1320 930 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {7.3 pF holds the pin within
+a fifth of the ADC step} 930 950 0 0 0.2 0.2 {}

@@ -128,21 +128,22 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l48 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l49 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M7P W=20 L=0.5 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M7P W=12 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 0 {name=l51 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 940 600 0 1 {name=l52 sig_type=std_logic lab=cm_i}
+C {devices/lab_pin.sym} 940 600 0 1 {name=l52 sig_type=std_logic lab=g7p}
 C {devices/lab_pin.sym} 980 630 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {10x MD} 930 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 600 0 0 {name=M7N W=20 L=0.5 nf=10 mult=1
+T {class-AB sink, gate driven
+from o1p through CGP} 930 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 600 0 0 {name=M7N W=12 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 570 0 0 {name=l55 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1300 600 0 1 {name=l56 sig_type=std_logic lab=cm_i}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l56 sig_type=std_logic lab=g7n}
 C {devices/lab_pin.sym} 1340 630 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1340 600 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1680 600 0 0 {name=RZP W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
@@ -301,3 +302,40 @@ C {devices/lab_pin.sym} 3140 1170 0 0 {name=l135 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 3100 1200 0 1 {name=l136 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 3140 1230 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3140 1200 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {Class-AB sink drive} 240 1410 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1500 0 0 {name=M8P W=8 L=0.5 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1470 0 0 {name=l139 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 220 1500 0 1 {name=l140 sig_type=std_logic lab=cm_i}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1500 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M8N W=8 L=0.5 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l143 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 580 1500 0 1 {name=l144 sig_type=std_logic lab=cm_i}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {DC part of the sink on cm_i,
+so the CM loop keeps a direct path;
+M7 + M8 stay 10x MD} 210 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1500 0 0 {name=CGP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1470 0 0 {name=l147 sig_type=std_logic lab=g7p}
+C {devices/lab_pin.sym} 960 1530 0 0 {name=l148 sig_type=std_logic lab=o1p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1500 0 0 {name=CGN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1470 0 0 {name=l149 sig_type=std_logic lab=g7n}
+C {devices/lab_pin.sym} 1320 1530 0 0 {name=l150 sig_type=std_logic lab=o1n}
+T {0.5 pF, about 8x the
+gate of M7} 930 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1500 0 0 {name=RGP W=0.35 L=340 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 1470 0 0 {name=l151 sig_type=std_logic lab=g7p}
+C {devices/lab_pin.sym} 1680 1530 0 0 {name=l152 sig_type=std_logic lab=cm_i}
+C {devices/lab_pin.sym} 1660 1500 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2040 1500 0 0 {name=RGN W=0.35 L=340 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2040 1470 0 0 {name=l154 sig_type=std_logic lab=g7n}
+C {devices/lab_pin.sym} 2040 1530 0 0 {name=l155 sig_type=std_logic lab=cm_i}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {320k, corner near 0.8 MHz} 1650 1550 0 0 0.2 0.2 {}
