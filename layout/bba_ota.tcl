@@ -51,10 +51,11 @@ set row_cmfb [mos_row row_cmfb $nfet 4 0.5 bottom \
     [list {{ctail ctail pc1} {ctail vcs}} {{pc2 ctail pc2} {vcm vcm}} {{pc1 ctail ctail} {vcs ctail}}] \
     {{ctail 0.3 1.0} {pc1 1.5 2.2} {pc2 2.7 3.4}} {{vcs 0.3 0.9} {vcm 1.2 1.8}} {} 0.3]
 
-# Second-stage sinks, alternating
+# Second-stage sinks: class-AB M7 and CMFB M8, each P unit mirrored by an N
+# unit about the axis
 set row_sink [mos_row row_sink $nfet 2 0.5 top \
-    [list [shared_source vss [units_of ABABABABAB {A {outp cm_i} B {outn cm_i}}]]] \
-    {{outn 0.2 0.8} {outp 1.2 1.8}} {{cm_i 0.25 0.85}} {{vss 1.75}} 1.0]
+    [list [shared_source vss [units_of ACBDABCADB {A {outp g7p} B {outn g7n} C {outp cm_i} D {outn cm_i}}]]] \
+    {{outn 0.2 0.8} {outp 1.2 1.8}} {{cm_i 0.25 0.85} {g7p 1.15 1.75} {g7n 2.05 2.65}} {{vss 1.75}} 1.0]
 
 # MD beside them, its gate tied to its drain, with a dummy on the vss side
 set row_diode [mos_row row_diode $nfet 2 0.5 top [list {{vss vss cm_i} {vss cm_i}}] \
@@ -102,10 +103,10 @@ set y_bleed     6.4
 set y_switch    4.3
 set y_pair      12.9
 set y_sink      22.7
-set y_load      31.2
-set y_pmos      33.0
-set y_passive   42.2
-set y_miller    70.9
+set y_load      33.2
+set y_pmos      35.0
+set y_passive   44.2
+set y_miller    72.9
 
 place_row row_tail      $row_tail      [centred $row_tail] $y_tail
 place_row row_reference $row_reference -12.0  $y_reference
@@ -124,13 +125,23 @@ place_row row_inverter  $row_inverter  -16.2  $y_pmos
 # Taps and the n-well
 # ------------------------------------------------------------------------------
 
-set x_edge 23.6
-tap_line p -14.0 9.8 $x_edge 10.3
-tap_line p -$x_edge 20.6 $x_edge 21.1
-tap_line p -$x_edge 40.4 $x_edge 40.9
+# the inner tap lines stop at the core, short of the class-AB columns
+set x_core 23.6
+set x_edge 44.2
+tap_line p -14.0 9.8 $x_core 10.3
+tap_line p -$x_core 20.6 $x_core 21.1
+tap_line p -$x_core 42.4 $x_core 42.9
 
-rect nwell -22.3 27.0 22.3 39.8
-tap_ring n -22.1 27.2 22.1 39.6
+# the lines reach the ring on m1, over the RG snakes
+foreach {y1 y2} {9.8 10.3 20.6 21.1 42.4 42.9} {
+    rect metal1 [expr {$x_core - 0.2}] [expr {$y1 + 0.1}] $x_edge [expr {$y2 - 0.1}]
+    if {$y1 > 10.0} {
+        rect metal1 -$x_edge [expr {$y1 + 0.1}] [expr {0.2 - $x_core}] [expr {$y2 - 0.1}]
+    }
+}
+
+rect nwell -22.3 29.0 22.3 41.8
+tap_ring n -22.1 29.2 22.1 41.6
 
 # ------------------------------------------------------------------------------
 # Passives, the right-hand device of each pair the mirror of the left
@@ -158,6 +169,21 @@ lassign [mim csp 5 5 -20.6 [expr {$y_passive + 3.0}] 0] csp_box - csp_plate
 lassign [mim csn 5 5 13.74 [expr {$y_passive + 3.0}] 1] csn_box - csn_plate
 lassign [mim ccp 17 17 -20.36 $y_miller 0] ccp_box - ccp_plate
 lassign [mim ccn 17 17 1.5 $y_miller 1] ccn_box - ccn_plate
+
+# ------------------------------------------------------------------------------
+# Class-AB drive, one column at each side
+# ------------------------------------------------------------------------------
+
+# RG snakes with both heads at the bottom, g7 on the outer head; CG above,
+# its top plate (g7) taken out on the outer side
+set y_gate_snake 11.0
+set rg_heads {}
+foreach {side x} {p -41.7 n 33.3} {
+    dict set rg_heads $side [resistor rg$side sky130_fd_pr__res_high_po_0p35 \
+        {w 0.35 l 28.561 nx 12 snake 1 guard 0} $x $y_gate_snake]
+}
+lassign [mim cgp 15.5 15.5 -43.3 $y_passive 0] cgp_box - cgp_plate
+lassign [mim cgn 15.5 15.5 26.0 $y_passive 1] cgn_box - cgn_plate
 
 set y_top [expr {[lindex $ccp_box 3] + 1.3}]
 tap_ring p -$x_edge 0 $x_edge $y_top
@@ -310,6 +336,46 @@ foreach side {p n} sign {-1 1} box [list $ccp_box $ccn_box] {
     rect metal3 [expr {min($x, $edge)}] [expr {$y_cc_middle - 0.3}] [expr {max($x, $edge)}] [expr {$y_cc_middle + 0.3}]
 }
 
+# ------------------------------------------------------------------------------
+# Class-AB columns
+# ------------------------------------------------------------------------------
+
+set y_g7p_band [expr {$y_sink + 2 + 0.39 + 1.45}]
+set y_g7n_band [expr {$y_sink + 2 + 0.39 + 2.35}]
+set y_o1_track [expr {$y_top_track + 0.9}]
+foreach side {p n} sign {-1 1} box [list $cgp_box $cgn_box] {
+    lassign [dict get $rg_heads $side] left right
+    set outer [expr {$sign < 0 ? $left : $right}]
+    set inner [expr {$sign < 0 ? $right : $left}]
+    lassign [centre_of $outer] x_gate y_head
+    lassign [centre_of $inner] x_cm
+
+    # g7 from the outer head up the column to the band and the top plate
+    set y_band [set y_g7${side}_band]
+    head_pad g7$side $x_gate $y_head
+    strap g7$side [expr {min(8.0 * $sign, $x_gate + 0.45 * $sign)}] [expr {$y_band - 0.3}] \
+                  [expr {max(8.0 * $sign, $x_gate + 0.45 * $sign)}] [expr {$y_band + 0.3}]
+    set y_exit [plate_exit $x_gate [lindex $box 1] 1]
+    trunk g7$side $x_gate 0.6 [expr {$y_head - 0.25}] $y_exit
+
+    # cm_i from its track to the inner head
+    head_pad cm_i $x_cm $y_head
+    m3_stub $x_cm $y_head 7.7
+    via3_box [expr {$x_cm - 0.2}] 7.8 [expr {$x_cm + 0.2}] 8.2
+
+    # o1 from its track into the bottom plate
+    set x_plate [expr {$sign < 0 ? [lindex $box 2] - 2.0 : [lindex $box 0] + 2.0}]
+    rect metal3 [expr {$x_plate - 0.3}] [expr {$y_o1_track - 0.3}] [expr {$x_plate + 0.3}] [expr {[lindex $box 1] + 1.0}]
+    via3_box [expr {$x_plate - 0.2}] [expr {$y_o1_track - 0.2}] [expr {$x_plate + 0.2}] [expr {$y_o1_track + 0.2}]
+    if {$sign < 0} {
+        track o1p [expr {$x_plate - 0.3}] [expr {$y_o1_track - 0.3}] -12.295 [expr {$y_o1_track + 0.3}]
+        track cm_i [expr {$x_cm - 0.3}] 7.7 -18.5 8.3
+    } else {
+        track o1n 12.295 [expr {$y_o1_track - 0.3}] [expr {$x_plate + 0.3}] [expr {$y_o1_track + 0.3}]
+        track cm_i 10.3 7.7 [expr {$x_cm + 0.3}] 8.3
+    }
+}
+
 draw_trunks
 
 # ==============================================================================
@@ -320,7 +386,7 @@ flatten bba_ota
 load bba_ota
 
 # ports, in the schematic's order
-label_at vdd    metal1 0.0 27.45
+label_at vdd    metal1 0.0 29.45
 label_at vss    metal1 0.0 0.25
 label_at pd_b   metal3 -19.75 16.0
 label_at inp    metal2 0.0 [expr {$y_pair - 0.39 - 0.6}]
