@@ -28,10 +28,10 @@ proc head_stub {head y_track} {
 # its bottom and top heads.
 set units {
     {dummy vss  vss}
-    {R1PA  r1p  xp}    {R1NB  r1n  mn}    {R2PD  r2pc outn}  {R2NA  r2na mn}
+    {R1PA  r1p  xp}    {R1NB  r1n  mn}    {R2PD  r2pc ota_n}  {R2NA  r2na mn}
     {R2PC  r2pc r2pb}  {R2NB  r2na r2nb}  {R3PA  sp   mp}    {R3NA  sn   mn}
     {R3NB  sn   mn}    {R3PB  sp   mp}    {R2NC  r2nc r2nb}  {R2PB  r2pa r2pb}
-    {R2ND  r2nc outp}  {R2PA  r2pa mp}    {R1NA  r1n  xn}    {R1PB  r1p  mp}
+    {R2ND  r2nc ota_p}  {R2PA  r2pa mp}    {R1NA  r1n  xn}    {R1PB  r1p  mp}
     {dummy vss  vss}
 }
 set pitch 2.0
@@ -42,6 +42,7 @@ set unit_length 42.18
 # ------------------------------------------------------------------------------
 
 set y_c2        1.5
+set y_kick      -10.3
 set y_array     25.5
 set y_heads_top [expr {$y_array + 46.34}]
 set y_c1        [expr {$y_heads_top + 7.0}]
@@ -51,7 +52,7 @@ proc bottom_track {k} { return [expr {$::y_array - 0.9 - $k * 1.0}] }
 proc top_track {k}    { return [expr {$::y_heads_top + 0.9 + $k * 1.0}] }
 
 set bottom_rows {r1p 0 r1n 1 r2pc 2 sp 2 r2pa 2 r2na 3 sn 3 r2nc 3}
-set top_rows    {outn 0 r2pb 0 outp 0 r2nb 1 mn 2 mp 3}
+set top_rows    {ota_n 0 r2pb 0 ota_p 0 r2nb 1 mn 2 mp 3}
 
 # ------------------------------------------------------------------------------
 # Strips
@@ -105,7 +106,7 @@ set y_c2_top [lindex $c2p_box 3]
 # A net's track runs over all of its heads and on to where it leaves the
 # channel
 set reach {
-    outn {-20.5} outp {20.5}
+    ota_n {-20.5} ota_p {20.5}
     mp {-4.0 8.0} mn {4.0 -8.0}
     sp {-4.0} sn {4.0}
 }
@@ -158,19 +159,95 @@ foreach {net x} {sp -4.0 sn 4.0} {
 
 # Outputs down the sides of the array into the bottom plates
 set y_c2_middle [expr {($y_c2 + $y_c2_top) / 2.0}]
-foreach {net x plate_edge} [list outn -20.5 [lindex $c2p_box 0] outp 20.5 [lindex $c2n_box 2]] {
+foreach {net x plate_edge} [list ota_n -20.5 [lindex $c2p_box 0] ota_p 20.5 [lindex $c2n_box 2]] {
     m3_stub $x [top_track 0] $y_c2_middle
     set inner [expr {$plate_edge - 0.5 * ($x < 0 ? -1 : 1)}]
     rect metal3 [expr {min($x, $inner)}] [expr {$y_c2_middle - 0.3}] [expr {max($x, $inner)}] [expr {$y_c2_middle + 0.3}]
 }
 
 # ==============================================================================
+# Kickback network
+# ==============================================================================
+
+# RK below the network on the output trunks, the ota side at the top head
+set rk_heads {}
+foreach {side x} {n -20.5 p 20.5} {
+    dict set rk_heads $side [resistor rk$side sky130_fd_pr__res_high_po_1p41 \
+        {w 1.41 l 3.2 guard 0} [expr {$x - 0.705}] $y_kick]
+}
+
+# CK as two blocks of four units below RK, CKN on the left and CKP its mirror
+# on the right. Top plates (the output) and bottom plates (vss) meet on m4 and
+# m3 in the channel between the two rows of a block.
+load ck_probe -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
+select top cell
+lassign [box values] probe_x1 probe_y1 probe_x2 probe_y2
+lassign [layer_box mimcap] cap_x1 cap_y1 cap_x2 cap_y2
+set cap_dx [to_um [expr {$cap_x1 - $probe_x1}]]
+set cap_dy [to_um [expr {$cap_y1 - $probe_y1}]]
+set cap_dx_flipped [to_um [expr {$probe_x2 - $cap_x2}]]
+load bba_filter_rc_build -silent
+
+set y_upper_row -27.0
+set y_lower_row -65.0
+set y_channel_low  -47.5
+set y_channel_high -44.5
+set index 0
+foreach {side sign} {n -1 p 1} {
+    foreach xc [list [expr {53.0 * $sign}] [expr {19.8 * $sign}]] {
+        foreach yc [list $y_upper_row $y_lower_row] {
+            set flip [expr {$sign > 0}]
+            set dx [expr {$flip ? $cap_dx_flipped : $cap_dx}]
+            mim ck$index 30 30 [expr {$xc - 15.0 - $dx}] [expr {$yc - 15.0 - $cap_dy}] $flip
+            incr index
+            if {$yc > $y_channel_high} {
+                rect metal3 [expr {$xc - 3}] $y_channel_low [expr {$xc + 3}] [expr {$yc - 15.0}]
+                rect metal4 [expr {$xc - 3}] $y_channel_low [expr {$xc + 3}] [expr {$yc - 14.5}]
+            } else {
+                rect metal3 [expr {$xc - 3}] [expr {$yc + 15.0}] [expr {$xc + 3}] $y_channel_high
+                rect metal4 [expr {$xc - 3}] [expr {$yc + 14.5}] [expr {$xc + 3}] $y_channel_high
+            }
+        }
+    }
+    set x_near [expr {15.0 * $sign}]
+    set x_far  [expr {58.5 * $sign}]
+    rect metal4 [expr {min($x_near, $x_far)}] $y_channel_low [expr {max($x_near, $x_far)}] $y_channel_high
+}
+
+# bottom plates out to both sides of the ring on m3, down to its m1
+set x_edge 70.0
+rect metal3 [expr {-$x_edge + 0.05}] $y_channel_low [expr {$x_edge - 0.05}] $y_channel_high
+foreach x [list [expr {-$x_edge + 0.25}] [expr {$x_edge - 0.25}]] {
+    foreach y [list [expr {$y_channel_low + 0.7}] [expr {$y_channel_high - 0.7}]] {
+        via1_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via2_box [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# RK's lower head onto the top plate of the nearer upper unit
+set y_cap_top [expr {$y_upper_row + 15.0}]
+foreach {side sign} {n -1 p 1} {
+    lassign [dict get $rk_heads $side] lower upper
+    lassign [centre_of $upper] x y
+    head_pad ota_$side $x $y
+    m3_stub $x $y [expr {($y_c2 + [lindex $c2p_box 3]) / 2.0}]
+    lassign [centre_of $lower] x y
+    head_pad out$side $x $y
+    set y_end [plate_exit $x $y_cap_top -1]
+    m3_stub $x $y $y_end
+}
+
+# ==============================================================================
 # Substrate ring
 # ==============================================================================
 
-set x_edge 23.1
-set y_top  [expr {[lindex $c1a_box 3] + 1.3}]
-tap_ring p -$x_edge 0 $x_edge $y_top
+# the inner ring holds the network's dummies; the outer one takes in CK
+set y_top    [expr {[lindex $c1a_box 3] + 1.3}]
+set y_bottom [expr {$y_lower_row - 15.0 - 3.0}]
+tap_ring p -23.1 0 23.1 $y_top
+tap_ring p -$x_edge $y_bottom $x_edge $y_top
 
 # ==============================================================================
 # Output
@@ -184,13 +261,15 @@ label_at xp   metal2 {*}[centre_of [lindex [dict get $heads 1] 1]]
 label_at xn   metal2 {*}[centre_of [lindex [dict get $heads 15] 1]]
 label_at sp   metal2 -2.0 [bottom_track 2]
 label_at sn   metal2 2.0 [bottom_track 3]
-label_at outp metal3 20.5 [expr {$y_c2_top + 2.0}]
-label_at outn metal3 -20.5 [expr {$y_c2_top + 2.0}]
+label_at ota_p metal3 20.5 [expr {$y_c2_top + 2.0}]
+label_at ota_n metal3 -20.5 [expr {$y_c2_top + 2.0}]
+label_at outp metal4 [expr {$x_edge - 12.0}] [expr {($y_channel_low + $y_channel_high) / 2.0}]
+label_at outn metal4 [expr {12.0 - $x_edge}] [expr {($y_channel_low + $y_channel_high) / 2.0}]
 label_at vss  metal1 0.0 0.25
 
 # inner nets on their tracks
 foreach {net k} [concat $bottom_rows $top_rows] {
-    if {$net in {sp sn outp outn}} continue
+    if {$net in {sp sn ota_p ota_n}} continue
     set y [expr {[dict exists $bottom_rows $net] ? [bottom_track $k] : [top_track $k]}]
     label_at $net metal2 [lindex [dict get $spans $net] 0] $y
 }
