@@ -120,13 +120,13 @@ C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RKN W=1.41 L=3.2 model=res_hi
 C {devices/lab_pin.sym} 600 870 0 0 {name=l60 sig_type=std_logic lab=ota_n}
 C {devices/lab_pin.sym} 600 930 0 0 {name=l61 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 580 900 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {1k, with CK a pole near
-17 MHz while the ADC tracks} 210 950 0 0 0.2 0.2 {}
+T {1k, with CK and the ADC a pole
+near 17 MHz, 0.15 dB at 4 MHz} 210 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 900 0 0 {name=CKP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 960 870 0 0 {name=l63 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 960 930 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 900 0 0 {name=CKN model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 870 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1320 930 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {7.3 pF holds the pin within
-a fifth of the ADC step} 930 950 0 0 0.2 0.2 {}
+T {7.3 pF, four 30 um units: the ADC
+step at the pin is a fifth of today's} 930 950 0 0 0.2 0.2 {}

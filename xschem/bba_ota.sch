@@ -319,17 +319,17 @@ C {devices/lab_pin.sym} 620 1470 0 0 {name=l143 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 580 1500 0 1 {name=l144 sig_type=std_logic lab=cm_i}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {DC part of the sink on cm_i,
-so the CM loop keeps a direct path;
-M7 + M8 stay 10x MD} 210 1550 0 0 0.2 0.2 {}
+T {DC part of the sink on cm_i:
+the CM loop keeps 0.4 of its gain
+above the RG corner; M7 + M8 = 10x MD} 210 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1500 0 0 {name=CGP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1470 0 0 {name=l147 sig_type=std_logic lab=g7p}
 C {devices/lab_pin.sym} 960 1530 0 0 {name=l148 sig_type=std_logic lab=o1p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1500 0 0 {name=CGN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1470 0 0 {name=l149 sig_type=std_logic lab=g7n}
 C {devices/lab_pin.sym} 1320 1530 0 0 {name=l150 sig_type=std_logic lab=o1n}
-T {0.5 pF, about 8x the
-gate of M7} 930 1550 0 0 0.2 0.2 {}
+T {0.49 pF, about 7x the gate
+of M7, passes 0.87 of o1} 930 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1500 0 0 {name=RGP W=0.35 L=340 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 1470 0 0 {name=l151 sig_type=std_logic lab=g7p}
 C {devices/lab_pin.sym} 1680 1530 0 0 {name=l152 sig_type=std_logic lab=cm_i}
@@ -338,4 +338,6 @@ C {sky130_fd_pr/res_high_po.sym} 2040 1500 0 0 {name=RGN W=0.35 L=340 model=res_
 C {devices/lab_pin.sym} 2040 1470 0 0 {name=l154 sig_type=std_logic lab=g7n}
 C {devices/lab_pin.sym} 2040 1530 0 0 {name=l155 sig_type=std_logic lab=cm_i}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {320k, corner near 0.8 MHz} 1650 1550 0 0 0.2 0.2 {}
+T {340k, a corner near 0.84 MHz,
+a doublet well below the
+CM crossover} 1650 1550 0 0 0.2 0.2 {}
