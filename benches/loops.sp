@@ -146,7 +146,12 @@ foreach pass 0 1
 
   let pm_cmfb  = 180 + phase_ugf_cmfb - 360*(phase_cmfb[0] gt 90)
 
+  * the RG corner of the class-AB sinks shows here as a pole-zero doublet
+  meas ac cmfb_100khz_db find db_cmfb at=100k
+  meas ac cmfb_3mhz_db   find db_cmfb at=3meg
   if $pass eq 0
+    wrdata loops_cmfb.txt db_cmfb phase_cmfb
+    print cmfb_100khz_db cmfb_3mhz_db
     let pm_ota_cmfb_deg  = pm_cmfb
     let ugf_ota_cmfb_mhz = ugf_cmfb/1e6
     print pm_ota_cmfb_deg ugf_ota_cmfb_mhz
