@@ -1,5 +1,5 @@
 # ==============================================================================
-# bba_filter_rc.tcl   Layout of the multiple-feedback network
+# bba_filter_rc.tcl   Layout of the multiple-feedback and kickback network
 # ==============================================================================
 
 set layout_cell bba_filter_rc_build

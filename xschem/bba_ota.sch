@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {================================================================
-bba_ota.sch   Two-stage Miller OTA with output CMFB
+bba_ota.sch   Two-stage Miller OTA, class-AB sinks, output CMFB
 ================================================================} -40 -260 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -40 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -40 40 0 0 {name=p2 lab=vss}
