@@ -42,7 +42,7 @@ set unit_length 42.18
 # ------------------------------------------------------------------------------
 
 set y_c2        1.5
-set y_kick      -10.3
+set y_kick      2.0
 set y_array     25.5
 set y_heads_top [expr {$y_array + 46.34}]
 set y_c1        [expr {$y_heads_top + 7.0}]
@@ -169,16 +169,16 @@ foreach {net x plate_edge} [list ota_n -20.5 [lindex $c2p_box 0] ota_p 20.5 [lin
 # Kickback network
 # ==============================================================================
 
-# RK below the network on the output trunks, the ota side at the top head
+# RK outside the inner ring below CK, the OTA output on the lower head
 set rk_heads {}
-foreach {side x} {n -20.5 p 20.5} {
+foreach {side x} {n -33.0 p 33.0} {
     dict set rk_heads $side [resistor rk$side sky130_fd_pr__res_high_po_1p41 \
         {w 1.41 l 3.2 guard 0} [expr {$x - 0.705}] $y_kick]
 }
 
-# CK as two blocks of four units below RK, CKN on the left and CKP its mirror
-# on the right. Top plates (the output) and bottom plates (vss) meet on m4 and
-# m3 in the channel between the two rows of a block.
+# CK as two blocks of four units beside the network, CKN on the left and CKP
+# its mirror on the right. Top plates (the output) and bottom plates (vss) meet
+# on m4 and m3 in the channel between the two rows of a block.
 load ck_probe -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
 select top cell
@@ -189,13 +189,14 @@ set cap_dy [to_um [expr {$cap_y1 - $probe_y1}]]
 set cap_dx_flipped [to_um [expr {$probe_x2 - $cap_x2}]]
 load bba_filter_rc_build -silent
 
-set y_upper_row -27.0
-set y_lower_row -65.0
-set y_channel_low  -47.5
-set y_channel_high -44.5
+set y_upper_row    70.0
+set y_lower_row    32.0
+set y_channel_low  49.5
+set y_channel_high 52.5
+set x_edge         93.0
 set index 0
 foreach {side sign} {n -1 p 1} {
-    foreach xc [list [expr {53.0 * $sign}] [expr {19.8 * $sign}]] {
+    foreach xc [list [expr {76.2 * $sign}] [expr {43.0 * $sign}]] {
         foreach yc [list $y_upper_row $y_lower_row] {
             set flip [expr {$sign > 0}]
             set dx [expr {$flip ? $cap_dx_flipped : $cap_dx}]
@@ -210,15 +211,15 @@ foreach {side sign} {n -1 p 1} {
             }
         }
     }
-    set x_near [expr {15.0 * $sign}]
-    set x_far  [expr {58.5 * $sign}]
+    set x_near [expr {38.5 * $sign}]
+    set x_far  [expr {80.5 * $sign}]
     rect metal4 [expr {min($x_near, $x_far)}] $y_channel_low [expr {max($x_near, $x_far)}] $y_channel_high
-}
 
-# bottom plates out to both sides of the ring on m3, down to its m1
-set x_edge 70.0
-rect metal3 [expr {-$x_edge + 0.05}] $y_channel_low [expr {$x_edge - 0.05}] $y_channel_high
-foreach x [list [expr {-$x_edge + 0.25}] [expr {$x_edge - 0.25}]] {
+    # bottom plates out to the side of the ring on m3, down to its m1
+    set x_inner [expr {26.0 * $sign}]
+    set x_outer [expr {($x_edge - 0.05) * $sign}]
+    rect metal3 [expr {min($x_inner, $x_outer)}] $y_channel_low [expr {max($x_inner, $x_outer)}] $y_channel_high
+    set x [expr {($x_edge - 0.25) * $sign}]
     foreach y [list [expr {$y_channel_low + 0.7}] [expr {$y_channel_high - 0.7}]] {
         via1_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -226,16 +227,21 @@ foreach x [list [expr {-$x_edge + 0.25}] [expr {$x_edge - 0.25}]] {
     }
 }
 
-# RK's lower head onto the top plate of the nearer upper unit
-set y_cap_top [expr {$y_upper_row + 15.0}]
+# RK's lower head from the output trunk, its upper head onto the top plate of
+# the lower inner unit above it
+set y_cap_bottom [expr {$y_lower_row - 15.0}]
+set y_c2_middle  [expr {($y_c2 + [lindex $c2p_box 3]) / 2.0}]
 foreach {side sign} {n -1 p 1} {
     lassign [dict get $rk_heads $side] lower upper
-    lassign [centre_of $upper] x y
-    head_pad ota_$side $x $y
-    m3_stub $x $y [expr {($y_c2 + [lindex $c2p_box 3]) / 2.0}]
     lassign [centre_of $lower] x y
+    head_pad ota_$side $x $y
+    m3_stub $x $y $y
+    set x_trunk [expr {20.5 * $sign}]
+    rect metal3 [expr {min($x, $x_trunk) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $x_trunk) + 0.3}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x_trunk - 0.3}] [expr {$y - 0.3}] [expr {$x_trunk + 0.3}] [expr {$y_c2_middle + 0.3}]
+    lassign [centre_of $upper] x y
     head_pad out$side $x $y
-    set y_end [plate_exit $x $y_cap_top -1]
+    set y_end [plate_exit $x $y_cap_bottom 1]
     m3_stub $x $y $y_end
 }
 
@@ -244,10 +250,9 @@ foreach {side sign} {n -1 p 1} {
 # ==============================================================================
 
 # the inner ring holds the network's dummies; the outer one takes in CK
-set y_top    [expr {[lindex $c1a_box 3] + 1.3}]
-set y_bottom [expr {$y_lower_row - 15.0 - 3.0}]
+set y_top [expr {[lindex $c1a_box 3] + 1.3}]
 tap_ring p -23.1 0 23.1 $y_top
-tap_ring p -$x_edge $y_bottom $x_edge $y_top
+tap_ring p -$x_edge 0 $x_edge $y_top
 
 # ==============================================================================
 # Output
@@ -263,8 +268,8 @@ label_at sp   metal2 -2.0 [bottom_track 2]
 label_at sn   metal2 2.0 [bottom_track 3]
 label_at ota_p metal3 20.5 [expr {$y_c2_top + 2.0}]
 label_at ota_n metal3 -20.5 [expr {$y_c2_top + 2.0}]
-label_at outp metal4 [expr {$x_edge - 12.0}] [expr {($y_channel_low + $y_channel_high) / 2.0}]
-label_at outn metal4 [expr {12.0 - $x_edge}] [expr {($y_channel_low + $y_channel_high) / 2.0}]
+label_at outp metal4 60.0 [expr {($y_channel_low + $y_channel_high) / 2.0}]
+label_at outn metal4 -60.0 [expr {($y_channel_low + $y_channel_high) / 2.0}]
 label_at vss  metal1 0.0 0.25
 
 # inner nets on their tracks
