@@ -141,11 +141,11 @@ The phase dips to -104 degrees near 2 MHz and recovers to -97 degrees at the cro
 
 ## 5. Layout of bba_filter_rc
 
-The network is drawn by `layout/bba_filter_rc.tcl`, which `make layout` runs in Magic into `build/layout/bba_filter_rc.gds`. Every resistor unit is one straight res_high_po strip of the schematic's size (1.41 um by 42.18 um, and 1.41 um by 3.2 um for RK), every capacitor is a generator MIM, and every wire is an explicit box. The cell measures 140.0 um by 183.1 um (25,631 um2), of which the kickback network takes the lower 83 um. The estimated wire loads C1 to C8 are off the schematic, and `signoff/bosbeatamp.toml` simulates the extracted network.
+The network is drawn by `layout/bba_filter_rc.tcl`, which `make layout` runs in Magic into `build/layout/bba_filter_rc.gds`. Every resistor unit is one straight res_high_po strip of the schematic's size (1.41 um by 42.18 um, and 1.41 um by 3.2 um for RK), every capacitor is a generator MIM, and every wire is an explicit box. The cell measures 186.0 um by 99.75 um (18,578 um2), of which the kickback network takes 70 um at each side. The estimated wire loads C1 to C8 are off the schematic, and `signoff/bosbeatamp.toml` simulates the extracted network.
 
 ### 5.1 Floorplan
 
-The 16 units and two dummies stand in one row of 18 strips at a 2 um pitch, centred on the vertical axis of the cell. Each head reaches an m2 track by an m1 stub, in a channel of four tracks below the row and another above it, and a track that serves several nets is cut between them. C1A and C1B sit side by side above the upper channel, C2P and C2N below the lower one. The OTA outputs (ota_p, ota_n) run down m3 trunks at both sides of the row into the bottom plates of C2 and on to the upper heads of RKP and RKN, which stand below the network. Below them lie the two blocks of CK, four units each in two rows, CKN on the left and CKP on the right. The lower head of each RK reaches the top plate of the nearer upper unit on m4, the units of a block join their top plates (the output pin) on an m4 strip in the channel between the rows, and all bottom plates join on an m3 strip in the same channel, which is taken to the substrate ring at both sides. An inner substrate ring surrounds the network as before, and an outer one the whole cell.
+The 16 units and two dummies stand in one row of 18 strips at a 2 um pitch, centred on the vertical axis of the cell. Each head reaches an m2 track by an m1 stub, in a channel of four tracks below the row and another above it, and a track that serves several nets is cut between them. C1A and C1B sit side by side above the upper channel, C2P and C2N below the lower one. The OTA outputs (ota_p, ota_n) run down m3 trunks at both sides of the row into the bottom plates of C2 and on, below C2, out to the lower heads of RKN and RKP, which stand outside the network near its bottom corners. The two blocks of CK stand beside the network, four units each in two rows, CKN on the left and CKP on the right. The upper head of each RK reaches the top plate of the lower inner unit above it on m4, the units of a block join their top plates (the output pin) on an m4 strip in the channel between the rows, and the bottom plates of a block join on an m3 strip in the same channel, which is taken to the outer substrate ring at its side. An inner substrate ring surrounds the network as before, and an outer one the whole cell.
 
 The regions are listed below.
 
@@ -155,7 +155,7 @@ The regions are listed below.
 | Channels | 4 m2 tracks each, 1 um pitch | 41.6 x 3.5 |
 | C1 | C1A and C1B, 18.96 um each | 42.6 x 19.4 |
 | C2 | C2P and C2N, 16.51 um each | 37.7 x 16.9 |
-| RK | RKP and RKN, 1.41 um by 3.2 um, on the output trunks | 1.4 x 7.4 each |
+| RK | RKP and RKN, 1.41 um by 3.2 um, at x = ±33 um below CK | 1.4 x 7.4 each |
 | CK | CKP and CKN, four 30 um units each at 33.2 um by 38 um pitch | 64.9 x 68.0 each |
 
 ### 5.2 Matching
@@ -168,11 +168,11 @@ The strips alternate between the two halves, and the right half of the row is th
 | R2 (A, B, C, D) | 14, 12, 5, 3 | 4, 6, 11, 13 |
 | R3 (A, B) | 7, 10 | 8, 9 |
 
-Both heads of each dummy are tied to vss. C1A (mp on the top plate) is on the left and C1B (mn on the top plate) on the right, drawn as mirror images, so each internal node carries one top plate and one bottom plate. mp reaches the top plate of C1A and the bottom plate of C1B at x = -4 um and +8 um, and mn the reverse at +4 um and -8 um. C2P and C2N are mirror images in the same way, and sp and sn leave their top plates at x = -4 um and +4 um. RKP and RKN stand at x = +20.5 um and -20.5 um, and the units of CKP are drawn flipped, so the kickback network is mirrored about the axis. The units are at x = ±19.8 um and ±53.0 um, in rows at y = -27 um and -65 um.
+Both heads of each dummy are tied to vss. C1A (mp on the top plate) is on the left and C1B (mn on the top plate) on the right, drawn as mirror images, so each internal node carries one top plate and one bottom plate. mp reaches the top plate of C1A and the bottom plate of C1B at x = -4 um and +8 um, and mn the reverse at +4 um and -8 um. C2P and C2N are mirror images in the same way, and sp and sn leave their top plates at x = -4 um and +4 um. RKP and RKN stand at x = +33 um and -33 um, and the units of CKP are drawn flipped, so the kickback network is mirrored about the axis. The units are centred at x = ±43.0 um and ±76.2 um, in rows at y = 32 um and 70 um.
 
 ### 5.3 Extraction
 
-The merged netlist holds the 24 devices of the schematic (CK merged to MF = 4), the two dummy strips and 77 wiring capacitors with 913.3 fF in all. signoff accepts it in its pex check, and its LVS matches 24 devices and 9 ports. Of the wiring, 346.1 fF lies between each pin (outp, outn) and vss, the m4 output strips over the m3 strip of the bottom plates and the plate overlaps, which holds CK 4.8% high. 68.8 fF lies between mp and mn and 24.9 fF between sp and ota_n (24.9 fF between sn and ota_p), almost all of it Magic's m4 to m3 overlap inside the MIMs, which the MIM model already counts. As in bba_gmr, every wiring capacitor is kept as Magic gives it, so the extracted network holds C1 and C2 about 5% high. The rest is small and balanced: 17.8 fF on mp against 17.0 fF on mn, 6.4 and 5.4 fF on sp and sn, and 15.2 fF from each OTA output to vss.
+The merged netlist holds the 24 devices of the schematic (CK merged to MF = 4), the two dummy strips and 77 wiring capacitors with 914.3 fF in all. signoff accepts it in its pex check, and its LVS matches 24 devices and 9 ports. Of the wiring, 346.2 fF lies between each pin (outp, outn) and vss, the m4 output strips over the m3 strip of the bottom plates and the plate overlaps, which holds CK 4.8% high. 68.8 fF lies between mp and mn and 24.9 fF between sp and ota_n (24.9 fF between sn and ota_p), almost all of it Magic's m4 to m3 overlap inside the MIMs, which the MIM model already counts. As in bba_gmr, every wiring capacitor is kept as Magic gives it, so the extracted network holds C1 and C2 about 5% high. The rest is small and balanced: 17.8 fF on mp against 17.0 fF on mn, 6.4 and 5.4 fF on sp and sn, and 15.7 and 15.6 fF from ota_p and ota_n to vss.
 
 ## 6. Layout of bba_ota
 

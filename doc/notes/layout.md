@@ -8,17 +8,17 @@
 
 Every analog leaf is drawn in Magic by its own Tcl script in `layout/`, with the kit's device generators and explicit wires. The procedures that every script needs (units and painting, straps, trunks and via stacks, tap lines and rings, device rows and finger patterns, generator resistors and MIM capacitors) stand in `layout/draw.tcl`, which each script sources. `make layout` runs each script in its own folder under `build/layout/` and extracts the result with `layout/extract.tcl` (capacitance only), and `scripts/merge_fingers.py` merges the fingers of each device, and the units of each MIM array, under the schematic's device names. Every leaf has lost its estimated wire loads. The hand-written levels above (`spice/bba_core.spice`) keep theirs between blocks.
 
-The leaves are listed below. The sizes are the bounding boxes of the built GDS, and the match, wiring and check times come from `signoff run signoff/bba_filter_rc.toml`, which lists all five leaves (commit f876a3e, 8 cores, the checks of the five leaves side by side). bba_gmr was later redrawn with the split tail and the switched degeneration of the lower gain codes, and its row gives the redrawn core: its size from the built GDS, its LVS from `signoff run signoff/bba_gmr.toml`, and its wiring as the sum of the wiring capacitors in its merged extraction (`make layout`).
+The leaves are listed below. The sizes are the bounding boxes of the built GDS, and the match, wiring and check times come from `signoff run signoff/bba_filter_rc.toml`, which lists all five leaves (commit f876a3e, 8 cores, the checks of the five leaves side by side). bba_gmr was later redrawn with the split tail and the switched degeneration of the lower gain codes, and its row gives the redrawn core: its size from the built GDS, its LVS from `signoff run signoff/bba_gmr.toml`, and its wiring as the sum of the wiring capacitors in its merged extraction (`make layout`). bba_ota and bba_filter_rc were later redrawn with the output stage for the sampling ADC (the class-AB sinks and the kickback network), and their rows give the redrawn leaves, from `signoff run signoff/bba_ota.toml` and `signoff run signoff/bba_filter_rc.toml`.
 
 | Leaf | Script | Size, um | Area, um2 | LVS | Wiring, fF | Notes |
 |---|---|---|---|---|---|---|
 | bba_bias | `layout/bba_bias.tcl` | 159.1 x 91.6 | 14,572 | 55 devices, 8 ports | 1,299 | bba_bias notes, section 4 |
 | bba_coupling | `layout/bba_coupling.tcl` | 435.8 x 373.3 | 162,644 | 33 devices, 9 ports | 5,271 | bba_coupling notes, section 2 |
 | bba_gmr | `layout/bba_gmr.tcl` | 132.8 x 146.0 | 19,375 | 47 devices, 12 ports | 2,030 | bba_gmr notes, section 4 |
-| bba_filter_rc | `layout/bba_filter_rc.tcl` | 46.5 x 99.8 | 4,633 | 20 devices, 7 ports | 218 | bba_filter notes, section 4 |
-| bba_ota | `layout/bba_ota.tcl` | 47.5 x 89.9 | 4,263 | 38 devices, 11 ports | 466 | bba_filter notes, section 5 |
+| bba_filter_rc | `layout/bba_filter_rc.tcl` | 186.0 x 99.8 | 18,578 | 24 devices, 9 ports | 914 | bba_filter notes, section 5 |
+| bba_ota | `layout/bba_ota.tcl` | 88.4 x 92.1 | 8,143 | 44 devices, 11 ports | 561 | bba_filter notes, section 6 |
 
-The coupling network takes 79% of the 205,487 um2 of the five leaves, because each side carries 44 MIM units of 30 um x 30 um (79 pF). In the same run the DRC of the five leaves (Magic and KLayout) took 54 s of wall time, LVS 9 s and the extraction check 8 s. The KLayout DRC of the capacitor array is the longest single check, at about 40 s.
+The coupling network takes 79% of the 205,487 um2 of the five leaves as first drawn (73% of the 223,311 um2 after the redraw), because each side carries 44 MIM units of 30 um x 30 um (79 pF). In the same run the DRC of the five leaves (Magic and KLayout) took 54 s of wall time, LVS 9 s and the extraction check 8 s. The KLayout DRC of the capacitor array is the longest single check, at about 40 s.
 
 ![The five leaves](../plots/bba_chain_layout.png)
 
@@ -33,8 +33,8 @@ Each leaf carries the matching below.
 | bba_bias | beta-multiplier pair M2, M1, M2 in three islands with end dummies; PMOS mirror and every current copy on pb in one interdigitated row with dummies; Rs in four series strips with a dummy strip at each end |
 | bba_coupling | the 88 units of C1 and C2 on one checkerboard array, each side symmetric about both axes, a dummy unit at each row end; Rb of each side in six series strips, interdigitated ABBA with end dummies; fast-settle and equalising switches and the bootstrap wiring mirrored about the axis |
 | bba_gmr | input pair as two rows of cross-coupled islands (AA BB over BB AA) on their own tail halves, with dummies; the two tail halves interdigitated about their reference with dummies; cascodes, PMOS sources and CMFB pair interdigitated with dummies; degeneration resistors mirrored about the axis with end dummies and their switches stacked on the axis |
-| bba_filter_rc | the resistor units of both sides interleaved with end dummies; C1 in its two plate orders side by side; C2 of both sides mirrored |
-| bba_ota | input pair common centroid with dummies; loads, second-stage devices and CMFB pair interdigitated; Miller RC pairs mirrored about the axis |
+| bba_filter_rc | the resistor units of both sides interleaved with end dummies; C1 in its two plate orders side by side; C2 of both sides mirrored; RK and the two four-unit blocks of CK mirrored about the axis |
+| bba_ota | input pair common centroid with dummies; loads, second-stage devices and CMFB pair interdigitated; class-AB and CMFB sinks in one row, each P unit mirrored by an N unit about the axis; Miller RC pairs and the class-AB RG and CG mirrored about the axis |
 
 ## 3. Extracted chain against its schematic
 
