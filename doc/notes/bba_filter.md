@@ -6,7 +6,7 @@
 
 ## 1. Design
 
-The filter is a fully differential multiple-feedback low-pass around one two-stage Miller OTA. Each half of bba_filter_rc holds R1 = 20 kohm from the gm-R output to the internal node, R2 = 40 kohm from that node to the opposite output, R3 = 5 kohm to the OTA summing node and C2 = 0.55 pF from the summing node to the opposite output. C1 sits across the two internal nodes as two 0.73 pF MIM capacitors with swapped plates, so the bottom-plate load is the same on both nodes. Every resistor is built from 10 kohm res_high_po units (W = 1.41 um), which keeps R2/R1 a ratio of identical units. The outp half is driven from xn, so the differential gain from xp/xn to outp/outn is +2 at low frequency.
+The filter is a fully differential multiple-feedback low-pass around one two-stage Miller OTA. Each half of bba_filter_rc holds R1 = 20 kohm from the gm-R output to the internal node, R2 = 40 kohm from that node to the opposite OTA output, R3 = 5 kohm to the OTA summing node and C2 = 0.55 pF from the summing node to the opposite OTA output. C1 sits across the two internal nodes as two 0.73 pF MIM capacitors with swapped plates, so the bottom-plate load is the same on both nodes. Every resistor is built from 10 kohm res_high_po units (W = 1.41 um), which keeps R2/R1 a ratio of identical units. The outp half is driven from xn, so the differential gain from xp/xn to outp/outn is +2 at low frequency.
 
 C1 and C2 are smaller than the ideal-OTA formulas give (4.4 pF single-ended and 0.58 pF, against 2.9 pF and 0.55 pF here), because the finite OTA gain near f0 lowers f0 and raises Q. The values were trimmed on the schematic at tt to f0 = 7.0 MHz and Q = 0.72.
 
@@ -30,7 +30,7 @@ Both measures act together. The network takes the step and the class-AB sink tak
 | CK (CKP, CKN) | four 30 um MIM units, 7.3 pF | charge sharing with 2 pF moves the pin by 0.21 of what it moved before, and RK turns that into a current of about 55 uA at full swing, which the OTA supplies within its bias |
 | M7P, M7N | W = 12 um (6 fingers), L = 0.5 um | class-AB part of the sink, 60 uA at rest, driven with the PMOS of its side |
 | M8P, M8N | W = 8 um (4 fingers), L = 0.5 um | DC part on cm_i, so the CMFB keeps 0.4 of its gain above the RG corner; M7 + M8 stay 10 times MD, so the rest current and the CMFB balance are unchanged |
-| CG (CGP, CGN) | MIM 15.5 um, 0.49 pF | about 7 times the gate of M7, so 0.87 of the o1 swing reaches the sink gate |
+| CG (CGP, CGN) | MIM 15.5 um, 0.49 pF | about 7 times the gate capacitance of M7 as estimated from its area and overlap, so near 0.87 of the o1 swing reaches the sink gate |
 | RG (RGP, RGN) | res_high_po 0.35 um by 340 um, 339 kohm | corner of 0.84 MHz with CG and the gate, a pole-zero doublet (0.84 and about 2.1 MHz) that stays well below the 4.4 MHz crossover of the OTA common-mode loop |
 
 The quiescent current is that of the class-A stage, because the gates of M7 rest at cm_i. The macro draws 1.2946 mA at tt in the ac and held decks on the extracted leaves, the same as before the change.
