@@ -31,6 +31,13 @@ xcore     vdd 0 inp inn outp outn pd_b fs code24 code18 bba_core_run_code
 xclock vdd 0 track reset adc_clock track_time={track_ns*1e-9}
 xadc   vdd 0 outp outn track reset holdp holdn adc_sampler
 
+* The .ac that scales the source sees the ADC tracking for good, but each
+* period returns 2 pF to vdd/2, which loads the pins as period/2 pF to vdd/2.
+* These resistors stand for it in the .ac and are cut off for the transient.
+vhalf   half   0    {vdd/2}
+rmean_p outp   half {(track_ns + 25)*1e-9/2e-12}
+rmean_n outn   half {(track_ns + 25)*1e-9/2e-12}
+
 .control
 set num_threads=1
 op
@@ -55,6 +62,9 @@ print source_gain amplitude
 alter @vsignal_p[sin] = [ 0 $&amplitude 1meg ]
 let negative = -amplitude
 alter @vsignal_n[sin] = [ 0 $&negative 1meg ]
+
+alter rmean_p = 1e15
+alter rmean_n = 1e15
 
 * the first 6 us let the high-pass settle, the held values are read after it
 save holdp holdn track outp outn inp inn xcore.xcore.xfilter.sp xcore.xcore.xfilter.sn
