@@ -367,10 +367,11 @@ TRACK_MAKE    := make track-sweep$(if $(filter file,$(origin TRACK_CORNERS)),, T
 # printed, and the record marks a run without figures as failed, which then
 # fails the target. The log stands beside the --out folder, which signoff
 # refuses to share.
-track-sweep: all
+track-sweep: all venv
 	@rm -rf $(TRACK_SWEEP) $(TRACK_SWEEP).log && mkdir -p $(BUILD); \
 	command="signoff sim $(CONFIG) adc_load --corner $(TRACK_CORNERS) --samples 0 --at track_ns=$(TRACK_TIMES) -j $(JOBS) --out $(TRACK_SWEEP)"; \
 	echo "$$command"; $$command > $(TRACK_SWEEP).log 2>&1; echo "  exit $$?, see $(TRACK_SWEEP).log"; \
 	python3 scripts/track_sweep.py $(TRACK_SWEEP) --corners $(TRACK_CORNERS) --tracks $(TRACK_TIMES) \
-	    --output $(TRACK_RECORD) --command "$(TRACK_MAKE)" \
-	    --note "The runs were made by $$command, with the five leaves extracted, the 30 dB code and 1.0 Vpp differential output at 1 MHz. The ADC of the bench holds 2 pF a side through a 100 ohm switch and returns it to vdd/2 in a cut-off phase of 25 ns, so the clock period is the track time and 25 ns. Each figure is fitted to the differential values held where the track switch opens, from 6 to 9 us, and the gain is taken against the macro's differential input."
+	    --output $(TRACK_RECORD) --csv $(TRACK_SWEEP).csv --command "$(TRACK_MAKE)" \
+	    --note "The runs were made by $$command, with the five leaves extracted, the 30 dB code and 1.0 Vpp differential output at 1 MHz. The ADC of the bench holds 2 pF a side through a 100 ohm switch and returns it to vdd/2 in a cut-off phase of 25 ns, so the clock period is the track time and 25 ns. Each figure is fitted to the differential values held where the track switch opens, from 6 to 9 us, and the gain is taken against the macro's differential input. The source is scaled by a 1 MHz .ac in which the ADC's mean load stands beside its tracking capacitors, which puts the held values near 1.02 Vpp." \
+	    && $(BUILD)/venv/bin/python scripts/plot_results.py track $(TRACK_SWEEP).csv doc/plots/track_sweep.png

@@ -322,13 +322,17 @@ schematic unless a row says otherwise.
        output common mode rises by up to 60 mV. The class-A second stage of
        bba_ota sinks only its 100 uA.
      - high
-     - Planned for the sampling ADC step: an output stage that takes the
-       kick back linearly within 25 ns with the macro's current at tt still
-       within 1.4 mA, and rows on the held values at the three corners and
-       at 1.62 V and 85 C.
-     - Not built yet. An ADC load bench (2 pF, 100 ohm switch, reset to
-       vdd/2, clocked at 20 MHz) and the loops bench with the ADC capacitors
-       connected and cut off will cover it.
+     - bba_ota has a class-AB sink (case 29) and bba_filter_rc a kickback
+       network at each pin (case 30). The held values give -60.5 dBc at
+       ss_cold and -58.3 dBc at ff_hot moved to 1.62 V and 85 C (extracted
+       leaves), their gain is 29.6 to 30.4 dB, and the macro draws 1.297 mA
+       at tt. The datasheet gives the ADC interface and HD3 against track
+       time (make track-sweep).
+     - The adc_load bench (2 pF, 100 ohm switch, reset to vdd/2, 20 MHz
+       clock with 150 ps edges) and its rows hd3_sampled_1mhz and
+       gain_sampled_1mhz at every locked corner and moved to 1.62 V and
+       85 C; the loops bench with the ADC tracking and cut off
+       (phase_margin_*_unloaded); the planted fault sink_gate_return.
    * - 27
      - ``signoff/pending`` was empty while the specification's own later work
        (the matching Q channel and the second bandwidth range) was not built,
@@ -345,10 +349,11 @@ schematic unless a row says otherwise.
        bw = 1, the extracted macro's wake-up), and an extracted macro would
        simulate the routed sequencer's kit cells at every clock edge.
      - high
-     - Planned for the later steps: each new bench is timed at one corner
-       before it joins CI, the I/Q currents come from the I/Q wake-up run,
-       the slow benches of today are shortened first, and the assembled
-       macro keeps the sequencer's d_cosim view.
+     - Each new bench is timed at one corner before it joins CI: the
+       adc_load bench takes about 60 s a run, six runs in CI. Planned for
+       the later steps: the I/Q currents come from the I/Q wake-up run, the
+       slow benches of today are shortened first where CI would pass its
+       budget, and the assembled macro keeps the sequencer's d_cosim view.
      - The bench times that ``make check`` prints and the processor time of
        each closing CI run.
    * - 29
@@ -357,23 +362,28 @@ schematic unless a row says otherwise.
        copy of the first-stage current into a driver would take most of the
        current left under 1.4 mA.
      - medium
-     - Planned for the sampling ADC step: a class-AB sink driven from the
-       PMOS gate through a MIM capacitor, its DC set by the CMFB through
-       res_high_po, with the new pole in the common-mode loop's margin.
-     - Not built yet. The held-value rows at ss_cold and at 1.62 V and 85 C,
-       and the margins with the ADC connected and cut off, will cover it.
+     - Each sink is split: M7 (12 um) takes its gate from the PMOS gate of
+       its side through CG (0.49 pF) with its DC from cm_i through RG
+       (339 kohm of res_high_po), and M8 (8 um) stays on cm_i. With every
+       sink coupled, RG's corner was a pole inside the OTA common-mode loop
+       and its margin fell to 27.6 degrees; the split leaves a doublet at
+       0.84 and 2.1 MHz, and the loop keeps 79 degrees at worst.
+     - The held-value rows at ss_cold and at 1.62 V and 85 C; the OTA
+       common-mode margins with the ADC tracking and cut off
+       (phase_margin_ota_cmfb, phase_margin_ota_cmfb_unloaded).
    * - 30
      - The ADC's charge step reaches the OTA's input whatever the second
        stage. The output falls by about 0.2 V within 40 ps, and C2 passes
        0.14 to 0.21 V differential to the pair, which then steers almost
        its whole current (about 0.3 V with the bw = 1 capacitors).
      - medium
-     - Planned for the sampling ADC step: the ADC load bench prints the
-       OTA's differential input at each track start, and a kickback network
-       at each output pin (res_high_po in series, MIM to vss) takes the step
-       where it leaves the pair's linear range.
-     - Not built yet. The held-value rows and the bench's printed input step
-       will cover it.
+     - The bench read 255 to 284 mV of input step with the class-A stage.
+       A kickback network at each output pin, outside the filter's feedback
+       (RK 1.01 kohm of res_high_po, CK 7.3 pF of MIM to vss), brings it to
+       27 to 30 mV and costs 0.2 dB at 4 MHz at ss_cold. The bw = 1 case
+       stays with the second bandwidth step.
+     - The held-value rows and the input step that the adc_load bench
+       prints (input_step_mv).
    * - 31
      - With the bw = 1 capacitors the filter loop's feedback factor near
        80 MHz rises from about 0.5 to 0.8 and its phase lead falls from about

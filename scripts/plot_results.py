@@ -8,6 +8,7 @@ Usage: plot_results.py gain AC_GAIN.txt OUTPUT.png
        plot_results.py noise NOISE_CURVE.txt OUTPUT.png
        plot_results.py wakeup FUNCTION_WAVE.txt OUTPUT.png
        plot_results.py swing HD3_SWING.csv OUTPUT.png
+       plot_results.py track TRACK_SWEEP.csv OUTPUT.png
 """
 
 import csv
@@ -100,7 +101,26 @@ def swing_curves(path, target):
     figure.savefig(target)
 
 
-PLOTS = {"gain": gain_curves, "noise": noise_curve, "wakeup": wake_up, "swing": swing_curves}
+def track_curves(path, target):
+    with open(path, newline="") as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    figure, axis = plot.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        curve = sorted((float(row["track_ns"]), float(row["hd3_dbc"])) for row in rows if row["corner"] == corner)
+        axis.plot(*zip(*curve), marker=".", label=corner)
+    axis.axhline(-55.0, color="0.5", linewidth=0.6, linestyle="--")
+    axis.axvline(25.0, color="0.5", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("Track time (ns), hold phase 25 ns")
+    axis.set_ylabel("HD3 of held values (dBc)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+PLOTS = {"gain": gain_curves, "noise": noise_curve, "wakeup": wake_up, "swing": swing_curves, "track": track_curves}
 
 
 def main(argv):

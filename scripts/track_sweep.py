@@ -111,6 +111,17 @@ def write_record(runs, corners, tracks, output, command, notes):
     return failures
 
 
+def write_table(runs, corners, tracks, output):
+    """One line a run with figures, for the datasheet curve."""
+    with open(output, "w") as table:
+        table.write("corner,track_ns," + ",".join(name for name, _, _ in FIGURES) + "\n")
+        for corner in corners:
+            for track in tracks:
+                run = runs[corner][track]
+                if isinstance(run, dict):
+                    table.write(f"{corner},{track:g}," + ",".join(f"{run[name]:g}" for name, _, _ in FIGURES) + "\n")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="held-value HD3 and gain against track time from signoff sim runs")
     parser.add_argument("root", help="the --out folder of signoff sim")
@@ -119,6 +130,7 @@ def main(argv):
     parser.add_argument("--output", required=True)
     parser.add_argument("--command", default="make track-sweep")
     parser.add_argument("--note", action="append", default=[])
+    parser.add_argument("--csv", help="also write the figures of every run as CSV")
     arguments = parser.parse_args(argv)
     try:
         corners = [corner for corner in arguments.corners.split(",") if corner]
@@ -130,6 +142,8 @@ def main(argv):
             raise RunError("no corner or track time, or a track time given twice")
         runs = collect(arguments.root, corners, tracks)
         failures = write_record(runs, corners, tracks, arguments.output, arguments.command, arguments.note)
+        if arguments.csv:
+            write_table(runs, corners, tracks, arguments.csv)
     except RunError as error:
         print(f"track_sweep.py: {error}", file=sys.stderr)
         return 1

@@ -55,6 +55,18 @@ class TrackSweepTest(unittest.TestCase):
         self.assertIn("| Corner | 12.5 ns | 25 ns | 50 ns |", self.record())
         self.assertNotIn("Failed runs", self.record())
 
+    def test_table_for_the_curve(self):
+        table = os.path.join(self.folder.name, "record.csv")
+        messages = io.StringIO()
+        with contextlib.redirect_stdout(messages), contextlib.redirect_stderr(messages):
+            status = track_sweep.main([self.root, "--corners", "tt", "--tracks", TRACKS,
+                                       "--output", self.output, "--csv", table])
+        self.assertEqual(status, 0, messages.getvalue())
+        with open(table) as lines:
+            self.assertEqual(lines.read().splitlines(),
+                             ["corner,track_ns,hd3_dbc,gain_db", "tt,12.5,-51.234,30.5012",
+                              "tt,25,-54.808,30.6224", "tt,50,-59.251,30.7001"])
+
     def test_track_times_in_any_order(self):
         self.assertEqual(self.run_record(tracks="50,12.5,25"), 0, self.messages)
         self.assertEqual(self.rows("| tt |")[0], "| tt | -51.2 | -54.8 | -59.3 |")

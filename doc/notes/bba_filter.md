@@ -18,7 +18,7 @@ The OTA outputs (ota_p, ota_n) carry the feedback of R2 and C2. A kickback netwo
 
 ### 2.1 Load
 
-The outputs drive the two 2 pF sampling capacitors of a 20 MS/s ADC. Each capacitor tracks the pin for 25 ns through a switch of about 100 ohm and is then cut off and returned to vdd/2 for the conversion, so every track phase opens with a charge step of up to 0.5 pC a side. Into this load the class-A output stage (100 uA sinks, no network) gave -54.93, -48.76 and -64.30 dBc of HD3 on the held values at tt, ss_cold and ff_hot (commit b4c1e3c, extracted leaves), against -65.64, -61.64 and -67.17 dBc into a static 2 pF. The step reached the OTA input before either stage could act: the output fell by charge sharing and C2 passed the step to the pair, whose differential input jumped by 257 to 284 mV at a track start, far past the 0.1 V of effective overdrive (2/(gm/Id)) of the pair. The held-value figures of this section come from the design deck `design/output_stage/held.sp`, run by `signoff sim design/output_stage/output_stage.toml held --corner C --samples 0`, with `--at temp=85 --at vdd=1.62` for the corners moved to 1.62 V and 85 C, and `--schematic` where a schematic figure is given. The deck holds the whole core in its run state as the hd3 bench does, with the ADC's sampling network and clock from `benches/adc_sampler.spice` (20 MHz, 150 ps edges). It sets the source for 1.0 Vpp differential at the pins with the ADC tracking, reads one held value 1 ns into each hold phase after 6 us of settling, and fits 80 held values (4 periods) for HD3 and gain. It also prints the largest step of the OTA's differential input (v(sp) - v(sn) of bba_ota) within 5 ns of each track start of one signal period, from its value 0.2 ns before. A run takes 34 to 43 s of ngspice on the extracted leaves.
+The outputs drive the two 2 pF sampling capacitors of a 20 MS/s ADC. Each capacitor tracks the pin for 25 ns through a switch of about 100 ohm and is then cut off and returned to vdd/2 for the conversion, so every track phase opens with a charge step of up to 0.5 pC a side. Into this load the class-A output stage (100 uA sinks, no network) gave -54.93, -48.76 and -64.30 dBc of HD3 on the held values at tt, ss_cold and ff_hot (commit b4c1e3c, extracted leaves), against -65.64, -61.64 and -67.17 dBc into a static 2 pF. The step reached the OTA input before either stage could act: the output fell by charge sharing and C2 passed the step to the pair, whose differential input jumped by 257 to 284 mV at a track start, far past the 0.1 V of effective overdrive (2/(gm/Id)) of the pair. The held values of this section come from the adc_load bench (`benches/adc_load.sp`, fitted by `scripts/held.py`), run by `signoff sim signoff/bosbeatamp.toml adc_load --corner tt,ss_cold,ff_hot --samples 0`, which also runs each corner moved to 1.62 V and 85 C. The bench holds the whole core in its run state as the hd3 bench does, with the ADC's sampling network and clock from `benches/adc_sampler.spice` (20 MHz, 150 ps edges). It scales the source for 1.0 Vpp by a 1 MHz .ac in which the ADC's mean load (the period over 2 pF, to vdd/2) stands beside the tracking capacitors, reads a held value where each track phase ends, and fits the 60 held values from 6 to 9 us. It also gives the largest step of the OTA's differential input (v(sp) - v(sn) of bba_ota) over 5 ns from each track start. A run takes about 60 s of ngspice on the extracted leaves. Sections 2.4 and 4 give figures of an earlier design deck, since replaced by the bench, which read one held value 1 ns into each hold phase and set the source for 1.0 Vpp at the pins with the ADC tracking, so its held values were 0.97 to 0.99 Vpp.
 
 ### 2.2 Sizes
 
@@ -37,44 +37,22 @@ The quiescent current is that of the class-A stage, because the gates of M7 rest
 
 ### 2.3 Held values
 
-The table below gives the held values on the extracted leaves at 1.0 Vpp differential at the pins. The held swing is 0.97 to 0.99 Vpp, because the track ends before the kick has fully settled, so the gain of the held values is 0.1 to 0.25 dB under the pin's.
+The table below gives the held values of the 30 dB code from the adc_load bench at commit 34ed7fa, on the extracted leaves and, in the last two columns, on the schematic (`--schematic`). The source is scaled with the ADC's mean load, which comes out 2 to 3% above 1.0 Vpp on the held values, so the HD3 figures are slightly pessimistic.
 
-| Corner | HD3, dBc | Gain, dB | Held swing, Vpp | OTA input step, mV | Held common mode, mV |
-|---|---|---|---|---|---|
-| tt | -63.38 | 30.36 | 0.981 | 27.6 | +0.37 |
-| ss_cold | -58.85 | 30.31 | 0.971 | 26.9 | +0.58 |
-| ff_hot | -66.16 | 30.11 | 0.990 | 28.0 | +0.05 |
-| tt at 1.62 V, 85 C | -59.73 | 30.02 | 0.978 | 27.5 | -0.73 |
-| ss_cold at 1.62 V, 85 C | -59.36 | 30.30 | 0.969 | 25.9 | -0.59 |
-| ff_hot at 1.62 V, 85 C | -58.93 | 29.58 | 0.988 | 28.9 | -0.86 |
+| Corner | HD3, dBc | Gain, dB | Held swing, Vpp | OTA input step, mV | Common-mode excursion, mV | HD3, schematic, dBc | Gain, schematic, dB |
+|---|---|---|---|---|---|---|---|
+| tt | -64.71 | 30.36 | 1.022 | 28.7 | 3.8 | -64.80 | 30.42 |
+| ss_cold | -60.52 | 30.30 | 1.016 | 28.2 | 6.2 | -60.63 | 30.36 |
+| ff_hot | -66.33 | 30.10 | 1.027 | 29.1 | 3.1 | -66.38 | 30.17 |
+| tt at 1.62 V, 85 C | -59.86 | 30.02 | 1.021 | 28.6 | 5.5 | -59.91 | 30.07 |
+| ss_cold at 1.62 V, 85 C | -60.88 | 30.29 | 1.016 | 27.2 | 5.3 | -60.93 | 30.34 |
+| ff_hot at 1.62 V, 85 C | -58.31 | 29.58 | 1.025 | 30.0 | 6.1 | -58.31 | 29.64 |
 
-The held common mode is the mean held common mode against the operating point. The same deck on the schematic (`--schematic`) gives the figures below.
-
-| Corner | HD3, dBc | Gain, dB | OTA input step, mV |
-|---|---|---|---|
-| tt | -63.87 | 30.42 | 28.6 |
-| ss_cold | -59.25 | 30.36 | 28.7 |
-| ff_hot | -66.54 | 30.17 | 29.6 |
-| tt at 1.62 V, 85 C | -60.02 | 30.08 | 28.6 |
-| ss_cold at 1.62 V, 85 C | -59.76 | 30.35 | 27.7 |
-| ff_hot at 1.62 V, 85 C | -59.02 | 29.64 | 30.3 |
-
-With the source raised by 3% (`--at swing=1.03`), the held values come to 0.998 to 1.020 Vpp, and the extracted leaves give the figures below.
-
-| Corner | HD3, dBc | Gain, dB | Held swing, Vpp |
-|---|---|---|---|
-| tt | -62.99 | 30.36 | 1.010 |
-| ss_cold | -58.46 | 30.31 | 1.000 |
-| ff_hot | -65.70 | 30.10 | 1.020 |
-| tt at 1.62 V, 85 C | -59.22 | 30.02 | 1.007 |
-| ss_cold at 1.62 V, 85 C | -58.94 | 30.29 | 0.998 |
-| ff_hot at 1.62 V, 85 C | -58.33 | 29.58 | 1.018 |
-
-The worst is -58.33 dBc at ff_hot moved to 1.62 V and 85 C, 3.3 dB inside the -55 dBc of the HD3 row.
+The worst is -58.31 dBc at ff_hot moved to 1.62 V and 85 C, 3.3 dB inside the -55 dBc of the row hd3_sampled_1mhz_hot_low_supply. The common-mode excursion is the peak-to-peak of the output common mode over the fitted window, charge steps included; the class-A stage gave 55 to 71 mV. The held gain is 0.17 to 0.11 dB under the gain of the ac bench, the cost of RK against the ADC's mean load.
 
 ### 2.4 What each part does
 
-Each part was taken out in turn on the schematic at ss_cold (scratch netlists, the same deck). The table below gives the result.
+Each part was taken out in turn on the schematic at ss_cold (scratch netlists, the earlier design deck). The table below gives the result.
 
 | Output stage | HD3, dBc | OTA input step, mV | Held common mode, mV |
 |---|---|---|---|
@@ -221,7 +199,7 @@ The merged netlist holds the 44 devices of the schematic, 8 groups of shorted du
 
 ## 7. Redrawn leaves against their schematics
 
-The table below gives the figures with every leaf extracted and with every leaf on its schematic (`--schematic`), at tt and ss_cold, after the output stage was drawn. The held-value figures come from the design deck of section 2, the rest from the ac and loops benches.
+The table below gives the figures with every leaf extracted and with every leaf on its schematic (`--schematic`), at tt and ss_cold, after the output stage was drawn. The held-value figures come from the earlier design deck of section 2.1, the rest from the ac and loops benches.
 
 | Figure | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic |
 |---|---|---|---|---|

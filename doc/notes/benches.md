@@ -95,7 +95,7 @@ The first trial of the sweep wrote the log of `signoff sim` into the folder give
 In the trial the small beat's drop rose from 0.77 dB at 80 mVpp to 50.8 dB at 160 mVpp, where the leakage step drives the outputs to the supply. Linear interpolation over so steep a rise gives little more than the lower point (80.4 mVpp), so the sweep's amplitudes are spaced 10 mVpp apart from 40 to 100 mVpp, with 120 mVpp above them.
 
 ## Held values of the sampling ADC
-The outputs drive a sampling ADC, whose capacitors are reset between samples, so the adc_load bench replaces the static 2 pF of the other benches with the ADC's sampling network (`benches/adc_sampler.spice`, subcircuits adc_sampler and adc_clock). The core is bba_core_run_code held in its run state at the 30 dB code (`gain_code` as in the hd3 bench), behind the mixer's LTI equivalent. The 1 MHz tone is scaled from a 1 MHz `.ac`, taken with the ADC tracking, for 1.0 Vpp differential at the outputs. The transient runs to 9.1 us, and the figures come from 6 to 9 us, after the high-pass has settled as in the hd3 bench. As in the hd3 bench, the deck writes no waveform where the core is not in its run state, and then gives no figure.
+The outputs drive a sampling ADC, whose capacitors are reset between samples, so the adc_load bench replaces the static 2 pF of the other benches with the ADC's sampling network (`benches/adc_sampler.spice`, subcircuits adc_sampler and adc_clock). The core is bba_core_run_code held in its run state at the 30 dB code (`gain_code` as in the hd3 bench), behind the mixer's LTI equivalent. The 1 MHz tone is scaled from a 1 MHz `.ac` for 1.0 Vpp differential at the outputs. In that `.ac` the ADC tracks for good, and two resistors of the period over 2 pF to vdd/2 (25 kohm at 25 ns of track) stand for the charge that each period returns to vdd/2. They are cut off before the transient. The transient runs to 9.1 us, and the figures come from 6 to 9 us, after the high-pass has settled as in the hd3 bench. As in the hd3 bench, the deck writes no waveform where the core is not in its run state, and then gives no figure.
 
 The ADC is modelled with the values below.
 
@@ -127,7 +127,7 @@ The fit gives no figure where the file is missing or holds a line that does not 
 
 A run at tt took 59 s of wall time and 57.7 s of user time with one thread, from `/usr/bin/time` around `signoff sim signoff/bosbeatamp.toml adc_load --corner tt --samples 0`, and wrote 15,787 points. Three at a time, the runs of the table below took 57 to 62 s each by the file times of their run folders, and the schematic run alone took 41 s.
 
-The table below gives the figures of the bench on the extracted leaves (`signoff sim signoff/bosbeatamp.toml adc_load --corner tt,ss_cold,ff_hot --samples 0`, then with `--at temp=85 --at vdd=1.62`), and of one schematic run at tt (`--schematic`). The last column is ac.gain_1mhz_db of the ac bench at the same corner on the extracted leaves.
+The table below gives the figures of the bench with the class-A output stage (commit b4c1e3c, before the source scaling took the ADC's mean load) on the extracted leaves (`signoff sim signoff/bosbeatamp.toml adc_load --corner tt,ss_cold,ff_hot --samples 0`, then with `--at temp=85 --at vdd=1.62`), and of one schematic run at tt (`--schematic`). The last column is ac.gain_1mhz_db of the ac bench at the same corner on the extracted leaves.
 
 | Corner | Netlist | hd3_dbc | gain_db | cm_excursion_mv | input_step_mv | ac.gain_1mhz_db |
 |---|---|---:|---:|---:|---:|---:|
@@ -144,7 +144,10 @@ The gain of the held values reads 0.07 to 0.09 dB above the small-signal gain at
 `make track-sweep` runs the bench at the three locked corners and at track times of 12.5, 25 and 50 ns (`--at track_ns=...`, JOBS runs at a time), and scripts/track_sweep.py writes the HD3 and gain of the held values into doc/track_sweep.md. A run that gave no figures is written as failed, and the target then fails. Its first run, on the extracted leaves with two runs at a time, gave no failed run and read HD3 of -47.6, -54.8 and -58.6 dBc at tt for 12.5, 25 and 50 ns of track, -45.8, -48.9 and -58.4 dBc at ss_cold, and -50.2, -63.7 and -59.2 dBc at ff_hot. The runs at 25 ns repeat the figures of the table above to the last printed digit. At 50 ns the design review (R24) gives -59.2 and -61.4 dBc at tt and ss_cold, without stating the clock period. Here the cut-off phase stays at 25 ns, so 50 ns of track runs at a 75 ns period. At ff_hot HD3 is worse at 50 ns than at 25 ns, which was not looked into further.
 
 ## Held-value HD3 of the class-A output stage
-With the ADC in place of the static 2 pF, the held values of today's design read -54.8 dBc of HD3 at tt and -48.9 dBc at ss_cold (extracted leaves), against -55 dBc for the static load's row, and -53.3 and -49.9 dBc moved to 1.62 V and 85 C. Every track start meets a capacitor at vdd/2, and the class-A second stage sinks only its 100 uA while it takes back up to 0.5 pC a side within the 25 ns of track. The charge step also reaches the OTA's input, where it reads 255 to 284 mV differential over the corners, above the 0.14 to 0.21 V estimated in the design review (R28). The fix is the output stage of the bosbeatamp architecture, section 11, step 3, which must take the step back linearly within the track time. The bench has no rows yet, so no limit is missed in sign-off.
+With the ADC in place of the static 2 pF, the held values of today's design read -54.8 dBc of HD3 at tt and -48.9 dBc at ss_cold (extracted leaves), against -55 dBc for the static load's row, and -53.3 and -49.9 dBc moved to 1.62 V and 85 C. Every track start meets a capacitor at vdd/2, and the class-A second stage sinks only its 100 uA while it takes back up to 0.5 pC a side within the 25 ns of track. The charge step also reaches the OTA's input, where it reads 255 to 284 mV differential over the corners, above the 0.14 to 0.21 V estimated in the design review (R28). The fix is the output stage of the bosbeatamp architecture, section 11, step 3, which must take the step back linearly within the track time. The output stage now has a class-AB sink and a kickback network at the pins, and the rows hd3_sampled_1mhz and gain_sampled_1mhz hold the held values at every locked corner and moved to 1.62 V and 85 C (bba_filter notes, section 2).
 
 ## Test records of the held-value fit
 The first synthetic record of the fit's tests placed its clock edges at floating-point multiples of the period, and some edges fell on the wrong side of a cycle boundary, so the fit refused the record as not sampled in every clock period. The record's times are now whole picoseconds.
+
+## Source scaled without the ADC's mean load
+With the source scaled by a `.ac` in which the ADC only tracked, the held values of the new output stage came out at 0.97 to 0.99 Vpp, because every period returns 2 pF to vdd/2 and RK of the kickback network drops part of the swing against that load. The `.ac` now holds the mean load (the period over 2 pF to vdd/2) beside the tracking capacitors, and the held values come out at 1.016 to 1.027 Vpp over the corners, slightly above 1.0 Vpp, so the HD3 figures are on the pessimistic side (-58.31 dBc at worst against -58.93 dBc before, commit 34ed7fa).
