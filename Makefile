@@ -199,7 +199,7 @@ flow-plot:
 CROSSING_CONFIG := design/crossings/crossings.toml
 CROSSING_DIR    := $(BUILD)/crossings
 CROSSING_RECORD := doc/crossings.md
-BENCHES         ?= startup loops ac noise hd3 function supply wakeup leakage
+BENCHES         ?= startup loops ac noise hd3 adc_load function supply wakeup leakage
 CROSSINGS       ?= $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CROSSING_CONFIG))
 JOBS            ?= 2
 CROSSING_RUNS   := $(foreach bench,$(BENCHES),$(CROSSINGS:%=$(CROSSING_DIR)/$(bench)/%.run))

@@ -51,9 +51,10 @@ cadc_ref_n outn_ref 0 2p
 vhold_pd_b pd_b_hold 0 {vdd}
 rhold_pd_b pd_b_hold xmacro.pd_b 1e12
 
-* Coupling nodes discharged, outputs at the upper rail (the harder start of the
-* output common-mode loop)
-.ic v(xmacro.xcore.gp)=0 v(xmacro.xcore.gn)=0 v(outp)={vdd} v(outn)={vdd}
+* Coupling nodes discharged and outputs at vss, as power-down leaves them. The
+* outputs must then charge the kickback capacitors from the OTA's bleed current
+* while the filter network holds the pair cut off, the slow start at ss_cold.
+.ic v(xmacro.xcore.gp)=0 v(xmacro.xcore.gn)=0 v(outp)=0 v(outn)=0
 
 .control
 set num_threads=1

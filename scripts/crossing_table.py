@@ -11,7 +11,7 @@ import re
 import sys
 import tomllib
 
-BENCH_ORDER = ["startup", "loops", "ac", "noise", "hd3", "function", "supply", "wakeup", "leakage"]
+BENCH_ORDER = ["startup", "loops", "ac", "noise", "hd3", "adc_load", "function", "supply", "wakeup", "leakage"]
 
 # figures printed by the benches that have no row in the specification
 EXTRA_FIGURES = {
@@ -20,6 +20,7 @@ EXTRA_FIGURES = {
     "ac":       [("core_ma", "mA")],
     "noise":    [],
     "hd3":      [("output_vpp", "V")],
+    "adc_load": [("held_vpp", "V"), ("input_step_mv", "mV"), ("cm_excursion_mv", "mV")],
     "function": [("ready_us", "us")],
     "supply":   [("active_ma", "mA")],
     "wakeup":   [("ready_us", "us")],
@@ -32,6 +33,7 @@ TITLES = {
     "ac":       "Gain and band edges",
     "noise":    "Input-referred noise",
     "hd3":      "Third harmonic",
+    "adc_load": "Values held by the sampling ADC",
     "function": "Whole macro from enable",
     "supply":   "Supply current",
     "wakeup":   "Wake-up",
@@ -51,6 +53,9 @@ INTRODUCTIONS = {
     "hd3":      "The hd3 bench gives the third harmonic at 1 MHz and 1.0 Vpp differential output of the 30 dB "
                 "code and, through the project's rows moved to each code, of the 24 dB and 18 dB codes, with the "
                 "swing of the 30 dB run, as tabulated below.",
+    "adc_load": "The adc_load bench gives HD3 and the 1 MHz gain of the values held by the sampling ADC "
+                "at 1.0 Vpp, with the held swing, the OTA's input step at a track start and the output "
+                "common-mode excursion, as tabulated below.",
     "function": "The function bench wakes the whole macro from enable through its sequencer, and gives the "
                 "1 MHz gain in transient and the time of ready after enable, as tabulated below.",
     "supply":   "The supply bench gives the power-down current with the clock stopped and the active current "

@@ -8,7 +8,7 @@
 
 bosbeatamp is the beat-frequency (IF) amplifier of a short-range FMCW radar receiver, delivered as an analog hard macro in SKY130 (sky130A). It sits behind a 4-phase passive mixer and drives the 2 pF sampling capacitors of an ADC, one on each output. It gives 18, 24 or 30 dB of differential gain from 100 kHz to 4 MHz, wakes from an enable pin in 3 us and draws well under 2 uA in power-down, so it can be duty-cycled between chirps.
 
-The chain is AC coupled. A first-order high-pass network (79 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC level and attenuates the near-DC TX leakage tone. A voltage-mode gm-R stage gives 24 dB. Its NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes close a switched res_high_po degeneration path between them, so every code keeps the whole load and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier built on the same resistor type, so the gain of every code is a resistor ratio. A res_high_po divider from vdd onto the pair drains sets the gm-R common mode, so the cascodes keep their headroom when hot at low supply. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load at vdd/2. A synchronous sequencer wakes the chain, holds the fast-settle switches of the coupling network for 36 clocks and raises ready after 59.
+The chain is AC coupled. A first-order high-pass network (79 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC level and attenuates the near-DC TX leakage tone. A voltage-mode gm-R stage gives 24 dB. Its NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes close a switched res_high_po degeneration path between them, so every code keeps the whole load and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier built on the same resistor type, so the gain of every code is a resistor ratio. A res_high_po divider from vdd onto the pair drains sets the gm-R common mode, so the cascodes keep their headroom when hot at low supply. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load at vdd/2. Its second stage sinks in class AB, and a series resistor with a capacitor to vss at each pin takes the charge step of the sampling ADC (section 7). A synchronous sequencer wakes the chain, holds the fast-settle switches of the coupling network for 36 clocks and raises ready after 59.
 
 ```
              bba_coupling           bba_gmr                         bba_filter
@@ -30,7 +30,7 @@ The macro has the ports below. Every input is static while the macro runs, excep
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | mixer baseband, any DC level (0 V in the testbenches) |
-| outp, outn | output | to the ADC, 2 pF a side, common mode vdd/2 |
+| outp, outn | output | to the ADC's sampling capacitors, 2 pF a side at 20 MS/s, common mode vdd/2, about 1 kohm of source resistance and 7.3 pF to vss at each pin (section 7) |
 | clk | input | 20 MHz, may be stopped in power-down |
 | en | input | 1 wakes the macro, 0 powers it down at once without a clock |
 | gain[1:0] | input | 00 = 18 dB, 01 = 24 dB, 10 or 11 = 30 dB |
@@ -45,9 +45,9 @@ The macro is specified over the conditions below. The three corners of the resul
 | Supply, vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Clock frequency | | 20 | | MHz |
-| Load, each output | | 2 | | pF |
+| Load, each output (sampling capacitor) | | 2 | | pF |
 
-Every testbench drives the inputs from the linear time-invariant equivalent of a 4-phase passive mixer (240 ohm and 10 pF a side, noiseless in .noise) and the clock with 1 ns edges, and loads each output with 2 pF.
+Every testbench drives the inputs from the linear time-invariant equivalent of a 4-phase passive mixer (240 ohm and 10 pF a side, noiseless in .noise) and the clock with 1 ns edges, and loads each output with 2 pF, static in every bench but the adc_load bench, where the ADC samples it (section 7).
 
 ## 4. Electrical characteristics
 
@@ -57,46 +57,53 @@ The table below gives every binding row of the specification over the three corn
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---:|---:|---:|---|---|---|---|
-| Gain at 1 MHz, extracted core | three corners | 30.2 | 30.54 | 30.57 | dB | 28.5 to 31.5 | extracted layout | CI a394756 |
-| Gain at 100 kHz relative to 1 MHz, extracted core | three corners | -0.226 | -0.143 | -0.0965 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Gain at 4 MHz relative to 1 MHz, extracted core | three corners | -0.918 | -0.433 | -0.178 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Input-referred noise at 1 MHz, source noise excluded | three corners | 5.216 | 5.793 | 6.281 | nV/rtHz | ≤ 7 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp differential output, extracted core | three corners | -67.17 | -65.64 | -61.64 | dBc | ≤ -55 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp, mismatch samples | 10 samples | -66.07 |  | -65.18 | dBc | ≤ -55 | extracted layout | CI a394756 |
-| 1 MHz gain drop at the peak of a 40 mVpp 5 kHz leakage tone | three corners | 0.0923 | 0.113 | 0.169 | dB | ≤ 1 | extracted layout | CI a394756 |
-| Output offset 3 us after enable, distance from final | three corners | 0.0513 | 0.0599 | 0.0669 | mV | ≤ 5 | extracted layout | CI a394756 |
-| Output offset 3 us after enable, mismatch samples | 10 samples | 0.0242 |  | 0.584 | mV | ≤ 5 | extracted layout | CI a394756 |
-| 1 MHz gain from 3 us to 4 us after enable, distance from steady state | three corners | 9.00e-04 | 2.90e-03 | 6.70e-03 | dB | ≤ 0.5 | extracted layout | CI a394756 |
-| 1 MHz gain from 3 us to 4 us after enable, mismatch samples | 10 samples | 1.40e-03 |  | 0.0136 | dB | ≤ 0.5 | extracted layout | CI a394756 |
-| Active supply current with the sequencer clocked | tt | 1.297 | 1.297 | 1.297 | mA | ≤ 1.4 | extracted layout | CI a394756 |
-| Power-down supply current with the clock stopped | three corners | 4.35e-03 | 5.99e-03 | 0.2 | uA | ≤ 2 | extracted layout | CI a394756 |
-| Whole macro from enable, 1 MHz gain in transient, typical | tt | 30.53 | 30.53 | 30.53 | dB | 28.5 to 31.5 | extracted layout | CI a394756 |
-| Whole macro from enable, 1 MHz gain in transient | three corners | 30.19 | 30.53 | 30.57 | dB | 28.5 to 31.5 | extracted layout | CI a394756 |
-| Phase margin of the gm-R common-mode loop | three corners | 70.49 | 71.65 | 72.88 | deg | ≥ 45 | extracted layout | CI a394756 |
-| Phase margin of the OTA in the low-pass loop | three corners | 80.01 | 84.29 | 91.08 | deg | ≥ 45 | extracted layout | CI a394756 |
-| Phase margin of the OTA common-mode loop | three corners | 68.05 | 68.7 | 68.91 | deg | ≥ 45 | extracted layout | CI a394756 |
-| Bias current within 5% of final, from enable or a supply ramp | three corners | 0.296 | 0.335 | 0.38 | us | ≤ 3 | extracted layout | CI a394756 |
-| Model against transistors, 1 MHz gain | three corners | 3.60e-03 | 4.00e-03 | 4.00e-03 | dB | ≤ 0.3 | model against held core, extracted leaves | CI a394756 |
-| Self-checking sequencer bench around the model | Icarus | 0 | 0 | 0 |  | ≤ 0 | RTL, netlist and model, Icarus | CI a394756 |
-| Outputs known after reset, Icarus | Icarus | 0 | 0 | 0 |  | ≤ 0 | RTL, netlist and model, Icarus | CI a394756 |
-| Worst setup slack, slow and fast libraries, 5% derate | slow and fast libraries | 36.45 | 36.45 | 36.45 | ns | ≥ 0 | routed sequencer | CI a394756 |
-| Worst hold slack, slow and fast libraries, 5% derate | slow and fast libraries | 0.23 | 0.23 | 0.23 | ns | ≥ 0 | routed sequencer | CI a394756 |
-| Routing and antenna violations of the routed sequencer | slow and fast libraries | 0 | 0 | 0 |  | ≤ 0 | routed sequencer | CI a394756 |
-| Gain at 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | 29.69 | 30.22 | 30.58 | dB | 28.5 to 31.5 | extracted layout | CI a394756 |
-| Gain at 100 kHz relative to 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -0.227 | -0.133 | -0.0756 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Gain at 4 MHz relative to 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -1.176 | -0.494 | -0.16 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Input-referred noise at 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | 6.362 | 6.455 | 6.576 | nV/rtHz | ≤ 7 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -61.92 | -60.81 | -59.15 | dBc | ≤ -55 | extracted layout | CI a394756 |
-| Gain at 1 MHz, 24 dB code | three corners | 23.82 | 23.99 | 23.99 | dB | 22.5 to 25.5 | extracted layout | CI a394756 |
-| Gain at 100 kHz relative to 1 MHz, 24 dB code | three corners | -0.235 | -0.148 | -0.0998 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Gain at 4 MHz relative to 1 MHz, 24 dB code | three corners | -0.918 | -0.433 | -0.178 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Gain at 1 MHz, 18 dB code | three corners | 17.8 | 17.92 | 17.92 | dB | 16.5 to 19.5 | extracted layout | CI a394756 |
-| Gain at 100 kHz relative to 1 MHz, 18 dB code | three corners | -0.239 | -0.15 | -0.101 | dB | -3 to 3 | extracted layout | CI a394756 |
-| Gain at 4 MHz relative to 1 MHz, 18 dB code | three corners | -0.917 | -0.433 | -0.177 | dB | -3 to 3 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp, 24 dB code | three corners | -70.49 | -70.16 | -66.94 | dBc | ≤ -55 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp, 18 dB code | three corners | -73.94 | -73.94 | -71.23 | dBc | ≤ -55 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp, 24 dB code, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -64.6 | -63.28 | -61.4 | dBc | ≤ -55 | extracted layout | CI a394756 |
-| HD3 at 1 MHz and 1.0 Vpp, 18 dB code, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -65.61 | -64.2 | -62.11 | dBc | ≤ -55 | extracted layout | CI a394756 |
+| Gain at 1 MHz, extracted core | three corners | 30.19 | 30.53 | 30.56 | dB | 28.5 to 31.5 | extracted layout | CI 5a1f5ee |
+| Gain at 100 kHz relative to 1 MHz, extracted core | three corners | -0.22 | -0.134 | -0.0858 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Gain at 4 MHz relative to 1 MHz, extracted core | three corners | -1.117 | -0.571 | -0.271 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Input-referred noise at 1 MHz, source noise excluded | three corners | 5.219 | 5.797 | 6.285 | nV/rtHz | ≤ 7 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp differential output, extracted core | three corners | -67.23 | -65.7 | -61.56 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp, mismatch samples | 10 samples | -66.14 |  | -65.23 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| 1 MHz gain drop at the peak of a 40 mVpp 5 kHz leakage tone | three corners | 0.0932 | 0.114 | 0.171 | dB | ≤ 1 | extracted layout | CI 5a1f5ee |
+| Output offset 3 us after enable, distance from final | three corners | 0.0514 | 0.06 | 0.067 | mV | ≤ 5 | extracted layout | CI 5a1f5ee |
+| Output offset 3 us after enable, mismatch samples | 10 samples | 0.0164 |  | 0.569 | mV | ≤ 5 | extracted layout | CI 5a1f5ee |
+| 1 MHz gain from 3 us to 4 us after enable, distance from steady state | three corners | 9.00e-04 | 2.90e-03 | 6.70e-03 | dB | ≤ 0.5 | extracted layout | CI 5a1f5ee |
+| 1 MHz gain from 3 us to 4 us after enable, mismatch samples | 10 samples | 5.00e-04 |  | 0.0187 | dB | ≤ 0.5 | extracted layout | CI 5a1f5ee |
+| Active supply current with the sequencer clocked | tt | 1.297 | 1.297 | 1.297 | mA | ≤ 1.4 | extracted layout | CI 5a1f5ee |
+| Power-down supply current with the clock stopped | three corners | 4.35e-03 | 5.99e-03 | 0.2 | uA | ≤ 2 | extracted layout | CI 5a1f5ee |
+| Whole macro from enable, 1 MHz gain in transient, typical | tt | 30.52 | 30.52 | 30.52 | dB | 28.5 to 31.5 | extracted layout | CI 5a1f5ee |
+| Whole macro from enable, 1 MHz gain in transient | three corners | 30.19 | 30.52 | 30.57 | dB | 28.5 to 31.5 | extracted layout | CI 5a1f5ee |
+| Phase margin of the gm-R common-mode loop | three corners | 70.49 | 71.65 | 72.88 | deg | ≥ 45 | extracted layout | CI 5a1f5ee |
+| Phase margin of the OTA in the low-pass loop | three corners | 104.2 | 119.9 | 120.7 | deg | ≥ 45 | extracted layout | CI 5a1f5ee |
+| Phase margin of the OTA common-mode loop | three corners | 80.16 | 82.77 | 85.33 | deg | ≥ 45 | extracted layout | CI 5a1f5ee |
+| Bias current within 5% of final, from enable or a supply ramp | three corners | 0.296 | 0.335 | 0.38 | us | ≤ 3 | extracted layout | CI 5a1f5ee |
+| Model against transistors, 1 MHz gain | three corners | 3.50e-03 | 3.90e-03 | 4.20e-03 | dB | ≤ 0.3 | model against held core, extracted leaves | CI 5a1f5ee |
+| Self-checking sequencer bench around the model | Icarus | 0 | 0 | 0 |  | ≤ 0 | RTL, netlist and model, Icarus | CI 5a1f5ee |
+| Outputs known after reset, Icarus | Icarus | 0 | 0 | 0 |  | ≤ 0 | RTL, netlist and model, Icarus | CI 5a1f5ee |
+| Worst setup slack, slow and fast libraries, 5% derate | slow and fast libraries | 36.45 | 36.45 | 36.45 | ns | ≥ 0 | routed sequencer | CI 5a1f5ee |
+| Worst hold slack, slow and fast libraries, 5% derate | slow and fast libraries | 0.23 | 0.23 | 0.23 | ns | ≥ 0 | routed sequencer | CI 5a1f5ee |
+| Routing and antenna violations of the routed sequencer | slow and fast libraries | 0 | 0 | 0 |  | ≤ 0 | routed sequencer | CI 5a1f5ee |
+| Gain at 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | 29.68 | 30.21 | 30.57 | dB | 28.5 to 31.5 | extracted layout | CI 5a1f5ee |
+| Gain at 100 kHz relative to 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -0.221 | -0.124 | -0.062 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Gain at 4 MHz relative to 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -1.435 | -0.642 | -0.245 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Input-referred noise at 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | 6.366 | 6.459 | 6.579 | nV/rtHz | ≤ 7 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -62.06 | -60.91 | -59.21 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| Gain at 1 MHz, 24 dB code | three corners | 23.81 | 23.98 | 23.98 | dB | 22.5 to 25.5 | extracted layout | CI 5a1f5ee |
+| Gain at 100 kHz relative to 1 MHz, 24 dB code | three corners | -0.229 | -0.139 | -0.0891 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Gain at 4 MHz relative to 1 MHz, 24 dB code | three corners | -1.117 | -0.57 | -0.27 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Gain at 1 MHz, 18 dB code | three corners | 17.8 | 17.91 | 17.91 | dB | 16.5 to 19.5 | extracted layout | CI 5a1f5ee |
+| Gain at 100 kHz relative to 1 MHz, 18 dB code | three corners | -0.233 | -0.141 | -0.0906 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| Gain at 4 MHz relative to 1 MHz, 18 dB code | three corners | -1.116 | -0.57 | -0.27 | dB | -3 to 3 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp, 24 dB code | three corners | -70.56 | -70.23 | -66.74 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp, 18 dB code | three corners | -74.06 | -74.06 | -70.89 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp, 24 dB code, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -64.76 | -63.4 | -61.47 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| HD3 at 1 MHz and 1.0 Vpp, 18 dB code, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -65.79 | -64.33 | -62.19 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| HD3 of the held values at 1 MHz and 1.0 Vpp | three corners | -66.33 | -64.71 | -60.52 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| Gain of the held values at 1 MHz | three corners | 30.1 | 30.35 | 30.35 | dB | 28.5 to 31.5 | extracted layout | CI 5a1f5ee |
+| HD3 of the held values at 1 MHz and 1.0 Vpp, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | -60.88 | -59.85 | -58.31 | dBc | ≤ -55 | extracted layout | CI 5a1f5ee |
+| Gain of the held values at 1 MHz, each corner at 1.62 V and 85 C | corners at 1.62 V, 85 C | 29.57 | 30.02 | 30.29 | dB | 28.5 to 31.5 | extracted layout | CI 5a1f5ee |
+| Phase margin of the OTA in the low-pass loop, ADC cut off | three corners | 105.8 | 117.8 | 119.4 | deg | ≥ 45 | extracted layout | CI 5a1f5ee |
+| Phase margin of the OTA common-mode loop, ADC cut off | three corners | 79.27 | 81.51 | 83.61 | deg | ≥ 45 | extracted layout | CI 5a1f5ee |
+| Phase margin of the gm-R common-mode loop, ADC cut off | three corners | 70.49 | 71.65 | 72.88 | deg | ≥ 45 | extracted layout | CI 5a1f5ee |
 
 <!-- end of results table -->
 
@@ -130,7 +137,36 @@ The lower codes pay for their linearity in noise, because every noise source aft
 
 ![HD3 against output swing for each code](plots/hd3_swing.png)
 
-## 7. Wake-up
+## 7. ADC interface
+
+The outputs drive the two sampling capacitors of a 20 MS/s ADC directly. Each output pin is driven through a kickback network: 1.0 kohm of res_high_po in series from the OTA output, outside the filter's feedback, and 7.3 pF of MIM from the pin to vss. The ADC's charge step at the start of each track phase is shared with that capacitor, so the OTA sees about a tenth of the step at its input, and a class-AB sink in the OTA's second stage takes back the rest. The pins therefore have a source resistance of about 1 kohm up to the low-pass corner, and must drive only capacitive loads.
+
+The ADC as tested is listed below. It is the adc_load bench's own model (`benches/adc_sampler.spice`), connected to outp and outn in place of the static 2 pF of the other benches.
+
+| Item | Value |
+|---|---|
+| Sampling capacitor, each side | 2 pF |
+| Track switch, each side | 100 ohm |
+| Track time | 25 ns (swept over 12.5, 25 and 50 ns) |
+| Hold and conversion phase | 25 ns, in which each capacitor is returned to vdd/2 through 100 ohm |
+| Clock | 20 MHz at 25 ns of track, non-overlapping phases with 1 ns gaps and 150 ps edges |
+| Held value | the differential voltage on the capacitors where the track switch opens |
+
+The held values of the 30 dB code at 1 MHz are rows of CI at the three corners and at each corner moved to 1.62 V and 85 C (results table). The source is scaled so that the macro's output is 1.0 Vpp with the ADC's mean load, which puts the held values at 1.016 to 1.027 Vpp. From the adc_load bench at commit 34ed7fa on the extracted leaves, HD3 of the held values is -64.7 dBc at tt and -60.5 dBc at ss_cold, and -58.3 dBc at worst at 1.62 V and 85 C (ff). Their gain is 0.1 to 0.2 dB under the small-signal gain, the cost of the series resistor against the ADC's mean load. The OTA's differential input steps by at most 30 mV at a track start, and the output common mode moves by at most 6.1 mV peak to peak.
+
+The plot below gives HD3 of the held values against the track time, with the hold phase kept at 25 ns, from `make track-sweep` (commit 8ad8c96, every leaf extracted, recorded in the track sweep record). A shorter track leaves less time for each kick to settle, which costs 0.4 to 0.7 dB of HD3 and 0.4 to 0.5 dB of held gain at 12.5 ns.
+
+| Corner | HD3 at 12.5 ns | 25 ns | 50 ns | Gain at 12.5 ns | 25 ns | 50 ns |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | -64.2 dBc | -64.7 dBc | -65.2 dBc | 29.88 dB | 30.35 dB | 30.54 dB |
+| ss_cold | -60.1 dBc | -60.5 dBc | -60.9 dBc | 29.83 dB | 30.30 dB | 30.55 dB |
+| ff_hot | -65.6 dBc | -66.3 dBc | -66.9 dBc | 29.66 dB | 30.10 dB | 30.21 dB |
+
+![HD3 of the held values against track time](plots/track_sweep.png)
+
+The filter loop and both common-mode loops keep their phase margins with the ADC tracking (2 pF behind 100 ohm) and with it cut off. Both cases are rows of CI (results table). The class-AB sink's coupling corner (0.84 MHz) leaves a pole-zero pair in the OTA common-mode loop, whose crossover lies near 4.5 MHz.
+
+## 8. Wake-up
 
 en rising wakes the macro. The sequencer passes en through a two-stage synchroniser to pd_b, which starts the bias and closes the fast-settle switches of the coupling network (fs) for 36 clocks (1.8 us at 20 MHz). ready rises 59 clocks after pd_b, at 3.0 us after en at the earliest and at most one clock period plus cell delays later. The timeline below gives the events at tt. The bias and common-mode times come from the block simulations of the model bench, and the ready times from the sequencer bench's phase sweep of en over one clock period in 25 steps, both in run CI a394756 with every leaf extracted.
 
@@ -146,7 +182,7 @@ The wakeup bench holds the output offset 3 us after en within 5 mV of its final 
 
 ![Wake-up from power-down and a 1 MHz tone at tt](plots/wakeup_tt.png)
 
-## 8. Leakage tone and chirps
+## 9. Leakage tone and chirps
 
 The real-number SystemVerilog model (model/bosbeatamp_model.sv) takes the gain, the cubic term and the input noise of each code, the high-pass time constants, the low-pass f0 and Q and the wake-up timeline from block simulations at the corner, and runs at a fixed 1 ns step. Its noise is white input noise at the .noise density of the core at 1 MHz with a fixed seed, which is an estimate, because ngspice devices make no noise in a transient. The model bench holds its 1 MHz gain within 0.004 dB of the transistor .ac gain at each corner (results table). The parameters at each corner are given in the model notes.
 
@@ -178,7 +214,7 @@ The leakage row holds the 1 MHz gain drop under a 40 mVpp tone. A stronger tone 
 
 The TX-RX isolation must therefore hold the leakage tone at the input below about 69 mVpp differential for a drop of at most 1 dB at every corner.
 
-## 9. Crossed corners
+## 10. Crossed corners
 
 The three corners never pair low supply with heat, so every bench also ran at ten crossings of supply, temperature, process and passives (`make crossings` on commit 9fc451e, every leaf extracted, recorded in the crossed-corner record). The crossings are ss, tt, ff, sf and fs at 1.62 V and 85 C, fs and sf at 1.62 V and -40 C, sf at 1.98 V and 85 C, ss with low R and C at 1.62 V and -40 C, and ff with high R and C at 1.98 V and 85 C. The table below gives the worst figure of each row over those crossings. signoff reports every row that binds there as met.
 
@@ -201,7 +237,7 @@ The three corners never pair low supply with heat, so every bench also ran at te
 
 The crossing at 1.62 V and 85 C also stays in CI as rows of the project's own configuration for the gain, noise and HD3, and for the HD3 of the 24 and 18 dB codes (results table).
 
-## 10. Sequencer
+## 11. Sequencer
 
 The sequencer (rtl/bba_sequencer.sv) is synchronous to clk, with en as the asynchronous clear of every register, so en low powers the macro down with the clock stopped. It drives the core through the outputs below.
 
@@ -216,7 +252,7 @@ A self-checking testbench around the RTL and the model sweeps the phase of en ac
 
 ![Routed sequencer](plots/bba_sequencer_layout.png)
 
-## 11. Layout
+## 12. Layout
 
 Every analog leaf is drawn in Magic by its own Tcl script with the kit's device generators and explicit wires, and each is clean in DRC (Magic and KLayout) and matches its schematic in LVS in the sign-off of its own configuration (run CI a394756). The leaves and their matching are listed below.
 
@@ -234,7 +270,7 @@ The five leaves take 205,487 um2, of which the coupling capacitors take most. Ea
 
 ![Layout of bba_gmr](plots/bba_gmr_layout.png)
 
-## 12. Use
+## 13. Use
 
 The macro must be used as follows.
 
