@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {60 uA tail, low Vdsat for
 0.15 V at ss_cold} 570 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MKP W=1.6 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MKP W=6.4 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,9 +46,10 @@ C {devices/lab_pin.sym} 980 -30 0 0 {name=l9 sig_type=std_logic lab=o1p}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l10 sig_type=std_logic lab=ib_ota}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {4 uA bleed keeps stage 2
-alive with the pair off} 930 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MKN W=1.6 L=1 nf=1 mult=1
+T {16 uA bleed keeps stage 2 alive
+with the pair off and sets the charge
+current of the outputs and CK at wake-up} 930 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MKN W=6.4 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -111,7 +112,7 @@ C {devices/lab_pin.sym} 2040 270 0 0 {name=l40 sig_type=std_logic lab=o1n}
 C {devices/lab_pin.sym} 2040 330 0 0 {name=l41 sig_type=std_logic lab=vc1}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {Second stage and compensation} 240 510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 600 0 0 {name=M6P W=84 L=0.5 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 240 600 0 0 {name=M6P W=63 L=0.5 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -119,8 +120,10 @@ C {devices/lab_pin.sym} 260 570 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l44 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l45 sig_type=std_logic lab=o1p}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {3x load, 100 uA a side} 210 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M6N W=84 L=0.5 nf=12 mult=1
+T {2.25x load, 102 uA a side: 9 fingers
+hold the rest current against the
+bleed's share of M3} 210 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M6N W=63 L=0.5 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
