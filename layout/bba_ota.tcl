@@ -18,6 +18,16 @@ proc units_of {pattern table} {
     return $result
 }
 
+# An island of shared-source units whose dummy at one end gives way to a
+# single finger on its own drain column, for a device of odd finger count
+proc with_single {island end drain gate} {
+    lassign $island columns gates
+    set index [expr {$end eq "left" ? 0 : "end"}]
+    lset columns $index $drain
+    lset gates $index $gate
+    return [list $columns $gates]
+}
+
 # ==============================================================================
 # Rows
 # ==============================================================================
@@ -30,7 +40,8 @@ set pfet sky130_fd_pr__pfet_01v8
 # ------------------------------------------------------------------------------
 
 # Each device keeps the finger width of its schematic, since the model bin
-# follows it: the tail MT, then MCT about the reference MB, then the bleeds
+# follows it: the tail MT, then MCT about the reference MB, then the bleeds,
+# ABBA in units of one drain column
 set row_tail [mos_row row_tail $nfet 6 1 top \
     [list [shared_source vss {{tail ib_ota} {tail ib_ota}}]] \
     {{tail 1.0 2.5}} {{ib_ota 0.25 0.85}} {{vss 1.65}} 0.3]
@@ -38,7 +49,7 @@ set row_reference [mos_row row_reference $nfet 4 1 top \
     [list {{vss vss ctail vss ib_ota ib_ota} {vss ib_ota ib_ota ib_ota ib_ota}}] \
     {{ctail 0.4 1.2} {ib_ota 2.0 2.8}} {{ib_ota 0.25 0.85}} {{vss 3.65}} 0.3]
 set row_bleed [mos_row row_bleed $nfet 1.6 1 top \
-    [list {{vss vss o1p} {vss ib_ota}} {{o1n vss vss} {ib_ota vss}}] \
+    [list [shared_source vss [units_of ABBA {A {o1p ib_ota} B {o1n ib_ota}}]]] \
     {{o1p -1.0 -0.5} {o1n -1.8 -1.3}} {{ib_ota 0.25 0.85}} {{vss 6.05}} 0.3]
 
 # Input pair, ABBA BAAB in units of one drain column
@@ -72,9 +83,16 @@ set row_switch_n [mos_row row_switch_n $nfet 0.42 0.15 top \
 # PMOS
 # ------------------------------------------------------------------------------
 
-# Second stage M6 about the loads M3: M6 PNPNPN, M3 PNNP, M6 NPNPNP
+# Second stage M6 about the loads M3, in two islands that meet at the axis:
+# M6 PNPN, M3 PN and a single M6P finger, then a single M6N finger, M3 NP and
+# M6 NPNP. M6 has 9 fingers a side, so its odd finger takes the inner end of
+# each island in place of a dummy and each device keeps its units mirrored
+# about the axis.
+set load_units {A {outp o1p} C {outn o1n} B {o1p vc1} D {o1n vc1}}
+set load_left [with_single [shared_source vdd [units_of ACACBD $load_units]] right outp o1p]
+set load_right [with_single [shared_source vdd [units_of DBCACA $load_units]] left outn o1n]
 set row_load [mos_row row_load $pfet 7 0.5 bottom \
-    [list [shared_source vdd [units_of ACACACBDDBCACACA {A {outp o1p} C {outn o1n} B {o1p vc1} D {o1n vc1}}]]] \
+    [list $load_left $load_right] \
     {{o1p 0.3 1.4} {o1n 1.8 2.9} {outp 3.3 4.4} {outn 4.8 5.9}} \
     {{vc1 0.3 0.9} {o1p 1.2 1.8} {o1n 2.1 2.7}} {{vdd 1.1}} 0.3]
 
