@@ -10,7 +10,7 @@ The filter is a fully differential multiple-feedback low-pass around one two-sta
 
 C1 and C2 are smaller than the ideal-OTA formulas give (4.4 pF single-ended and 0.58 pF, against 2.9 pF and 0.55 pF here), because the finite OTA gain near f0 lowers f0 and raises Q. The values were trimmed on the schematic at tt to f0 = 7.0 MHz and Q = 0.72.
 
-The OTA takes 60 uA in an NMOS pair (W/L = 56/0.7), PMOS loads whose gates are set by a 100 kohm resistive sense of the first-stage outputs, and a PMOS common-source second stage of 100 uA a side. Each side's sink is split in two. M8P and M8N (W = 8 um) take their gate from the CMFB (cm_i) directly, and M7P and M7N (W = 12 um) form a class-AB sink whose gate is driven from the PMOS gate of its own side (o1p for M7P) through a MIM capacitor CG and held at the DC of cm_i by a res_high_po resistor RG (section 2). The output CMFB senses the OTA outputs through 150 kohm resistors, compares them with vcm in an NMOS pair, and sets the sinks through a PMOS mirror (cm_o) into an NMOS diode (cm_i). Compensation is 0.6 pF with a 1.9 kohm nulling resistor a side. A 4 uA bleed on each first-stage output keeps the second stage conducting while the pair is cut off, so the CMFB can pull the outputs up from 0 V even when the MFB network holds the pair gates near 0.55 V. In power-down the local inverter pulls the bias diode, the CMFB diode and the OTA outputs to vss and the PMOS gates to vdd, and the class-AB gates follow cm_i to vss through RG.
+The OTA takes 60 uA in an NMOS pair (W/L = 56/0.7), PMOS loads whose gates are set by a 100 kohm resistive sense of the first-stage outputs, and a PMOS common-source second stage of about 102 uA a side. Each side's sink is split in two. M8P and M8N (W = 8 um) take their gate from the CMFB (cm_i) directly, and M7P and M7N (W = 12 um) form a class-AB sink whose gate is driven from the PMOS gate of its own side (o1p for M7P) through a MIM capacitor CG and held at the DC of cm_i by a res_high_po resistor RG (section 2). The output CMFB senses the OTA outputs through 150 kohm resistors, compares them with vcm in an NMOS pair, and sets the sinks through a PMOS mirror (cm_o) into an NMOS diode (cm_i). Compensation is 0.6 pF with a 1.9 kohm nulling resistor a side. A 16 uA bleed on each first-stage output keeps the second stage conducting while the pair is cut off. At wake-up the MFB network holds the pair gates low, and the bleed alone then sets the current that charges the outputs and CK up from vss (section 4). In power-down the local inverter pulls the bias diode, the CMFB diode and the OTA outputs to vss and the PMOS gates to vdd, and the class-AB gates follow cm_i to vss through RG.
 
 The OTA outputs (ota_p, ota_n) carry the feedback of R2 and C2. A kickback network in bba_filter_rc, outside the feedback, sits between each OTA output and the macro's output pin: RK (1.0 kohm of res_high_po) in series and CK (7.3 pF of MIM) from the pin to vss (section 2).
 
@@ -22,7 +22,7 @@ The outputs drive the two 2 pF sampling capacitors of a 20 MS/s ADC. Each capaci
 
 ### 2.2 Sizes
 
-Both measures act together. The network takes the step and the class-AB sink takes back what reaches the OTA. The sizes and their reasons are listed below.
+Both measures act together. The network takes the step and the class-AB sink takes back what reaches the OTA. The sizes of the output stage, and of the bleed and second stage that set the wake-up from power-down (section 4), are listed below with their reasons.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -32,6 +32,8 @@ Both measures act together. The network takes the step and the class-AB sink tak
 | M8P, M8N | W = 8 um (4 fingers), L = 0.5 um | DC part on cm_i, so the CMFB keeps 0.4 of its gain above the RG corner; M7 + M8 stay 10 times MD, so the rest current and the CMFB balance are unchanged |
 | CG (CGP, CGN) | MIM 15.5 um, 0.49 pF | about 7 times the gate capacitance of M7 as estimated from its area and overlap, so near 0.87 of the o1 swing reaches the sink gate |
 | RG (RGP, RGN) | res_high_po 0.35 um by 340 um, 339 kohm | corner of 0.84 MHz with CG and the gate, a pole-zero doublet (0.84 and about 2.1 MHz) that stays well below the 4.4 MHz crossover of the OTA common-mode loop |
+| MKP, MKN | W = 6.4 um (4 fingers), L = 1 um | bleed of 16 uA a side, 1.6 times MB; with the pair cut off at wake-up it is the only current in M3, and M6 passes 2.25 times it (about 36 uA a side, against 12 uA with the former 4 uA bleed) into the outputs and CK |
+| M6P, M6N | W = 63 um (9 fingers of 7 um), L = 0.5 um | 2.25 times M3, which now carries 30 uA of the pair and 16 uA of the bleed, so the rest current stays near 102 uA a side (12 fingers would give about 138 uA) |
 
 The quiescent current is that of the class-A stage, because the gates of M7 rest at cm_i. The macro draws 1.2946 mA at tt in the ac and held decks on the extracted leaves, the same as before the change.
 
@@ -164,11 +166,11 @@ The regions are listed below.
 
 | Region | Content | Size, um |
 |---|---|---|
-| Bias | MT (4 fingers of 6 um); MCT and MB (4 um); MKP, MKN (1.6 um); all L = 1 um | 8.0 x 6.0; 6.7 x 4.0; 6.3 x 1.6 |
+| Bias | MT (4 fingers of 6 um); MCT and MB (4 um); MKP, MKN (4 fingers of 1.6 um each and 2 dummies); all L = 1 um | 8.0 x 6.0; 6.7 x 4.0; 13.2 x 1.6 |
 | Input pair | M1P, M1N, 16 fingers of 7 um and 2 dummies, L = 0.7 um | 18.1 x 7.0 |
 | CMFB pair | MC1, MC2, 4 fingers of 4 um and 2 dummies, L = 0.5 um | 6.8 x 4.0 |
 | Sinks | M7P, M7N (6 fingers each), M8P, M8N (4 each), 2 um fingers and 2 dummies; MD beside them | 17.7 x 2.0; 1.9 x 2.0 |
-| Loads and second stage | M3P, M3N, M6P, M6N, 32 fingers of 7 um and 2 dummies, L = 0.5 um | 27.2 x 7.0 |
+| Loads and second stage | M3P, M3N (4 fingers each), M6P, M6N (9 each), 7 um fingers and 2 dummies in two islands, L = 0.5 um | 23.3 x 7.0 |
 | CMFB mirror | MP1, MP2, MP3, one 4 um finger each | 3.6 x 4.0 |
 | Power-down | MIN, MSB, MSD, MSP, MSN; MSL, MSC, MSR; MIP | 6.1 x 0.4; 3.4 x 0.4; 0.7 x 1.0 |
 | Sense resistors | RSP, RSN (4 strips, 105 um); RCP, RCN (6 strips, 160 um) | 2.8 x 27.2; 4.5 x 27.3 each |
@@ -180,19 +182,19 @@ The regions are listed below.
 
 ### 6.2 Matching
 
-The input pair is one row in units of one drain column (two fingers) in the order ABBA BAAB, so M1P and M1N share one centroid. One dummy finger at each end is tied to tail. The PMOS row holds M6 and M3 in one diffusion with vdd on every shared source: M6 as PNPNPN, M3 as PNNP in the middle and M6 again as NPNPNP, which gives each of the four devices its centroid on the axis, with a dummy at both ends. The sink row holds ten units of one drain column in the order A C B D A B C A D B (A = M7P, B = M7N, C = M8P, D = M8N) with a dummy at both ends, so each unit of a P device has its mirror image about the axis in a unit of the N device. Its gate straps are cm_i, g7p and g7n, the last two taken out to the columns at their own side. MD, the reference of M7 and M8, sits beside them with a dummy on its vss side. The CMFB pair is one MC1 finger at each end about the two fingers of MC2, with a dummy at each end tied to ctail. MCT and MB share one diffusion with a dummy at its vss end and a shorted finger on ib_ota at the other, MT has a dummy at each end, and each bleed has a dummy on its outer side.
+The input pair is one row in units of one drain column (two fingers) in the order ABBA BAAB, so M1P and M1N share one centroid. One dummy finger at each end is tied to tail. The PMOS row holds M6 and M3 in two diffusions that meet at the axis with vdd on every shared source. From the left it holds a dummy, M6 as PNPN, M3 as PN and one single M6P finger, then one single M6N finger, M3 as NP, M6 as NPNP and a dummy. M6 has 9 fingers a side, an odd count that units of one drain column cannot give, so its odd finger takes the inner end of each island on a drain column of its own. Every unit has its mirror image in a unit of the same device, M3 keeps its centroid on the axis, and each M6 has its centroid 0.09 um off the axis on its own side from its single finger. The sink row holds ten units of one drain column in the order A C B D A B C A D B (A = M7P, B = M7N, C = M8P, D = M8N) with a dummy at both ends, so each unit of a P device has its mirror image about the axis in a unit of the N device. Its gate straps are cm_i, g7p and g7n, the last two taken out to the columns at their own side. MD, the reference of M7 and M8, sits beside them with a dummy on its vss side. The CMFB pair is one MC1 finger at each end about the two fingers of MC2, with a dummy at each end tied to ctail. MCT and MB share one diffusion with a dummy at its vss end and a shorted finger on ib_ota at the other, MT has a dummy at each end. The bleeds share one diffusion in units of one drain column in the order ABBA (A = MKP, B = MKN), with a dummy at both ends, so they share one centroid.
 
 The Miller pairs are mirror images about the axis: RZP and CCP on the left, RZN and CCN on the right, with CCN drawn flipped. The sense resistors are mirrored the same way, RSP and RSN beside the axis with their vc1 heads joined across it, and RCP and RCN outside them with their vcs heads on one strap. RGP with CGP and RGN with CGN are mirror images in the side columns, CGN drawn flipped. g7p and g7n rise from the outer head of RG to the top plate of CG on trunks 41.5 um either side of the axis, cm_i reaches the inner heads from its m4 track at y = 8 um, and o1p and o1n reach the bottom plates of CG on m4 tracks extended from the passive band. o1p and o1n rise to the PMOS row and the passives on trunks 2 um either side of the axis, outp and outn on trunks 7 um either side and then up the outer edges of the cell to the Miller capacitors.
 
 ### 6.3 Extraction
 
-The merged netlist holds the 44 devices of the schematic, 8 groups of shorted dummies and 194 wiring capacitors with 560.8 fF in all. signoff accepts it in its pex check, and its LVS matches 44 devices and 11 ports. The sense resistors extract at 104.99 um and 159.99 um and RG at 339.99 um, from snakes of 4, 6 and 12 strips whose generator length (27.19 um, 27.25 um and 28.561 um) was set for that. The table below gives the wiring on the nodes of the signal path.
+The merged netlist holds the 44 devices of the schematic, 8 groups of shorted dummies and 197 wiring capacitors with 553.7 fF in all. signoff accepts it in its pex check, and its LVS matches 44 devices and 11 ports. The sense resistors extract at 104.99 um and 159.99 um and RG at 339.99 um, from snakes of 4, 6 and 12 strips whose generator length (27.19 um, 27.25 um and 28.561 um) was set for that. The table below gives the wiring on the nodes of the signal path.
 
 | Net | Wiring, fF | Of which |
 |---|---|---|
-| o1p, o1n | 98.5, 98.1 | 22.2 and 22.7 to g7p and g7n (plate overlap inside CG); 16.7 between them |
-| g7p, g7n | 41.4, 40.8 | 22.2 and 22.7 to o1p and o1n |
-| outp, outn | 90.2, 91.6 | 26.3 to zp and zn (plate overlap inside CC); 17.1 and 17.6 to vss |
+| o1p, o1n | 94.1, 93.7 | 22.2 and 22.6 to g7p and g7n (plate overlap inside CG); 14.8 between them |
+| g7p, g7n | 41.4, 40.8 | 22.2 and 22.6 to o1p and o1n |
+| outp, outn | 86.4, 87.9 | 26.3 to zp and zn (plate overlap inside CC); 17.2 and 17.6 to vss |
 | inp, inn | 16.1, 16.4 | 3.3 and 3.2 to o1p and o1n |
 | zp, zn | 30.7, 30.7 | 26.3 to the outputs |
 | tail | 32.9 | |
