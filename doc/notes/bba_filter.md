@@ -32,25 +32,25 @@ Both measures act together. The network takes the step and the class-AB sink tak
 | M8P, M8N | W = 8 um (4 fingers), L = 0.5 um | DC part on cm_i, so the CMFB keeps 0.4 of its gain above the RG corner; M7 + M8 stay 10 times MD, so the rest current and the CMFB balance are unchanged |
 | CG (CGP, CGN) | MIM 15.5 um, 0.49 pF | about 7 times the gate capacitance of M7 as estimated from its area and overlap, so near 0.87 of the o1 swing reaches the sink gate |
 | RG (RGP, RGN) | res_high_po 0.35 um by 340 um, 339 kohm | corner of 0.84 MHz with CG and the gate, a pole-zero doublet (0.84 and about 2.1 MHz) that stays well below the 4.4 MHz crossover of the OTA common-mode loop |
-| MKP, MKN | W = 6.4 um (4 fingers), L = 1 um | bleed of 16 uA a side, 1.6 times MB; with the pair cut off at wake-up it is the only current in M3, and M6 passes 2.25 times it (about 36 uA a side, against 12 uA with the former 4 uA bleed) into the outputs and CK |
+| MKP, MKN | W = 6.4 um (4 fingers), L = 1 um | bleed of 16 uA a side, 1.6 times MB. With the pair cut off at wake-up it is the only current in M3, and M6 passes 2.25 times it (about 36 uA a side, against 12 uA with the former 4 uA bleed) into the outputs and CK |
 | M6P, M6N | W = 63 um (9 fingers of 7 um), L = 0.5 um | 2.25 times M3, which now carries 30 uA of the pair and 16 uA of the bleed, so the rest current stays near 102 uA a side (12 fingers would give about 138 uA) |
 
-The quiescent current is that of the class-A stage, because the gates of M7 rest at cm_i. The macro draws 1.2946 mA at tt in the ac and held decks on the extracted leaves, the same as before the change.
+The class-AB drive leaves the quiescent current as it was, because the gates of M7 rest at cm_i (1.2946 mA at tt in the ac and held decks on the extracted leaves, before and after that change). With the 16 uA bleed and M6 at 9 fingers the macro draws 1.3185 mA at tt in the ac bench on the extracted leaves, and 1.3211 mA on the schematic.
 
 ### 2.3 Held values
 
-The table below gives the held values of the 30 dB code from the adc_load bench at commit 34ed7fa, on the extracted leaves and, in the last two columns, on the schematic (`--schematic`). The source is scaled with the ADC's mean load, which comes out 2 to 3% above 1.0 Vpp on the held values, so the HD3 figures are slightly pessimistic.
+The table below gives the held values of the 30 dB code from the adc_load bench at commit 2b2285e, with the bleed and M6 sizes of section 2.2, on the extracted leaves and, in the last two columns, on the schematic (`--schematic`). The source is scaled with the ADC's mean load, which comes out 2 to 3% above 1.0 Vpp on the held values, so the HD3 figures are slightly pessimistic.
 
 | Corner | HD3, dBc | Gain, dB | Held swing, Vpp | OTA input step, mV | Common-mode excursion, mV | HD3, schematic, dBc | Gain, schematic, dB |
 |---|---|---|---|---|---|---|---|
-| tt | -64.71 | 30.36 | 1.022 | 28.7 | 3.8 | -64.80 | 30.42 |
-| ss_cold | -60.52 | 30.30 | 1.016 | 28.2 | 6.2 | -60.63 | 30.36 |
-| ff_hot | -66.33 | 30.10 | 1.027 | 29.1 | 3.1 | -66.38 | 30.17 |
-| tt at 1.62 V, 85 C | -59.86 | 30.02 | 1.021 | 28.6 | 5.5 | -59.91 | 30.07 |
-| ss_cold at 1.62 V, 85 C | -60.88 | 30.29 | 1.016 | 27.2 | 5.3 | -60.93 | 30.34 |
-| ff_hot at 1.62 V, 85 C | -58.31 | 29.58 | 1.025 | 30.0 | 6.1 | -58.31 | 29.64 |
+| tt | -64.66 | 30.34 | 1.022 | 28.5 | 3.3 | -64.74 | 30.40 |
+| ss_cold | -60.54 | 30.29 | 1.016 | 27.9 | 5.5 | -60.65 | 30.34 |
+| ff_hot | -66.26 | 30.09 | 1.027 | 28.7 | 3.0 | -66.34 | 30.16 |
+| tt at 1.62 V, 85 C | -59.76 | 30.00 | 1.020 | 28.4 | 5.3 | -59.81 | 30.06 |
+| ss_cold at 1.62 V, 85 C | -60.81 | 30.28 | 1.016 | 26.8 | 5.0 | -60.85 | 30.33 |
+| ff_hot at 1.62 V, 85 C | -58.19 | 29.56 | 1.025 | 29.6 | 6.1 | -58.20 | 29.62 |
 
-The worst is -58.31 dBc at ff_hot moved to 1.62 V and 85 C, 3.3 dB inside the -55 dBc of the row hd3_sampled_1mhz_hot_low_supply. The common-mode excursion is the peak-to-peak of the output common mode over the fitted window, charge steps included; the class-A stage gave 55 to 71 mV. The held gain is 0.17 to 0.11 dB under the gain of the ac bench, the cost of RK against the ADC's mean load.
+The worst is -58.19 dBc at ff_hot moved to 1.62 V and 85 C, 3.2 dB inside the -55 dBc of the row hd3_sampled_1mhz_hot_low_supply. At commit 34ed7fa, before the bleed change, the extracted leaves gave -64.71, -60.52 and -66.33 dBc at the three corners and -58.31 dBc at worst. The common-mode excursion is the peak-to-peak of the output common mode over the fitted window, charge steps included; the class-A stage gave 55 to 71 mV. The held gain is 0.09 to 0.29 dB under the gain of the ac bench, the cost of RK against the ADC's mean load.
 
 ### 2.4 What each part does
 
@@ -80,26 +80,39 @@ The change keeps every row of the chain. The table below gives the figures of th
 
 Noise moves by at most 0.0041 nV/rtHz. The 24 and 18 dB codes move alike: their HD3 into 2 pF is -61.47 and -62.19 dBc at worst (ff_hot at 1.62 V and 85 C), and their 4 MHz gain -1.43 dB at worst. The ac bench gives 1.2946 mA of core current at tt before and after the change. The supply bench at tt (`signoff sim signoff/bosbeatamp.toml supply --corner tt --samples 0`, extracted leaves, sequencer clocked) gives 1.2965 mA active and 0.0060 uA in power-down, against the 1.4 mA and 2 uA of the rows.
 
+The bleed and M6 sizes of section 2.2 (section 4, slow wake from power-down) move these figures as in the table below. It gives the 30 dB code on the extracted leaves from `signoff sim signoff/bosbeatamp.toml ac noise hd3 loops adc_load --corner tt,ss_cold,ff_hot --samples 0` at commit 2b2285e.
+
+| Corner | Gain, dB | 100 kHz, dB | 4 MHz, dB | Noise, nV/rtHz | HD3 into 2 pF, dBc |
+|---|---|---|---|---|---|
+| tt | 30.521 | -0.134 | -0.575 | 5.859 | -65.68 |
+| ss_cold | 30.558 | -0.087 | -1.132 | 5.288 | -61.58 |
+| ff_hot | 30.184 | -0.220 | -0.271 | 6.345 | -67.20 |
+| tt at 1.62 V, 85 C | 30.206 | -0.125 | -0.649 | 6.528 | -60.87 |
+| ss_cold at 1.62 V, 85 C | 30.564 | -0.063 | -1.453 | 6.651 | -62.03 |
+| ff_hot at 1.62 V, 85 C | 29.674 | -0.222 | -0.246 | 6.435 | -59.17 |
+
+Noise rises by 0.060 to 0.072 nV/rtHz, the gain at 4 MHz falls by at most 0.018 dB and HD3 moves by at most 0.04 dB. The 24 and 18 dB codes give -61.41 and -62.13 dBc of HD3 into 2 pF at worst (ff_hot at 1.62 V and 85 C) and -1.45 dB at 4 MHz at worst. The ac bench gives 1.3185 mA of core current at tt, and the supply bench at tt (`signoff sim signoff/bosbeatamp.toml supply --corner tt --samples 0`, extracted leaves, sequencer clocked) 1.3204 mA active and 0.0060 uA in power-down. The noise stretch row (5 nV/rtHz) stays missed at every corner, 6.345 nV/rtHz at ff_hot, as before the change.
+
 ## 3. Loop figures
 
-The loops bench (`benches/loops.sp`) breaks the filter loop at the OTA outputs, ahead of RK, with the gm-R side modelled by 5 kohm to 0.9 V. Each loop is measured twice: with the ADC as it tracks (2 pF behind 100 ohm a side), and with the ADC cut off (`*_unloaded_*`). The gm-R common-mode loop does not reach the ADC in this bench, so its two figures are the same. The table below gives the margins in degrees from `signoff sim signoff/bosbeatamp.toml loops --corner C --samples 0` on the extracted leaves.
+The loops bench (`benches/loops.sp`) breaks the filter loop at the OTA outputs, ahead of RK, with the gm-R side modelled by 5 kohm to 0.9 V. Each loop is measured twice: with the ADC as it tracks (2 pF behind 100 ohm a side), and with the ADC cut off (`*_unloaded_*`). The gm-R common-mode loop does not reach the ADC in this bench, so its two figures are the same. The table below gives the margins in degrees from `signoff sim signoff/bosbeatamp.toml loops --corner C --samples 0` on the extracted leaves at commit 2b2285e, with the bleed and M6 sizes of section 2.2.
 
 | Corner | Filter | Filter, cut off | OTA CM | OTA CM, cut off | gm-R CM | gm-R CM, cut off |
 |---|---|---|---|---|---|---|
-| tt | 119.9 | 117.8 | 82.8 | 81.5 | 71.6 | 71.6 |
-| ss_cold | 120.7 | 119.4 | 85.3 | 83.6 | 70.5 | 70.5 |
-| ff_hot | 104.2 | 105.8 | 80.2 | 79.3 | 72.9 | 72.9 |
+| tt | 120.5 | 118.4 | 84.5 | 83.3 | 71.6 | 71.6 |
+| ss_cold | 121.4 | 120.1 | 87.4 | 85.7 | 70.5 | 70.5 |
+| ff_hot | 104.9 | 106.6 | 81.7 | 80.9 | 72.9 | 72.9 |
 
-The crossovers are 31.7, 53.0 and 18.7 MHz for the filter loop and 4.4 to 5.1 MHz for the OTA common-mode loop. RK isolates CK and the ADC from the OTA, so the filter loop sees a resistive load above 20 MHz, its crossover falls from 50 MHz to 32 MHz at tt and its margin rises above 90 degrees. The schematic gives 122.5, 123.1 and 109.7 degrees for the filter loop and 84.9, 87.7 and 82.1 degrees for the OTA common-mode loop at tt, ss_cold and ff_hot.
+The crossovers are 31.3, 51.3 and 18.6 MHz for the filter loop and 4.5 to 5.4 MHz for the OTA common-mode loop. RK isolates CK and the ADC from the OTA, so the filter loop sees a resistive load above 20 MHz, its crossover falls from 50 MHz to 32 MHz at tt and its margin rises above 90 degrees. The schematic (`--schematic`, same commit) gives 123.1, 123.7 and 110.5 degrees for the filter loop and 86.7, 89.8 and 83.7 degrees for the OTA common-mode loop at tt, ss_cold and ff_hot. Before the bleed change the extracted leaves gave 119.9, 120.7 and 104.2 degrees for the filter loop and 82.8, 85.3 and 80.2 degrees for the OTA common-mode loop.
 
-The corner of RG enters the OTA common-mode loop. Above 0.84 MHz only M8 follows cm_i, so the loop gain steps down by 8 dB across a doublet at 0.84 and about 2.1 MHz and the crossover falls from 19 MHz to 4.4 MHz. The bench writes the loop gain (`loops_cmfb.txt`) and prints it at 100 kHz and 3 MHz. The table below gives it at tt on the extracted leaves with the ADC tracking.
+The corner of RG enters the OTA common-mode loop. Above 0.84 MHz only M8 follows cm_i, so the loop gain steps down by 8 dB across a doublet at 0.84 and about 2.1 MHz and the crossover falls from 19 MHz to 4.5 MHz. The bench writes the loop gain (`loops_cmfb.txt`) and prints it at 100 kHz and 3 MHz. The table below gives it at tt on the extracted leaves with the ADC tracking.
 
-| Frequency | 0.1 MHz | 0.3 MHz | 0.84 MHz | 2 MHz | 3 MHz | 4.47 MHz | 10 MHz |
+| Frequency | 0.1 MHz | 0.3 MHz | 0.84 MHz | 2 MHz | 3 MHz | 4.53 MHz | 10 MHz |
 |---|---|---|---|---|---|---|---|
-| Gain, dB | 29.7 | 27.1 | 18.7 | 8.4 | 3.9 | -0.2 | -7.4 |
-| Phase, deg | -21 | -55 | -94 | -104 | -101 | -97 | -89 |
+| Gain, dB | 29.2 | 26.8 | 18.8 | 8.7 | 4.2 | 0.0 | -6.9 |
+| Phase, deg | -20 | -52 | -91 | -102 | -100 | -96 | -87 |
 
-The phase dips to -104 degrees near 2 MHz and recovers to -97 degrees at the crossover, because the crossover lies above the zero of the doublet.
+The phase dips to -102 degrees near 2 MHz and recovers to -96 degrees at the crossover, because the crossover lies above the zero of the doublet.
 
 ## 4. Versions that did not work
 
@@ -118,6 +131,19 @@ The phase dips to -104 degrees near 2 MHz and recovers to -97 degrees at the cro
 **Class-AB sink alone.** With the class-AB sink and no network, the held values at ss_cold gave -49.96 dBc and the input step was 308 mV (schematic). No drive of the second stage can act before C2 passes the output's charge-sharing step to the pair. The network was added at the pins.
 
 **Every sink coupled.** With all of M7 (W = 20 um) coupled from o1 through 0.49 pF and 339 kohm and no DC part, the corner of RG was a pole inside the OTA common-mode loop, and its margin fell to 27.6 degrees at tt (25.2 with the ADC cut off, schematic). A corner low enough to be the loop's dominant pole would need a resistor of many megohm. The sink was split into M7 (coupled) and M8 (on cm_i), which leaves a doublet in place of a pole (section 3).
+
+**Slow wake from power-down.** Power-down leaves the OTA outputs and CK at vss. At wake-up the MFB network holds the pair gates low while the gm-R outputs are low, so the pair is cut off and only the bleed flows in M3. With the bleed at 4 uA and M6 at 3 times M3, the outputs and CK charged so slowly that the filter resistors dragged the gm-R outputs down with them. At ss_cold the output common mode was 0.406 V when fs was released at 1.86 us, and the gain from 3 to 4 us after en was 1.42 dB off its steady state, against the 0.5 dB of the row wakeup_gain (`signoff sim signoff/bosbeatamp.toml wakeup --corner ss_cold --samples 0` at commit 94a2d38, extracted leaves). The wake block of the model bench read an output common mode of 0.387 V in run at ss_cold (`signoff sim signoff/bosbeatamp.toml model --corner ss_cold --samples 0`, same commit). The wakeup bench used to start with the outputs at vdd, which hid this. The bleed was raised to 16 uA a side and M6 cut from 12 to 9 fingers, so the second stage keeps its rest current against the larger M3 current (section 2.2). On the schematic (`--schematic`, commit 83ae56e) the output common mode at the release is then 0.814 V and the gain error 0.0063 dB at ss_cold. The table below gives the wakeup bench on the extracted leaves at commit 2b2285e, from `signoff sim signoff/bosbeatamp.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` and the same command with `--at temp=85 --at vdd=1.62`.
+
+| Corner | Gain error, dB | Output common mode at the release of fs, V | Offset error, mV |
+|---|---|---|---|
+| tt | 0.0029 | 0.904 | 0.060 |
+| ss_cold | 0.0067 | 0.814 | 0.051 |
+| ff_hot | 0.0009 | 0.998 | 0.067 |
+| tt at 1.62 V, 85 C | 0.0042 | 0.828 | 0.055 |
+| ss_cold at 1.62 V, 85 C | 0.0029 | 0.825 | 0.053 |
+| ff_hot at 1.62 V, 85 C | 0.0069 | 0.832 | 0.056 |
+
+The model's wake block now gives an output common mode of 0.812 V in run at ss_cold, and the model bench an agreement of 0.0035 dB (`signoff sim signoff/bosbeatamp.toml model --corner ss_cold --samples 0`, commit 2b2285e). At every corner of the table the output common mode at the release lies within 1 mV of its operating point in the ac bench.
 
 ## 5. Layout of bba_filter_rc
 
