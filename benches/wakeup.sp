@@ -1,6 +1,6 @@
 bosbeatamp wakeup: offset and gain 3 us after enable
 * ==============================================================================
-* wakeup.sp   Macro from power-down, coupling nodes at 0 V, outputs at vdd
+* wakeup.sp   Macro from power-down, coupling nodes and outputs at 0 V
 * ==============================================================================
 
 .include ../spice/bosbeatamp.spice
@@ -17,7 +17,7 @@ vsupply vdd 0 {vdd}
 vclock  clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclock  clock_source clk 50
 
-* en rises at 2 ns, before the outputs can leave vdd
+* en rises at 2 ns, while the outputs sit at vss
 ven     en_source 0 pwl(0 0 2n 0 3n {vdd})
 ren     en_source en 50
 

@@ -8,7 +8,7 @@ bosbeatamp is the beat-frequency amplifier of a short-range FMCW radar receiver,
 
 ## 1. Design
 
-The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes each close a switched res_high_po path between them, so the stage gain R_load / (R_s + 2/gm) drops by 6 or 12 dB while the whole load stays in place and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the gain of every code is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the PMOS sources keep theirs at 1.62 V. Every leaf is drawn in Magic, and every bench simulates the extracted netlists. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
+The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC and most of the near-DC TX leakage. A voltage-mode gm-R stage gives 24 dB: an NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes each close a switched res_high_po path between them, so the stage gain R_load / (R_s + 2/gm) drops by 6 or 12 dB while the whole load stays in place and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier whose resistor is also res_high_po, so the gain of every code is a resistor ratio and holds over process and temperature. The gm-R outputs do not sit at vdd/2: a res_high_po divider from vdd onto the pair drains sets their common mode, so the cascodes keep their room when hot and the PMOS sources keep theirs at 1.62 V. Every leaf is drawn in Magic, and every bench simulates the extracted netlists. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load. The ADC samples at 20 MS/s and returns its capacitors to vdd/2 between samples, so each pin is driven through 1 kohm into 7.3 pF to vss, which takes the charge step of every track phase, and the OTA's second stage sinks in class AB through a MIM capacitor from its PMOS gate. A SystemVerilog sequencer wakes the chain from an enable pin and holds the fast-settle switches of the coupling network for 36 clocks of the 20 MHz clock.
 
 ```
              bba_coupling           bba_gmr                         bba_filter
@@ -125,6 +125,7 @@ The sweeps that CI does not run are make targets, whose records are committed:
 | `make crossings` | `doc/crossings.md` | each block's bench at the ten crossings of supply, temperature, process and passives |
 | `make mismatch` | `doc/mismatch.md` | 30 mismatch samples of hd3 and wakeup at tt and 10 at ss_cold, with the output DC offset |
 | `make swing` | `doc/hd3_swing.md`, `doc/plots/hd3_swing.png` | HD3 against output swing for each code at the three corners |
+| `make track-sweep` | `doc/track_sweep.md`, `doc/plots/track_sweep.png` | HD3 and gain of the values held by the sampling ADC at track times of 12.5, 25 and 50 ns at the three corners |
 | `make leakage-sweep` | `doc/leakage_sweep.md` | the leakage bench at each locked corner and at eight leakage amplitudes from 40 to 120 mVpp, with the amplitude at which the 1 MHz gain of the small and of the full-scale beat drops by 1 dB |
 | `make records` | `doc/records.md`, `doc/plots/records_*.png` | the model's 50 us chirp beside the leakage tone, and a chirp train with power-down |
 | `make flow` | `build/flow` | the sequencer through the stock OpenROAD flow, as the flow bench runs it |
@@ -139,7 +140,7 @@ The macro has the ports below. Every input is static except clk and en.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp, inn | in | mixer baseband, DC level free (0 V in the testbenches) |
-| outp, outn | out | to the ADC, 2 pF a side, common mode 0.9 V at 1.8 V |
+| outp, outn | out | to the ADC's sampling capacitors, 2 pF a side at 20 MS/s, common mode 0.9 V at 1.8 V, about 1 kohm of source resistance and 7.3 pF to vss at each pin |
 | clk | in | 20 MHz, may be stopped in power-down |
 | en | in | 1 wakes the macro, 0 powers it down at once with no clock; must be low until vdd is within its range |
 | gain[1:0] | in | 00 = 18 dB, 01 = 24 dB, 1x = 30 dB |
@@ -158,7 +159,7 @@ The input must be quiet from en until ready, because a signal present when the f
 | `model/` | the real-number model, its block simulations and parameter fit, its bench, and the chirp records |
 | `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches run by `signoff` |
-| `scripts/` | synthesis script, netlist converter, tone measurement, finger merge of the extraction, flow report, crossing, mismatch, swing and leakage sweep records, datasheet table, plots and layout views |
+| `scripts/` | synthesis script, netlist converter, tone measurement, held-value fit of the ADC load bench, finger merge of the extraction, flow report, crossing, mismatch, swing, track-time and leakage sweep records, datasheet table, plots and layout views |
 | `tb/` | the sequencer's self-checking testbench around the model, its bench command and the Icarus reset test |
 | `tests/` | unit tests of the measurement scripts, planted faults |
 | `design/pair_sizing/` | the input pair sizing runs |
