@@ -151,3 +151,6 @@ The first synthetic record of the fit's tests placed its clock edges at floating
 
 ## Source scaled without the ADC's mean load
 With the source scaled by a `.ac` in which the ADC only tracked, the held values of the new output stage came out at 0.97 to 0.99 Vpp, because every period returns 2 pF to vdd/2 and RK of the kickback network drops part of the swing against that load. The `.ac` now holds the mean load (the period over 2 pF to vdd/2) beside the tracking capacitors, and the held values come out at 1.016 to 1.027 Vpp over the corners, slightly above 1.0 Vpp, so the HD3 figures are on the pessimistic side (-58.31 dBc at worst against -58.93 dBc before, commit 34ed7fa).
+
+## Wake-up started from the outputs at vdd
+The wakeup bench started with the outputs at vdd, as the harder start of the class-A output stage, whose sinks had to pull the outputs down. Power-down pulls the outputs to vss, and with the kickback capacitors the start from vss became the slow one: at ss_cold the output common mode stood at 0.406 V when fs was released and the gain row read 1.42 dB, while the bench from vdd read 0.0067 dB (commit 94a2d38, extracted leaves). The model's wake block, which starts from the power-down operating point, showed it first. The bench now starts from the outputs at vss, and the OTA's bleed was raised (bba_filter notes, section 4).
