@@ -48,7 +48,7 @@ let negative = -amplitude
 alter @vsignal_n[sin] = [ 0 $&negative 1meg ]
 
 * the first 6 us let the high-pass settle
-tran 2n 12u 0 2n
+tran 2n 10u 0 2n
 let output = v(outp) - v(outn)
 let core_running = {$op_plot}.running
 if core_running

@@ -13,10 +13,10 @@ bosbeatamp supply: active and power-down current of the whole macro
 
 vsupply vdd 0 {vdd}
 
-* 88 clock periods, then the clock stops low with en
-vclock  clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n 88)
+* 78 clock periods, then the clock stops low with en
+vclock  clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n 78)
 rclock  clock_source clk 50
-ven     en_source 0 pwl(0 0 50n 0 51n {vdd} 4.4u {vdd} 4.401u 0)
+ven     en_source 0 pwl(0 0 50n 0 51n {vdd} 3.9u {vdd} 3.901u 0)
 ren     en_source en 50
 rgain1  gain1 vdd 50
 rgain0  gain0 0   50
@@ -40,14 +40,16 @@ save v(ready) i(vsupply) v(xmacro.xcore.xp) v(xmacro.xcore.xn)
 
 * Steps of up to 5 ns. The clock edges are breakpoints and reltol = 1e-4 holds
 * the counter, so a 1 ns limit only lengthens the quiet stretches.
-tran 1n 12u 0 5n
+tran 1n 7.9u 0 5n
 meas tran ready_time when v(ready)=0.9 rise=1
-meas tran active_a avg i(vsupply) from=3.31u to=4.31u
-* the power-down window starts 5.6 us after en falls, once the supply current has settled
-meas tran standby_a avg i(vsupply) from=10u to=12u
-meas tran ready_after_en_low find v(ready) at=4.5u
+meas tran active_a avg i(vsupply) from=3.31u to=3.81u
+* The power-down window starts 3 us after en falls. The supply current is then
+* within 1% of its settled value at ff_hot and within 0.003 uA at tt and ss_cold,
+* on the high side.
+meas tran standby_a avg i(vsupply) from=6.9u to=7.9u
+meas tran ready_after_en_low find v(ready) at=4.0u
 let gmr_cm = (v(xmacro.xcore.xp) + v(xmacro.xcore.xn))/2
-meas tran gmr_cm_active find gmr_cm at=4.31u
+meas tran gmr_cm_active find gmr_cm at=3.81u
 let standby_ua = -standby_a*1e6
 print standby_ua
 

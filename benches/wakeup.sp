@@ -62,7 +62,7 @@ save v(outp) v(outn) v(outp_ref) v(outn_ref) v(ready) v(xmacro.pd_b) v(xmacro.fs
 save v(xmacro.xcore.gp) v(xmacro.xcore.gn) v(xmacro.xcore.vcm_in)
 save v(xmacro.xcore.xgmr.tail1) v(xmacro.xcore.xgmr.tail2)
 save v(vdd) v(xmacro.xcore.xp) v(xmacro.xcore.xn)
-tran 2n 4.2u 0 2n
+tran 2n 4.05u 0 2n
 
 * offset 100 ns before 3 us, and the tone from 3 to 4 us beside the reference core
 let output    = v(outp) - v(outn)

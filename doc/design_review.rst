@@ -325,9 +325,13 @@ schematic unless a row says otherwise.
      - bba_ota has a class-AB sink (case 29) and bba_filter_rc a kickback
        network at each pin (case 30). The held values give -60.5 dBc at
        ss_cold and -58.3 dBc at ff_hot moved to 1.62 V and 85 C (extracted
-       leaves), their gain is 29.6 to 30.4 dB, and the macro draws 1.297 mA
-       at tt. The datasheet gives the ADC interface and HD3 against track
-       time (make track-sweep).
+       leaves), their gain is 29.6 to 30.4 dB, and the macro draws 1.320 mA
+       at tt. The kickback capacitors slowed the wake-up from power-down at
+       ss_cold (1.42 dB of wake-up gain error), which the wakeup bench hid
+       while it started from the outputs at vdd; it now starts from vss, and
+       the OTA's bleed was raised to 16 uA with M6 cut to 63 um. The
+       datasheet gives the ADC interface and HD3 against track time
+       (make track-sweep).
      - The adc_load bench (2 pF, 100 ohm switch, reset to vdd/2, 20 MHz
        clock with 150 ps edges) and its rows hd3_sampled_1mhz and
        gain_sampled_1mhz at every locked corner and moved to 1.62 V and

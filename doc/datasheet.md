@@ -261,10 +261,10 @@ Every analog leaf is drawn in Magic by its own Tcl script with the kit's device 
 | bba_bias | 14,572 | 55 devices, 8 ports | beta-multiplier pair and PMOS mirror interdigitated with dummies, Rs in four strips with end dummies |
 | bba_coupling | 162,644 | 33 devices, 9 ports | the two 44-unit MIM arrays as one common-centroid checkerboard with dummy units at the row ends, Rb interdigitated, switches and bootstrap mirrored about the axis |
 | bba_gmr | 19,375 | 47 devices, 12 ports | input pair as two rows of cross-coupled islands (AA BB over BB AA) on their own tail halves, the tail halves interdigitated about their reference, cascodes, PMOS sources and CMFB pair interdigitated with dummies, degeneration resistors mirrored about the axis with end dummies, their switches stacked on the axis |
-| bba_filter_rc | 4,633 | 20 devices, 7 ports | resistor units of both sides interleaved, C1 in its two plate orders side by side, C2 mirrored |
-| bba_ota | 4,263 | 38 devices, 11 ports | input pair common centroid with dummies, loads, second stage and CMFB pair interdigitated, Miller RC pairs mirrored |
+| bba_filter_rc | 18,578 | 24 devices, 9 ports | resistor units of both sides interleaved, C1 in its two plate orders side by side, C2 mirrored, the kickback resistors and capacitor blocks mirrored about the axis |
+| bba_ota | 8,143 | 44 devices, 11 ports | input pair common centroid with dummies, loads, second stage and CMFB pair interdigitated, class-AB and DC sinks in one interdigitated row, bleeds in one diffusion (ABBA), Miller RC pairs and class-AB coupling mirrored |
 
-The five leaves take 205,487 um2, of which the coupling capacitors take most. Each leaf is ringed by substrate and n-well taps and labels its ports on metal. Every bench simulates the extracted netlists (Magic, capacitance only, fingers and MIM units merged under the schematic's names). Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees (the drawn-chain notes). The gm-R core, redrawn with the switched degeneration, moves the 4 MHz gain by at most 0.058 dB and HD3 by at most 0.08 dB against its schematic (gm-R notes).
+The five leaves take 223,312 um2, of which the coupling capacitors take most. Each leaf is ringed by substrate and n-well taps and labels its ports on metal. Every bench simulates the extracted netlists (Magic, capacitance only, fingers and MIM units merged under the schematic's names). Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees (the drawn-chain notes). The gm-R core, redrawn with the switched degeneration, moves the 4 MHz gain by at most 0.058 dB and HD3 by at most 0.08 dB against its schematic (gm-R notes). The OTA and the filter network, redrawn with the class-AB sink and the kickback network, move the 4 MHz gain by at most 0.047 dB, the held-value HD3 by at most 0.49 dB and the phase margins by at most 2.6 degrees against their schematics (bba_filter notes).
 
 ![The five drawn leaves](plots/bba_chain_layout.png)
 

@@ -32,7 +32,7 @@ The wakeup figure before is the mean of three runs (tt and samples 1 and 2), and
 A whole `signoff run` of the macro's configuration after these changes, one run at a time (`-j 1`), took 1440 processor-seconds (24 minutes) and ended SIGNOFF OPEN on the rows already pending. Its benches took: wakeup 981 s in 13 runs, leakage 346 s, supply 328 s, function 253 s, hd3 191 s in 13 runs, and under 15 s each for startup, its planted fault, ac, loops, noise and the sequencer reset test.
 
 ## Wake-up final state from the operating point
-The wakeup bench read the final offset over 39 to 40 us, because the release step of the fast-settle switches decays with the 8 us time constant of the coupling network, and the steady-state gain over the same period. The clock edges set the time step over the whole record, so one run took about 7 minutes. The record now ends at 4.2 us. The final state is read from an operating point of the same run, so it belongs to the same mismatch sample: the coupling is settled there by construction, fs and the tap controls are low, and pd_b is held high through 10 mohm (see below). The final offset is the differential output of that operating point, and the steady-state gain of the macro and of the reference core is read by `.ac` at 1 MHz. The gain figure is the ratio of the two outputs' 1 MHz amplitudes from 3 to 4 us against the ratio of their steady-state gains, which is the earlier early-to-late ratio of the macro against that of the reference core, rearranged.
+The wakeup bench read the final offset over 39 to 40 us, because the release step of the fast-settle switches decays with the 8 us time constant of the coupling network, and the steady-state gain over the same period. The clock edges set the time step over the whole record, so one run took about 7 minutes. The record ends at 4.05 us, just after the gain window. The final state is read from an operating point of the same run, so it belongs to the same mismatch sample: the coupling is settled there by construction, fs and the tap controls are low, and pd_b is held high through 10 mohm (see below). The final offset is the differential output of that operating point, and the steady-state gain of the macro and of the reference core is read by `.ac` at 1 MHz. The gain figure is the ratio of the two outputs' 1 MHz amplitudes from 3 to 4 us against the ratio of their steady-state gains, which is the earlier early-to-late ratio of the macro against that of the reference core, rearranged.
 
 The table below compares the figures of the old deck (40.2 us record) and the new one, from `signoff sim` on the schematic.
 
@@ -154,3 +154,14 @@ With the source scaled by a `.ac` in which the ADC only tracked, the held values
 
 ## Wake-up started from the outputs at vdd
 The wakeup bench started with the outputs at vdd, as the harder start of the class-A output stage, whose sinks had to pull the outputs down. Power-down pulls the outputs to vss, and with the kickback capacitors the start from vss became the slow one: at ss_cold the output common mode stood at 0.406 V when fs was released and the gain row read 1.42 dB, while the bench from vdd read 0.0067 dB (commit 94a2d38, extracted leaves). The model's wake block, which starts from the power-down operating point, showed it first. The bench now starts from the outputs at vss, and the OTA's bleed was raised (bba_filter notes, section 4).
+
+## Shorter records for the held-value bench
+The clean-clone CI of commit d6b6d19 took 158 processor-minutes against the budget of 150. The held-value bench added 7.5 minutes, and every transient bench ran 1.35 to 1.6 times longer than in the run of commit 5a1f5ee (an unchanged hd3 run took 23.4 s there, 38 s in CI and 31 s alone afterwards), so the host itself had slowed. Three records were cut without moving their figures:
+
+| Bench | Record | Change | Effect, figures at the corner tried |
+|---|---|---|---|
+| supply | 12 us to 7.9 us | 78 clock periods in place of 88, en falls at 3.9 us, active current over 3.31 to 3.81 us (10 clock periods), power-down current over 3 to 4 us after en falls | active 1.3204 mA at tt unchanged, power-down 0.0087 uA at tt and 0.2017 uA at ff_hot against 0.0060 and 0.1995 uA, so the figure reads slightly high; 20% less time |
+| hd3 | 12 us to 10 us | 4 periods fitted from 6 us in place of 6 | -61.581 dBc at ss_cold against -61.58, every code within 0.02 dB; 17% less time |
+| wakeup | 4.2 us to 4.05 us | record ends just after the gain window | offset and gain at ss_cold unchanged (0.0513 mV, 0.0067 dB) |
+
+The power-down window was chosen from a scratch run of the supply bench at tt, ss_cold and ff_hot that wrote the supply current. Averaged over 1 us windows, it reads 0.0087, 0.0085 and 0.2017 uA 3 to 4 us after en falls, and 0.0063, 0.0047 and 0.1999 uA 5 to 6 us after.
