@@ -324,7 +324,7 @@ schematic unless a row says otherwise.
      - high
      - bba_ota has a class-AB sink (case 29) and bba_filter_rc a kickback
        network at each pin (case 30). The held values give -60.5 dBc at
-       ss_cold and -58.3 dBc at ff_hot moved to 1.62 V and 85 C (extracted
+       ss_cold and -58.2 dBc at ff_hot moved to 1.62 V and 85 C (extracted
        leaves), their gain is 29.6 to 30.4 dB, and the macro draws 1.320 mA
        at tt. The kickback capacitors slowed the wake-up from power-down at
        ss_cold (1.42 dB of wake-up gain error), which the wakeup bench hid
@@ -371,7 +371,7 @@ schematic unless a row says otherwise.
        (339 kohm of res_high_po), and M8 (8 um) stays on cm_i. With every
        sink coupled, RG's corner was a pole inside the OTA common-mode loop
        and its margin fell to 27.6 degrees; the split leaves a doublet at
-       0.84 and 2.1 MHz, and the loop keeps 79 degrees at worst.
+       0.84 and 2.1 MHz, and the loop keeps 80.9 degrees at worst (run CI 3759966).
      - The held-value rows at ss_cold and at 1.62 V and 85 C; the OTA
        common-mode margins with the ADC tracking and cut off
        (phase_margin_ota_cmfb, phase_margin_ota_cmfb_unloaded).

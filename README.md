@@ -24,28 +24,28 @@ The chain is AC coupled. A first-order high-pass network (80 pF and 100 kohm a s
 
 ## 2. Results
 
-The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit a394756, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench all five leaves are simulated from their extracted layouts (Magic, capacitance only, fingers and MIM units merged under the schematic's device names), the levels above them from SPICE with estimated wire loads between blocks, and the kit's tie cells, buffers and the sequencer's gate view from the kit's SPICE netlists. signoff labels the rows of benches that hold those kit cells "met on the schematic", and names the kit cells in a note.
+The table below gives each binding row of the specification with its worst figure over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and over 10 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from one whole `signoff run signoff/bosbeatamp.toml` in the clean-clone `.ci/run` of commit 3759966, which ended SIGNOFF PASS, where the corner that gives the worst figure is named. In every transistor bench all five leaves are simulated from their extracted layouts (Magic, capacitance only, fingers and MIM units merged under the schematic's device names), the levels above them from SPICE with estimated wire loads between blocks, and the kit's tie cells, buffers and the sequencer's gate view from the kit's SPICE netlists. signoff labels the rows of benches that hold those kit cells "met on the schematic", and names the kit cells in a note.
 
 | Row | Limit | Worst figure | At | Bench | Netlist |
 |---|---|---|---|---|---|
-| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.20 to 30.57 dB | ff_hot, ss_cold | ac | extracted leaves |
-| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.23 dB | ff_hot | ac | extracted leaves |
-| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -0.92 dB | ss_cold | ac | extracted leaves |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.28 nV/rtHz | ff_hot | noise | extracted leaves |
+| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 30.18 to 30.56 dB | ff_hot, ss_cold | ac | extracted leaves |
+| Gain at 100 kHz, relative to 1 MHz | within 3 dB | -0.22 dB | ff_hot | ac | extracted leaves |
+| Gain at 4 MHz, relative to 1 MHz | within 3 dB | -1.13 dB | ss_cold | ac | extracted leaves |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.35 nV/rtHz | ff_hot | noise | extracted leaves |
 | HD3 at 1 MHz, 1.0 Vpp differential output | at most -55 dBc | -61.6 dBc | ss_cold | hd3 | extracted leaves |
 | HD3, mismatch samples | at most -55 dBc | -65.2 dBc | tt sample 4 | hd3 | extracted leaves |
-| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.169 dB | ss_cold | leakage | extracted leaves |
-| Output offset 3 us after en, from final | within 5 mV | 0.067 mV (0.58 mV over samples) | ff_hot, tt sample 9 | wakeup | extracted leaves |
-| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0067 dB (0.014 dB over samples) | ss_cold, tt sample 2 | wakeup | extracted leaves |
-| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.297 mA | tt | supply | extracted leaves, gate view |
-| Power-down current, clock stopped | at most 2 uA | 0.200 uA | ff_hot | supply | extracted leaves, gate view |
-| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.19 to 30.57 dB | ff_hot, ss_cold | function | extracted leaves |
+| Gain drop under a 40 mVpp 5 kHz leakage tone | under 1 dB | 0.172 dB | ss_cold | leakage | extracted leaves |
+| Output offset 3 us after en, from final | within 5 mV | 0.067 mV (0.57 mV over samples) | ff_hot, tt sample 9 | wakeup | extracted leaves |
+| Gain from 3 to 4 us after en, from steady state | within 0.5 dB | 0.0067 dB (0.019 dB over samples) | ss_cold, tt sample 1 | wakeup | extracted leaves |
+| Active supply current, sequencer clocked | at most 1.4 mA at tt | 1.320 mA | tt | supply | extracted leaves, gate view |
+| Power-down current, clock stopped | at most 2 uA | 0.202 uA | ff_hot | supply | extracted leaves, gate view |
+| Whole macro from en, 1 MHz gain | 28.5 to 31.5 dB | 30.18 to 30.55 dB | ff_hot, ss_cold | function | extracted leaves |
 | Phase margin, gm-R common-mode loop | at least 45 deg | 70.5 deg | ss_cold | loops | extracted leaves |
-| Phase margin, filter loop | at least 45 deg | 80.0 deg | ss_cold | loops | extracted leaves |
-| Phase margin, OTA common-mode loop | at least 45 deg | 68.0 deg | ff_hot | loops | extracted leaves |
+| Phase margin, filter loop, ADC tracking | at least 45 deg | 104.9 deg | ff_hot | loops | extracted leaves |
+| Phase margin, OTA common-mode loop, ADC tracking | at least 45 deg | 81.7 deg | ff_hot | loops | extracted leaves |
 | Bias start-up, from en or a supply ramp | at most 3.0 us | 0.38 us | ss_cold | startup | extracted bias |
 | Sequencer outputs known after reset (Icarus) | none unknown | 0 | RTL and Yosys netlist | sequencer | logic |
-| Model against transistors, 1 MHz gain | within 0.3 dB | 0.0040 dB | tt | model | model, held core with extracted leaves |
+| Model against transistors, 1 MHz gain | within 0.3 dB | 0.0043 dB | ff_hot | model | model, held core with extracted leaves |
 | Self-checking sequencer bench around the model | no failure | 0 | tt | sequencer | RTL and model, parameters from extracted leaves |
 | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 36.45 ns | slow library | flow | routed sequencer |
 | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.230 ns | fast library | flow | routed sequencer |
@@ -55,12 +55,12 @@ The 24 and 18 dB codes get their gain from switched degeneration of the gm-R pai
 
 | Row of the lower codes | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz, 24 dB code | 22.5 to 25.5 dB | 23.82 to 23.99 dB | ff_hot, tt | ac |
-| Gain at 100 kHz and 4 MHz, 24 dB code, relative to its 1 MHz gain | within 3 dB | -0.23 and -0.92 dB | ff_hot, ss_cold | ac |
-| Gain at 1 MHz, 18 dB code | 16.5 to 19.5 dB | 17.80 to 17.92 dB | ff_hot, tt | ac |
-| Gain at 100 kHz and 4 MHz, 18 dB code, relative to its 1 MHz gain | within 3 dB | -0.24 and -0.92 dB | ff_hot, ss_cold | ac |
-| HD3 at 1 MHz, 1.0 Vpp, 24 dB code | at most -55 dBc | -66.9 dBc | ss_cold | hd3 |
-| HD3 at 1 MHz, 1.0 Vpp, 18 dB code | at most -55 dBc | -71.2 dBc | ss_cold | hd3 |
+| Gain at 1 MHz, 24 dB code | 22.5 to 25.5 dB | 23.81 to 23.97 dB | ff_hot, tt | ac |
+| Gain at 100 kHz and 4 MHz, 24 dB code, relative to its 1 MHz gain | within 3 dB | -0.23 and -1.13 dB | ff_hot, ss_cold | ac |
+| Gain at 1 MHz, 18 dB code | 16.5 to 19.5 dB | 17.79 to 17.91 dB | ff_hot, tt | ac |
+| Gain at 100 kHz and 4 MHz, 18 dB code, relative to its 1 MHz gain | within 3 dB | -0.23 and -1.13 dB | ff_hot, ss_cold | ac |
+| HD3 at 1 MHz, 1.0 Vpp, 24 dB code | at most -55 dBc | -66.8 dBc | ss_cold | hd3 |
+| HD3 at 1 MHz, 1.0 Vpp, 18 dB code | at most -55 dBc | -71.0 dBc | ss_cold | hd3 |
 | HD3 at 1 MHz, 1.0 Vpp, 24 dB code, at 1.62 V and 85 C | at most -55 dBc | -61.4 dBc | ff_hot moved | hd3 |
 | HD3 at 1 MHz, 1.0 Vpp, 18 dB code, at 1.62 V and 85 C | at most -55 dBc | -62.1 dBc | ff_hot moved | hd3 |
 
@@ -68,15 +68,27 @@ The locked corners never pair low supply with heat, where the gm-R cascodes have
 
 | Row at 1.62 V and 85 C | Limit | Worst figure | At | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz | 28.5 to 31.5 dB | 29.69 to 30.58 dB | ff_hot, ss_cold moved | ac |
-| Gain at 100 kHz, relative | within 3 dB | -0.23 dB | ff_hot moved | ac |
-| Gain at 4 MHz, relative | within 3 dB | -1.18 dB | ss_cold moved | ac |
-| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.58 nV/rtHz | ss_cold moved | noise |
+| Gain at 1 MHz | 28.5 to 31.5 dB | 29.67 to 30.56 dB | ff_hot, ss_cold moved | ac |
+| Gain at 100 kHz, relative | within 3 dB | -0.22 dB | ff_hot moved | ac |
+| Gain at 4 MHz, relative | within 3 dB | -1.45 dB | ss_cold moved | ac |
+| Input-referred noise at 1 MHz | at most 7 nV/rtHz | 6.65 nV/rtHz | ss_cold moved | noise |
 | HD3 at 1 MHz, 1.0 Vpp | at most -55 dBc | -59.2 dBc | ff_hot moved | hd3 |
+
+The outputs drive a sampling ADC, whose 2 pF a side tracks for 25 ns through 100 ohm and is returned to vdd/2 between samples at 20 MS/s. The project's own configuration holds the values that the ADC holds, and the loop margins with the ADC cut off. The same run gives the figures below.
+
+| Row of the sampling ADC | Limit | Worst figure | At | Bench |
+|---|---|---|---|---|
+| HD3 of the held values at 1 MHz, 1.0 Vpp | at most -55 dBc | -60.5 dBc | ss_cold | adc_load |
+| Gain of the held values at 1 MHz | 28.5 to 31.5 dB | 30.09 to 30.34 dB | ff_hot, tt | adc_load |
+| HD3 of the held values, at 1.62 V and 85 C | at most -55 dBc | -58.2 dBc | ff_hot moved | adc_load |
+| Gain of the held values, at 1.62 V and 85 C | 28.5 to 31.5 dB | 29.56 to 30.28 dB | ff_hot, ss_cold moved | adc_load |
+| Phase margin, filter loop, ADC cut off | at least 45 deg | 106.6 deg | ff_hot | loops |
+| Phase margin, OTA common-mode loop, ADC cut off | at least 45 deg | 80.9 deg | ff_hot | loops |
+| Phase margin, gm-R common-mode loop, ADC cut off | at least 45 deg | 70.5 deg | ss_cold | loops |
 
 The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. signoff reports every row that binds there as met. The gain of the 30 dB code at 1 MHz spans 29.88 to 31.08 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.25 dB at 4 MHz and 6.50 nV/rtHz of noise (ff with high R and C), and -60.3 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C). The lower codes read 23.55 to 24.32 dB and 17.61 to 18.09 dB at 1 MHz, and -62.9 dBc of HD3 at worst (24 dB code, sf at 1.62 V and 85 C).
 
-The HD3 stretch row is met at every locked corner (-61.6 dBc at ss_cold against -60). The noise stretch row is not (6.28 nV/rtHz at ff_hot against 5). The five planted faults are caught: the start-up branch on the wrong gate (in the schematic and the layout script of bba_bias) by the startup bench, the pair finger on the wrong drain by LVS, the 18 dB code's degeneration switch driven from the 24 dB control by the 18 dB gain row (-5.9 dB at ff_hot), and the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench.
+The HD3 stretch row is met at every locked corner (-61.6 dBc at ss_cold against -60). The noise stretch row is not (6.35 nV/rtHz at ff_hot against 5). The six planted faults are caught: the start-up branch on the wrong gate (in the schematic and the layout script of bba_bias) by the startup bench, the pair finger on the wrong drain by LVS, the 18 dB code's degeneration switch driven from the 24 dB control by the 18 dB gain row (-5.9 dB at ff_hot), the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench, and the class-AB sink gates' DC resistors returned to vss in the OTA (schematic and layout script) by the HD3 row (-49.8 dBc at tt).
 
 The datasheet, `doc/datasheet.md`, gives the figures over the three corners with the curves, HD3 and noise of each code, the wake-up timeline, the model's chirp records, the leakage amplitude for a 1 dB gain drop, the crossed-corner table and the layout. Every code keeps -55 dBc of HD3 beyond 1.2 Vpp of output swing at the three corners, and beyond 1.19 Vpp at 1.62 V and 85 C (`make swing`). A leakage tone of 69.2 mVpp lowers the 1 MHz gain of a full-scale beat by 1 dB at ss_cold, and 76 to 90 mVpp at the other corners and for a small beat (`make leakage-sweep`).
 
@@ -87,10 +99,10 @@ Every leaf is drawn in Magic by its own script in `layout/`, and has its own con
 | bba_bias | 14,572 um2 | 55 devices, 8 ports | bias start-up, at most 3.0 us | startup | 0.38 us at ss_cold |
 | bba_coupling | 162,644 um2 | 33 devices, 9 ports | wake-up offset, within 5 mV | wakeup | 0.067 mV at ff_hot |
 | bba_gmr | 19,375 um2 | 47 devices, 12 ports | gain at 1 MHz, 28.5 to 31.5 dB | ac | 30.20 to 30.57 dB |
-| bba_filter_rc | 4,633 um2 | 20 devices, 7 ports | gain at 4 MHz relative to 1 MHz, within 3 dB | ac | -0.92 dB at ss_cold |
-| bba_ota | 4,263 um2 | 38 devices, 11 ports | filter loop phase margin, at least 45 deg | loops | 80.0 deg at ss_cold |
+| bba_filter_rc | 18,578 um2 | 24 devices, 9 ports | gain at 4 MHz relative to 1 MHz, within 3 dB | ac | -1.13 dB at ss_cold |
+| bba_ota | 8,143 um2 | 44 devices, 11 ports | filter loop phase margin, at least 45 deg | loops | 104.9 deg at ff_hot |
 
-The coupling network holds the two 79 pF MIM arrays and takes 79% of the 205,487 um2 of the five leaves. Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees, against budgets of 0.3 dB, 2 dB and 5 degrees (the drawn-chain notes, `doc/notes/layout.md`). The gm-R core, redrawn for the switched degeneration, moves the 4 MHz gain by at most 0.058 dB and HD3 by at most 0.08 dB against its schematic (gm-R notes).
+The coupling network holds the two 79 pF MIM arrays and takes 73% of the 223,312 um2 of the five leaves. Against the chain with only bba_gmr drawn, the drawn leaves move the 4 MHz gain by at most 0.07 dB, HD3 by 0.02 dB and the phase margins by at most 2.0 degrees, against budgets of 0.3 dB, 2 dB and 5 degrees (the drawn-chain notes, `doc/notes/layout.md`). The gm-R core, redrawn for the switched degeneration, moves the 4 MHz gain by at most 0.058 dB and HD3 by at most 0.08 dB against its schematic (gm-R notes). The OTA and the filter network, redrawn for the class-AB sink and the kickback network, move the 4 MHz gain by at most 0.047 dB, the held-value HD3 by at most 0.49 dB and the margins by at most 2.6 degrees against their schematics (bba_filter notes).
 
 ![The five drawn leaves](doc/plots/bba_chain_layout.png)
 
@@ -100,9 +112,9 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 ![Wake-up from power-down and a 1 MHz tone at tt](doc/plots/wakeup_tt.png)
 
-The macro draws 1.297 mA at tt (supply bench). The lower codes are noisier than the 30 dB code, at 11.5 and 26.2 nV/rtHz at 1 MHz and tt for the 24 and 18 dB codes (noise bench with `--at gain_code`, datasheet section 6). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 9.7 mV, the wake-up offset reaches 1.23 mV and HD3 -64.9 dBc.
+The macro draws 1.320 mA at tt (supply bench). The lower codes are noisier than the 30 dB code, at 11.5 and 26.2 nV/rtHz at 1 MHz and tt for the 24 and 18 dB codes (noise bench with `--at gain_code`, datasheet section 6). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 9.7 mV, the wake-up offset reaches 1.23 mV and HD3 -64.9 dBc.
 
-The clean-clone `.ci/run` of commit a394756 took 16.0 minutes of wall time on 8 cores and 86.8 processor-minutes (85.3 user, 1.5 system), against a budget of 150. The sign-off of `signoff/bosbeatamp.toml` took 609 s, that of `signoff/bba_coupling.toml` 120 s, and each of the other four leaf configurations 16 to 76 s. The bench times that `make check` prints for the macro were 1,666 s over the 13 wakeup runs, 643 s over 3 supply runs, 559 s over 28 hd3 runs, 524 s over 3 leakage runs, 414 s over 3 function runs, 101 s over 3 model runs, 97 s for the flow and 31 s for the sequencer bench, with the four planted faults of the macro 143 s in all, their builds included, and every other bench under 65 s in all. The wake-up bench of `signoff/bba_coupling.toml` added 322 s over its 3 runs. The rows of the lower codes added 12 hd3 runs (about 4 processor-minutes) and their fault 31 s. On a 2-core machine the CI should take about 45 minutes.
+The clean-clone `.ci/run` of commit 3759966 took 27.4 minutes of wall time on 8 cores and 159.1 processor-minutes (157.0 user, 2.1 system), against budgets of 30 minutes and 150 processor-minutes. The sign-off of `signoff/bosbeatamp.toml` took 1,117 s, that of `signoff/bba_coupling.toml` 245 s, and each of the other four leaf configurations 17 to 90 s. The bench times that `make check` prints for the macro were 3,275 s over the 13 wakeup runs, 1,028 s over 3 supply runs, 897 s over 3 function runs, 883 s over 28 hd3 runs, 864 s over 3 leakage runs, 378 s over the 6 adc_load runs, 167 s over 3 model runs, 137 s for the flow and 45 s for the sequencer bench, with the five planted faults of the macro 295 s in all, their builds included, and every other bench under 90 s in all. The processor time is over the budget because the host ran slower than in earlier runs, not because of the new bench alone: the hd3 bench of commit a394756 took 20 s a run in that commit's CI (86.8 processor-minutes in all), and 30.6 s a run when it was run again, eight runs at a time, on the day of this run (`signoff sim signoff/bosbeatamp.toml hd3 --corner tt,ss_cold,ff_hot -j 8`, 48 runs). At the speed of the earlier run this CI would take about 104 processor-minutes. To make room for the held-value bench, the supply, hd3 and wakeup records were shortened (testbench notes), which saved about 20%, 17% and 4% of those benches. On a 2-core machine the CI should take about 80 minutes.
 
 ## 3. Use
 
