@@ -354,7 +354,11 @@ schematic unless a row says otherwise.
        simulate the routed sequencer's kit cells at every clock edge.
      - high
      - Each new bench is timed at one corner before it joins CI: the
-       adc_load bench takes about 60 s a run, six runs in CI. Planned for
+       adc_load bench takes about 60 s a run, six runs in CI. The supply,
+       hd3 and wakeup records were shortened to make room for it. The
+       clean-clone CI of 3759966 still read 159 processor-minutes, on a host
+       that ran the hd3 bench of a394756 1.5 times slower than that
+       commit's own CI did (README, section 2). Planned for
        the later steps: the I/Q currents come from the I/Q wake-up run, the
        slow benches of today are shortened first where CI would pass its
        budget, and the assembled macro keeps the sequencer's d_cosim view.
