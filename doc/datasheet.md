@@ -212,7 +212,7 @@ The leakage row holds the 1 MHz gain drop under a 40 mVpp tone. A stronger tone 
 | ss_cold | 80.0 mVpp | 69.2 mVpp |
 | ff_hot | 90.0 mVpp | 84.5 mVpp |
 
-The TX-RX isolation must therefore hold the leakage tone at the input below about 69 mVpp differential for a drop of at most 1 dB at every corner.
+The TX-RX isolation must therefore hold the leakage tone at the input below about 69 mVpp differential for a drop of at most 1 dB at every corner. The sweep predates the output stage of section 7, which moved the drop under the 40 mVpp tone from 0.169 to 0.172 dB at ss_cold (run CI 3759966).
 
 ## 10. Crossed corners
 
