@@ -111,7 +111,7 @@ The rows of the 24 and 18 dB codes are the project's own. Over 30 mismatch sampl
 
 ## 5. Gain and noise
 
-The plots below come from `make plots`, which runs the ac, noise and function benches at tt with every leaf extracted (commit f29beb2). Across the band the gain stays within 0.43 dB of its 1 MHz value at every code, and the three codes fall alike at both edges, because they share one load and one filter. The high-pass corner of the coupling network lies near 20 kHz and the low-pass f0 near 7 MHz at tt. The input-referred noise of the 30 dB code falls from 14.7 nV/rtHz at 100 kHz, where the flicker noise of the pair dominates, to 5.79 nV/rtHz at 1 MHz and 5.4 nV/rtHz at 2.5 MHz. The specification binds the noise at 1 MHz only, and the dashed line marks its 7 nV/rtHz limit.
+The plots below come from `make plots`, which runs the ac, noise and function benches at tt with every leaf extracted (commit 3759966). Across the band the gain stays within 0.58 dB of its 1 MHz value at every code, and the three codes fall alike at both edges, because they share one load and one filter. The high-pass corner of the coupling network lies near 20 kHz and the low-pass f0 near 7 MHz at tt. The input-referred noise of the 30 dB code falls from 14.8 nV/rtHz at 100 kHz, where the flicker noise of the pair dominates, to 5.86 nV/rtHz at 1 MHz and 5.5 nV/rtHz at 2.5 MHz. The specification binds the noise at 1 MHz only, and the dashed line marks its 7 nV/rtHz limit.
 
 ![Gain of the three codes at tt](plots/gain_tt.png)
 
@@ -154,13 +154,13 @@ The ADC as tested is listed below. It is the adc_load bench's own model (`benche
 
 The held values of the 30 dB code at 1 MHz are rows of CI at the three corners and at each corner moved to 1.62 V and 85 C (results table). The source is scaled so that the macro's output is 1.0 Vpp with the ADC's mean load, which puts the held values at 1.016 to 1.027 Vpp (run CI 3759966). In run CI 3759966 on the extracted leaves, HD3 of the held values is -64.7 dBc at tt and -60.5 dBc at ss_cold, and -58.2 dBc at worst at 1.62 V and 85 C (ff). Their gain is 0.1 to 0.2 dB under the small-signal gain, the cost of the series resistor against the ADC's mean load. The OTA's differential input steps by at most 29.6 mV at a track start, and the output common mode moves by at most 6.1 mV peak to peak.
 
-The plot below gives HD3 of the held values against the track time, with the hold phase kept at 25 ns, from `make track-sweep` (commit 8ad8c96, every leaf extracted, recorded in the track sweep record). A shorter track leaves less time for each kick to settle, which costs 0.4 to 0.7 dB of HD3 and 0.4 to 0.5 dB of held gain at 12.5 ns.
+The plot below gives HD3 of the held values against the track time, with the hold phase kept at 25 ns, from `make track-sweep` (commit 3759966, every leaf extracted, recorded in the track sweep record). A shorter track leaves less time for each kick to settle, which costs 0.4 to 0.8 dB of HD3 and 0.4 to 0.5 dB of held gain at 12.5 ns.
 
 | Corner | HD3 at 12.5 ns | 25 ns | 50 ns | Gain at 12.5 ns | 25 ns | 50 ns |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | -64.2 dBc | -64.7 dBc | -65.2 dBc | 29.88 dB | 30.35 dB | 30.54 dB |
-| ss_cold | -60.1 dBc | -60.5 dBc | -60.9 dBc | 29.83 dB | 30.30 dB | 30.55 dB |
-| ff_hot | -65.6 dBc | -66.3 dBc | -66.9 dBc | 29.66 dB | 30.10 dB | 30.21 dB |
+| tt | -64.1 dBc | -64.7 dBc | -65.2 dBc | 29.87 dB | 30.34 dB | 30.53 dB |
+| ss_cold | -60.1 dBc | -60.5 dBc | -61.0 dBc | 29.82 dB | 30.29 dB | 30.54 dB |
+| ff_hot | -65.5 dBc | -66.3 dBc | -66.9 dBc | 29.65 dB | 30.09 dB | 30.20 dB |
 
 ![HD3 of the held values against track time](plots/track_sweep.png)
 

@@ -141,7 +141,7 @@ The table below gives the figures of the bench with the class-A output stage (co
 
 The gain of the held values reads 0.07 to 0.09 dB above the small-signal gain at every corner.
 
-`make track-sweep` runs the bench at the three locked corners and at track times of 12.5, 25 and 50 ns (`--at track_ns=...`, JOBS runs at a time), and scripts/track_sweep.py writes the HD3 and gain of the held values into doc/track_sweep.md. A run that gave no figures is written as failed, and the target then fails. Its first run, on the extracted leaves with two runs at a time, gave no failed run and read HD3 of -47.6, -54.8 and -58.6 dBc at tt for 12.5, 25 and 50 ns of track, -45.8, -48.9 and -58.4 dBc at ss_cold, and -50.2, -63.7 and -59.2 dBc at ff_hot. The runs at 25 ns repeat the figures of the table above to the last printed digit. At 50 ns the design review (R24) gives -59.2 and -61.4 dBc at tt and ss_cold, without stating the clock period. Here the cut-off phase stays at 25 ns, so 50 ns of track runs at a 75 ns period. At ff_hot HD3 is worse at 50 ns than at 25 ns, which was not looked into further. The rerun on the class-AB output stage with its kickback network (`make track-sweep` at commit 8ad8c96, the source scaled with the ADC's mean load) reads -64.2, -64.7 and -65.2 dBc at tt, -60.1, -60.5 and -60.9 dBc at ss_cold and -65.6, -66.3 and -66.9 dBc at ff_hot, and the held gain falls by 0.4 to 0.5 dB from 25 to 12.5 ns of track, because less of each kick has settled.
+`make track-sweep` runs the bench at the three locked corners and at track times of 12.5, 25 and 50 ns (`--at track_ns=...`, JOBS runs at a time), and scripts/track_sweep.py writes the HD3 and gain of the held values into doc/track_sweep.md. A run that gave no figures is written as failed, and the target then fails. Its first run, on the extracted leaves with two runs at a time, gave no failed run and read HD3 of -47.6, -54.8 and -58.6 dBc at tt for 12.5, 25 and 50 ns of track, -45.8, -48.9 and -58.4 dBc at ss_cold, and -50.2, -63.7 and -59.2 dBc at ff_hot. The runs at 25 ns repeat the figures of the table above to the last printed digit. At 50 ns the design review (R24) gives -59.2 and -61.4 dBc at tt and ss_cold, without stating the clock period. Here the cut-off phase stays at 25 ns, so 50 ns of track runs at a 75 ns period. At ff_hot HD3 is worse at 50 ns than at 25 ns, which was not looked into further. The rerun on the class-AB output stage with its kickback network (`make track-sweep` at commit 3759966, the source scaled with the ADC's mean load, the bleed at 16 uA) reads -64.1, -64.7 and -65.2 dBc at tt, -60.1, -60.5 and -61.0 dBc at ss_cold and -65.5, -66.3 and -66.9 dBc at ff_hot, and the held gain falls by 0.4 to 0.5 dB from 25 to 12.5 ns of track, because less of each kick has settled.
 
 ## Held-value HD3 of the class-A output stage
 With the ADC in place of the static 2 pF, the held values of today's design read -54.8 dBc of HD3 at tt and -48.9 dBc at ss_cold (extracted leaves), against -55 dBc for the static load's row, and -53.3 and -49.9 dBc moved to 1.62 V and 85 C. Every track start meets a capacitor at vdd/2, and the class-A second stage sinks only its 100 uA while it takes back up to 0.5 pC a side within the 25 ns of track. The charge step also reaches the OTA's input, where it reads 255 to 284 mV differential over the corners, above the 0.14 to 0.21 V estimated in the design review (R28). The fix is the output stage of the bosbeatamp architecture, section 11, step 3, which must take the step back linearly within the track time. The output stage now has a class-AB sink and a kickback network at the pins, and the rows hd3_sampled_1mhz and gain_sampled_1mhz hold the held values at every locked corner and moved to 1.62 V and 85 C (bba_filter notes, section 2).
