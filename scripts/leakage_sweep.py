@@ -25,8 +25,8 @@ class RunError(Exception):
 # Runs
 # ------------------------------------------------------------------------------
 
-def read_drops(path):
-    """Drop of each beat from a run's post.log, checked against its worst."""
+def read_post(path, names):
+    """The named figures of a run's post.log, every line parsed and every value finite."""
     if not os.path.exists(path):
         raise RunError("no post.log, the run gave no figures")
     figures = {}
@@ -45,9 +45,15 @@ def read_drops(path):
             if not math.isfinite(value):
                 raise RunError(f"{match['name']} is {value}")
             figures[match["name"]] = value
-    for name in [figure for _, figure, _ in BEATS] + ["gain_drop_db"]:
+    for name in names:
         if name not in figures:
             raise RunError(f"no {name}")
+    return figures
+
+
+def read_drops(path):
+    """Drop of each beat from a run's post.log, checked against its worst."""
+    figures = read_post(path, [figure for _, figure, _ in BEATS] + ["gain_drop_db"])
     drops = {beat: figures[figure] for beat, figure, _ in BEATS}
     if abs(max(drops.values()) - figures["gain_drop_db"]) > 1e-9:
         raise RunError(f"gain_drop_db {figures['gain_drop_db']:g} is not the worse beat's drop")

@@ -4,19 +4,15 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import re
 import sys
 
+from leakage_sweep import RunError, read_post
+
 RUN_NAME = re.compile(r"^(?P<corner>.+?)_track_ns_(?P<track>[0-9]+(\.[0-9]*)?)$")
-FIGURE = re.compile(r"^(?P<name>[a-z_0-9]+) = (?P<value>\S+)$")
 FIGURES = (("hd3_dbc", "HD3 of the held values at 1 MHz in dBc", "{:.1f}"),
            ("gain_db", "gain of the held values at 1 MHz in dB", "{:.2f}"))
-
-
-class RunError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -25,27 +21,7 @@ class RunError(Exception):
 
 def read_figures(path):
     """HD3 and gain from a run's post.log."""
-    if not os.path.exists(path):
-        raise RunError("no post.log, the run gave no figures")
-    figures = {}
-    with open(path) as log:
-        for line in log.read().splitlines():
-            line = line.strip()
-            if not line:
-                continue
-            match = FIGURE.match(line)
-            if not match:
-                raise RunError(f"unparsed line '{line[:60]}'")
-            try:
-                value = float(match["value"])
-            except ValueError:
-                raise RunError(f"{match['name']} is '{match['value']}', not a number") from None
-            if not math.isfinite(value):
-                raise RunError(f"{match['name']} is {value}")
-            figures[match["name"]] = value
-    for name, _, _ in FIGURES:
-        if name not in figures:
-            raise RunError(f"no {name}")
+    figures = read_post(path, [name for name, _, _ in FIGURES])
     return {name: figures[name] for name, _, _ in FIGURES}
 
 
