@@ -86,7 +86,7 @@ The outputs drive a sampling ADC, whose 2 pF a side tracks for 25 ns through 100
 | Phase margin, OTA common-mode loop, ADC cut off | at least 45 deg | 80.9 deg | ff_hot | loops |
 | Phase margin, gm-R common-mode loop, ADC cut off | at least 45 deg | 70.5 deg | ss_cold | loops |
 
-The crossed-corner record (`doc/crossings.md`, `make crossings`, the same netlists) runs every bench above at ten crossings of supply, temperature, process and passives. signoff reports every row that binds there as met. The gain of the 30 dB code at 1 MHz spans 29.88 to 31.08 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.25 dB at 4 MHz and 6.50 nV/rtHz of noise (ff with high R and C), and -60.3 dBc of HD3 and a 0.37 dB leakage drop (sf at 1.62 V and 85 C). The lower codes read 23.55 to 24.32 dB and 17.61 to 18.09 dB at 1 MHz, and -62.9 dBc of HD3 at worst (24 dB code, sf at 1.62 V and 85 C).
+The crossed-corner record (`doc/crossings.md`, `make crossings` on commit 3759966, the same netlists) runs every bench above, the held-value bench included, at ten crossings of supply, temperature, process and passives. signoff reports every row that binds there as met. The gain of the 30 dB code at 1 MHz spans 29.86 to 31.06 dB (ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 85 C), and the worst of the rest are -1.54 dB at 4 MHz and 6.58 nV/rtHz of noise (ff with high R and C), -60.3 dBc of HD3, -59.1 dBc of held-value HD3 and a 0.38 dB leakage drop (sf at 1.62 V and 85 C). The lower codes read 23.54 to 24.30 dB and 17.60 to 18.07 dB at 1 MHz, and -63.0 dBc of HD3 at worst (24 dB code, sf at 1.62 V and 85 C).
 
 The HD3 stretch row is met at every locked corner (-61.6 dBc at ss_cold against -60). The noise stretch row is not (6.35 nV/rtHz at ff_hot against 5). The six planted faults are caught: the start-up branch on the wrong gate (in the schematic and the layout script of bba_bias) by the startup bench, the pair finger on the wrong drain by LVS, the 18 dB code's degeneration switch driven from the 24 dB control by the 18 dB gain row (-5.9 dB at ff_hot), the gm-R tail mirror at half its ratio and the fast-settle count on too few bits by the sequencer bench, and the class-AB sink gates' DC resistors returned to vss in the OTA (schematic and layout script) by the HD3 row (-49.8 dBc at tt).
 

@@ -38,23 +38,24 @@ Each run is `signoff sim design/crossings/crossings.toml BENCH --corner CROSSING
 
 | Bench | Runs | Failed | Netlist | Started | Longest run (s) |
 |---|---|---|---|---|---|
-| startup | 10 | 0 | configured | 2026-12-20 20:20 to 2026-12-20 20:21 | 17 |
-| loops | 10 | 0 | configured | 2026-12-20 20:21 to 2026-12-20 20:22 | 19 |
-| ac | 10 | 0 | schematic | 2026-12-20 20:22 to 2026-12-20 20:24 | 54 |
-| noise | 10 | 0 | schematic | 2026-12-20 20:24 to 2026-12-20 20:26 | 40 |
-| hd3 | 10 | 0 | schematic | 2026-12-20 20:26 to 2026-12-20 20:31 | 115 |
-| function | 10 | 0 | schematic | 2026-12-20 20:31 to 2026-12-20 20:42 | 240 |
-| supply | 10 | 0 | schematic | 2026-12-20 20:42 to 2026-12-20 20:55 | 284 |
-| wakeup | 10 | 0 | schematic | 2026-12-20 20:56 to 2026-12-20 21:05 | 171 |
-| leakage | 10 | 0 | schematic | 2026-12-20 21:06 to 2026-12-20 21:17 | 255 |
+| startup | 10 | 0 | configured | 2026-12-21 02:42 to 2026-12-21 02:43 | 19 |
+| loops | 10 | 0 | configured | 2026-12-21 02:43 | 21 |
+| ac | 10 | 0 | schematic | 2026-12-21 02:43 to 2026-12-21 02:44 | 71 |
+| noise | 10 | 0 | schematic | 2026-12-21 02:45 to 2026-12-21 02:46 | 49 |
+| hd3 | 10 | 0 | schematic | 2026-12-21 02:46 to 2026-12-21 02:49 | 195 |
+| adc_load | 10 | 0 | schematic | 2026-12-21 02:50 to 2026-12-21 02:55 | 243 |
+| function | 10 | 0 | schematic | 2026-12-21 02:55 to 2026-12-21 03:01 | 324 |
+| supply | 10 | 0 | schematic | 2026-12-21 03:02 to 2026-12-21 03:10 | 395 |
+| wakeup | 10 | 0 | schematic | 2026-12-21 03:10 to 2026-12-21 03:16 | 221 |
+| leakage | 10 | 0 | schematic | 2026-12-21 03:17 to 2026-12-21 03:23 | 272 |
 
 The runs were started by the commands below.
 
-    make crossings BENCHES="startup loops ac noise hd3 function supply wakeup leakage" JOBS=3    # 2026-12-20 20:20
+    make crossings BENCHES="startup loops ac noise hd3 adc_load function supply wakeup leakage" JOBS=6    # 2026-12-21 02:42
 
 ## 3. Failed runs
 
-Every one of the 90 runs gave all its figures.
+Every one of the 100 runs gave all its figures.
 
 ## 4. Misses
 
@@ -62,27 +63,27 @@ signoff reported the rows below as missed.
 
 | Bench | Row | Crossing | Value | Limit |
 |---|---|---|---|---|
-| noise | noise_1mhz_stretch (stretch) | ss_1v62_85c | 6.454 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | tt_1v62_85c | 6.455 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | ff_1v62_85c | 6.47 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | sf_1v62_85c | 6.466 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | fs_1v62_85c | 6.447 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | fs_1v62_n40c | 5.105 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | sf_1v62_n40c | 5.147 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | sf_1v98_85c | 6.377 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | ss_lowrc | 5.034 nV/rtHz | at most 5 |
-| noise | noise_1mhz_stretch (stretch) | ff_highrc | 6.504 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ss_1v62_85c | 6.526 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | tt_1v62_85c | 6.528 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ff_1v62_85c | 6.545 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | sf_1v62_85c | 6.539 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | fs_1v62_85c | 6.522 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | fs_1v62_n40c | 5.177 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | sf_1v62_n40c | 5.215 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | sf_1v98_85c | 6.442 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ss_lowrc | 5.101 nV/rtHz | at most 5 |
+| noise | noise_1mhz_stretch (stretch) | ff_highrc | 6.576 nV/rtHz | at most 5 |
 
 The rows below are bound to other corners only, which the table header of their bench names. A run at a crossing still prints them against their limit, and signoff reported them as missed there.
 
 | Bench | Row | Crossing | Value | Limit |
 |---|---|---|---|---|
-| supply | active_current | ss_1v62_85c | 1.482 mA | at most 1.4 |
-| supply | active_current | tt_1v62_85c | 1.461 mA | at most 1.4 |
-| supply | active_current | ff_1v62_85c | 1.438 mA | at most 1.4 |
-| supply | active_current | sf_1v62_85c | 1.444 mA | at most 1.4 |
-| supply | active_current | fs_1v62_85c | 1.475 mA | at most 1.4 |
-| supply | active_current | sf_1v98_85c | 1.529 mA | at most 1.4 |
+| supply | active_current | ss_1v62_85c | 1.51 mA | at most 1.4 |
+| supply | active_current | tt_1v62_85c | 1.489 mA | at most 1.4 |
+| supply | active_current | ff_1v62_85c | 1.466 mA | at most 1.4 |
+| supply | active_current | sf_1v62_85c | 1.469 mA | at most 1.4 |
+| supply | active_current | fs_1v62_85c | 1.506 mA | at most 1.4 |
+| supply | active_current | sf_1v98_85c | 1.557 mA | at most 1.4 |
 
 ## 5. Bias start-up (startup)
 
@@ -106,19 +107,19 @@ The startup bench gives the time for the bias current to come within 5% of its f
 
 The loops bench gives the phase margin and unity-gain frequency of the gm-R common-mode loop, the OTA in the low-pass loop and the OTA common-mode loop, as tabulated below.
 
-| Crossing | phase_margin_gmr_cmfb (deg) | phase_margin_filter (deg) | phase_margin_ota_cmfb (deg) | ugf_gmr_cmfb_mhz (MHz) | ugf_filter_mhz (MHz) | ugf_ota_cmfb_mhz (MHz) |
-|---|---|---|---|---|---|---|
-| Limit | at least 45 | at least 45 | at least 45 | none | none | none |
-| ss_1v62_85c | 71.49 | 87.39 | 69.27 | 25.74 | 41.71 | 17.93 |
-| tt_1v62_85c | 72.14 | 87.5 | 69.78 | 26.04 | 41.93 | 17.55 |
-| ff_1v62_85c | 72.92 | 87.66 | 70.19 | 26.3 | 42.1 | 17.17 |
-| sf_1v62_85c | 73.44 | 88.11 | 70.5 | 25.94 | 41.09 | 16.86 |
-| fs_1v62_85c | 71.46 | 87.11 | 68.83 | 25.99 | 42.52 | 18.19 |
-| fs_1v62_n40c | 70.65 | 80.64 | 65.9 | 30.95 | 61.12 | 21.57 |
-| sf_1v62_n40c | 73.29 | 82.87 | 67.72 | 31.12 | 57.16 | 19 |
-| sf_1v98_85c | 72.35 | 87.7 | 70.36 | 27.15 | 42.8 | 17.32 |
-| ss_lowrc | 70.53 | 84.51 | 64.3 | 30.38 | 53.84 | 23.24 |
-| ff_highrc | 72.13 | 85.56 | 72.19 | 27.07 | 46.76 | 16.05 |
+| Crossing | phase_margin_gmr_cmfb (deg) | phase_margin_filter (deg) | phase_margin_ota_cmfb (deg) | phase_margin_filter_unloaded (deg) | phase_margin_ota_cmfb_unloaded (deg) | phase_margin_gmr_cmfb_unloaded (deg) | ugf_gmr_cmfb_mhz (MHz) | ugf_filter_mhz (MHz) | ugf_ota_cmfb_mhz (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| Limit | at least 45 | at least 45 | at least 45 | at least 45 | at least 45 | at least 45 | none | none | none |
+| ss_1v62_85c | 71.49 | 117.3 | 83.22 | 116.1 | 82.32 | 71.49 | 25.74 | 22.31 | 4.12 |
+| tt_1v62_85c | 72.14 | 117.9 | 83.79 | 116.6 | 82.91 | 72.14 | 26.04 | 22.82 | 4.042 |
+| ff_1v62_85c | 72.92 | 118.5 | 84.32 | 117.1 | 83.45 | 72.92 | 26.3 | 23.28 | 3.965 |
+| sf_1v62_85c | 73.44 | 117.5 | 83.58 | 116.4 | 82.83 | 73.44 | 25.94 | 21.85 | 3.866 |
+| fs_1v62_85c | 71.46 | 118.2 | 83.82 | 116.8 | 82.79 | 71.46 | 25.99 | 23.53 | 4.217 |
+| fs_1v62_n40c | 70.65 | 120.8 | 85.42 | 118.8 | 83.71 | 70.65 | 30.95 | 44.4 | 5.302 |
+| sf_1v62_n40c | 73.29 | 121.8 | 84.46 | 119.5 | 83.25 | 73.29 | 31.12 | 38.25 | 4.567 |
+| sf_1v98_85c | 72.35 | 118.3 | 83.81 | 116.9 | 82.93 | 72.35 | 27.15 | 23.56 | 4.027 |
+| ss_lowrc | 70.53 | 114.7 | 81.8 | 113.5 | 80.47 | 70.53 | 30.38 | 28.98 | 5.694 |
+| ff_highrc | 72.13 | 123 | 86.82 | 121.3 | 85.71 | 72.13 | 27.07 | 32.56 | 3.696 |
 
 ## 7. Gain and band edges (ac)
 
@@ -127,16 +128,16 @@ The ac bench gives the 1 MHz gain of each code with its band edges relative to t
 | Crossing | gain_1mhz (dB) | gain_100khz (dB) | gain_4mhz (dB) | gain_24db_1mhz (dB) | gain_24db_100khz (dB) | gain_24db_4mhz (dB) | gain_18db_1mhz (dB) | gain_18db_100khz (dB) | gain_18db_4mhz (dB) | core_ma (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | at least 28.5, at most 31.5 | at least -3, at most 3 | at least -3, at most 3 | at least 22.5, at most 25.5 | at least -3, at most 3 | at least -3, at most 3 | at least 16.5, at most 19.5 | at least -3, at most 3 | at least -3, at most 3 | none |
-| ss_1v62_85c | 30.14 | -0.1369 | -0.4802 | 23.7 | -0.142 | -0.4796 | 17.61 | -0.1444 | -0.4789 | 1.481 |
-| tt_1v62_85c | 30.22 | -0.1326 | -0.4942 | 23.78 | -0.1375 | -0.4937 | 17.69 | -0.1399 | -0.493 | 1.46 |
-| ff_1v62_85c | 30.26 | -0.1285 | -0.5081 | 23.83 | -0.1332 | -0.5076 | 17.74 | -0.1355 | -0.5071 | 1.436 |
-| sf_1v62_85c | 30.21 | -0.1334 | -0.4895 | 23.79 | -0.1383 | -0.489 | 17.72 | -0.1406 | -0.4884 | 1.442 |
-| fs_1v62_85c | 30.22 | -0.1321 | -0.4971 | 23.76 | -0.137 | -0.4965 | 17.67 | -0.1393 | -0.4958 | 1.474 |
-| fs_1v62_n40c | 30.39 | -0.1551 | -0.351 | 23.89 | -0.1607 | -0.3507 | 17.9 | -0.1633 | -0.3502 | 1.012 |
-| sf_1v62_n40c | 30.22 | -0.1563 | -0.3425 | 23.81 | -0.1619 | -0.3422 | 17.87 | -0.1645 | -0.3418 | 0.9826 |
-| sf_1v98_85c | 30.65 | -0.131 | -0.5081 | 24.07 | -0.136 | -0.5079 | 17.94 | -0.1382 | -0.5074 | 1.526 |
-| ss_lowrc | 29.88 | -0.2738 | -0.07805 | 23.55 | -0.2847 | -0.07778 | 17.67 | -0.2898 | -0.07735 | 1.226 |
-| ff_highrc | 31.08 | -0.06669 | -1.247 | 24.32 | -0.06942 | -1.247 | 18.09 | -0.07066 | -1.246 | 1.302 |
+| ss_1v62_85c | 30.13 | -0.1291 | -0.6305 | 23.68 | -0.1342 | -0.6299 | 17.6 | -0.1366 | -0.6292 | 1.509 |
+| tt_1v62_85c | 30.21 | -0.1247 | -0.6493 | 23.76 | -0.1297 | -0.6488 | 17.68 | -0.132 | -0.6481 | 1.488 |
+| ff_1v62_85c | 30.24 | -0.1206 | -0.6678 | 23.81 | -0.1253 | -0.6673 | 17.73 | -0.1276 | -0.6667 | 1.465 |
+| sf_1v62_85c | 30.19 | -0.1261 | -0.6439 | 23.77 | -0.131 | -0.6434 | 17.7 | -0.1333 | -0.6428 | 1.468 |
+| fs_1v62_85c | 30.2 | -0.1239 | -0.653 | 23.75 | -0.1288 | -0.6524 | 17.65 | -0.1311 | -0.6516 | 1.505 |
+| fs_1v62_n40c | 30.38 | -0.1483 | -0.4683 | 23.87 | -0.154 | -0.468 | 17.88 | -0.1566 | -0.4674 | 1.031 |
+| sf_1v62_n40c | 30.2 | -0.1505 | -0.4551 | 23.8 | -0.156 | -0.4547 | 17.86 | -0.1586 | -0.4543 | 0.9965 |
+| sf_1v98_85c | 30.64 | -0.122 | -0.6683 | 24.06 | -0.1269 | -0.668 | 17.93 | -0.1292 | -0.6675 | 1.555 |
+| ss_lowrc | 29.86 | -0.27 | -0.1376 | 23.54 | -0.2809 | -0.1373 | 17.66 | -0.2859 | -0.1369 | 1.246 |
+| ff_highrc | 31.06 | -0.05191 | -1.541 | 24.3 | -0.05463 | -1.54 | 18.07 | -0.05588 | -1.54 | 1.329 |
 
 ## 8. Input-referred noise (noise)
 
@@ -145,16 +146,16 @@ The noise bench gives the input-referred noise density of the 30 dB code at 1 MH
 | Crossing | noise_1mhz (nV/rtHz) | noise_1mhz_stretch (nV/rtHz), stretch |
 |---|---|---|
 | Limit | at most 7 | at most 5 |
-| ss_1v62_85c | 6.454 | 6.454 **miss** |
-| tt_1v62_85c | 6.455 | 6.455 **miss** |
-| ff_1v62_85c | 6.47 | 6.47 **miss** |
-| sf_1v62_85c | 6.466 | 6.466 **miss** |
-| fs_1v62_85c | 6.447 | 6.447 **miss** |
-| fs_1v62_n40c | 5.105 | 5.105 **miss** |
-| sf_1v62_n40c | 5.147 | 5.147 **miss** |
-| sf_1v98_85c | 6.377 | 6.377 **miss** |
-| ss_lowrc | 5.034 | 5.034 **miss** |
-| ff_highrc | 6.504 | 6.504 **miss** |
+| ss_1v62_85c | 6.526 | 6.526 **miss** |
+| tt_1v62_85c | 6.528 | 6.528 **miss** |
+| ff_1v62_85c | 6.545 | 6.545 **miss** |
+| sf_1v62_85c | 6.539 | 6.539 **miss** |
+| fs_1v62_85c | 6.522 | 6.522 **miss** |
+| fs_1v62_n40c | 5.177 | 5.177 **miss** |
+| sf_1v62_n40c | 5.215 | 5.215 **miss** |
+| sf_1v98_85c | 6.442 | 6.442 **miss** |
+| ss_lowrc | 5.101 | 5.101 **miss** |
+| ff_highrc | 6.576 | 6.576 **miss** |
 
 ## 9. Third harmonic (hd3)
 
@@ -163,85 +164,103 @@ The hd3 bench gives the third harmonic at 1 MHz and 1.0 Vpp differential output 
 | Crossing | hd3_1mhz (dBc) | hd3_1mhz_stretch (dBc), stretch | hd3_24db_1mhz (dBc) | hd3_18db_1mhz (dBc) | output_vpp (V) |
 |---|---|---|---|---|---|
 | Limit | at most -55 | at most -60 | at most -55 | at most -55 | none |
-| ss_1v62_85c | -60.65 | -60.65 | -63.03 | -63.57 | 0.9974 |
-| tt_1v62_85c | -60.81 | -60.81 | -63.28 | -64.2 | 0.9974 |
-| ff_1v62_85c | -60.88 | -60.88 | -63.41 | -64.6 | 0.9974 |
-| sf_1v62_85c | -60.27 | -60.27 | -62.91 | -64.14 | 0.9973 |
-| fs_1v62_85c | -60.82 | -60.82 | -63.2 | -63.73 | 0.9974 |
-| fs_1v62_n40c | -62.12 | -62.12 | -67.2 | -71.38 | 0.9976 |
-| sf_1v62_n40c | -61.47 | -61.47 | -66.63 | -71.24 | 0.9974 |
-| sf_1v98_85c | -67.54 | -67.54 | -71.42 | -74.47 | 0.9987 |
-| ss_lowrc | -62.62 | -62.62 | -67.2 | -70.8 | 0.9978 |
-| ff_highrc | -67.7 | -67.7 | -72.01 | -75.38 | 0.9987 |
+| ss_1v62_85c | -60.7 | -60.7 | -63.08 | -63.63 | 0.9974 |
+| tt_1v62_85c | -60.87 | -60.87 | -63.34 | -64.27 | 0.9974 |
+| ff_1v62_85c | -60.94 | -60.94 | -63.47 | -64.67 | 0.9974 |
+| sf_1v62_85c | -60.33 | -60.33 | -62.99 | -64.22 | 0.9973 |
+| fs_1v62_85c | -60.87 | -60.87 | -63.25 | -63.79 | 0.9974 |
+| fs_1v62_n40c | -62.07 | -62.07 | -67.08 | -71.18 | 0.9976 |
+| sf_1v62_n40c | -61.5 | -61.5 | -66.66 | -71.3 | 0.9974 |
+| sf_1v98_85c | -67.6 | -67.6 | -71.49 | -74.56 | 0.9987 |
+| ss_lowrc | -62.59 | -62.59 | -67.13 | -70.69 | 0.9978 |
+| ff_highrc | -67.81 | -67.81 | -72.15 | -75.55 | 0.9987 |
 
-## 10. Whole macro from enable (function)
+## 10. Values held by the sampling ADC (adc_load)
+
+The adc_load bench gives HD3 and the 1 MHz gain of the values held by the sampling ADC at 1.0 Vpp, with the held swing, the OTA's input step at a track start and the output common-mode excursion, as tabulated below.
+
+| Crossing | hd3_sampled_1mhz (dBc) | gain_sampled_1mhz (dB) | held_vpp (V) | input_step_mv (mV) | cm_excursion_mv (mV) |
+|---|---|---|---|---|---|
+| Limit | at most -55 | at least 28.5, at most 31.5 | none | none | none |
+| ss_1v62_85c | -59.58 | 29.93 | 1.02 | 28.57 | 5.477 |
+| tt_1v62_85c | -59.76 | 30 | 1.02 | 28.45 | 5.322 |
+| ff_1v62_85c | -59.85 | 30.04 | 1.02 | 28.36 | 5.429 |
+| sf_1v62_85c | -59.12 | 29.99 | 1.02 | 28.53 | 5.46 |
+| fs_1v62_85c | -59.8 | 30 | 1.02 | 28.38 | 5.646 |
+| fs_1v62_n40c | -61.1 | 30.2 | 1.021 | 29.01 | 5.219 |
+| sf_1v62_n40c | -60.41 | 30.01 | 1.021 | 29.14 | 5.608 |
+| sf_1v98_85c | -66.5 | 30.45 | 1.022 | 28.15 | 3.398 |
+| ss_lowrc | -61.65 | 29.78 | 1.027 | 30.65 | 5.161 |
+| ff_highrc | -66.61 | 30.78 | 1.017 | 26.16 | 3.382 |
+
+## 11. Whole macro from enable (function)
 
 The function bench wakes the whole macro from enable through its sequencer, and gives the 1 MHz gain in transient and the time of ready after enable, as tabulated below.
 
 | Crossing | function_tt (dB), tt only | function (dB) | ready_us (us) |
 |---|---|---|---|
 | Limit | at least 28.5, at most 31.5 | at least 28.5, at most 31.5 | none |
-| ss_1v62_85c | 30.14 | 30.14 | 3.013 |
-| tt_1v62_85c | 30.22 | 30.22 | 3.012 |
-| ff_1v62_85c | 30.26 | 30.26 | 3.012 |
-| sf_1v62_85c | 30.21 | 30.21 | 3.012 |
-| fs_1v62_85c | 30.22 | 30.22 | 3.013 |
-| fs_1v62_n40c | 30.39 | 30.39 | 3.013 |
-| sf_1v62_n40c | 30.21 | 30.21 | 3.012 |
-| sf_1v98_85c | 30.65 | 30.65 | 3.012 |
-| ss_lowrc | 29.87 | 29.87 | 3.013 |
-| ff_highrc | 31.07 | 31.07 | 3.012 |
+| ss_1v62_85c | 30.13 | 30.13 | 3.013 |
+| tt_1v62_85c | 30.21 | 30.21 | 3.012 |
+| ff_1v62_85c | 30.24 | 30.24 | 3.012 |
+| sf_1v62_85c | 30.19 | 30.19 | 3.012 |
+| fs_1v62_85c | 30.2 | 30.2 | 3.013 |
+| fs_1v62_n40c | 30.37 | 30.37 | 3.013 |
+| sf_1v62_n40c | 30.2 | 30.2 | 3.012 |
+| sf_1v98_85c | 30.63 | 30.63 | 3.012 |
+| ss_lowrc | 29.86 | 29.86 | 3.013 |
+| ff_highrc | 31.05 | 31.05 | 3.012 |
 
-## 11. Supply current (supply)
+## 12. Supply current (supply)
 
 The supply bench gives the power-down current with the clock stopped and the active current with the sequencer clocked, as tabulated below. The specification gives the active current at tt only.
 
 | Crossing | active_current (mA), tt only | standby_current (uA) | active_ma (mA) |
 |---|---|---|---|
 | Limit | at most 1.4 | at most 2 | none |
-| ss_1v62_85c | 1.482 **miss** | 0.00845 | 1.482 |
-| tt_1v62_85c | 1.461 **miss** | 0.02086 | 1.461 |
-| ff_1v62_85c | 1.438 **miss** | 0.1012 | 1.438 |
-| sf_1v62_85c | 1.444 **miss** | 0.01351 | 1.444 |
-| fs_1v62_85c | 1.475 **miss** | 0.04784 | 1.475 |
-| fs_1v62_n40c | 1.013 | 0.004359 | 1.013 |
-| sf_1v62_n40c | 0.9837 | 0.004228 | 0.9837 |
-| sf_1v98_85c | 1.529 **miss** | 0.01944 | 1.529 |
-| ss_lowrc | 1.226 | 0.004272 | 1.226 |
-| ff_highrc | 1.305 | 0.1996 | 1.305 |
+| ss_1v62_85c | 1.51 **miss** | 0.02075 | 1.51 |
+| tt_1v62_85c | 1.489 **miss** | 0.02877 | 1.489 |
+| ff_1v62_85c | 1.466 **miss** | 0.1064 | 1.466 |
+| sf_1v62_85c | 1.469 **miss** | 0.01972 | 1.469 |
+| fs_1v62_85c | 1.506 **miss** | 0.0581 | 1.506 |
+| fs_1v62_n40c | 1.032 | 0.006574 | 1.032 |
+| sf_1v62_n40c | 0.9976 | 0.005836 | 0.9976 |
+| sf_1v98_85c | 1.557 **miss** | 0.02278 | 1.557 |
+| ss_lowrc | 1.247 | 0.006012 | 1.247 |
+| ff_highrc | 1.332 | 0.2046 | 1.332 |
 
-## 12. Wake-up (wakeup)
+## 13. Wake-up (wakeup)
 
 The wakeup bench gives the output offset 3 us after enable and the 1 MHz gain error from 3 us to 4 us after enable, both against the settled state, and the time of ready, as tabulated below.
 
 | Crossing | wakeup_offset (mV) | wakeup_gain (dB) | ready_us (us) |
 |---|---|---|---|
 | Limit | at most 5 | at most 0.5 | none |
-| ss_1v62_85c | 0.05517 | 0.0074 | 3.01 |
+| ss_1v62_85c | 0.05518 | 0.0074 | 3.01 |
 | tt_1v62_85c | 0.05533 | 0.0042 | 3.01 |
-| ff_1v62_85c | 0.05501 | 0.0022 | 3.01 |
+| ff_1v62_85c | 0.05502 | 0.0022 | 3.01 |
 | sf_1v62_85c | 0.05478 | 0.0022 | 3.01 |
-| fs_1v62_85c | 0.05568 | 0.0064 | 3.01 |
-| fs_1v62_n40c | 0.05491 | 0.0047 | 3.01 |
-| sf_1v62_n40c | 0.05283 | 0.0068 | 3.01 |
-| sf_1v98_85c | 0.06478 | 0.002 | 3.01 |
-| ss_lowrc | 0.056 | 0.0054 | 3.01 |
-| ff_highrc | 0.06235 | 0.0017 | 3.01 |
+| fs_1v62_85c | 0.05569 | 0.0064 | 3.01 |
+| fs_1v62_n40c | 0.05493 | 0.0047 | 3.01 |
+| sf_1v62_n40c | 0.05284 | 0.0067 | 3.01 |
+| sf_1v98_85c | 0.06481 | 0.002 | 3.01 |
+| ss_lowrc | 0.05601 | 0.0054 | 3.01 |
+| ff_highrc | 0.06238 | 0.0017 | 3.01 |
 
-## 13. Leakage tone (leakage)
+## 14. Leakage tone (leakage)
 
 The leakage bench gives the drop of the 1 MHz gain at the peak of a 40 mVpp 5 kHz leakage tone that starts at its peak with the chirp, as tabulated below.
 
 | Crossing | leakage (dB) |
 |---|---|
 | Limit | at most 1 |
-| ss_1v62_85c | 0.3536 |
-| tt_1v62_85c | 0.3461 |
-| ff_1v62_85c | 0.337 |
-| sf_1v62_85c | 0.3732 |
-| fs_1v62_85c | 0.3567 |
-| fs_1v62_n40c | 0.1469 |
-| sf_1v62_n40c | 0.148 |
-| sf_1v98_85c | 0.1018 |
-| ss_lowrc | 0.116 |
-| ff_highrc | 0.1187 |
+| ss_1v62_85c | 0.361 |
+| tt_1v62_85c | 0.3533 |
+| ff_1v62_85c | 0.344 |
+| sf_1v62_85c | 0.3811 |
+| fs_1v62_85c | 0.3641 |
+| fs_1v62_n40c | 0.1489 |
+| sf_1v62_n40c | 0.1509 |
+| sf_1v98_85c | 0.1034 |
+| ss_lowrc | 0.1173 |
+| ff_highrc | 0.1211 |

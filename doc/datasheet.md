@@ -216,23 +216,25 @@ The TX-RX isolation must therefore hold the leakage tone at the input below abou
 
 ## 10. Crossed corners
 
-The three corners never pair low supply with heat, so every bench also ran at ten crossings of supply, temperature, process and passives (`make crossings` on commit 9fc451e, every leaf extracted, recorded in the crossed-corner record). The crossings are ss, tt, ff, sf and fs at 1.62 V and 85 C, fs and sf at 1.62 V and -40 C, sf at 1.98 V and 85 C, ss with low R and C at 1.62 V and -40 C, and ff with high R and C at 1.98 V and 85 C. The table below gives the worst figure of each row over those crossings. signoff reports every row that binds there as met.
+The three corners never pair low supply with heat, so every bench also ran at ten crossings of supply, temperature, process and passives (`make crossings` on commit 3759966, every leaf extracted, recorded in the crossed-corner record). The crossings are ss, tt, ff, sf and fs at 1.62 V and 85 C, fs and sf at 1.62 V and -40 C, sf at 1.98 V and 85 C, ss with low R and C at 1.62 V and -40 C, and ff with high R and C at 1.98 V and 85 C. The table below gives the worst figure of each row over those crossings. signoff reports every row that binds there as met.
 
 | Figure | Limit | Worst over the crossings | Crossing |
 |---|---|---:|---|
-| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 29.88 and 31.08 dB | ss low R and C, ff high R and C |
-| Gain at 1 MHz, 24 dB code | 22.5 to 25.5 dB | 23.55 and 24.32 dB | ss low R and C, ff high R and C |
-| Gain at 1 MHz, 18 dB code | 16.5 to 19.5 dB | 17.61 and 18.09 dB | ss at 1.62 V, 85 C, ff high R and C |
-| Gain at 4 MHz relative to 1 MHz, any code | within 3 dB | -1.25 dB | ff high R and C |
+| Gain at 1 MHz, 30 dB code | 28.5 to 31.5 dB | 29.86 and 31.06 dB | ss low R and C, ff high R and C |
+| Gain at 1 MHz, 24 dB code | 22.5 to 25.5 dB | 23.54 and 24.30 dB | ss low R and C, ff high R and C |
+| Gain at 1 MHz, 18 dB code | 16.5 to 19.5 dB | 17.60 and 18.07 dB | ss at 1.62 V, 85 C, ff high R and C |
+| Gain at 4 MHz relative to 1 MHz, any code | within 3 dB | -1.54 dB | ff high R and C |
 | Gain at 100 kHz relative to 1 MHz, any code | within 3 dB | -0.29 dB | ss low R and C |
-| Input-referred noise at 1 MHz, 30 dB code | at most 7 nV/rtHz | 6.50 nV/rtHz | ff high R and C |
+| Input-referred noise at 1 MHz, 30 dB code | at most 7 nV/rtHz | 6.58 nV/rtHz | ff high R and C |
 | HD3 at 1 MHz, 1.0 Vpp, 30 dB code | at most -55 dBc | -60.3 dBc | sf at 1.62 V, 85 C |
-| HD3 at 1 MHz, 1.0 Vpp, 24 and 18 dB codes | at most -55 dBc | -62.9 dBc | 24 dB code, sf at 1.62 V, 85 C |
-| Gain drop under the leakage tone | under 1 dB | 0.37 dB | sf at 1.62 V, 85 C |
+| HD3 of the held values, 1.0 Vpp, 30 dB code | at most -55 dBc | -59.1 dBc | sf at 1.62 V, 85 C |
+| Gain of the held values, 30 dB code | 28.5 to 31.5 dB | 29.78 and 30.78 dB | ss low R and C, ff high R and C |
+| HD3 at 1 MHz, 1.0 Vpp, 24 and 18 dB codes | at most -55 dBc | -63.0 dBc | 24 dB code, sf at 1.62 V, 85 C |
+| Gain drop under the leakage tone | under 1 dB | 0.38 dB | sf at 1.62 V, 85 C |
 | Output offset 3 us after en, from final | within 5 mV | 0.065 mV | sf at 1.98 V, 85 C |
 | Gain from 3 to 4 us after en | within 0.5 dB | 0.0074 dB | ss at 1.62 V, 85 C |
 | Power-down current | at most 2 uA | 0.20 uA | ff high R and C |
-| Phase margin, worst loop | at least 45 deg | 64.3 deg | ss low R and C |
+| Phase margin, worst loop, ADC tracking or cut off | at least 45 deg | 70.5 deg | ss low R and C |
 | Bias start-up | at most 3 us | 0.37 us | ss at 1.62 V, 85 C |
 
 The crossing at 1.62 V and 85 C also stays in CI as rows of the project's own configuration for the gain, noise and HD3, and for the HD3 of the 24 and 18 dB codes (results table).
