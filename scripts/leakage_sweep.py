@@ -60,29 +60,36 @@ def read_drops(path):
     return drops
 
 
-def collect(root, corners, amplitudes):
-    """Returns {corner: {amplitude: drops or the reason the run failed}} for every requested run."""
+def collect_runs(root, bench, run_name, key, corners, values, read):
+    """Returns {corner: {value: figures or the reason the run failed}} for every requested run.
+
+    run_name matches a run folder of bench and names the corner and the swept
+    value as the groups corner and key; read takes the run's post.log."""
     found = {}
-    folder = os.path.join(root, "spec", "leakage")
+    folder = os.path.join(root, "spec", bench)
     names = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
     for name in names:
-        match = RUN_NAME.match(name)
-        if not match or not os.path.isdir(os.path.join(folder, name)):
-            continue
-        found[(match["corner"], float(match["amplitude"]))] = os.path.join(folder, name)
+        match = run_name.match(name)
+        if match and os.path.isdir(os.path.join(folder, name)):
+            found[(match["corner"], float(match[key]))] = os.path.join(folder, name)
     runs = {}
     for corner in corners:
         runs[corner] = {}
-        for amplitude in amplitudes:
-            path = found.get((corner, amplitude))
+        for value in values:
+            path = found.get((corner, value))
             if path is None:
-                runs[corner][amplitude] = "no run folder"
+                runs[corner][value] = "no run folder"
                 continue
             try:
-                runs[corner][amplitude] = read_drops(os.path.join(path, "post.log"))
+                runs[corner][value] = read(os.path.join(path, "post.log"))
             except RunError as error:
-                runs[corner][amplitude] = str(error)
+                runs[corner][value] = str(error)
     return runs
+
+
+def collect(root, corners, amplitudes):
+    """Returns {corner: {amplitude: drops or the reason the run failed}} for every requested run."""
+    return collect_runs(root, "leakage", RUN_NAME, "amplitude", corners, amplitudes, read_drops)
 
 
 # ------------------------------------------------------------------------------

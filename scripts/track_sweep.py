@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from leakage_sweep import RunError, read_post
+from leakage_sweep import RunError, collect_runs, read_post
 
 RUN_NAME = re.compile(r"^(?P<corner>.+?)_track_ns_(?P<track>[0-9]+(\.[0-9]*)?)$")
 FIGURES = (("hd3_dbc", "HD3 of the held values at 1 MHz in dBc", "{:.1f}"),
@@ -27,26 +27,7 @@ def read_figures(path):
 
 def collect(root, corners, tracks):
     """Returns {corner: {track: figures or the reason the run failed}} for every requested run."""
-    found = {}
-    folder = os.path.join(root, "spec", "adc_load")
-    names = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
-    for name in names:
-        match = RUN_NAME.match(name)
-        if match and os.path.isdir(os.path.join(folder, name)):
-            found[(match["corner"], float(match["track"]))] = os.path.join(folder, name)
-    runs = {}
-    for corner in corners:
-        runs[corner] = {}
-        for track in tracks:
-            path = found.get((corner, track))
-            if path is None:
-                runs[corner][track] = "no run folder"
-                continue
-            try:
-                runs[corner][track] = read_figures(os.path.join(path, "post.log"))
-            except RunError as error:
-                runs[corner][track] = str(error)
-    return runs
+    return collect_runs(root, "adc_load", RUN_NAME, "track", corners, tracks, read_figures)
 
 
 # ------------------------------------------------------------------------------
