@@ -12,11 +12,10 @@ mode, OTA differential input and macro differential input.
 
 import argparse
 import bisect
-import math
 import statistics
 import sys
 
-from tone import HARMONICS, MeasureError, decibels, read_wrdata, solve
+from tone import HARMONICS, MeasureError, decibels, least_squares, read_wrdata
 
 VECTORS = 6
 
@@ -89,18 +88,7 @@ def fit(sample_times, values, freq, start, stop):
     unknowns = 2 + 2 * HARMONICS
     if len(sample_times) < 2 * unknowns:
         raise MeasureError(f"the window holds {len(sample_times)} samples, fewer than {2 * unknowns}")
-    middle, length = (start + stop) / 2, stop - start
-    basis = []
-    for time in sample_times:
-        row = [1.0, (time - middle) / length]
-        for harmonic in range(1, HARMONICS + 1):
-            angle = 2 * math.pi * harmonic * freq * time
-            row += [math.cos(angle), math.sin(angle)]
-        basis.append(row)
-    normal = [[sum(row[i] * row[j] for row in basis) for j in range(unknowns)] for i in range(unknowns)]
-    right = [sum(row[i] * value for row, value in zip(basis, values)) for i in range(unknowns)]
-    weights = solve(normal, right)
-    return [math.hypot(weights[2 * harmonic], weights[2 * harmonic + 1]) for harmonic in range(1, HARMONICS + 1)]
+    return least_squares(sample_times, values, freq, start, stop)[0]
 
 
 def largest_step(times, values, track_starts):

@@ -88,6 +88,26 @@ def solve(matrix, vector):
     return result
 
 
+def least_squares(times, values, freq, start, stop):
+    """Harmonics 1 to HARMONICS, a constant and a linear drift fitted at the given times.
+
+    Returns the amplitude of each harmonic and the constant."""
+    basis = []
+    middle, length = (start + stop) / 2, stop - start
+    for time in times:
+        row = [1.0, (time - middle) / length]
+        for harmonic in range(1, HARMONICS + 1):
+            angle = 2 * math.pi * harmonic * freq * (time - start)
+            row += [math.cos(angle), math.sin(angle)]
+        basis.append(row)
+    size = len(basis[0])
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, value in zip(basis, values)) for i in range(size)]
+    weights = solve(normal, right)
+    amplitudes = [math.hypot(weights[2 * harmonic], weights[2 * harmonic + 1]) for harmonic in range(1, HARMONICS + 1)]
+    return amplitudes, weights[0]
+
+
 def fit(times, values, freq, start, periods):
     """Amplitudes of harmonics 1 to HARMONICS over whole periods, and the mean."""
     if freq <= 0 or periods < 1 or periods != int(periods):
@@ -95,20 +115,8 @@ def fit(times, values, freq, start, periods):
     count = int(periods) * POINTS_PER_PERIOD
     stop = start + periods / freq
     samples = resample(times, values, start, stop, count)
-    basis = []
-    for point in range(count):
-        phase = 2 * math.pi * point / POINTS_PER_PERIOD
-        ramp = point / count - 0.5
-        row = [1.0, ramp]
-        for harmonic in range(1, HARMONICS + 1):
-            row += [math.cos(harmonic * phase), math.sin(harmonic * phase)]
-        basis.append(row)
-    size = len(basis[0])
-    normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
-    right = [sum(row[i] * sample for row, sample in zip(basis, samples)) for i in range(size)]
-    weights = solve(normal, right)
-    amplitudes = [math.hypot(weights[2 * harmonic], weights[2 * harmonic + 1]) for harmonic in range(1, HARMONICS + 1)]
-    return amplitudes, weights[0]
+    step = (stop - start) / count
+    return least_squares([start + point * step for point in range(count)], samples, freq, start, stop)
 
 
 def amplitude(times, values, freq, start, periods):
