@@ -358,7 +358,8 @@ schematic unless a row says otherwise.
        hd3 and wakeup records were shortened to make room for it. The
        clean-clone CI of 3759966 still read 159 processor-minutes, on a host
        that ran the hd3 bench of a394756 1.5 times slower than that
-       commit's own CI did (README, section 2). Planned for
+       commit's own CI did; the run of 6eaa1d6 read 120.8 (README,
+       section 2). Planned for
        the later steps: the I/Q currents come from the I/Q wake-up run, the
        slow benches of today are shortened first where CI would pass its
        budget, and the assembled macro keeps the sequencer's d_cosim view.

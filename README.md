@@ -114,7 +114,7 @@ The plots below come from `make plots`, which runs the ac and function benches a
 
 The macro draws 1.320 mA at tt (supply bench). The lower codes are noisier than the 30 dB code, at 11.5 and 26.2 nV/rtHz at 1 MHz and tt for the 24 and 18 dB codes (noise bench with `--at gain_code`, datasheet section 6). Over 30 mismatch samples at tt (`doc/mismatch.md`, `make mismatch`) the differential output DC offset has a standard deviation of 9.7 mV, the wake-up offset reaches 1.23 mV and HD3 -64.9 dBc.
 
-The clean-clone `.ci/run` of commit 3759966 took 27.4 minutes of wall time on 8 cores and 159.1 processor-minutes (157.0 user, 2.1 system), against budgets of 30 minutes and 150 processor-minutes. The sign-off of `signoff/bosbeatamp.toml` took 1,117 s, that of `signoff/bba_coupling.toml` 245 s, and each of the other four leaf configurations 17 to 90 s. The bench times that `make check` prints for the macro were 3,275 s over the 13 wakeup runs, 1,028 s over 3 supply runs, 897 s over 3 function runs, 883 s over 28 hd3 runs, 864 s over 3 leakage runs, 378 s over the 6 adc_load runs, 167 s over 3 model runs, 137 s for the flow and 45 s for the sequencer bench, with the five planted faults of the macro 295 s in all, their builds included, and every other bench under 90 s in all. The processor time is over the budget because the host ran slower than in earlier runs, not because of the new bench alone: the hd3 bench of commit a394756 took 20 s a run in that commit's CI (86.8 processor-minutes in all), and 30.6 s a run when it was run again, eight runs at a time, on the day of this run (`signoff sim signoff/bosbeatamp.toml hd3 --corner tt,ss_cold,ff_hot -j 8`, 48 runs). At the speed of the earlier run this CI would take about 104 processor-minutes. To make room for the held-value bench, the supply, hd3 and wakeup records were shortened (testbench notes), which saved about 20%, 17% and 4% of those benches. On a 2-core machine the CI should take about 80 minutes.
+The clean-clone `.ci/run` of commit 6eaa1d6, the same design as 3759966 with the measurement scripts sharing their fit and run collection, took 21.4 minutes of wall time on 8 cores and 120.8 processor-minutes (119.0 user, 1.9 system), against budgets of 30 minutes and 150 processor-minutes, and ended SIGNOFF PASS for all six configurations. The sign-off of `signoff/bosbeatamp.toml` took 866 s, that of `signoff/bba_coupling.toml` 162 s, and each of the other four leaf configurations 13 to 80 s. The bench times that `make check` prints for the macro were 2,348 s over the 13 wakeup runs, 825 s over 3 supply runs, 587 s over 28 hd3 runs and 313 s over the 6 adc_load runs. The run of 3759966 took 27.4 minutes and 159.1 processor-minutes on a slower host: the hd3 bench of commit a394756, which took 20 s a run in that commit's CI, took 30.6 s a run when run again that day. To make room for the held-value bench, the supply, hd3 and wakeup records were shortened (testbench notes), which saved about 20%, 17% and 4% of those benches. On a 2-core machine the CI should take about 60 minutes.
 
 ## 3. Use
 
