@@ -4,7 +4,7 @@
 
 # bosbeatamp
 
-bosbeatamp is the beat-frequency amplifier of a short-range FMCW radar receiver, built as an analog hard macro in SKY130 (sky130A). It sits behind a 4-phase passive mixer and drives the two 2 pF sampling capacitors of an ADC. It gives 18, 24 or 30 dB of differential gain from 100 kHz to 4 MHz and is duty-cycled between chirps: a pin wakes it in 3 us and it draws nanoamperes in power-down.
+bosbeatamp is the beat-frequency amplifier of a short-range FMCW radar receiver, built as an analog hard macro in SKY130 (sky130A). It sits behind a 4-phase passive mixer and drives the two 2 pF sampling capacitors of an ADC. It gives 18, 24 or 30 dB of differential gain from 100 kHz to 4 MHz and is duty-cycled between chirps: a pin wakes it in 3 us and it draws nanoamperes in power-down with clk stopped.
 
 ## 1. Design
 
@@ -153,7 +153,7 @@ The macro has the ports below. Every input is static except clk and en.
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | inp, inn | in | mixer baseband, DC level free (0 V in the testbenches) |
 | outp, outn | out | to the ADC's sampling capacitors, 2 pF a side at 20 MS/s, common mode 0.9 V at 1.8 V, about 1 kohm of source resistance and 7.3 pF to vss at each pin |
-| clk | in | 20 MHz, may be stopped in power-down |
+| clk | in | 20 MHz, must be stopped in power-down. With clk running, the power-down current exceeds 2 uA |
 | en | in | 1 wakes the macro, 0 powers it down at once with no clock; must be low until vdd is within its range |
 | gain[1:0] | in | 00 = 18 dB, 01 = 24 dB, 1x = 30 dB |
 | ready | out | 1 once the wake-up count has run, never before 3.0 us after en and at most one clock period plus cell delays later |

@@ -6,7 +6,7 @@
 
 ## 1. Description
 
-bosbeatamp is the beat-frequency (IF) amplifier of a short-range FMCW radar receiver, delivered as an analog hard macro in SKY130 (sky130A). It sits behind a 4-phase passive mixer and drives the 2 pF sampling capacitors of an ADC, one on each output. It gives 18, 24 or 30 dB of differential gain from 100 kHz to 4 MHz, wakes from an enable pin in 3 us and draws well under 2 uA in power-down, so it can be duty-cycled between chirps.
+bosbeatamp is the beat-frequency (IF) amplifier of a short-range FMCW radar receiver, delivered as an analog hard macro in SKY130 (sky130A). It sits behind a 4-phase passive mixer and drives the 2 pF sampling capacitors of an ADC, one on each output. It gives 18, 24 or 30 dB of differential gain from 100 kHz to 4 MHz, wakes from an enable pin in 3 us and draws well under 2 uA in power-down with clk stopped, so it can be duty-cycled between chirps.
 
 The chain is AC coupled. A first-order high-pass network (79 pF and 100 kohm a side, about 20 kHz) blocks the mixer's DC level and attenuates the near-DC TX leakage tone. A voltage-mode gm-R stage gives 24 dB. Its NMOS pair drives PMOS current sources that a continuous-time CMFB loop holds, and a res_high_po resistor across the outputs sets the gain without carrying bias current. The pair's tail is split in two halves, and the 24 and 18 dB codes close a switched res_high_po degeneration path between them, so every code keeps the whole load and the pair sees the same swing at full output in every code. The pair current comes from a constant-gm beta multiplier built on the same resistor type, so the gain of every code is a resistor ratio. A res_high_po divider from vdd onto the pair drains sets the gm-R common mode, so the cascodes keep their headroom when hot at low supply. A second-order multiple-feedback low-pass (f0 = 7 MHz, Q = 0.71) around one Miller-compensated two-stage fully differential OTA adds 6 dB and drives the ADC load at vdd/2. Its second stage sinks in class AB, and a series resistor with a capacitor to vss at each pin takes the charge step of the sampling ADC (section 7). A synchronous sequencer wakes the chain, holds the fast-settle switches of the coupling network for 36 clocks and raises ready after 59.
 
@@ -31,7 +31,7 @@ The macro has the ports below. Every input is static while the macro runs, excep
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | mixer baseband, any DC level (0 V in the testbenches) |
 | outp, outn | output | to the ADC's sampling capacitors, 2 pF a side at 20 MS/s, common mode vdd/2, about 1 kohm of source resistance and 7.3 pF to vss at each pin (section 7) |
-| clk | input | 20 MHz, may be stopped in power-down |
+| clk | input | 20 MHz, must be stopped in power-down. With clk running, the power-down current exceeds 2 uA |
 | en | input | 1 wakes the macro, 0 powers it down at once without a clock |
 | gain[1:0] | input | 00 = 18 dB, 01 = 24 dB, 10 or 11 = 30 dB |
 | ready | output | 1 once the wake-up count has run |
@@ -278,4 +278,4 @@ The macro must be used as follows.
 
 - en must stay low until vdd is within its range. The bias start-up and the sequencer's reset both assume that en rises after the supply.
 - The input must be quiet from en until ready. A signal present when the fast-settle switches open is held on the coupling capacitors as an offset, which then decays with the 8 us time constant of the coupling network.
-- clk may be stopped once en is low. en low resets the sequencer without a clock edge.
+- Stop clk once en is low, because with clk running the power-down current exceeds 2 uA. en low resets the sequencer without a clock edge.
